@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan of ``darlington_amp`` was reviewed before any design work by readers who had only the
+requirements and the plan. Each fault below was shown with a failing case, mostly from short
+half-circuit decks at the kit's corner and mismatch sections. The figures in the failing cases are
+those decks' and not the project's. The plan was fixed for every row and no limit was changed.
+Rows S1 and S2 come from a second reading of the plan, in which nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - Q2 sees VBE1 + VBE2 less the drop from ``t`` to ``c2``. Both VBE rise by about 0.17 V from
+       typical to slow_cold, so a sizing at 1.33 V typical reaches 1.55 V at slow_cold. The DAC
+       adds 37 mV, and an end code 64 mV more on one half.
+     - blocking
+     - The load is split so that RLB's drop sets Q2's VCE. It is sized for slow_cold and
+       typical_cold, with Q2's VCB kept at or above zero at fast_hot. A diode-connected
+       npn13G2 in series with RLB, whose drop tracks VBE, is the alternative the sizer weighs.
+     - The dc bench's ``vce_max_v`` at all 7 corners. Later, ``lewtrim check`` at codes 0, 32
+       and 63 with a case at 1.41 V that must be rejected (sizer part).
+   * - R2
+     - The self-biased half draws (VDD - V(t))/RLA, 1.2 times more at fast_hot than at typical.
+       The first estimate draws 30.0 mA at fast_hot and gives 13.7 dB least Sdd21, +/-2.1 dB
+       flatness and -7.1 dB Sdd11 at slow_hot. More current buys little gain, because the
+       10 GHz gain follows the transit time.
+     - blocking
+     - The sizer maximises the least Sdd21 at slow_hot with the fast_hot current as a hard
+       bound, and may bias Q2 from an hv nmos sink instead. If the row stays short, three
+       recorded attempts and the best figure are kept and the row stays pending.
+     - sp and dc benches at every corner, in ``signoff run``. The attempts will be in
+       ``doc/sizing.md`` (sizer search part).
+   * - R3
+     - Every npn13G2 instance has a 10% area sigma whatever its Nx, about 2.6 mV of VBE. With one
+       or two instances a device, the untrimmed output sigma (122 to 213 mV with shorted inputs)
+       is far beyond the +/-79 mV trim range.
+     - blocking
+     - The offset row is held with the inputs terminated in the 100 ohm source. Q1 and Q2 are
+       built from repeated unit instances, their count set by a 40-sample Monte Carlo, and the
+       DAC range is set from that run. The SAR flags a search that ends at code 0 or 63.
+     - The netlist already repeats unit instances. The offset and cal benches come with the trim
+       DAC and calibration part.
+   * - R4
+     - A trim current injected at the tap moves the output with a sign that depends on the
+       source impedance (-65 ohm shorted, +35 ohm open, zero near 40 ohm a side).
+     - serious
+     - The DAC steers its current between the first-stage emitter nodes ``b2``, where it acts as
+       an input-referred offset of one sign for any source.
+     - Trim DAC part: op runs of one code step at 0, 25, 50 and 100 ohm and open, kept as a
+       study case, and the cal bench.
+   * - R5
+     - Without inverting the comparator answer while the inputs are swapped, the two searches
+       diverge (40 and 0 for a true 40). A balance at n + 0.95 leaves 0.95 of a step, and the step
+       grows to 3.0 mV at slow_hot.
+     - serious
+     - ``trim_sar`` inverts ``cmp`` while ``swap`` is set. The step is held to 2 mV at the worst
+       corner, which leaves room for noise and DNL within the offset row.
+     - Calibration part: Icarus cases for a balance at n + 0.95, comparator offsets of +/-3
+       steps, a null at 62.9 with a 3-step offset, and both search directions.
+   * - R6
+     - A ``trnoise`` source stepped every 50 ps made one calibration run of the block with a
+       63-unit DAC take 112 s, so the offset row and its fault would need 8.7 hours on 2 cores.
+     - blocking
+     - One noise draw per strobe, a calibration clock as fast as settling allows, DAC weights as
+       multi-finger devices, and one extracted run timed at slow_hot before the CI budget is set.
+     - Calibration part: the timed cal run, and CI's own time.
+   * - R7
+     - The input common mode moves from 1.58 V at fast_hot to 1.89 V at slow_cold. Ports held at
+       the typical level saturate Q1 at fast_hot (VCE 0.27 V), and 18.7 mA flows into each output.
+     - serious
+     - Every bench finds the block's own port levels from an open-port operating point in the
+       same run and sets its sources from it. The port DC currents are printed.
+     - sp and dc benches, which print the port currents at every corner. Later, a study case with
+       the ports at the typical level, which must fail (sizer part).
+   * - R8
+     - Halving both feedback resistors improves Sdd11 at most corners and worsens it only at
+       fast_cold. It costs 2 to 3 dB of Sdd21, which fails ``sdd21_min`` only if the clean block
+       meets that row.
+     - serious
+     - Both fault entries are kept as named. Once the block is sized, the halved case runs at all
+       corners and the match row it clearly fails is named. An entry that catches nothing is
+       listed as a miss with its figures. The design is not weakened to catch it.
+     - ``signoff run`` faults, when the faults part is planted.
+   * - R9
+     - The 5 GHz noise figure at slow_hot is set by Q1's base resistance: 7.6 dB for Nx=2 at
+       1 mA, 4.2 dB for Nx=10 at 3 mA.
+     - serious
+     - Q1's size and current are set from the noise row at slow_hot before the gain study.
+     - The noise bench at slow_hot (sizer part).
+   * - R10
+     - The kit's KLayout LVS deck merges equal npn13G2 into ``m`` and keeps dummies. A
+       schematic Q1 drawn as one instance gets one mismatch draw against two in the layout.
+     - minor
+     - The netlist holds one instance for each drawn unit. signoff's LVS is the LVS of record.
+     - The netlist of the first cut. The kit's KLayout LVS deck is run once outside CI and its
+       outcome recorded (layout part).
+   * - S1
+     - Setting each input port to its own open-port level puts the block's offset into the
+       source as a differential DC voltage. Calibration then nulls the output with that voltage
+       present, and a 2 mV input offset that is really about 7 mV at the output reads as met.
+     - serious
+     - Both input ports are set to one level, the mean of the open-port ``inp`` and ``inn``, and
+       both output ports to the mean of ``outp`` and ``outn``. The benches print the differential
+       source voltages, which must be zero.
+     - sp and dc benches now. The offset and cal benches take the same rule when they are built.
+   * - S2
+     - Only the calibration bench connects the offset comparator to the outputs, but in use it
+       stays wired there. About 50 fF per output changes the 10 GHz output reflection by about
+       0.08, so a block at -10 dB Sdd22 is really near -8 dB.
+     - serious
+     - The disabled comparator, with its swap switches and wiring, is loaded on the outputs in
+       the sizer and in the sp, noise, p1db and skrf benches.
+     - Not built yet. It comes with the comparator, listed in ``signoff/pending`` under
+       ``lewtrim:calibration``.

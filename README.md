@@ -1,0 +1,53 @@
+# lewtrim-sizer
+
+lewtrim-sizer sizes inductorless resistive-feedback SiGe amplifiers on IHP SG13G2 from equations
+and ngspice runs. It is a Tcl tool: tclsh drives ngspice 45 with `PDK=ihp-sg13g2`, and the kit's
+`.spiceinit` is copied beside each deck. We prove it on one reference block, `darlington_amp`, a
+fully differential DC-coupled Darlington feedback amplifier with 100 ohm differential ports and a
+3.3 V supply. The block is laid out with Magic Tcl scripts and signed off over the corners and
+mismatch of its specification, `signoff/darlington_amp.limits.toml`.
+
+The block is at its first cut. The netlist is sized by hand, the layout is complete and the
+amplifier core goes through DRC, LVS and extraction. The sizing tool, the device
+characterisation, the offset trim and the other views are not built yet. `signoff/pending` lists
+every row of the specification that is not met or not built, with its reason, and
+`doc/darlington_amp.md` gives the figures of the current cut.
+
+## Set-up on a fresh machine
+
+Build the reference block (netlist and layout), as root on a chip machine:
+
+    make setup all
+
+Run the tests:
+
+    make setup test
+
+`make setup` installs the Debian packages the tool uses (Tcl 8.6, tcllib, make, rsync, patch). The
+EDA tools (ngspice, Magic, KLayout, Netgen, xschem) and the kit under `$PDK_ROOT` come with the
+machine image, and `make setup` stops with a message if one is missing. Every package named in the
+requirements is served here, so no substitute is used.
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, which is installed on the machine. It runs the
+kit's DRC, signoff's LVS and extraction, and our benches in `benches/` on the extracted netlist at
+every corner of the specification:
+
+    make signoff
+
+Only a last line of `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means that every
+failing item is on the pending list, which is the state while rows are still open. CI
+(`.ci/run`) runs the tests, builds everything from source, runs `signoff run` whole and prints
+`signoff/pending`.
+
+## Layout of the repository
+
+| folder | contents |
+| --- | --- |
+| `design/darlington_amp/` | the block's netlist |
+| `layout/` | Magic Tcl layout script and KLayout Python helpers |
+| `benches/` | ngspice testbenches that signoff runs |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | tcltest suite, with our own inputs in `cases/` and outside files in `fixtures/` |
+| `doc/` | block page and design review |
