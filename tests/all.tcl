@@ -11,6 +11,10 @@ file mkdir [configure -tmpdir]
 set ::totals {Total 0 Passed 0 Skipped 0 Failed 0}
 proc ::tcltest::cleanupTestsHook {} {
     variable numTests
+    set caller [info level -1]
+    if {[llength $caller] > 1 && [lindex $caller 1]} {
+        return
+    }
     foreach key {Total Passed Skipped Failed} {
         dict incr ::totals $key $numTests($key)
     }

@@ -55,7 +55,7 @@ proc run_bench {name deck cell args} {
         error "ngspice failed in $folder"
     }
     foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|Unable to open|no such command} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y(?!\s*=)|simulation\(s\) aborted|Timestep too small|Unable to open|no such command} $line]} {
             error "ngspice error in $folder: [string trim $line]"
         }
     }
