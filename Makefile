@@ -5,9 +5,8 @@ export PDK := ihp-sg13g2
 
 BLOCK := darlington_amp
 BUILD := build
-MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all setup netlist layout test signoff clean
+.PHONY: all setup netlist test signoff clean
 
 all: netlist layout
 
@@ -16,11 +15,7 @@ setup:
 
 netlist: design/$(BLOCK)/$(BLOCK).spice
 
-layout: $(BUILD)/layout/$(BLOCK).gds
-
-$(BUILD)/layout/$(BLOCK).gds: layout/$(BLOCK).tcl design/$(BLOCK)/$(BLOCK).spice $(wildcard layout/*.py)
-	mkdir -p $(BUILD)/layout
-	cd $(BUILD)/layout && $(CURDIR)/layout/build.sh $(CURDIR)
+include layout/Makefile.inc
 
 test:
 	tclsh tests/all.tcl
