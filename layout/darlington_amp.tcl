@@ -888,3 +888,7 @@ select top cell
 set bounds [box values]
 puts "darlington_amp: [format %.2f [expr {[lindex $bounds 2] - [lindex $bounds 0]}]] x [format %.2f [expr {[lindex $bounds 3] - [lindex $bounds 1]}]] um"
 gds write "$build_dir/$top_cell.gds"
+
+# Abstract view
+lef write "$build_dir/$top_cell.lef" -hide
+
