@@ -43,6 +43,14 @@ let i_inn_ua = -i(vsource2) * 1e6
 let i_outp_ua = -i(vsource3) * 1e6
 let i_outn_ua = -i(vsource4) * 1e6
 print vsrc_in_diff_v vsrc_out_diff_v i_inp_ua i_inn_ua i_outp_ua i_outn_ua
+* compose would read a negative entry as a subtraction, so the vectors are filled by index
+let port_all = vector(4)
+let port_all[0] = i_inp_ua
+let port_all[1] = i_inn_ua
+let port_all[2] = i_outp_ua
+let port_all[3] = i_outn_ua
+let i_port_max_ua = vecmax(abs(port_all))
+print i_port_max_ua
 
 let idd_ma = -i(vsupply) * 1e3
 let vce_q1p_v = v(xdut.tp) - v(xdut.b2p)
@@ -51,9 +59,15 @@ let vce_q2p_v = v(outp) - v(xdut.e2p)
 let vce_q2n_v = v(outn) - v(xdut.e2n)
 let vcb_q2p_v = v(outp) - v(xdut.b2p)
 let vcb_q2n_v = v(outn) - v(xdut.b2n)
-compose vce_all values $&vce_q1p_v $&vce_q1n_v $&vce_q2p_v $&vce_q2n_v
+let vce_all = vector(4)
+let vce_all[0] = vce_q1p_v
+let vce_all[1] = vce_q1n_v
+let vce_all[2] = vce_q2p_v
+let vce_all[3] = vce_q2n_v
 let vce_max_v = vecmax(vce_all)
-compose vcb_q2_all values $&vcb_q2p_v $&vcb_q2n_v
+let vcb_q2_all = vector(2)
+let vcb_q2_all[0] = vcb_q2p_v
+let vcb_q2_all[1] = vcb_q2n_v
 let vcb_q2_min_v = vecmin(vcb_q2_all)
 print vce_q1p_v vce_q1n_v vce_q2p_v vce_q2n_v vcb_q2_min_v vce_max_v idd_ma
 .endc

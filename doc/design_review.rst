@@ -77,8 +77,9 @@ Rows S1 and S2 come from a second reading of the plan, in which nothing was simu
      - serious
      - Every bench finds the block's own port levels from an open-port operating point in the
        same run and sets its sources from it. The port DC currents are printed.
-     - sp and dc benches, which print the port currents at every corner. Later, a study case with
-       the ports at the typical level, which must fail (sizer part).
+     - Our row ``port_dc_current`` (dc bench, at most 10 uA at every corner) and the port currents
+       printed by the sp bench. Later, a study case with the ports at the typical level, which must
+       fail (sizer part).
    * - R8
      - Halving both feedback resistors improves Sdd11 at most corners and worsens it only at
        fast_cold. It costs 2 to 3 dB of Sdd21, which fails ``sdd21_min`` only if the clean block
@@ -109,7 +110,8 @@ Rows S1 and S2 come from a second reading of the plan, in which nothing was simu
      - Both input ports are set to one level, the mean of the open-port ``inp`` and ``inn``, and
        both output ports to the mean of ``outp`` and ``outn``. The benches print the differential
        source voltages, which must be zero.
-     - sp and dc benches now. The offset and cal benches take the same rule when they are built.
+     - Our row ``source_differential_dc`` (dc bench, zero at every corner) and bench tests on
+       stand-in cells. The offset and cal benches take the same rule when they are built.
    * - S2
      - Only the calibration bench connects the offset comparator to the outputs, but in use it
        stays wired there. About 50 fF per output changes the 10 GHz output reflection by about

@@ -50,6 +50,10 @@ test sp-phase {phase imbalance of halves with poles at 5 and 10 GHz} -body {
     near [dict get $values phase_imbalance_deg] $expected 0.01
 } -result 1
 
+# Open input levels of 1 V through 10 kohm and 0 V through 5 kohm, held at their mean of 0.5 V
+# through 50 ohm: 0.5 V / 5050 ohm flows into the 5 kohm side.
+set port_max_ua [expr {0.5 / 5050.0 * 1e6}]
+
 test dc-q2n {largest VCE on Q2 of the n half, and the supply current} -body {
     set values [run_bench dc_q2n $dc [file join $cases dc_q2n_worst.spice]]
     list [near [dict get $values vce_max_v] 1.3 1e-6] [near [dict get $values idd_ma] 10.0 1e-3] \
@@ -59,6 +63,26 @@ test dc-q2n {largest VCE on Q2 of the n half, and the supply current} -body {
 test dc-q1p {largest VCE on Q1 of the p half, the other order} -body {
     set values [run_bench dc_q1p $dc [file join $cases dc_q1p_worst.spice]]
     list [near [dict get $values vce_max_v] 1.45 1e-6] [near [dict get $values idd_ma] 20.0 1e-3]
+} -result {1 1}
+
+test dc-vcb-n {least Q2 VCB, negative on the n half} -body {
+    set values [run_bench dc_vcb_n $dc [file join $cases dc_q2n_worst.spice]]
+    near [dict get $values vcb_q2_min_v] -0.1 1e-6
+} -result 1
+
+test dc-vcb-p {least Q2 VCB, negative on the p half} -body {
+    set values [run_bench dc_vcb_p $dc [file join $cases dc_q1p_worst.spice]]
+    near [dict get $values vcb_q2_min_v] -0.2 1e-6
+} -result 1
+
+test dc-port-inn {largest port current on inn} -body {
+    set values [run_bench dc_port_inn $dc [file join $cases dc_q2n_worst.spice]]
+    list [near [dict get $values i_port_max_ua] $port_max_ua 1e-3] [near [dict get $values i_inn_ua] $port_max_ua 1e-3]
+} -result {1 1}
+
+test dc-port-inp {largest port current on inp, the other order} -body {
+    set values [run_bench dc_port_inp $dc [file join $cases dc_q1p_worst.spice]]
+    list [near [dict get $values i_port_max_ua] $port_max_ua 1e-3] [near [dict get $values i_inp_ua] $port_max_ua 1e-3]
 } -result {1 1}
 
 test dc-missing-net {a probe of a missing net fails the run} -body {

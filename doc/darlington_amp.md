@@ -48,7 +48,9 @@ DC-coupled must present the block's own level. Both benches therefore run an ope
 the ports open first, then hold both inputs at the mean of the open `inp` and `inn` levels and both
 outputs at the mean of `outp` and `outn`. Using one level for each pair matters. A source that
 copied each port's own open level would hold the block's offset as a differential voltage and hide
-it. The benches print the differential source voltages, which are zero, and the port DC currents.
+it. The benches print the differential source voltages and the port DC currents. Two rows of our
+own hold them in sign-off: `source_differential_dc` (the input source's differential voltage, which
+must be zero) and `port_dc_current` (at most 10 uA into any port).
 
 ## Layout
 
