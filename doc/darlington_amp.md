@@ -73,7 +73,7 @@ section has a ptap ring but no ntap ring. The block measures 150.4 x 149.8 um (2
 ## Figures of the first cut
 
 The figures below come from `signoff run signoff/darlington_amp.toml` (signoff 1.6c) on commit
-9e368cb, on 2026-12-23, on the extracted netlist with wiring capacitance. DRC, LVS, extraction and
+560e2e9, on 2026-12-23, on the extracted netlist with wiring capacitance. DRC, LVS, extraction and
 the LEF check passed in that run, and its verdict was SIGNOFF OPEN.
 
 | figure | limit | typical | typical_cold | typical_hot | slow_cold | slow_hot | fast_cold | fast_hot |
@@ -85,12 +85,12 @@ the LEF check passed in that run, and its verdict was SIGNOFF OPEN.
 | supply current, mA | at most 30 | 23.19 | 21.85 | 25.14 | 19.77 | 22.69 | 24.34 | 28.04 |
 | largest VCE, V | at most 1.4 | 1.11 | 1.25 | 0.87 | 1.27 | 0.90 | 1.24 | 0.85 |
 | phase imbalance at 10 GHz, deg (stretch) | at most 3 | 0.14 | 0.07 | 0.25 | 0.12 | 0.30 | 0.03 | 0.19 |
+| largest port DC current, uA (own row) | at most 10 | 0.26 | 0.18 | 0.23 | 0.17 | 0.31 | 0.26 | 0.22 |
 
 Flatness, Sdd22, supply current and VCE are met at every corner. Sdd21 is short at every corner and
 Sdd11 is met only at fast_cold, both worst at slow_hot. The review found the same trade for the
 first estimate: at slow_hot the 10 GHz gain follows the transit time, and more current buys little
-of it. Closing these two rows is the work of the sizer search. In the same run the port DC currents
-stayed under 0.3 uA at fast_hot and slow_cold.
+of it. Closing these two rows is the work of the sizer search.
 
 The review estimates that the trim DAC adds about 0.1 V to the largest VCE at an end code, which
 would bring slow_cold to about 1.37 V. The sizer's VCE check at codes 0, 32 and 63 has to hold that.
