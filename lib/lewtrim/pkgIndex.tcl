@@ -1,0 +1,6 @@
+package ifneeded lewtrim 0.1 [list apply {{dir} {
+    foreach file {run.tcl spec.tcl device.tcl} {
+        source [file join $dir $file]
+    }
+    package provide lewtrim 0.1
+}} $dir]

@@ -1,0 +1,218 @@
+# ngspice runs of the tool, each in its own folder under build/runs
+namespace eval ::lewtrim::run {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable pending {}
+    variable running {}
+    variable logs
+    variable done
+    variable error_pattern {^\s*(error|fatal)\y(?!\s*=)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|^\s*doAnalyses:|iteration limit reached|singular matrix|Unable to open|could not find a valid modelname|^Undefined parameter|Too (few|many) parameters for subcircuit|is not a valid .* line}
+}
+
+proc ::lewtrim::run::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+proc ::lewtrim::run::spiceinit {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file readable $path]} {
+        error "no ngspice start-up file of the kit at $path"
+    }
+    return $path
+}
+
+# A fresh folder for one run, with the kit's .spiceinit beside the deck
+proc ::lewtrim::run::folder {group name} {
+    variable root
+    set path [file join $root build runs $group $name]
+    file delete -force $path
+    file mkdir $path
+    file copy [spiceinit] $path
+    return $path
+}
+
+proc ::lewtrim::run::write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc ::lewtrim::run::read_file {path} {
+    if {![file readable $path]} {
+        error "missing file: $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Runs every job {folder deck_text} with at most one ngspice a core, and returns the logs in
+# the jobs' order. Any failed run stops the whole batch with an error naming its folder.
+proc ::lewtrim::run::batch {jobs {limit 0}} {
+    variable pending
+    variable running
+    variable logs
+    variable done
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    if {$limit < 1} {
+        set limit [cores]
+    }
+    set ::env(PDK) ihp-sg13g2
+    set ::env(OMP_NUM_THREADS) 1
+    set pending {}
+    set running {}
+    array unset logs
+    set index 0
+    foreach job $jobs {
+        lassign $job path text
+        write [file join $path deck.sp] $text
+        lappend pending [list $index $path]
+        incr index
+    }
+    set failures {}
+    while {[llength $pending] > 0 || [llength $running] > 0} {
+        while {[llength $pending] > 0 && [llength $running] < $limit} {
+            set pending [lassign $pending next]
+            launch {*}$next
+        }
+        vwait ::lewtrim::run::done
+        lassign $done finished path status
+        set running [lsearch -all -inline -not -exact $running $finished]
+        if {$status ne ""} {
+            lappend failures "$status in $path"
+        }
+    }
+    if {[llength $failures] > 0} {
+        error "ngspice failed: [join [lsort $failures] {; }]"
+    }
+    set result {}
+    for {set i 0} {$i < $index} {incr i} {
+        lappend result $logs($i)
+    }
+    return $result
+}
+
+proc ::lewtrim::run::launch {index path} {
+    variable running
+    variable logs
+    set here [pwd]
+    cd $path
+    set channel [open "|ngspice -b deck.sp 2>@1" r]
+    cd $here
+    fconfigure $channel -blocking 0
+    set logs($index) ""
+    lappend running $index
+    fileevent $channel readable [list ::lewtrim::run::collect $channel $index $path]
+}
+
+proc ::lewtrim::run::collect {channel index path} {
+    variable logs
+    variable done
+    variable error_pattern
+    append logs($index) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status ""
+    if {[catch {close $channel} message]} {
+        set status "exit status ([string trim [lindex [split $message \n] end]])"
+    }
+    write [file join $path run.log] $logs($index)
+    foreach line [split $logs($index) \n] {
+        if {$status eq "" && [regexp -nocase $error_pattern $line]} {
+            set status "error ([string trim $line])"
+        }
+    }
+    set done [list $index $path $status]
+}
+
+# Every "name = number" line of a log, as a dict; a value that is no number is an error
+proc ::lewtrim::run::values {log {where "log"}} {
+    set result {}
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "unparsed value of $name in $where: $line"
+            }
+            dict set result [string tolower $name] $value
+        }
+    }
+    return $result
+}
+
+# Vectors of an ASCII raw file: dict of name -> list of values; complex values as {re im}
+proc ::lewtrim::run::raw {path} {
+    set lines [split [read_file $path] \n]
+    set names {}
+    set count -1
+    set complex 0
+    set position 0
+    while {$position < [llength $lines]} {
+        set line [lindex $lines $position]
+        incr position
+        if {[regexp {^No\. Points:\s*(\d+)} $line -> count]} continue
+        if {[regexp {^Flags:\s*(.*)$} $line -> flags]} {
+            set complex [expr {[string first complex $flags] >= 0}]
+            continue
+        }
+        if {[regexp {^Variables:} $line]} {
+            while {$position < [llength $lines]} {
+                set line [lindex $lines $position]
+                if {[regexp {^\s+\d+\s+(\S+)\s+\S+} $line -> name]} {
+                    lappend names [string tolower $name]
+                    incr position
+                } else {
+                    break
+                }
+            }
+            continue
+        }
+        if {[regexp {^Values:} $line]} break
+    }
+    if {$count < 0 || [llength $names] == 0 || $position >= [llength $lines]} {
+        error "no vectors in raw file $path"
+    }
+    set words [regexp -all -inline {\S+} [join [lrange $lines $position end] " "]]
+    set width [llength $names]
+    if {[llength $words] != $count * ($width + 1)} {
+        error "raw file $path holds [llength $words] words, not $count points of $width vectors"
+    }
+    # An op's raw file repeats its first vector as the scale, so only the first of a name is kept.
+    set result {}
+    set keep {}
+    foreach name $names {
+        lappend keep [expr {![dict exists $result $name]}]
+        dict set result $name {}
+    }
+    set cursor 0
+    for {set point 0} {$point < $count} {incr point} {
+        incr cursor
+        foreach name $names first $keep {
+            set word [lindex $words $cursor]
+            incr cursor
+            if {!$first} continue
+            if {$complex} {
+                set parts [split $word ,]
+                if {[llength $parts] != 2 || ![string is double -strict [lindex $parts 0]] || ![string is double -strict [lindex $parts 1]]} {
+                    error "unparsed complex value $word in $path"
+                }
+                dict lappend result $name $parts
+            } else {
+                if {![string is double -strict $word]} {
+                    error "unparsed value $word in $path"
+                }
+                dict lappend result $name $word
+            }
+        }
+    }
+    return $result
+}
