@@ -100,8 +100,8 @@ Rows S1 and S2 come from a second reading of the plan, in which nothing was simu
        schematic Q1 drawn as one instance gets one mismatch draw against two in the layout.
      - minor
      - The netlist holds one instance for each drawn unit. signoff's LVS is the LVS of record.
-     - The netlist of the first cut. The kit's KLayout LVS deck is run once outside CI and its
-       outcome recorded (layout part).
+     - The netlist of the first cut. The one run of the kit's KLayout LVS deck outside CI is in
+       ``doc/klayout_lvs.md``. It fails only on the kept dummies and on RE drawn as eight segments.
    * - S1
      - Setting each input port to its own open-port level puts the block's offset into the
        source as a differential DC voltage. Calibration then nulls the output with that voltage
