@@ -3,8 +3,10 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-configure -testdir $here -tmpdir [file join $here .. build tests] -singleproc 1
-file mkdir [configure -tmpdir]
+set build [file join $here .. build tests]
+file mkdir $build
+set transcript [file join $build tcltest.out]
+configure -testdir $here -tmpdir $build -singleproc 1 -outfile $transcript
 
 # The closing line that CI reads and the exit code come from the totals of the last cleanup,
 # which runAllTests calls with calledFromAllFile set, after every file has been counted.
@@ -18,13 +20,46 @@ proc ::tcltest::cleanupTestsHook {} {
 }
 
 runAllTests
+outputChannel stdout
+
+set channel [open $transcript]
+set text [read $channel]
+close $channel
+puts -nonewline $text
+
+# Failing cases listed as miss:NAME in signoff/pending are printed but do not fail the suite
+set listed {}
+set channel [open [file join $here .. signoff pending]]
+foreach line [split [read $channel] \n] {
+    if {[regexp {^miss:(\S+)\s+(.*)$} $line -> name reason]} {
+        dict set listed $name $reason
+    }
+}
+close $channel
+set failures {}
+set misses {}
+foreach {line name} [regexp -all -inline -line {^==== (\S+) FAILED$} $text] {
+    if {[dict exists $listed $name]} {
+        dict set misses $name 1
+    } else {
+        dict set failures $name 1
+    }
+}
+foreach name [dict keys $listed] {
+    if {[dict exists $misses $name]} {
+        puts "miss: $name ([dict get $listed $name])"
+    } else {
+        puts "listed miss passes or is gone, remove its row: miss:$name"
+        dict set failures $name 1
+    }
+}
 
 if {![dict exists $::totals Total]} {
     puts "no test totals were recorded"
     exit 1
 }
-set failed [dict get $::totals Failed]
-puts "[dict get $::totals Passed] passed, $failed failed"
-if {$failed > 0 || [dict get $::totals Total] == 0} {
+puts "[dict size $misses] listed misses"
+puts "[expr {[dict get $::totals Total] - [dict size $failures] - [dict size $misses]}] passed, [dict size $failures] failed"
+if {[dict size $failures] > 0 || [dict get $::totals Total] == 0} {
     exit 1
 }

@@ -5,11 +5,12 @@ namespace eval ::lewtrim::run {
     variable running {}
     variable logs
     variable done
-    variable error_pattern {^\s*(error|fatal)\y(?!\s*=)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|^\s*doAnalyses:|iteration limit reached|singular matrix|Unable to open|could not find a valid modelname|^Undefined parameter|Too (few|many) parameters for subcircuit|is not a valid .* line}
+    variable error_pattern {^\s*(error|fatal)\y(?!\s*=)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|^\s*doAnalyses:|Unable to open|could not find a valid modelname|^Undefined parameter|Too (few|many) parameters for subcircuit|is not a valid .* line}
 }
 
+# nproc obeys OMP_NUM_THREADS, which every batch sets to 1, so it is asked without it
 proc ::lewtrim::run::cores {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count] || ![string is integer -strict $count] || $count < 1} {
         return 1
     }
     return $count

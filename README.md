@@ -7,9 +7,18 @@ fully differential DC-coupled Darlington feedback amplifier with 100 ohm differe
 3.3 V supply. The block is laid out with Magic Tcl scripts and signed off over the corners and
 mismatch of its specification, `signoff/darlington_amp.limits.toml`.
 
+The tool is `bin/lewtrim`. Its first command characterises the device:
+
+    bin/lewtrim characterise            full sweep of npn13G2, writes char/tables and char/report.md
+    bin/lewtrim characterise --short    a few points, compared with the committed tables (run in CI)
+
+The sweep covers Nx, collector current, the HBT corners and three temperatures, and extracts the
+two-port noise parameters by the Z-parameter method. `char/report.md` gives the optimum collector
+current for each frequency.
+
 The block is at its first cut. The netlist is sized by hand, the layout is complete and the
-amplifier core goes through DRC, LVS and extraction. The sizing tool, the device
-characterisation, the offset trim and the other views are not built yet. `signoff/pending` lists
+amplifier core goes through DRC, LVS and extraction. The sizing tool, the offset
+trim and the other views are not built yet. `signoff/pending` lists
 every row of the specification that is not met or not built, with its reason, and
 `doc/darlington_amp.md` gives the figures of the current cut.
 
@@ -23,7 +32,7 @@ Run the tests:
 
     make setup test
 
-`make setup` installs the Debian packages the tool uses (Tcl 8.6, tcllib, make, rsync, patch). The
+`make setup` installs the Debian packages the tool uses (Tcl 8.6, tcllib, make, rsync, patch, gnuplot). The
 EDA tools (ngspice, Magic, KLayout, Netgen, xschem) and the kit under `$PDK_ROOT` come with the
 machine image, and `make setup` stops with a message if one is missing. Every package named in the
 requirements is served here, so no substitute is used.
@@ -45,6 +54,8 @@ failing item is on the pending list, which is the state while rows are still ope
 
 | folder | contents |
 | --- | --- |
+| `bin/`, `lib/lewtrim/` | the tool and its Tcl package |
+| `char/` | device tables, plots and report, made by `lewtrim characterise` |
 | `design/darlington_amp/` | the block's netlist |
 | `layout/` | Magic Tcl layout script and KLayout Python helpers |
 | `benches/` | ngspice testbenches that signoff runs |
