@@ -1,4 +1,5 @@
-* darlington_amp: differential Darlington feedback amplifier, first cut (hand-sized)
+* darlington_amp: differential Darlington feedback amplifier, written by lewtrim write
+* from design/darlington_amp/sizing.tcl
 .subckt darlington_amp inp inn outp outn vdd vss
 
 * bias reference, shared by both halves

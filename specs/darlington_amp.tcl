@@ -1,0 +1,28 @@
+# darlington_amp: structure and free variables of the sizing
+block darlington_amp
+limits signoff/darlington_amp.limits.toml
+ports {inp inn outp outn vdd vss}
+halves {p n}
+
+# Each variable: kind and range. Lengths and widths are in um.
+variables {
+    bias        {choice {self}}
+    q1.units    {integer 2 16}
+    q1.nx       {integer 1 10}
+    q2.units    {integer 2 16}
+    q2.nx       {integer 1 10}
+    mb.w        {real 10 400}
+    mb.ng       {integer 1 40}
+    re.w        {real 1 200}
+    re.l        {real 0.5 20}
+    re_bypass   {choice {none cap}}
+    rla.w       {real 1 40}
+    rla.l       {real 0.5 40}
+    rlb.w       {real 1 40}
+    rlb.l       {real 0.5 40}
+    diode       {choice {none npn}}
+    rf1.l       {real 0.5 20}
+    rf2.l       {real 0.5 20}
+    cb.w        {real 1.14 20}
+    cb.across   {choice {rf1 rf2}}
+}
