@@ -13,7 +13,8 @@ all: netlist layout
 setup:
 	bash .ci/install
 
-netlist: design/$(BLOCK)/$(BLOCK).spice
+netlist:
+	bin/lewtrim write design/$(BLOCK)/sizing.tcl --out $(BUILD)/design
 
 include layout/Makefile.inc
 
@@ -24,4 +25,4 @@ signoff: all
 	signoff run signoff/$(BLOCK).toml
 
 clean:
-	rm -rf $(BUILD)/layout $(BUILD)/runs $(BUILD)/tests
+	rm -rf $(BUILD)/layout $(BUILD)/runs $(BUILD)/tests $(BUILD)/design

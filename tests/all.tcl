@@ -5,7 +5,8 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set build [file join $here .. build tests]
 file mkdir $build
-set transcript [file join $build tcltest.out]
+set transcript [file join $here .. build tcltest.out]
+file delete $transcript
 configure -testdir $here -tmpdir $build -singleproc 1 -outfile $transcript
 
 # The closing line that CI reads and the exit code come from the totals of the last cleanup,

@@ -1,0 +1,301 @@
+# lewtrim check: operating point of a sizing result at every corner of its limits
+namespace eval ::lewtrim::check {
+    variable ports {inp inn outp outn vdd}
+}
+
+proc ::lewtrim::check {args} {
+    set path [file join $::lewtrim::run::root design darlington_amp sizing.tcl]
+    set jobs 0
+    set given 0
+    while {[llength $args] > 0} {
+        set args [lassign $args option]
+        switch -glob -- $option {
+            --jobs {
+                set args [lassign $args jobs]
+                if {![string is integer -strict $jobs] || $jobs < 1} {
+                    error "--jobs needs a count of at least 1, not '$jobs'"
+                }
+            }
+            -* {
+                error "unknown option '$option' (usage: lewtrim check ?RESULT? ?--jobs N?)"
+            }
+            default {
+                if {$given} {
+                    error "one sizing result at a time (usage: lewtrim check ?RESULT? ?--jobs N?)"
+                }
+                set path [file normalize $option]
+                set given 1
+            }
+        }
+    }
+
+    # Result, netlist and limits
+    set result [::lewtrim::result::sizing $path]
+    set block [dict get $result block]
+    set limits [file join $::lewtrim::run::root signoff $block.limits.toml]
+    set spec [::lewtrim::spec::read $limits]
+    set limit [::lewtrim::check::limit $spec]
+    set corners [::lewtrim::spec::corners $spec]
+
+    set netlist [::lewtrim::write::spice $result $path]
+    set devices [::lewtrim::check::devices $netlist]
+    set folder [::lewtrim::run::folder check netlist]
+    set netlist_path [file join $folder $block.spice]
+    ::lewtrim::run::write $netlist_path $netlist
+
+    # One operating point a corner
+    set runs {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        lappend runs [list [::lewtrim::run::folder check $name] \
+            [::lewtrim::check::deck $block $corner $netlist_path $devices]]
+    }
+    set logs [::lewtrim::run::batch $runs $jobs]
+
+    set vce {}
+    set levels {}
+    foreach corner $corners log $logs {
+        set name [dict get $corner name]
+        set reading [::lewtrim::check::readings $log $name $devices]
+        lappend vce {*}[dict get $reading vce]
+        dict set levels $name [dict get $reading levels]
+    }
+
+    # Report and verdict
+    set verdict [::lewtrim::check::verdict $vce $limit]
+    puts [::lewtrim::check::report $path $corners $devices $vce $levels]
+    puts "DAC codes 0, 32 and 63 not run: the block has no trim DAC yet"
+    if {![dict get $verdict pass]} {
+        lassign [dict get $verdict largest] device corner value
+        set lines [list [format "%d readings of VCE above the vce_max limit of %s V, the largest %.4f V on %s at %s:" \
+            [llength [dict get $verdict rejected]] $limit $value $device $corner]]
+        foreach reading [dict get $verdict rejected] {
+            lassign $reading device corner value
+            lappend lines [format "  %-10s at %-14s VCE %.4f V" $device $corner $value]
+        }
+        error [join $lines \n]
+    }
+    lassign [dict get $verdict largest] device corner value
+    puts [format "pass: largest VCE %.4f V on %s at %s, limit %s V" $value $device $corner $limit]
+}
+
+# Limit of the vce_max row
+proc ::lewtrim::check::limit {spec} {
+    set row [::lewtrim::spec::row $spec vce_max]
+    if {![dict exists $row max]} {
+        error "the vce_max row has no max"
+    }
+    set limit [dict get $row max]
+    if {![string is double -strict $limit]} {
+        error "the vce_max row's max is no number: $limit"
+    }
+    return $limit
+}
+
+# Every npn13G2 instance of a netlist as {name collector base emitter}
+proc ::lewtrim::check::devices {netlist} {
+    set devices {}
+    foreach line [split $netlist \n] {
+        if {[regexp -nocase {^\s*(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+npn13G2(\s|$)} $line -> name collector base emitter]} {
+            lappend devices [list $name $collector $base $emitter]
+        }
+    }
+    if {[llength $devices] == 0} {
+        error "the netlist holds no npn13G2"
+    }
+    return $devices
+}
+
+# Voltage of a net of the block, seen from the deck's top level
+proc ::lewtrim::check::probe {net} {
+    variable ports
+    set net [string tolower $net]
+    if {$net in $ports} {
+        return "v($net)"
+    }
+    if {$net in {vss 0}} {
+        return "0"
+    }
+    return "v(xdut.$net)"
+}
+
+proc ::lewtrim::check::vector {kind device} {
+    return "${kind}_[string tolower $device]"
+}
+
+proc ::lewtrim::check::output_stage {device} {
+    regexp -nocase {^XQ2} $device
+}
+
+# Operating point deck of one corner, with the ports set as in benches/dc.sp
+proc ::lewtrim::check::deck {block corner netlist_path devices} {
+    set lines [list "$block operating point at [dict get $corner name]" \
+        [::lewtrim::spec::models $corner] \
+        ".temp [dict get $corner temp]" \
+        ".param vdd=[dict get $corner vdd]" \
+        ".include $netlist_path" "" \
+        "Vsupply vdd 0 {vdd}" \
+        "Xdut inp inn outp outn vdd 0 $block" ""]
+
+    # The 50 ohm resistors start at 1 Tohm, so the first op sees open ports.
+    foreach index {1 2 3 4} port {inp inn outp outn} {
+        lappend lines "Vsource$index source$index 0 dc 0" "Rsource$index source$index $port 1e12"
+    }
+
+    lappend lines "" ".control" "set num_threads=1" "" \
+        "op" \
+        "let vcm_in_v = (v(inp) + v(inn)) / 2" \
+        "let vcm_out_v = (v(outp) + v(outn)) / 2" \
+        "print vcm_in_v vcm_out_v" ""
+    foreach index {1 2 3 4} level {vcm_in_v vcm_in_v vcm_out_v vcm_out_v} {
+        lappend lines "alter vsource$index dc = \$&$level" "alter rsource$index = 50"
+    }
+
+    lappend lines "" "op" \
+        "let idd_ma = -i(vsupply) * 1e3" \
+        "let i_inp_ua = -i(vsource1) * 1e6" \
+        "let i_inn_ua = -i(vsource2) * 1e6" \
+        "let i_outp_ua = -i(vsource3) * 1e6" \
+        "let i_outn_ua = -i(vsource4) * 1e6" \
+        "print idd_ma i_inp_ua i_inn_ua i_outp_ua i_outn_ua"
+    foreach device $devices {
+        lassign $device name collector base emitter
+        lappend lines "let [vector vce $name] = [probe $collector] - [probe $emitter]"
+        if {[output_stage $name]} {
+            lappend lines "let [vector vcb $name] = [probe $collector] - [probe $base]"
+        }
+        lappend lines "print [vector vce $name]"
+        if {[output_stage $name]} {
+            lappend lines "print [vector vcb $name]"
+        }
+    }
+    lappend lines ".endc" "" ".end"
+    return "[join $lines \n]\n"
+}
+
+proc ::lewtrim::check::number {values name corner} {
+    if {![dict exists $values $name]} {
+        error "no $name in the operating point at $corner"
+    }
+    set value [dict get $values $name]
+    if {![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
+        error "$name at $corner is no finite number: $value"
+    }
+    return $value
+}
+
+# Figures of one corner's log: vce as a list of {device corner vce}, vcb and levels as dicts
+proc ::lewtrim::check::readings {log corner devices} {
+    set values [::lewtrim::run::values $log "the operating point at $corner"]
+    set vce {}
+    set vcb {}
+    foreach device $devices {
+        set name [lindex $device 0]
+        lappend vce [list $name $corner [number $values [vector vce $name] $corner]]
+        if {[output_stage $name]} {
+            dict set vcb $name [number $values [vector vcb $name] $corner]
+        }
+    }
+    set levels {}
+    foreach name {vcm_in_v vcm_out_v idd_ma i_inp_ua i_inn_ua i_outp_ua i_outn_ua} {
+        dict set levels $name [number $values $name $corner]
+    }
+    dict set levels vcb $vcb
+    return [dict create vce $vce levels $levels]
+}
+
+# Verdict on a list of {device corner vce}: pass, the largest reading and the rejected ones
+proc ::lewtrim::check::verdict {readings limit} {
+    if {![string is double -strict $limit] || $limit != $limit} {
+        error "the VCE limit is no number: $limit"
+    }
+    if {[llength $readings] == 0} {
+        error "no VCE to judge"
+    }
+    set largest {}
+    set rejected {}
+    foreach reading $readings {
+        if {[llength $reading] != 3} {
+            error "a VCE reading is not {device corner vce}: $reading"
+        }
+        lassign $reading device corner value
+        if {![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
+            error "VCE of $device at $corner is no finite number: $value"
+        }
+        if {$largest eq "" || $value > [lindex $largest 2]} {
+            set largest $reading
+        }
+        if {$value > $limit} {
+            lappend rejected $reading
+        }
+    }
+    return [dict create pass [expr {[llength $rejected] == 0}] largest $largest rejected $rejected]
+}
+
+# Tables of VCE, VCB of Q2, port levels and supply current by corner
+proc ::lewtrim::check::report {path corners devices vce levels} {
+    set names {}
+    foreach corner $corners {
+        lappend names [dict get $corner name]
+    }
+    set header [format %-14s ""]
+    foreach name $names {
+        append header [format %14s $name]
+    }
+    set table {}
+    foreach reading $vce {
+        lassign $reading device corner value
+        dict set table $device $corner $value
+    }
+
+    set lines [list "operating point of $path, ports held at their open levels through 50 ohm" ""]
+    lappend lines "VCE of every npn13G2 (V)" $header
+    foreach device $devices {
+        set name [lindex $device 0]
+        set line [format %-14s $name]
+        foreach corner $names {
+            append line [format %14.4f [dict get $table $name $corner]]
+        }
+        lappend lines $line
+    }
+
+    lappend lines "" "VCB of Q2 (V)" $header
+    foreach device $devices {
+        set name [lindex $device 0]
+        if {![output_stage $name]} continue
+        set line [format %-14s $name]
+        foreach corner $names {
+            append line [format %14.4f [dict get $levels $corner vcb $name]]
+        }
+        lappend lines $line
+    }
+
+    lappend lines "" "ports and supply" $header
+    foreach {key label} {vcm_in_v "input cm, V" vcm_out_v "output cm, V" idd_ma "supply, mA" \
+            i_inp_ua "inp, uA" i_inn_ua "inn, uA" i_outp_ua "outp, uA" i_outn_ua "outn, uA"} {
+        set line [format %-14s $label]
+        foreach corner $names {
+            append line [format %14.4f [dict get $levels $corner $key]]
+        }
+        lappend lines $line
+    }
+
+    # Common-mode ranges
+    lappend lines ""
+    foreach {key label} {vcm_in_v "input common mode" vcm_out_v "output common mode"} {
+        set low {}
+        set high {}
+        foreach corner $names {
+            set value [dict get $levels $corner $key]
+            if {$low eq "" || $value < [lindex $low 1]} {
+                set low [list $corner $value]
+            }
+            if {$high eq "" || $value > [lindex $high 1]} {
+                set high [list $corner $value]
+            }
+        }
+        lappend lines [format "%s %.4f V at %s to %.4f V at %s" $label \
+            [lindex $low 1] [lindex $low 0] [lindex $high 1] [lindex $high 0]]
+    }
+    return [join $lines \n]
+}
