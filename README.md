@@ -16,8 +16,17 @@ The sweep covers Nx, collector current, the HBT corners and three temperatures, 
 two-port noise parameters by the Z-parameter method. `char/report.md` gives the optimum collector
 current for each frequency.
 
+A sizing result (`design/darlington_amp/sizing.tcl`) holds every device size of the block. The
+other commands work on it:
+
+    bin/lewtrim write [RESULT] [--out DIR]    netlist, xschem schematic and symbol of the result
+    bin/lewtrim check [RESULT]                operating point at every corner, rejects any VCE above 1.4 V
+
+`make netlist` writes the views into `build/design`, and sign-off holds the committed copies in
+`design/darlington_amp/` equal to them. The Magic layout reads the written netlist.
+
 The block is at its first cut. The netlist is sized by hand, the layout is complete and the
-amplifier core goes through DRC, LVS and extraction. The sizing tool, the offset
+amplifier core goes through DRC, LVS and extraction. The sizing search, the offset
 trim and the other views are not built yet. `signoff/pending` lists
 every row of the specification that is not met or not built, with its reason, and
 `doc/darlington_amp.md` gives the figures of the current cut.

@@ -3,7 +3,8 @@
 `darlington_amp` is a fully differential, DC-coupled Darlington feedback amplifier for a 3.3 V
 supply and 100 ohm differential ports. It is made of two identical halves that share only the bias
 reference, so the pair is pseudo-differential. This page describes the first cut, which is sized by
-hand. The sizer, the offset trim and the remaining views come later, and every row of the
+hand in `design/darlington_amp/sizing.tcl`. `lewtrim write` turns that result into the netlist,
+schematic and symbol, and the layout script reads the netlist. The sizer, the offset trim and the remaining views come later, and every row of the
 specification that this cut does not meet stands in `signoff/pending`.
 
 ## Circuit
@@ -87,8 +88,17 @@ the LEF check passed in that run, and its verdict was SIGNOFF OPEN.
 | phase imbalance at 10 GHz, deg (stretch) | at most 3 | 0.14 | 0.07 | 0.25 | 0.12 | 0.30 | 0.03 | 0.19 |
 | largest port DC current, uA (own row) | at most 10 | 0.26 | 0.18 | 0.23 | 0.17 | 0.31 | 0.26 | 0.22 |
 
-Flatness, Sdd22, supply current and VCE are met at every corner. Sdd21 is short at every corner and
-Sdd11 is met only at fast_cold, both worst at slow_hot. The review found the same trade for the
+The noise bench came later. In `signoff run` on commit 43cc1df, on 2026-12-23, the differential
+noise figure at 5 GHz from a 100 ohm source was as follows, with the limit at most 5 dB.
+
+| figure | typical | typical_cold | typical_hot | slow_cold | slow_hot | fast_cold | fast_hot |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| NF at 5 GHz, dB | 3.83 | 3.12 | 4.85 | 3.54 | 5.30 | 2.72 | 4.42 |
+
+Flatness, Sdd22, supply current and VCE are met at every corner. Sdd21 is short at every corner,
+Sdd11 is met only at fast_cold, and NF misses only at slow_hot, all three worst at slow_hot. The
+review traced the slow_hot noise to Q1's base resistance, so Q1's size and current are to be set
+from the noise row first. The review found the same trade for the
 first estimate: at slow_hot the 10 GHz gain follows the transit time, and more current buys little
 of it. Closing these two rows is the work of the sizer search.
 
@@ -97,7 +107,7 @@ would bring slow_cold to about 1.37 V. The sizer's VCE check at codes 0, 32 and 
 
 ## Not built yet
 
-The noise, offset, calibration, p1db, scikit-rf, sizer and Verilog-A benches do not exist yet, so
-those rows are not measured, and mismatch was not simulated. The faults of the specification are
+The offset, calibration, p1db, scikit-rf, sizer and Verilog-A benches do not exist yet, so those
+rows are not measured, and mismatch was not simulated. The faults of the specification are
 not planted. The current density in the wide load resistors (about 1.2 mA per um of width in RLA)
 was not checked against the kit's rating, which was not available here in text form.
