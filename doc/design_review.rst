@@ -24,8 +24,8 @@ Rows S1 and S2 come from a second reading of the plan, in which nothing was simu
      - The load is split so that RLB's drop sets Q2's VCE. It is sized for slow_cold and
        typical_cold, with Q2's VCB kept at or above zero at fast_hot. A diode-connected
        npn13G2 in series with RLB, whose drop tracks VBE, is the alternative the sizer weighs.
-     - The dc bench's ``vce_max_v`` at all 7 corners. Later, ``lewtrim check`` at codes 0, 32
-       and 63 with a case at 1.41 V that must be rejected (sizer part).
+     - The dc bench's ``vce_max_v`` at all 7 corners, and ``lewtrim check`` with its cases at
+       1.41 V (rejected) and 1.39 V (accepted). The DAC codes 0, 32 and 63 come with the trim DAC.
    * - R2
      - The self-biased half draws (VDD - V(t))/RLA, 1.2 times more at fast_hot than at typical.
        The first estimate draws 30.0 mA at fast_hot and gives 13.7 dB least Sdd21, +/-2.1 dB
@@ -94,7 +94,8 @@ Rows S1 and S2 come from a second reading of the plan, in which nothing was simu
        1 mA, 4.2 dB for Nx=10 at 3 mA.
      - serious
      - Q1's size and current are set from the noise row at slow_hot before the gain study.
-     - The noise bench at slow_hot (sizer part).
+     - The noise bench at every corner. It reads 5.30 dB at slow_hot on the first cut, which is
+       listed as a miss of ``nf_5ghz`` until the sizer sets Q1 from that row.
    * - R10
      - The kit's KLayout LVS deck merges equal npn13G2 into ``m`` and keeps dummies. A
        schematic Q1 drawn as one instance gets one mismatch draw against two in the layout.
