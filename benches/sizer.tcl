@@ -1,0 +1,145 @@
+# Equation model of lewtrim predict against ngspice on the extracted netlist
+set root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+lappend auto_path [file join $root lib]
+package require lewtrim
+if {![info exists ::env(PDK_ROOT)]} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
+
+namespace eval ::sizer {}
+
+proc ::sizer::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+# A bench deck without its title line and .end, with lines added before its last .endc
+proc ::sizer::body {path extra} {
+    set lines [lrange [split [::lewtrim::run::read_file $path] \n] 1 end]
+    set end [lsearch -regexp $lines {^\s*\.end\s*$}]
+    if {$end >= 0} {
+        set lines [lrange $lines 0 [expr {$end - 1}]]
+    }
+    set close [lindex [lsearch -all -regexp $lines {^\s*\.endc\s*$}] end]
+    if {$close eq ""} {
+        error "$path has no .endc"
+    }
+    return [join [concat [lrange $lines 0 [expr {$close - 1}]] $extra [lrange $lines $close end]] \n]
+}
+
+# One ngspice run of the header, the netlist and a bench body in a folder of its own
+proc ::sizer::simulate {name header netlist body} {
+    set folder [file join [setting SIGNOFF_DIR] $name]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [::lewtrim::run::spiceinit] $folder
+    set deck [join [list "* sizer: $name" ".include \"$header\"" ".include \"$netlist\"" $body ".end" ""] \n]
+    return [list $folder [lindex [::lewtrim::run::batch [list [list $folder $deck]] 1] 0]]
+}
+
+# The vector of a raw file that ngspice may have written under its type, as v(name)
+proc ::sizer::vector {vectors name path} {
+    foreach key [dict keys $vectors] {
+        if {[regexp "^(\\w\\()?[string tolower $name]\\)?\$" $key]} {
+            return [lmap value [dict get $vectors $key] {lindex $value 0}]
+        }
+    }
+    error "$path holds no vector $name"
+}
+
+# Largest |predicted - simulated| over the simulated points; every point must be predicted
+proc ::sizer::largest_error {predicted simulated} {
+    if {[dict size $simulated] == 0} {
+        error "no simulated points to compare"
+    }
+    set largest 0.0
+    dict for {ghz value} $simulated {
+        set found ""
+        dict for {point prediction} $predicted {
+            if {abs($point - $ghz) < 1e-6} {
+                set found $prediction
+            }
+        }
+        if {$found eq ""} {
+            error "no prediction at $ghz GHz"
+        }
+        set largest [expr {max($largest, abs($found - $value))}]
+    }
+    return $largest
+}
+
+# Predicted curve of one figure from the lines of lewtrim predict, keyed by GHz
+proc ::sizer::predicted {values figure} {
+    set result {}
+    dict for {name value} $values {
+        if {[regexp "^${figure}_db_(\\d+(?:p\\d+)?)ghz\$" $name -> text]} {
+            dict set result [string map {p .} $text] $value
+        }
+    }
+    if {[dict size $result] == 0} {
+        error "lewtrim predict printed no $figure"
+    }
+    return $result
+}
+
+proc ::sizer::main {} {
+    variable ::root
+    set header [setting SIGNOFF_HEADER]
+    set netlist [setting SIGNOFF_NETLIST]
+    set corner [setting SIGNOFF_CORNER]
+    set folder [setting SIGNOFF_DIR]
+
+    # Model
+    set command [list tclsh [file join $root bin lewtrim] predict --corner $corner --parasitics $netlist --step 0.1]
+    if {[catch {exec {*}$command 2>@1} log]} {
+        error "lewtrim predict failed: [lindex [split $log \n] end]"
+    }
+    ::lewtrim::run::write [file join $folder predict.log] $log
+    set prediction [::lewtrim::run::values $log "the output of lewtrim predict"]
+
+    # S-parameters
+    set extra {
+        "let sizer_sdd21_db = db(sdd21)"
+        "let sizer_sdd11_db = db(sdd11)"
+        "set filetype=ascii"
+        "write sizer_sp.raw sizer_sdd21_db sizer_sdd11_db"
+    }
+    lassign [simulate sp $header $netlist [body [file join $root benches sp.sp] $extra]] sp_folder
+    set raw [file join $sp_folder sizer_sp.raw]
+    set vectors [::lewtrim::run::raw $raw]
+    set frequencies [vector $vectors frequency $raw]
+    foreach figure {sdd21 sdd11} {
+        set simulated {}
+        foreach frequency $frequencies value [vector $vectors sizer_${figure}_db $raw] {
+            dict set simulated [expr {round($frequency / 1e8) / 10.0}] $value
+        }
+        set error($figure) [largest_error [predicted $prediction $figure] $simulated]
+    }
+    puts [format "gain_error_db = %.4f" $error(sdd21)]
+    puts [format "sdd11_error_db = %.4f" $error(sdd11)]
+
+    # Noise figure, once its bench exists
+    set noise_bench [file join $root benches noise.sp]
+    if {![file exists $noise_bench]} {
+        puts stderr "sizer: benches/noise.sp does not exist yet, so nf_error_db is not computed"
+        return
+    }
+    lassign [simulate noise $header $netlist [body $noise_bench {}]] noise_folder noise_log
+    set simulated [::lewtrim::run::values $noise_log $noise_folder]
+    foreach {name values where} [list nf_5ghz_db $simulated "the noise bench" nf_5ghz_db $prediction "lewtrim predict"] {
+        if {![dict exists $values $name]} {
+            error "$where printed no $name"
+        }
+    }
+    puts [format "nf_error_db = %.4f" [expr {abs([dict get $prediction nf_5ghz_db] - [dict get $simulated nf_5ghz_db])}]]
+}
+
+# The tests source this file for its procedures
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {::sizer::main} message]} {
+        puts stderr "sizer: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,994 @@
+# Equation model of the darlington_amp half circuit: bias, S-parameters and noise figure
+package require math::complexnumbers
+
+namespace eval ::lewtrim::model {
+    namespace path ::math::complexnumbers
+    variable boltzmann 1.380649e-23
+    variable charge 1.602176634e-19
+    variable reference_kelvin 290.0
+    variable port_ohm 50.0
+    variable half_nets {in t f b2 e2 out}
+}
+
+# Kit model files
+
+proc ::lewtrim::model::models_folder {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+}
+
+proc ::lewtrim::model::file_lines {path} {
+    if {![file readable $path]} {
+        error "missing model file: $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    return $lines
+}
+
+proc ::lewtrim::model::pairs {line} {
+    set result {}
+    foreach {match name value} [regexp -all -inline {([A-Za-z_]\w*)\s*=\s*('[^']*'|[^\s']+)} $line] {
+        # The closing parenthesis of a .model statement sticks to its last value
+        while {[regexp -all {\)} $value] > [regexp -all {\(} $value]} {
+            set value [string range $value 0 end-1]
+        }
+        dict set result [string tolower $name] [string trim $value ']
+    }
+    return $result
+}
+
+# The .param lines of one .LIB section of a corner file
+proc ::lewtrim::model::section_params {path section} {
+    set inside 0
+    set found 0
+    set result {}
+    foreach line [file_lines $path] {
+        if {[regexp -nocase "^\\s*\\.lib\\s+$section\\s*$" $line]} {
+            set inside 1
+            set found 1
+            continue
+        }
+        if {$inside && [regexp -nocase {^\s*\.endl} $line]} {
+            break
+        }
+        if {$inside && [regexp -nocase {^\s*\.param\s} $line]} {
+            set result [dict merge $result [pairs $line]]
+        }
+    }
+    if {!$found} {
+        error "no section $section in $path"
+    }
+    return $result
+}
+
+# Parameters of the .param and .model statements from the line that matches start to the one that
+# matches stop. Element lines and their continuations are left out, because an element's own
+# assignments (L=leff on the resistor) would shadow the parameters of the same name.
+proc ::lewtrim::model::card_params {path start stop} {
+    set inside 0
+    set kind ""
+    set result {}
+    foreach line [file_lines $path] {
+        if {!$inside} {
+            if {![regexp -nocase $start $line]} {
+                continue
+            }
+            set inside 1
+        } elseif {[regexp -nocase $stop $line]} {
+            break
+        }
+        if {[regexp -nocase {^\s*\.(param|model)\s} $line]} {
+            set kind statement
+        } elseif {![regexp {^\s*\+} $line]} {
+            set kind ""
+        }
+        if {$kind ne ""} {
+            set result [dict merge $result [pairs [regsub -nocase {^\s*\.model\s+\S+\s+\S+} $line ""]]]
+        }
+    }
+    if {!$inside} {
+        error "no match for '$start' in $path"
+    }
+    return $result
+}
+
+# Value of a SPICE parameter expression, whose names are looked up in scope as expressions in turn
+proc ::lewtrim::model::evaluate {text scope {depth 0}} {
+    if {$depth > 20} {
+        error "parameter expression nests too deep: $text"
+    }
+    set rest [string trim $text " '"]
+    set expression ""
+    while {$rest ne ""} {
+        if {[regexp {^\s+} $rest match]} {
+        } elseif {[regexp -nocase {^((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?(?![\w.])} $rest match]} {
+            append expression "([::lewtrim::result::number $match])"
+        } elseif {[regexp {^[A-Za-z_]\w*} $rest match]} {
+            set name [string tolower $match]
+            if {![dict exists $scope $name]} {
+                error "unknown parameter $match in '$text'"
+            }
+            append expression "([evaluate [dict get $scope $name] $scope [expr {$depth + 1}]])"
+        } elseif {[regexp {^(\*\*|[-+*/()<>])} $rest match]} {
+            append expression $match
+        } else {
+            error "unparsed parameter expression '$text'"
+        }
+        set rest [string range $rest [string length $match] end]
+    }
+    if {[catch {expr "double($expression)"} value]} {
+        error "cannot evaluate '$text': $value"
+    }
+    return $value
+}
+
+# Kit values of one corner: rppd, cap_cmim and the npn13G2 card
+proc ::lewtrim::model::kit {corner} {
+    set folder [models_folder]
+    set res [section_params [file join $folder cornerRES.lib] res_[dict get $corner res]]
+    set rppd [card_params [file join $folder resistors_mod.lib] {^\s*\.subckt\s+rppd\s} {^\s*\.ends}]
+    set cap [section_params [file join $folder cornerCAP.lib] cap_[dict get $corner cap]]
+    set cmim [card_params [file join $folder capacitors_mod.lib] {^\s*\.model\s+cmim_core\s} {^\s*$}]
+    set hbt_path [file join $folder sg13g2_hbt_mod.lib]
+    set hbt [section_params [file join $folder cornerHBT.lib] hbt_[dict get $corner hbt]]
+    set npn [card_params $hbt_path {^\s*\.subckt\s+npn13G2\s} {^\s*\.ends}]
+
+    # The substrate capacitance is an element of the subcircuit, not a model parameter
+    set substrate ""
+    set inside 0
+    foreach line [file_lines $hbt_path] {
+        if {[regexp -nocase {^\s*\.subckt\s+npn13G2\s} $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\s*Csub\s+\S+\s+\S+\s+C\s*=\s*'([^']*)'} $line -> substrate]} {
+            break
+        }
+    }
+    if {$substrate eq ""} {
+        error "no substrate capacitance Csub in $hbt_path"
+    }
+    dict set npn csub_farad $substrate
+
+    return [dict create rppd [dict merge $res $rppd] cmim [dict merge $cap $cmim] npn [dict merge $hbt $npn] \
+        temp [dict get $corner temp]]
+}
+
+# Resistance of an rppd and the capacitance at each of its ends, by the kit's own expressions.
+# r3_cmc widens the body once more by the card's xw, which ngspice reads in micrometres, and adds
+# the end resistance rc at each end.
+proc ::lewtrim::model::rppd {kit size} {
+    set scope [dict get $kit rppd]
+    dict set scope w [::lewtrim::result::number [dict get $size w]]
+    dict set scope l [::lewtrim::result::number [dict get $size l]]
+    if {[dict exists $size b]} {
+        dict set scope b [dict get $size b]
+    }
+    set leff [evaluate leff $scope]
+    set weff [expr {[evaluate weff $scope] + [evaluate xw $scope] * 1e-6}]
+    set body [expr {[evaluate rsh $scope] * $leff / $weff}]
+    set end [evaluate rc $scope]
+
+    set delta [expr {[dict get $kit temp] - [tnom $scope]}]
+    set body [expr {$body * (1 + [evaluate tc1 $scope] * $delta + [evaluate tc2 $scope] * $delta ** 2)}]
+    set end [expr {$end * (1 + [evaluate tc1rc $scope] * $delta)}]
+
+    set farad [expr {[evaluate ca $scope] * [evaluate a $scope] * 1e12 + [evaluate cp $scope] * [evaluate p $scope] * 1e6}]
+    return [dict create ohm [expr {$body + 2 * $end}] farad_end $farad]
+}
+
+# CMC models take 27 C as nominal when the card names none
+proc ::lewtrim::model::tnom {scope} {
+    if {[dict exists $scope tnom]} {
+        return [evaluate tnom $scope]
+    }
+    return 27.0
+}
+
+# cap_cmim: area and perimeter terms with l and w in micrometres
+proc ::lewtrim::model::cmim {kit size} {
+    set scope [dict get $kit cmim]
+    set l [expr {[::lewtrim::result::number [dict get $size l]] * 1e6}]
+    set w [expr {[::lewtrim::result::number [dict get $size w]] * 1e6}]
+    set farad [expr {[evaluate cj $scope] * $l * $w + [evaluate cjsw $scope] * 2 * ($l + $w)}]
+    set delta [expr {[dict get $kit temp] - [tnom $scope]}]
+    return [expr {$farad * (1 + [evaluate tc1 $scope] * $delta + [evaluate tc2 $scope] * $delta ** 2)}]
+}
+
+# npn13G2 card values of one unit of a given Nx
+proc ::lewtrim::model::npn_card {kit nx} {
+    set scope [dict get $kit npn]
+    dict set scope nx $nx
+    dict set scope selft 1
+    set result {}
+    foreach name {nf ikf vef cjc pc mc cjep cbco cjcp ps ms re rcx rth} {
+        dict set result $name [evaluate $name $scope]
+    }
+    dict set result csub [evaluate [dict get $scope csub_farad] $scope]
+    return $result
+}
+
+# Device tables
+
+# Rows of one temperature, grouped by Nx: {nx {{current vbe beta ft rb} ...}} by rising current
+proc ::lewtrim::model::device_table {path temp} {
+    set rows [::lewtrim::characterisation::read_table $path]
+    set grid {}
+    foreach row $rows {
+        if {[dict get $row temp_c] != $temp} {
+            continue
+        }
+        set nx [expr {int([dict get $row nx])}]
+        set current [expr {[dict get $row ic_per_emitter_ma] * 1e-3}]
+        dict set grid $nx $current [list $current [dict get $row vbe_v] [dict get $row beta] \
+            [expr {[dict get $row ft_ghz] * 1e9}] [dict get $row rb_ohm]]
+    }
+    if {[dict size $grid] == 0} {
+        error "table $path has no rows at $temp C"
+    }
+    set result {}
+    foreach nx [lsort -integer [dict keys $grid]] {
+        set points [lsort -real -index 0 [dict values [dict get $grid $nx]]]
+        if {[llength $points] < 2} {
+            error "table $path has fewer than two currents for Nx=$nx at $temp C"
+        }
+        dict set result $nx $points
+    }
+    return $result
+}
+
+# Values at one Nx of the table, linear in the logarithm of the current per emitter
+proc ::lewtrim::model::along_current {points current} {
+    set first [lindex $points 0 0]
+    set last [lindex $points end 0]
+    if {$current < $first * 0.999 || $current > $last * 1.001} {
+        error [format "current per emitter %.4g mA is outside the table (%.4g to %.4g mA)" \
+            [expr {$current * 1e3}] [expr {$first * 1e3}] [expr {$last * 1e3}]]
+    }
+    for {set i 0} {$i < [llength $points] - 2} {incr i} {
+        if {$current <= [lindex $points [expr {$i + 1}] 0]} {
+            break
+        }
+    }
+    set lower [lindex $points $i]
+    set upper [lindex $points [expr {$i + 1}]]
+    set weight [expr {log($current / [lindex $lower 0]) / log([lindex $upper 0] / [lindex $lower 0])}]
+    set result {}
+    foreach name {vbe beta ft rb} low [lrange $lower 1 end] high [lrange $upper 1 end] {
+        dict set result $name [expr {$low + $weight * ($high - $low)}]
+    }
+    return $result
+}
+
+# One unit of Nx at a collector current, between grid Nx linear in Nx. The base resistance falls
+# as 1/Nx, so rb times Nx is what is interpolated.
+proc ::lewtrim::model::unit {table nx collector_current} {
+    set current [expr {$collector_current / $nx}]
+    set grid [dict keys $table]
+    if {$nx < [lindex $grid 0] || $nx > [lindex $grid end]} {
+        error "Nx=$nx is outside the table (Nx [lindex $grid 0] to [lindex $grid end])"
+    }
+    set lower [lindex $grid 0]
+    set upper [lindex $grid end]
+    foreach point $grid {
+        if {$point <= $nx} {
+            set lower $point
+        }
+    }
+    foreach point [lreverse $grid] {
+        if {$point >= $nx} {
+            set upper $point
+        }
+    }
+    set low [along_current [dict get $table $lower] $current]
+    set high [along_current [dict get $table $upper] $current]
+    set weight [expr {$upper == $lower ? 0.0 : double($nx - $lower) / ($upper - $lower)}]
+    set result {}
+    foreach name {vbe beta ft} {
+        dict set result $name [expr {[dict get $low $name] + $weight * ([dict get $high $name] - [dict get $low $name])}]
+    }
+    set rb_low [expr {[dict get $low rb] * $lower}]
+    set rb_high [expr {[dict get $high rb] * $upper}]
+    dict set result rb [expr {($rb_low + $weight * ($rb_high - $rb_low)) / $nx}]
+    return $result
+}
+
+# Bias
+
+# Sink current against its drain voltage, from a dc sweep of the reference and one sink
+proc ::lewtrim::model::sink_sweep {result corner name} {
+    set vdd [dict get $corner vdd]
+    set deck [sink_deck $result $corner [join [list \
+        "Vdrain drain 0 dc 0" \
+        ".control" \
+        "set num_threads=1" \
+        "set filetype=ascii" \
+        "dc vdrain 0 $vdd 0.01" \
+        "let drain_volts = v(drain)" \
+        "let sink_amps = -i(vdrain)" \
+        "write sweep.raw drain_volts sink_amps" \
+        ".endc"] \n]]
+    set folder [::lewtrim::run::folder predict ${name}_sink_sweep]
+    ::lewtrim::run::batch [list [list $folder $deck]] 1
+    set vectors [::lewtrim::run::raw [file join $folder sweep.raw]]
+
+    # ngspice writes a vector made by let under its type, as v(drain_volts) or i(sink_amps)
+    set columns {}
+    foreach key {drain_volts sink_amps} {
+        foreach name [dict keys $vectors] {
+            if {[regexp "^(\\w\\()?$key\\)?\$" $name]} {
+                dict set columns $key [dict get $vectors $name]
+            }
+        }
+        if {![dict exists $columns $key]} {
+            error "the sink sweep in $folder wrote no $key"
+        }
+    }
+    return [lmap volts [dict get $columns drain_volts] amps [dict get $columns sink_amps] {list $volts $amps}]
+}
+
+proc ::lewtrim::model::sink_current {sweep volts} {
+    if {$volts <= [lindex $sweep 0 0] || $volts >= [lindex $sweep end 0]} {
+        error [format "sink drain at %.3f V is outside its sweep" $volts]
+    }
+    foreach point $sweep {
+        if {[lindex $point 0] >= $volts} {
+            lassign $point high_volts high_amps
+            break
+        }
+        lassign $point low_volts low_amps
+    }
+    return [expr {$low_amps + ($high_amps - $low_amps) * ($volts - $low_volts) / ($high_volts - $low_volts)}]
+}
+
+# Small-signal figures of the sink at its drain voltage. The drain is fed through a noiseless
+# 50 ohm from a source that makes up the drop, and the gate line is held at AC ground, as the
+# differential mode holds it.
+proc ::lewtrim::model::sink_small_signal {result corner name volts amps} {
+    set feed 50.0
+    set deck [sink_deck $result $corner [join [list \
+        "Vfeed feed 0 dc [expr {$volts + $amps * $feed}] ac 1" \
+        "Rfeed feed drain $feed noisy=0" \
+        "Cgate nbias 0 1" \
+        ".control" \
+        "set num_threads=1" \
+        "set numdgt=12" \
+        "op" \
+        "let sink_drain_v = v(drain)" \
+        "print sink_drain_v" \
+        "ac lin 1 5e9 5e9" \
+        "let sink_h_real = real(v(drain))" \
+        "let sink_h_imag = imag(v(drain))" \
+        "print sink_h_real sink_h_imag" \
+        "noise v(drain) vfeed lin 1 5e9 5e9" \
+        "setplot noise1" \
+        "let sink_onoise = onoise_spectrum" \
+        "print sink_onoise" \
+        ".endc"] \n]]
+    set folder [::lewtrim::run::folder predict ${name}_sink]
+    set values [::lewtrim::run::values [lindex [::lewtrim::run::batch [list [list $folder $deck]] 1] 0] $folder]
+    foreach key {sink_h_real sink_h_imag sink_onoise} {
+        if {![dict exists $values $key]} {
+            error "the sink run in $folder printed no $key"
+        }
+    }
+    set h [complex [dict get $values sink_h_real] [dict get $values sink_h_imag]]
+    set node [* [complex $feed 0.0] $h]
+    set admittance [/ [- [complex 1.0 0.0] $h] $node]
+    set omega [expr {2 * acos(-1) * 5e9}]
+    return [dict create siemens [real $admittance] farad [expr {[imag $admittance] / $omega}] \
+        psd [expr {[dict get $values sink_onoise] ** 2 / [mod $node] ** 2}]]
+}
+
+proc ::lewtrim::model::sink_deck {result corner lines} {
+    set rref [dict get $result rref]
+    set mref [dict get $result mref]
+    set mb [dict get $result mb]
+    return [join [list "* bias reference and one sink" [::lewtrim::spec::models $corner] \
+        ".temp [dict get $corner temp]" \
+        "Vsupply vdd 0 dc [dict get $corner vdd]" \
+        "XRREF vdd nbias 0 rppd w=[dict get $rref w] l=[dict get $rref l] b=0 m=1" \
+        "XMREF nbias nbias 0 0 sg13_hv_nmos w=[dict get $mref w] l=[dict get $mref l] ng=[dict get $mref ng] m=1" \
+        "XMB drain nbias 0 0 sg13_hv_nmos w=[dict get $mb w] l=[dict get $mb l] ng=[dict get $mb ng] m=1" \
+        $lines ".end" ""] \n]
+}
+
+# Left-over voltage of the loop from the input through both base-emitter junctions and RE, with
+# the working values taken from and left in the caller
+proc ::lewtrim::model::loop_excess {} {
+    upvar 1 tables tables nx2 nx2 units2 units2 ic1 ic1 ib1 ib1 ic2 ic2 device1 device1 device2 device2 \
+        ib2 ib2 tap tap input input excess excess vdd vdd rla rla rf rf re re
+    set device2 [unit $tables $nx2 [expr {$ic2 / $units2}]]
+    set ib2 [expr {$ic2 / [dict get $device2 beta]}]
+    set tap [expr {$vdd - $rla * ($ic1 + $ib1 + $ic2)}]
+    set input [expr {$tap - $ib1 * $rf}]
+    set excess [expr {$input - [dict get $device1 vbe] - [dict get $device2 vbe] - $re * ($ic2 + $ib2)}]
+    return $excess
+}
+
+# Smallest and largest total current of a unit of one emitter in the table
+proc ::lewtrim::model::current_range {tables} {
+    set least 0.0
+    set most Inf
+    dict for {nx points} $tables {
+        set least [expr {max($least, [lindex $points 0 0])}]
+        set most [expr {min($most, [lindex $points end 0])}]
+    }
+    return [list $least $most]
+}
+
+# Operating point of the self-biased half with the ports open. Q1's emitter carries the sink
+# current and Q2's base current; the tap sits at VBE1 + VBE2 + RE IE2 plus the drop of Q1's base
+# current in the feedback resistors; RLA carries both collector currents and that base current.
+proc ::lewtrim::model::bias {result corner kit tables sweep} {
+    set vdd [dict get $corner vdd]
+    set rla [dict get [rppd $kit [dict get $result rla]] ohm]
+    set rlb [dict get [rppd $kit [dict get $result rlb]] ohm]
+    set rf [expr {[dict get [rppd $kit [dict get $result rf1]] ohm] + [dict get [rppd $kit [dict get $result rf2]] ohm]}]
+    set re [dict get [rppd $kit [dict get $result re]] ohm]
+    set units1 [dict get $result q1 units]
+    set units2 [dict get $result q2 units]
+    set nx1 [dict get $result q1 nx]
+    set nx2 [dict get $result q2 nx]
+
+    lassign [current_range $tables] least most
+    set low_bound [expr {$units2 * $nx2 * $least}]
+    set high_bound [expr {min($units2 * $nx2 * $most, $vdd / $rla)}]
+    set ic1 [sink_current $sweep [expr {$vdd / 4}]]
+    for {set outer 0} {$outer < 100} {incr outer} {
+        set device1 [unit $tables $nx1 [expr {$ic1 / $units1}]]
+        set ib1 [expr {$ic1 / [dict get $device1 beta]}]
+
+        # Q2's current meets the loop around the tap, which falls as that current rises
+        set low $low_bound
+        set high $high_bound
+        foreach {ic2 wanted} [list $low_bound 1 $high_bound -1] {
+            if {[loop_excess] * $wanted < 0} {
+                error [format "Q2's current lies outside %.3g to %.3g mA, where the table ends" \
+                    [expr {$low_bound * 1e3}] [expr {$high_bound * 1e3}]]
+            }
+        }
+        for {set step 0} {$step < 60} {incr step} {
+            set ic2 [expr {sqrt($low * $high)}]
+            if {[loop_excess] > 0} {
+                set low $ic2
+            } else {
+                set high $ic2
+            }
+        }
+        set base2 [expr {$input - [dict get $device1 vbe]}]
+        set next [expr {([sink_current $sweep $base2] + $ib2) / (1 + 1.0 / [dict get $device1 beta])}]
+        set change [expr {abs($next / $ic1 - 1)}]
+        set ic1 $next
+        if {$change < 1e-7} {
+            break
+        }
+    }
+    if {$change >= 1e-7} {
+        error "the bias did not settle in $outer steps"
+    }
+    if {abs($excess) > 1e-6} {
+        error [format "the bias loop is left %.3g V off" $excess]
+    }
+    return [dict create ic1 $ic1 ib1 $ib1 ic2 $ic2 ib2 $ib2 tap $tap input $input base2 $base2 \
+        emitter2 [expr {$re * ($ic2 + $ib2)}] output [expr {$tap - $rlb * $ic2}] \
+        sink [sink_current $sweep $base2] supply [expr {$ic1 + $ib1 + $ic2}] \
+        device1 $device1 device2 $device2]
+}
+
+# Small-signal values
+
+proc ::lewtrim::model::junction {zero reverse potential grading} {
+    return [expr {$zero / (1 + max($reverse, -0.5 * $potential) / $potential) ** $grading}]
+}
+
+# Hybrid-pi values of a stage of repeated units. gm is IC over n VT at the junction temperature,
+# which self-heating raises by rth times the dissipation, times the fall of the transfer current
+# above the knee current ikf (VBIC's qb with nkf of 0.5). The junction capacitances come from the
+# card: cjc at the internal base, cjep (the extrinsic base-collector junction) and the overlap cbco
+# at the external base. C_pi is what is left of gm/(2 pi fT) after C_mu and its delay through the
+# emitter and collector resistances; VBIC's rci is a quasi-saturation model, not a series
+# resistance, so only rcx is counted.
+proc ::lewtrim::model::stage {kit units nx collector_current device vce vcb collector} {
+    variable boltzmann
+    variable charge
+    set card [npn_card $kit $nx]
+    set current [expr {$collector_current / $units}]
+
+    set kelvin [expr {[dict get $kit temp] + 273.15 + [dict get $card rth] * $current * $vce}]
+    set thermal [expr {$boltzmann * $kelvin / $charge}]
+    set forward $current
+    for {set i 0} {$i < 50} {incr i} {
+        set q2 [expr {$forward / [dict get $card ikf]}]
+        set root [expr {sqrt(1 + 4 * $q2)}]
+        set forward [expr {$current * (1 + $root) / 2}]
+    }
+    set knee [expr {1 - 2 * $q2 / ($root * (1 + $root))}]
+    set gm [expr {$current / ([dict get $card nf] * $thermal) * $knee}]
+
+    set cmu_internal [junction [dict get $card cjc] $vcb [dict get $card pc] [dict get $card mc]]
+    set cmu_external [expr {[junction [dict get $card cjep] $vcb [dict get $card pc] [dict get $card mc]] + [dict get $card cbco]}]
+    set cmu [expr {$cmu_internal + $cmu_external}]
+    set substrate_junction [junction [dict get $card cjcp] $collector [dict get $card ps] [dict get $card ms]]
+    set ccs [expr {1.0 / (1.0 / $substrate_junction + 1.0 / [dict get $card csub])}]
+
+    set delay [expr {1.0 / (2 * acos(-1) * [dict get $device ft])}]
+    set cpi [expr {$gm * ($delay - $cmu * ([dict get $card re] + [dict get $card rcx])) - $cmu}]
+    if {$cpi <= 0} {
+        error [format "fT of %.1f GHz leaves no room for C_pi (Nx=%d, %.3g mA)" [expr {[dict get $device ft] / 1e9}] $nx [expr {$current * 1e3}]]
+    }
+    set early [expr {([dict get $card vef] + $vce) / $current}]
+
+    return [dict create gm [expr {$units * $gm}] rpi [expr {[dict get $device beta] / ($units * $gm)}] \
+        cpi [expr {$units * $cpi}] cmu_internal [expr {$units * $cmu_internal}] \
+        cmu_external [expr {$units * $cmu_external}] ccs [expr {$units * $ccs}] ro [expr {$early / $units}] \
+        rb [expr {[dict get $device rb] / $units}] re [expr {[dict get $card re] / $units}] \
+        rc [expr {[dict get $card rcx] / $units}] ic $collector_current \
+        ib [expr {$collector_current / [dict get $device beta]}] kelvin $kelvin]
+}
+
+# All element values of the half circuit at one corner
+proc ::lewtrim::model::values {result corner kit tables sweep name wiring} {
+    set point [bias $result $corner $kit $tables $sweep]
+    set values [dict create kelvin [expr {[dict get $corner temp] + 273.15}] bias $point wiring $wiring]
+    foreach key {rla rlb rf1 rf2 re} {
+        dict set values resistors $key [rppd $kit [dict get $result $key]]
+    }
+    dict set values cb [dict create farad [cmim $kit [dict get $result cb]] across [dict get $result cb across]]
+    if {[dict get $result re_bypass] eq "none"} {
+        dict set values ce 0.0
+    } else {
+        dict set values ce [cmim $kit [dict get $result re_bypass]]
+    }
+    if {[dict get $result diode] ne "none"} {
+        error "the model has no tracking diode in series with RLB"
+    }
+
+    set vce1 [expr {[dict get $point tap] - [dict get $point base2]}]
+    set vcb1 [expr {[dict get $point tap] - [dict get $point input]}]
+    set vce2 [expr {[dict get $point output] - [dict get $point emitter2]}]
+    set vcb2 [expr {[dict get $point output] - [dict get $point base2]}]
+    dict set values q1 [stage $kit [dict get $result q1 units] [dict get $result q1 nx] [dict get $point ic1] \
+        [dict get $point device1] $vce1 $vcb1 [dict get $point tap]]
+    dict set values q2 [stage $kit [dict get $result q2 units] [dict get $result q2 nx] [dict get $point ic2] \
+        [dict get $point device2] $vce2 $vcb2 [dict get $point output]]
+    dict set values sink [sink_small_signal $result $corner $name [dict get $point base2] [dict get $point sink]]
+    return $values
+}
+
+# Parasitics
+
+# Capacitors of an extracted netlist as admittance stamps of the half circuit in differential
+# mode. A net of one half is node and sign (tp is t at +1, tn is t at -1); supplies, the gate
+# line of the sinks and floating pieces are AC ground. Each capacitor is stamped once from each
+# of its ends with half weight, which is the mean of the two halves' equations.
+proc ::lewtrim::model::parasitics {path block} {
+    variable half_nets
+    if {![file readable $path]} {
+        error "missing parasitics netlist: $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set inside 0
+    set found 0
+    set stamps {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[regexp -nocase "^\\s*\\.subckt\\s+$block\\s" $line]} {
+            set inside 1
+            set found 1
+            continue
+        }
+        if {$inside && [regexp -nocase {^\s*\.ends} $line]} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![regexp -nocase {^\s*c} $line]} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 4 || [catch {::lewtrim::result::number [lindex $fields 3]} farad] || $farad < 0} {
+            error "$path line $number: unparsed capacitor '$line'"
+        }
+        set ends {}
+        foreach net [lrange $fields 1 2] {
+            set net [string tolower $net]
+            if {[regexp {^(.+)([pn])$} $net -> base side] && $base in $half_nets} {
+                lappend ends [list $base [expr {$side eq "p" ? 1 : -1}]]
+            } else {
+                lappend ends {0 0}
+            }
+        }
+        foreach {here there} [list [lindex $ends 0] [lindex $ends 1] [lindex $ends 1] [lindex $ends 0]] {
+            lassign $here node sign
+            lassign $there other other_sign
+            if {$node eq "0"} {
+                continue
+            }
+            lappend stamps [list $node $node [expr {0.5 * $farad}]]
+            if {$other ne "0"} {
+                lappend stamps [list $node $other [expr {-0.5 * $sign * $other_sign * $farad}]]
+            }
+        }
+    }
+    if {!$found} {
+        error "$path holds no subcircuit $block"
+    }
+    if {[llength $stamps] == 0} {
+        error "$path holds no capacitor on a net of the amplifier"
+    }
+    return $stamps
+}
+
+# Half circuit
+
+proc ::lewtrim::model::resistor {name a b ohm kelvin {farad_end 0.0}} {
+    variable boltzmann
+    if {$ohm <= 0} {
+        error "$name has no positive resistance: $ohm"
+    }
+    set elements [list [list g $a $b [expr {1.0 / $ohm}]] [list noise $a $b [expr {4 * $boltzmann * $kelvin / $ohm}] $name]]
+    if {$farad_end > 0} {
+        lappend elements [list c $a 0 $farad_end] [list c $b 0 $farad_end]
+    }
+    return $elements
+}
+
+# Hybrid-pi stage between external base, collector and emitter nodes
+proc ::lewtrim::model::transistor {name base collector emitter device} {
+    variable charge
+    set bi $name.bi
+    set ci $name.ci
+    set ei $name.ei
+    set kelvin [dict get $device kelvin]
+    set elements [concat \
+        [resistor $name.rb $base $bi [dict get $device rb] $kelvin] \
+        [resistor $name.re $ei $emitter [dict get $device re] $kelvin] \
+        [resistor $name.rc $ci $collector [dict get $device rc] $kelvin]]
+    lappend elements \
+        [list g $bi $ei [expr {1.0 / [dict get $device rpi]}]] \
+        [list c $bi $ei [dict get $device cpi]] \
+        [list c $bi $ci [dict get $device cmu_internal]] \
+        [list c $base $ci [dict get $device cmu_external]] \
+        [list c $ci 0 [dict get $device ccs]] \
+        [list g $ci $ei [expr {1.0 / [dict get $device ro]}]] \
+        [list gm $ci $ei $bi $ei [dict get $device gm]] \
+        [list noise $bi $ei [expr {2 * $charge * [dict get $device ib]}] $name.base_shot] \
+        [list noise $ci $ei [expr {2 * $charge * [dict get $device ic]}] $name.collector_shot]
+    return $elements
+}
+
+# Elements of the half circuit in differential mode: Q1 from the input to the tap with its
+# emitter at b2, Q2 from b2 to the output with its emitter at e2, RLA from the tap to AC ground,
+# RLB from the tap to the output, RF1 from the tap to f, RF2 from f to the input, CB across one
+# section, RE (and its bypass) at e2, and the sink at b2.
+proc ::lewtrim::model::half_circuit {values} {
+    set kelvin [dict get $values kelvin]
+    set elements {}
+    foreach {key a b} {rla 0 t rlb t out rf1 t f rf2 f in re e2 0} {
+        set resistor [dict get $values resistors $key]
+        lappend elements {*}[resistor $key $a $b [dict get $resistor ohm] $kelvin [dict get $resistor farad_end]]
+    }
+    if {[dict get $values cb across] eq "rf1"} {
+        lappend elements [list c t f [dict get $values cb farad]]
+    } else {
+        lappend elements [list c f in [dict get $values cb farad]]
+    }
+    lappend elements [list c e2 0 [dict get $values ce]]
+
+    lappend elements {*}[transistor q1 in t b2 [dict get $values q1]]
+    lappend elements {*}[transistor q2 b2 out e2 [dict get $values q2]]
+
+    set sink [dict get $values sink]
+    lappend elements [list g b2 0 [dict get $sink siemens]] [list c b2 0 [dict get $sink farad]] \
+        [list noise b2 0 [dict get $sink psd] sink]
+    foreach stamp [dict get $values wiring] {
+        lappend elements [list y {*}$stamp]
+    }
+    return $elements
+}
+
+# Network solution
+
+proc ::lewtrim::model::nodes {elements} {
+    set index {}
+    foreach element $elements {
+        set kind [lindex $element 0]
+        set names [expr {$kind eq "gm" ? [lrange $element 1 4] : [lrange $element 1 2]}]
+        foreach name $names {
+            if {$name ne "0" && ![dict exists $index $name]} {
+                dict set index $name [dict size $index]
+            }
+        }
+    }
+    foreach name {in out} {
+        if {![dict exists $index $name]} {
+            error "the circuit has no node $name"
+        }
+    }
+    return $index
+}
+
+proc ::lewtrim::model::add {matrix row column value} {
+    upvar 1 $matrix y
+    if {$row eq "" || $column eq ""} {
+        return
+    }
+    lset y $row $column [+ [lindex $y $row $column] $value]
+}
+
+# Nodal admittance matrix at one frequency, with 50 ohm at the input and the output
+proc ::lewtrim::model::admittance {elements index frequency} {
+    variable port_ohm
+    set size [dict size $index]
+    set zero [complex 0.0 0.0]
+    set y [lrepeat $size [lrepeat $size $zero]]
+    set omega [expr {2 * acos(-1) * $frequency}]
+    foreach element $elements {
+        set kind [lindex $element 0]
+        set ids {}
+        foreach name [lrange $element 1 [expr {$kind eq "gm" ? 4 : 2}]] {
+            lappend ids [expr {$name eq "0" ? "" : [dict get $index $name]}]
+        }
+        switch -- $kind {
+            g - c {
+                lassign $ids a b
+                set value [lindex $element 3]
+                set entry [expr {$kind eq "g" ? [complex $value 0.0] : [complex 0.0 [expr {$omega * $value}]]}]
+                set negative [- $zero $entry]
+                add y $a $a $entry
+                add y $b $b $entry
+                add y $a $b $negative
+                add y $b $a $negative
+            }
+            y {
+                lassign $ids row column
+                add y $row $column [complex 0.0 [expr {$omega * [lindex $element 3]}]]
+            }
+            gm {
+                lassign $ids from to plus minus
+                set entry [complex [lindex $element 5] 0.0]
+                set negative [- $zero $entry]
+                add y $from $plus $entry
+                add y $from $minus $negative
+                add y $to $plus $negative
+                add y $to $minus $entry
+            }
+            noise {}
+            default {
+                error "unknown element kind $kind"
+            }
+        }
+    }
+    set port [complex [expr {1.0 / $port_ohm}] 0.0]
+    add y [dict get $index in] [dict get $index in] $port
+    add y [dict get $index out] [dict get $index out] $port
+    return $y
+}
+
+# Complex Gaussian elimination with partial pivoting
+proc ::lewtrim::model::solve {matrix vector} {
+    set size [llength $vector]
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {[mod [lindex $matrix $row $column]] > [mod [lindex $matrix $pivot $column]]} {
+                set pivot $row
+            }
+        }
+        if {[mod [lindex $matrix $pivot $column]] == 0} {
+            error "the nodal matrix is singular at column $column"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $column]
+            lset matrix $column $swap
+            set swap [lindex $vector $pivot]
+            lset vector $pivot [lindex $vector $column]
+            lset vector $column $swap
+        }
+        set head [lindex $matrix $column $column]
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [/ [lindex $matrix $row $column] $head]
+            if {[mod $factor] == 0} {
+                continue
+            }
+            for {set j $column} {$j < $size} {incr j} {
+                lset matrix $row $j [- [lindex $matrix $row $j] [* $factor [lindex $matrix $column $j]]]
+            }
+            lset vector $row [- [lindex $vector $row] [* $factor [lindex $vector $column]]]
+        }
+    }
+    set result [lrepeat $size {}]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set j [expr {$row + 1}]} {$j < $size} {incr j} {
+            set sum [- $sum [* [lindex $matrix $row $j] [lindex $result $j]]]
+        }
+        lset result $row [/ $sum [lindex $matrix $row $row]]
+    }
+    return $result
+}
+
+proc ::lewtrim::model::unit_vector {size position value} {
+    set vector [lrepeat $size [complex 0.0 0.0]]
+    lset vector $position [complex $value 0.0]
+    return $vector
+}
+
+proc ::lewtrim::model::transpose {matrix} {
+    set result {}
+    for {set column 0} {$column < [llength $matrix]} {incr column} {
+        lappend result [lmap row $matrix {lindex $row $column}]
+    }
+    return $result
+}
+
+# S-parameters of the half circuit between 50 ohm ports: {frequency s11 s21 s12 s22}, complex
+proc ::lewtrim::model::sparameters {elements frequencies} {
+    variable port_ohm
+    set index [nodes $elements]
+    set in [dict get $index in]
+    set out [dict get $index out]
+    set size [dict size $index]
+    set two [complex 2.0 0.0]
+    set one [complex 1.0 0.0]
+    set result {}
+    foreach frequency $frequencies {
+        set y [admittance $elements $index $frequency]
+        set forward [solve $y [unit_vector $size $in [expr {1.0 / $port_ohm}]]]
+        set reverse [solve $y [unit_vector $size $out [expr {1.0 / $port_ohm}]]]
+        lappend result [list $frequency \
+            [- [* $two [lindex $forward $in]] $one] [* $two [lindex $forward $out]] \
+            [* $two [lindex $reverse $in]] [- [* $two [lindex $reverse $out]] $one]]
+    }
+    return $result
+}
+
+# Noise figure at one frequency, the source referred to 290 K and the load taken as noiseless.
+# One solve of the transposed matrix gives the output voltage for a unit current into every node.
+proc ::lewtrim::model::noise_figure {elements frequency} {
+    variable boltzmann
+    variable reference_kelvin
+    variable port_ohm
+    set index [nodes $elements]
+    set size [dict size $index]
+    set y [admittance $elements $index $frequency]
+    set transfer [solve [transpose $y] [unit_vector $size [dict get $index out] 1.0]]
+
+    set source [expr {4 * $boltzmann * $reference_kelvin / $port_ohm * [mod [lindex $transfer [dict get $index in]]] ** 2}]
+    set added 0.0
+    set contributions {}
+    foreach element $elements {
+        if {[lindex $element 0] ne "noise"} {
+            continue
+        }
+        lassign $element kind a b psd name
+        set gain [complex 0.0 0.0]
+        if {$a ne "0"} {
+            set gain [+ $gain [lindex $transfer [dict get $index $a]]]
+        }
+        if {$b ne "0"} {
+            set gain [- $gain [lindex $transfer [dict get $index $b]]]
+        }
+        set power [expr {$psd * [mod $gain] ** 2}]
+        set added [expr {$added + $power}]
+        dict set contributions $name [expr {$power / $source}]
+    }
+    return [dict create db [expr {10 * log10(1 + $added / $source)}] shares $contributions]
+}
+
+# Command
+
+proc ::lewtrim::model::db {value} {
+    return [expr {20 * log10([mod $value])}]
+}
+
+proc ::lewtrim::model::frequency_name {ghz} {
+    return [string map {. p} [format %g $ghz]]ghz
+}
+
+proc ::lewtrim::predict {args} {
+    set root $::lewtrim::run::root
+    set path [file join $root design darlington_amp sizing.tcl]
+    set corner_name typical
+    set netlist ""
+    set tables [file join $root char tables]
+    set step 1.0
+    set usage "usage: lewtrim predict ?RESULT? ?--corner NAME? ?--parasitics NETLIST? ?--tables DIR? ?--step GHZ?"
+    set positional 0
+    while {[llength $args] > 0} {
+        set args [lassign $args option]
+        switch -- $option {
+            --corner - --parasitics - --tables - --step {
+                if {[llength $args] == 0} {
+                    error "$option needs a value ($usage)"
+                }
+                set args [lassign $args value]
+                switch -- $option {
+                    --corner {set corner_name $value}
+                    --parasitics {set netlist $value}
+                    --tables {set tables $value}
+                    --step {set step $value}
+                }
+            }
+            default {
+                if {[string match -* $option] || $positional} {
+                    error "unknown option '$option' ($usage)"
+                }
+                set path $option
+                set positional 1
+            }
+        }
+    }
+    if {![string is double -strict $step] || $step <= 0 || $step > 9} {
+        error "--step needs a number of GHz from above 0 to 9, not '$step'"
+    }
+
+    set result [::lewtrim::result::sizing $path]
+    set block [dict get $result block]
+    set spec_path [file join $root [dict get $result spec]]
+    set block_spec [::lewtrim::result::load $spec_path]
+    if {![dict exists $block_spec limits]} {
+        error "$spec_path names no limits file"
+    }
+    set corner [::lewtrim::spec::corner [::lewtrim::spec::read [file join $root [dict get $block_spec limits]]] $corner_name]
+    set table_path [file join $tables npn13g2_[dict get $corner hbt].csv]
+    set device_tables [::lewtrim::model::device_table $table_path [dict get $corner temp]]
+    set wiring {}
+    if {$netlist ne ""} {
+        set wiring [::lewtrim::model::parasitics $netlist $block]
+    }
+
+    set kit [::lewtrim::model::kit $corner]
+    set sweep [::lewtrim::model::sink_sweep $result $corner $corner_name]
+    set values [::lewtrim::model::values $result $corner $kit $device_tables $sweep $corner_name $wiring]
+    set elements [::lewtrim::model::half_circuit $values]
+
+    set frequencies {}
+    set count [expr {int(round(9.0 / $step))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend frequencies [expr {min(1e9 + $i * $step * 1e9, 10e9)}]
+    }
+    set points [::lewtrim::model::sparameters $elements [lsort -real -unique $frequencies]]
+    set noise [::lewtrim::model::noise_figure $elements 5e9]
+
+    # Readable summary
+    set point [dict get $values bias]
+    puts "$block at $corner_name: hbt_[dict get $corner hbt], res_[dict get $corner res], cap_[dict get $corner cap], [dict get $corner temp] C"
+    puts "sizing $path[expr {$netlist eq "" ? ", no wiring capacitance" : ", wiring capacitance of $netlist"}]"
+    puts ""
+    puts [format "  %8s %10s %10s %10s" f_ghz sdd21_db sdd11_db sdd22_db]
+    foreach entry $points {
+        lassign $entry frequency s11 s21 s12 s22
+        puts [format "  %8.2f %10.2f %10.2f %10.2f" [expr {$frequency / 1e9}] \
+            [::lewtrim::model::db $s21] [::lewtrim::model::db $s11] [::lewtrim::model::db $s22]]
+    }
+    puts ""
+    puts "noise at 5 GHz, share of the source's output noise:"
+    dict for {name share} [dict get $noise shares] {
+        puts [format "  %-6s %6.3f" $name $share]
+    }
+    puts ""
+
+    # Figures
+    foreach {name value} [list ic_q1_ma [expr {[dict get $point ic1] * 1e3}] ic_q2_ma [expr {[dict get $point ic2] * 1e3}] \
+            i_sink_ma [expr {[dict get $point sink] * 1e3}] i_half_ma [expr {[dict get $point supply] * 1e3}] \
+            v_input_v [dict get $point input] v_tap_v [dict get $point tap] v_b2_v [dict get $point base2] \
+            v_output_v [dict get $point output]] {
+        puts [format "%s = %.5g" $name $value]
+    }
+    foreach entry $points {
+        lassign $entry frequency s11 s21 s12 s22
+        set suffix [::lewtrim::model::frequency_name [expr {$frequency / 1e9}]]
+        puts [format "sdd21_db_%s = %.4f" $suffix [::lewtrim::model::db $s21]]
+        puts [format "sdd11_db_%s = %.4f" $suffix [::lewtrim::model::db $s11]]
+        puts [format "sdd22_db_%s = %.4f" $suffix [::lewtrim::model::db $s22]]
+    }
+    puts [format "nf_5ghz_db = %.4f" [dict get $noise db]]
+}
