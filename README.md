@@ -21,6 +21,7 @@ other commands work on it:
 
     bin/lewtrim write [RESULT] [--out DIR]    netlist, xschem schematic and symbol of the result
     bin/lewtrim check [RESULT]                operating point at every corner, rejects any VCE above 1.4 V
+    bin/lewtrim predict [RESULT] [--corner NAME]   equation model: Sdd21, Sdd11, Sdd22 and NF at 5 GHz
 
 `make netlist` writes the views into `build/design`, and sign-off holds the committed copies in
 `design/darlington_amp/` equal to them. The Magic layout reads the written netlist.

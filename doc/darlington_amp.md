@@ -105,9 +105,19 @@ of it. Closing these two rows is the work of the sizer search.
 The review estimates that the trim DAC adds about 0.1 V to the largest VCE at an end code, which
 would bring slow_cold to about 1.37 V. The sizer's VCE check at codes 0, 32 and 63 has to hold that.
 
+## Equation model
+
+`lewtrim predict` computes the block from a hybrid-pi model of the half circuit with the device
+values of `char/tables`, the kit's resistor and capacitor models and the bias found by equations.
+The sizer bench of sign-off compares it with ngspice on the extracted netlist at typical. In the
+`signoff run` on commit c0ffb6e (2026-12-23) the largest differences were 0.19 dB in Sdd21 and
+0.14 dB in Sdd11 over 1 to 10 GHz, and 0.47 dB in NF at 5 GHz, against 1.5 dB for each row. The
+model reads NF low because it has no element for the VBIC card's parasitic base resistance rbp,
+and the tabulated rb gives about 30% less base noise than ngspice's rbx and rbi.
+
 ## Not built yet
 
-The offset, calibration, p1db, scikit-rf, sizer and Verilog-A benches do not exist yet, so those
-rows are not measured, and mismatch was not simulated. The faults of the specification are
+The offset, calibration, p1db, scikit-rf and Verilog-A benches do not exist yet, so those rows are
+not measured, and mismatch was not simulated. The faults of the specification are
 not planted. The current density in the wide load resistors (about 1.2 mA per um of width in RLA)
 was not checked against the kit's rating, which was not available here in text form.
