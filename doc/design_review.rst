@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of ``darlington_amp`` was reviewed before any design work by readers who had only the
-requirements and the plan. Each fault below was shown with a failing case, mostly from short
+The faults below were found in the plan of ``darlington_amp`` before any design work, from the
+requirements and the plan alone. Each was shown with a failing case, mostly from short
 half-circuit decks at the kit's corner and mismatch sections. The figures in the failing cases are
 those decks' and not the project's. The plan was fixed for every row and no limit was changed.
 Rows S1 and S2 come from a second reading of the plan, in which nothing was simulated.
