@@ -1,27 +1,9 @@
 # Runs one of our ngspice benches on a stand-in cell, the way signoff assembles a deck
 set ::harness(root) [file normalize [file join [file dirname [info script]] ..]]
-
-proc corner_models {hbt res cap mos} {
-    set folder [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set lines {}
-    foreach {file section} [list MOSlv mos_$mos MOShv mos_$mos RES res_$res CAP cap_$cap HBT hbt_$hbt] {
-        lappend lines ".lib $folder/corner$file.lib $section"
-    }
-    return [join $lines \n]
-}
-
-# Drops the bench's title line; everything else is the body that signoff appends to its header.
-proc bench_body {deck} {
-    set channel [open $deck]
-    set text [read $channel]
-    close $channel
-    set lines [split $text \n]
-    set body [lrange $lines 1 end]
-    set end [lsearch -regexp $body {^\s*\.end\s*$}]
-    if {$end >= 0} {
-        set body [lrange $body 0 [expr {$end - 1}]]
-    }
-    return [join $body \n]
+lappend auto_path [file join $::harness(root) lib]
+package require lewtrim
+if {![info exists ::env(PDK_ROOT)]} {
+    set ::env(PDK_ROOT) /opt/pdk
 }
 
 # Returns a dict of every "name = number" line; raises an error on any ngspice error or a missing file.
@@ -37,12 +19,11 @@ proc run_bench {name deck cell args} {
     file mkdir $folder
     file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
 
-    set text "* $name\n[corner_models {*}[dict get $options -corner]]\n"
-    append text ".temp [dict get $options -temp]\n.param vdd=[dict get $options -vdd]\n.param vdd_lv=1.2\n"
-    append text ".include [file normalize $cell]\n[bench_body $deck]\n.end\n"
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel $text
-    close $channel
+    lassign [dict get $options -corner] hbt res cap process
+    set corner [dict create process $process hbt $hbt res $res cap $cap \
+        temp [dict get $options -temp] vdd [dict get $options -vdd] params {vdd_lv 1.2}]
+    ::lewtrim::run::write [file join $folder deck.sp] \
+        [::lewtrim::bench::deck $name $corner $cell [::lewtrim::bench::body $deck]]
 
     set here [pwd]
     cd $folder

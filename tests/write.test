@@ -149,8 +149,11 @@ proc instance {netlist name} {
 test write-schematic-reference {xschem's netlist of the written schematic equals the written netlist} -body {
     set folder [write_result [file join $root design darlington_amp sizing.tcl] reference]
     set netlist [read_text [file join $folder darlington_amp.spice]]
-    list [llength [lindex [netlist_view $netlist] 1]] [differences $netlist [xschem_netlist [file join $folder darlington_amp.sch]]]
-} -result {32 {}}
+    # RREF and MREF, then per half the Q1 and Q2 units and MB, RE, RLA, RLB, RF1, RF2 and CB
+    set result [::lewtrim::result::sizing [file join $root design darlington_amp sizing.tcl]]
+    set expected [expr {2 + 2 * ([dict get $result q1 units] + [dict get $result q2 units] + 7)}]
+    list [expr {[llength [lindex [netlist_view $netlist] 1]] == $expected}] [differences $netlist [xschem_netlist [file join $folder darlington_amp.sch]]]
+} -result {1 {}}
 
 test write-schematic-options {the same holds with the tracking diode, the RE bypass and CB across rf2} -body {
     set folder [write_result [file join $cases write_options.tcl] options]

@@ -566,38 +566,11 @@ proc ::lewtrim::model::values {result corner kit tables sweep name wiring} {
 # of its ends with half weight, which is the mean of the two halves' equations.
 proc ::lewtrim::model::parasitics {path block} {
     variable half_nets
-    if {![file readable $path]} {
-        error "missing parasitics netlist: $path"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set inside 0
-    set found 0
     set stamps {}
-    set number 0
-    foreach line $lines {
-        incr number
-        if {[regexp -nocase "^\\s*\\.subckt\\s+$block\\s" $line]} {
-            set inside 1
-            set found 1
-            continue
-        }
-        if {$inside && [regexp -nocase {^\s*\.ends} $line]} {
-            set inside 0
-            continue
-        }
-        if {!$inside || ![regexp -nocase {^\s*c} $line]} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 4 || [catch {::lewtrim::result::number [lindex $fields 3]} farad] || $farad < 0} {
-            error "$path line $number: unparsed capacitor '$line'"
-        }
+    foreach capacitor [::lewtrim::bench::capacitors $path $block] {
+        lassign $capacitor first second farad
         set ends {}
-        foreach net [lrange $fields 1 2] {
-            set net [string tolower $net]
+        foreach net [list $first $second] {
             if {[regexp {^(.+)([pn])$} $net -> base side] && $base in $half_nets} {
                 lappend ends [list $base [expr {$side eq "p" ? 1 : -1}]]
             } else {
@@ -615,9 +588,6 @@ proc ::lewtrim::model::parasitics {path block} {
                 lappend stamps [list $node $other [expr {-0.5 * $sign * $other_sign * $farad}]]
             }
         }
-    }
-    if {!$found} {
-        error "$path holds no subcircuit $block"
     }
     if {[llength $stamps] == 0} {
         error "$path holds no capacitor on a net of the amplifier"

@@ -1,0 +1,1180 @@
+# lewtrim size: search of a sizing over the corners, every figure from ngspice
+package require math::optimize
+
+namespace eval ::lewtrim::size {
+    variable benches {sp dc noise}
+
+    # Q2's collector must not sit below its base when hot and fast, where VCE is least.
+    variable rules {
+        {name vcb_q2_min figure dc.vcb_q2_min_v min 0 unit V corners fast_hot}
+    }
+    variable hard_rows {supply_current vce_max vcb_q2_min}
+
+    # Port levels that the next block must meet, reported over the corners
+    variable levels {dc {vcm_in_v vcm_out_v} offset {offset_out_mv}}
+
+    # One normalised unit of margin: a dB, a mA or 100 mV
+    variable scales {dB 1.0 mA 1.0 V 0.1 mV 1.0}
+    variable shortfall_weight 0.1
+    variable failed_score -1000.0
+
+    # Hard rows must clear their limits by this many units, because the search sees the wiring
+    # only through the table of the last extraction, and the new layout will differ from it.
+    variable guard 0.2
+
+    # Stage a: Q1 emitter sizes and sink currents, as factors of the start's sink width
+    variable q1_nx {2 3 4 6}
+    variable sink_factors {1.0 1.5 2.0}
+    variable noise_margin 0.2
+
+    # Stage c: unit counts above the start's, tried in turn
+    variable unit_steps {0 2 4}
+
+    # Stage b: RLB lengths as factors of the start's, with RLA held or shortened by as much
+    variable rlb_factors {0.8 1.0 1.25 1.5 1.8}
+
+    # Stage d: discrete shapes of Q2 as {units nx}, and the continuous variables of the simplex
+    variable q2_shapes {{4 2} {4 3} {6 2}}
+    variable tuned {rla.l rlb.l rf1.l rf2.l cb.w re.l}
+    variable bypass {w 20u l 20u}
+    variable grid_um 0.01
+
+    variable state
+}
+
+# Options
+
+proc ::lewtrim::size {args} {
+    set root $::lewtrim::run::root
+    set usage "usage: lewtrim size ?SPEC? ?--out RESULT? ?--start RESULT? ?--budget N? ?--jobs N? ?--undrawn?"
+    set options [dict create spec [file join $root specs darlington_amp.tcl] \
+        out [file join $root build size sizing.tcl] start "" budget 200 jobs 0 undrawn 0]
+    set given 0
+    while {[llength $args] > 0} {
+        set args [lassign $args option]
+        switch -- $option {
+            --out - --start - --budget - --jobs {
+                if {[llength $args] == 0} {
+                    error "$option needs a value ($usage)"
+                }
+                set args [lassign $args value]
+                dict set options [string range $option 2 end] $value
+            }
+            --undrawn {
+                dict set options undrawn 1
+            }
+            default {
+                if {[string match -* $option] || $given} {
+                    error "unexpected argument '$option' ($usage)"
+                }
+                dict set options spec $option
+                set given 1
+            }
+        }
+    }
+    foreach {name least} {budget 1 jobs 0} {
+        set value [dict get $options $name]
+        if {![string is integer -strict $value] || $value < $least} {
+            error "--$name needs a whole number of at least $least, not '$value'"
+        }
+    }
+    ::lewtrim::size::search $options
+}
+
+# Block spec
+
+# The block spec's structure and variables, each variable checked for its kind and range
+proc ::lewtrim::size::block_spec {path} {
+    set spec [::lewtrim::result::load $path]
+    foreach key {block limits variables} {
+        if {![dict exists $spec $key]} {
+            error "$path has no $key"
+        }
+    }
+    if {[catch {dict size [dict get $spec variables]}]} {
+        error "$path: variables is not a list of names and ranges"
+    }
+    dict for {name range} [dict get $spec variables] {
+        set kind [lindex $range 0]
+        switch -- $kind {
+            integer - real {
+                if {[llength $range] != 3} {
+                    error "$path: $name needs {$kind LEAST MOST}, not {$range}"
+                }
+                lassign $range kind low high
+                set test [expr {$kind eq "integer" ? "integer" : "double"}]
+                if {![string is $test -strict $low] || ![string is $test -strict $high] || $low > $high || $low <= 0} {
+                    error "$path: $name has no positive range from least to most: {$range}"
+                }
+            }
+            choice {
+                if {[llength $range] != 2 || [llength [lindex $range 1]] == 0} {
+                    error "$path: $name needs {choice {VALUES}}, not {$range}"
+                }
+            }
+            default {
+                error "$path: $name is of unknown kind '$kind'"
+            }
+        }
+    }
+    return $spec
+}
+
+# Wiring capacitance table: net -> fF
+proc ::lewtrim::size::wiring {path block} {
+    set table [::lewtrim::result::load $path]
+    if {![dict exists $table block] || [dict get $table block] ne $block} {
+        error "$path is no wiring table of $block"
+    }
+    if {![dict exists $table nets] || [catch {dict size [dict get $table nets]}]} {
+        error "$path has no nets"
+    }
+    dict for {net femto} [dict get $table nets] {
+        if {![string is double -strict $femto] || $femto < 0} {
+            error "$path: capacitance of $net is no number of fF: $femto"
+        }
+    }
+    return [dict get $table nets]
+}
+
+# Binding rows
+
+# Rows of the locked limits that the benches measure, without the stretch rows
+proc ::lewtrim::size::binding_rows {spec} {
+    variable benches
+    set rows {}
+    foreach row [dict get $spec spec] {
+        if {[dict exists $row stretch] && [dict get $row stretch] eq "true"} {
+            continue
+        }
+        if {![dict exists $row figure] || ![regexp {^(\w+)\.(\w+)$} [dict get $row figure] -> bench figure]} {
+            error "row [dict get $row name] has no figure of the form bench.name"
+        }
+        if {$bench ni $benches} {
+            continue
+        }
+        set bounded 0
+        foreach bound {min max} {
+            if {[dict exists $row $bound]} {
+                if {![string is double -strict [dict get $row $bound]]} {
+                    error "row [dict get $row name]: $bound is no number"
+                }
+                incr bounded
+            }
+        }
+        if {$bounded != 1} {
+            error "row [dict get $row name] needs one of min and max"
+        }
+        if {![dict exists $row unit]} {
+            error "row [dict get $row name] has no unit"
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        error "the limits hold no row of the benches $benches"
+    }
+    return $rows
+}
+
+# The untrimmed offset row, a sigma over samples, which sets the unit counts
+proc ::lewtrim::size::offset_row {spec} {
+    set row [::lewtrim::spec::row $spec offset_untrimmed_sigma]
+    foreach key {figure max unit samples statistic} {
+        if {![dict exists $row $key]} {
+            error "row offset_untrimmed_sigma has no $key"
+        }
+    }
+    if {[dict get $row statistic] ne "sigma" || ![string is integer -strict [dict get $row samples]] ||
+            [dict get $row samples] < 2 || ![string is double -strict [dict get $row max]]} {
+        error "row offset_untrimmed_sigma is no sigma over two samples or more with a max"
+    }
+    return $row
+}
+
+proc ::lewtrim::size::find_row {rows name} {
+    foreach row $rows {
+        if {[dict get $row name] eq $name} {
+            return $row
+        }
+    }
+    error "no row named $name"
+}
+
+# Decision rules
+
+proc ::lewtrim::size::limit {row} {
+    if {[dict exists $row max]} {
+        return [list max [dict get $row max]]
+    }
+    return [list min [dict get $row min]]
+}
+
+# Margin of a figure inside its limit, in units of its scale; negative outside
+proc ::lewtrim::size::margin {row value} {
+    variable scales
+    set unit [dict get $row unit]
+    if {![dict exists $scales $unit]} {
+        error "no margin scale for unit $unit of row [dict get $row name]"
+    }
+    lassign [limit $row] bound limit
+    set inside [expr {$bound eq "max" ? $limit - $value : $value - $limit}]
+    return [expr {$inside / [dict get $scales $unit]}]
+}
+
+# Worst corner of a row's figure over figures {corner {bench.figure value ...}}, as {corner value};
+# empty when no corner measured it
+proc ::lewtrim::size::worst {row figures} {
+    set figure [dict get $row figure]
+    lassign [limit $row] bound
+    set worst {}
+    dict for {corner values} $figures {
+        if {[dict exists $row corners] && $corner ni [dict get $row corners]} {
+            continue
+        }
+        if {![dict exists $values $figure]} {
+            continue
+        }
+        set value [dict get $values $figure]
+        if {$worst eq "" || ($bound eq "max" && $value > [lindex $worst 1]) ||
+                ($bound eq "min" && $value < [lindex $worst 1])} {
+            set worst [list $corner $value]
+        }
+    }
+    return $worst
+}
+
+# Verdict on every row: pass only when each row was measured and met at each corner run
+proc ::lewtrim::size::verdict {rows figures} {
+    set pass 1
+    set lines {}
+    foreach row $rows {
+        lassign [limit $row] bound limit
+        set worst [worst $row $figures]
+        if {$worst eq ""} {
+            set pass 0
+            lappend lines [dict create name [dict get $row name] corner "" value "" bound $bound limit $limit met 0]
+            continue
+        }
+        lassign $worst corner value
+        set met [expr {[margin $row $value] >= 0}]
+        if {!$met} {
+            set pass 0
+        }
+        lappend lines [dict create name [dict get $row name] corner $corner value $value bound $bound limit $limit met $met]
+    }
+    return [dict create pass $pass rows $lines]
+}
+
+# Score to maximise: the least normalised margin of the soft rows, less a tenth of the other
+# shortfalls, so that a row already missed is not traded away for nothing while the least one
+# binds. A hard row inside its guard band or outside its limit scores below any feasible
+# candidate and keeps a slope towards the limit, so a simplex can climb back.
+proc ::lewtrim::size::score {rows figures soft hard {failed 0}} {
+    variable failed_score
+    variable shortfall_weight
+    variable guard
+    if {$failed} {
+        return $failed_score
+    }
+    set excess 0.0
+    foreach name $hard {
+        set row [find_row $rows $name]
+        set worst [worst $row $figures]
+        if {$worst ne ""} {
+            set excess [expr {$excess + max(0.0, $guard - [margin $row [lindex $worst 1]])}]
+        }
+    }
+    if {$excess > 0} {
+        return [expr {-100.0 - $excess}]
+    }
+    set margins {}
+    foreach name $soft {
+        set worst [worst [find_row $rows $name] $figures]
+        if {$worst eq ""} {
+            error "row $name was not measured"
+        }
+        lappend margins [margin [find_row $rows $name] [lindex $worst 1]]
+    }
+    if {[llength $margins] == 0} {
+        error "no row to score"
+    }
+    set margins [lsort -real $margins]
+    set others 0.0
+    foreach value [lrange $margins 1 end] {
+        set others [expr {$others + min(0.0, $value)}]
+    }
+    return [expr {[lindex $margins 0] + $shortfall_weight * $others}]
+}
+
+# Candidates
+
+proc ::lewtrim::size::field {name} {
+    if {![regexp {^(\w+)\.(\w+)$} $name -> device part]} {
+        return [list $name]
+    }
+    return [list $device $part]
+}
+
+# A variable's value in a sizing result; lengths in um
+proc ::lewtrim::size::get {result name} {
+    set value [dict get $result {*}[field $name]]
+    if {$name in {re_bypass diode}} {
+        return [expr {$value eq "none" ? "none" : [dict get {re_bypass cap diode npn} $name]}]
+    }
+    if {[regexp {\.(w|l)$} $name]} {
+        return [expr {[::lewtrim::result::number $value] * 1e6}]
+    }
+    return $value
+}
+
+proc ::lewtrim::size::put {result name value} {
+    variable bypass
+    variable grid_um
+    switch -- $name {
+        re_bypass {
+            return [dict replace $result re_bypass [expr {$value eq "none" ? "none" : $bypass}]]
+        }
+        diode {
+            # One diode carries all of Q2's current, so it is given Q2's whole emitter count.
+            set count [expr {min(10, [dict get $result q2 units] * [dict get $result q2 nx])}]
+            return [dict replace $result diode [expr {$value eq "none" ? "none" : [list nx $count]}]]
+        }
+    }
+    if {[regexp {\.(w|l)$} $name]} {
+        set value [format %gu [expr {round($value / $grid_um) * $grid_um}]]
+    }
+    dict set result {*}[field $name] $value
+    return $result
+}
+
+# A value brought into a variable's range
+proc ::lewtrim::size::clamp {variables name value} {
+    lassign [dict get $variables $name] kind low high
+    set value [expr {min(max($value, $low), $high)}]
+    if {$kind eq "integer"} {
+        return [expr {int(round($value))}]
+    }
+    return $value
+}
+
+proc ::lewtrim::size::drawable {result} {
+    expr {[dict get $result re_bypass] eq "none" && [dict get $result diode] eq "none"}
+}
+
+# The sink's fingers keep the start's width, so its current follows its total width.
+proc ::lewtrim::size::sink {result variables start width} {
+    set finger [expr {[get $start mb.w] / [get $start mb.ng]}]
+    set result [put $result mb.w [clamp $variables mb.w $width]]
+    return [put $result mb.ng [clamp $variables mb.ng [expr {[get $result mb.w] / $finger}]]]
+}
+
+# Variables of a candidate that differ from the start, for the log
+proc ::lewtrim::size::changes {result} {
+    variable state
+    set start [dict get $state start]
+    set words {}
+    foreach name [dict keys [dict get $state variables]] {
+        set value [dict get $result {*}[field $name]]
+        if {$value ne [dict get $start {*}[field $name]]} {
+            lappend words $name=[expr {[llength $value] > 1 ? "{$value}" : $value}]
+        }
+    }
+    if {[llength $words] == 0} {
+        return "start"
+    }
+    return [join $words]
+}
+
+# Evaluation
+
+# The block's netlist with the wiring capacitance of each net to ground; the block's own
+# netlist file never carries these.
+proc ::lewtrim::size::netlist {result wiring source} {
+    set text [::lewtrim::write::spice $result $source]
+    set nodes {}
+    foreach instance [::lewtrim::write::instances $text] {
+        foreach node [dict get $instance nodes] {
+            dict set nodes $node 1
+        }
+    }
+    set lines {"* wiring capacitance"}
+    dict for {net femto} $wiring {
+        if {![dict exists $nodes $net]} {
+            error "wiring net $net is no net of the block"
+        }
+        lappend lines "Cwire_$net $net vss ${femto}f"
+    }
+    set end [string last ".ends" $text]
+    return "[string range $text 0 [expr {$end - 1}]][join $lines \n]\n[string range $text $end end]"
+}
+
+# Runs the jobs {folder deck} and returns for each {status log}. A failed run fails only its
+# own job, so one candidate's broken deck does not stop the others of its batch.
+proc ::lewtrim::size::simulate {jobs limit} {
+    set outcomes {}
+    if {![catch {::lewtrim::run::batch $jobs $limit} logs]} {
+        foreach log $logs {
+            lappend outcomes [list ok $log]
+        }
+        return $outcomes
+    }
+    if {![string match "ngspice failed: *" $logs]} {
+        error $logs
+    }
+    foreach job $jobs {
+        set folder [lindex $job 0]
+        set at [string first " in $folder;" "$logs;"]
+        if {$at >= 0} {
+            set start [expr {[string last "; " [string range $logs 0 $at]] + 2}]
+            if {$start < 2} {
+                set start [string length "ngspice failed: "]
+            }
+            lappend outcomes [list failed [string range $logs $start [expr {$at - 1}]]]
+        } else {
+            lappend outcomes [list ok [::lewtrim::run::read_file [file join $folder run.log]]]
+        }
+    }
+    return $outcomes
+}
+
+# Figures that each bench must print for the rows
+proc ::lewtrim::size::wanted {rows bench} {
+    set names {}
+    foreach row $rows {
+        if {[regexp "^$bench\\.(\\w+)\$" [dict get $row figure] -> name]} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# Evaluates candidates in one batch, each under plan {bench {corner ...}}, and returns their
+# records. Evaluations already made are taken from the cache and not counted again.
+proc ::lewtrim::size::evaluate {stage candidates plan soft} {
+    variable state
+    variable hard_rows
+    set records {}
+    set jobs {}
+    set fresh {}
+    foreach result $candidates {
+        set key [list $result $plan]
+        if {[dict exists $state cache $key]} {
+            lappend records [dict get $state cache $key]
+            continue
+        }
+        if {[dict get $state count] >= [dict get $state budget]} {
+            return -code error -errorcode {LEWTRIM SIZE BUDGET} "the budget of [dict get $state budget] evaluations is spent"
+        }
+        dict incr state count
+        set id [format e%04d [dict get $state count]]
+        set folder [::lewtrim::run::folder [dict get $state group] $id]
+        set cell [file join $folder [dict get $state block].spice]
+        set record [dict create id $id stage $stage result $result status ok reason "" figures {} jobs {}]
+        if {[catch {::lewtrim::run::write $cell [netlist $result [dict get $state wiring] $id]} message]} {
+            dict set record status failed
+            dict set record reason $message
+        } else {
+            dict for {bench corners} $plan {
+                foreach corner $corners {
+                    set job_folder [::lewtrim::run::folder [dict get $state group]/$id ${bench}_$corner]
+                    set deck [::lewtrim::bench::deck "$id $bench at $corner" [dict get $state corners $corner] \
+                        $cell [dict get $state bodies $bench]]
+                    lappend jobs [list $job_folder $deck]
+                    dict lappend record jobs [list [llength $jobs] $bench $corner]
+                }
+            }
+        }
+        lappend records $record
+        lappend fresh [expr {[llength $records] - 1}]
+    }
+
+    set outcomes [expr {[llength $jobs] > 0 ? [simulate $jobs [dict get $state jobs]] : {}}]
+    foreach index $fresh {
+        set record [lindex $records $index]
+        foreach job [dict get $record jobs] {
+            lassign $job number bench corner
+            lassign [lindex $outcomes [expr {$number - 1}]] status log
+            if {$status ne "ok"} {
+                dict set record status failed
+                dict set record reason "$bench at $corner: $log"
+                continue
+            }
+            if {[catch {figures $log [dict get $state rows] $bench} values]} {
+                dict set record status failed
+                dict set record reason "$bench at $corner: $values"
+                continue
+            }
+            dict for {name value} $values {
+                dict set record figures $corner $name $value
+            }
+        }
+        dict unset record jobs
+        set failed [expr {[dict get $record status] ne "ok"}]
+        set hard [expr {[dict exists $state hard] ? [dict get $state hard] : $hard_rows}]
+        dict set record score [score [dict get $state rows] [dict get $record figures] $soft $hard $failed]
+        dict set record drawable [drawable [dict get $record result]]
+        dict set state cache [list [dict get $record result] $plan] $record
+        log $record
+        lset records $index $record
+    }
+    return $records
+}
+
+# The row figures of one bench's log as {bench.figure value}; a missing or non-finite one is an error
+proc ::lewtrim::size::figures {log rows bench} {
+    variable levels
+    set values [::lewtrim::run::values $log]
+    set result {}
+    set names [wanted $rows $bench]
+    if {[dict exists $levels $bench]} {
+        lappend names {*}[dict get $levels $bench]
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "no $name in the log"
+        }
+        set value [dict get $values $name]
+        if {[regexp -nocase {nan|inf} $value] || abs($value) > 1e30} {
+            error "$name is no finite number: $value"
+        }
+        dict set result $bench.$name $value
+    }
+    return $result
+}
+
+# Evaluation log
+
+proc ::lewtrim::size::log {record} {
+    variable state
+    set channel [dict get $state log]
+    puts $channel [format "%s  stage %s  %-6s  score %9.3f  %s  %s" [dict get $record id] [dict get $record stage] \
+        [dict get $record status] [dict get $record score] \
+        [expr {[dict get $record drawable] ? "drawable" : "not drawable"}] [changes [dict get $record result]]]
+    if {[dict get $record status] ne "ok"} {
+        puts $channel "    reason: [dict get $record reason]"
+    }
+    dict for {corner values} [dict get $record figures] {
+        set line [format "    %-13s" $corner]
+        foreach figure [dict get $state columns] {
+            set width [column_width $figure]
+            if {[dict exists $values $figure]} {
+                append line [format " %*.3f" $width [dict get $values $figure]]
+            } else {
+                append line [format " %*s" $width -]
+            }
+        }
+        puts $channel $line
+    }
+    flush $channel
+}
+
+proc ::lewtrim::size::column_width {figure} {
+    expr {max(9, [string length [lindex [split $figure .] 1]])}
+}
+
+proc ::lewtrim::size::log_header {} {
+    variable state
+    set line [format "    %-13s" corner]
+    foreach figure [dict get $state columns] {
+        append line [format " %*s" [column_width $figure] [lindex [split $figure .] 1]]
+    }
+    return $line
+}
+
+# Stages
+
+# The best-scoring record that ran; a failed one is never picked, whatever its score
+proc ::lewtrim::size::best {records {only_drawable 0}} {
+    set best {}
+    foreach record $records {
+        if {[dict get $record status] ne "ok" || ($only_drawable && ![dict get $record drawable])} {
+            continue
+        }
+        if {$best eq "" || [dict get $record score] > [dict get $best score]} {
+            set best $record
+        }
+    }
+    return $best
+}
+
+proc ::lewtrim::size::progress {text} {
+    variable state
+    puts [format "%s  %4d evaluations  %s" [elapsed] [dict get $state count] $text]
+    flush stdout
+}
+
+proc ::lewtrim::size::elapsed {} {
+    variable state
+    set seconds [expr {([clock milliseconds] - [dict get $state began]) / 1000}]
+    return [format "%2d:%02d" [expr {$seconds / 60}] [expr {$seconds % 60}]]
+}
+
+proc ::lewtrim::size::figure_at {record row_name {rows rows}} {
+    variable state
+    set worst [worst [find_row [dict get $state $rows] $row_name] [dict get $record figures]]
+    if {$worst eq ""} {
+        return "not run"
+    }
+    return [format "%.3f at %s" [lindex $worst 1] [lindex $worst 0]]
+}
+
+# Stage a: Q1's emitter count and sink current from the noise row at slow_hot. The least sink
+# current that meets the row with a margin is taken, then the least emitter count.
+proc ::lewtrim::size::stage_noise {result} {
+    variable state
+    variable q1_nx
+    variable sink_factors
+    variable noise_margin
+    set variables [dict get $state variables]
+    set start [dict get $state start]
+    set candidates {}
+    foreach factor $sink_factors {
+        foreach nx [lsort -unique -integer [lmap nx $q1_nx {clamp $variables q1.nx $nx}]] {
+            set candidate [put $result q1.nx $nx]
+            lappend candidates [sink $candidate $variables $start [expr {[get $start mb.w] * $factor}]]
+        }
+    }
+    set records [evaluate a $candidates {noise slow_hot dc fast_hot} nf_5ghz]
+
+    set row [find_row [dict get $state rows] nf_5ghz]
+    set chosen {}
+    foreach record $records {
+        if {[dict get $record status] eq "ok" && [dict get $record score] >= $noise_margin} {
+            set chosen $record
+            break
+        }
+    }
+    if {$chosen eq ""} {
+        set chosen [best $records]
+    }
+    if {$chosen eq ""} {
+        error "stage a: no evaluation of the noise row ran"
+    }
+    set picked [dict get $chosen result]
+    progress [format "stage a: Q1 nx %s, sink %s/%s, nf %s" [get $picked q1.nx] [dict get $picked mb w] \
+        [dict get $picked mb ng] [figure_at $chosen nf_5ghz]]
+    return $picked
+}
+
+# Stage b: the VCE window. RLB is lengthened or shortened, with RLA held or shortened by the same
+# squares so that the total load stays, and the widest window between VCE at the cold corners and
+# Q2's VCB at fast_hot is taken.
+proc ::lewtrim::size::stage_window {result} {
+    variable state
+    variable rlb_factors
+    set variables [dict get $state variables]
+    set candidates {}
+    set squares_a [expr {[get $result rla.l] / [get $result rla.w]}]
+    set squares_b [expr {[get $result rlb.l] / [get $result rlb.w]}]
+    foreach factor $rlb_factors {
+        set length [clamp $variables rlb.l [expr {[get $result rlb.l] * $factor}]]
+        set candidate [put $result rlb.l $length]
+        lappend candidates $candidate
+        if {$factor != 1.0} {
+            set moved [expr {[get $candidate rlb.l] / [get $candidate rlb.w] - $squares_b}]
+            set length_a [clamp $variables rla.l [expr {($squares_a - $moved) * [get $result rla.w]}]]
+            lappend candidates [put $candidate rla.l $length_a]
+        }
+    }
+    set records [evaluate b $candidates {dc {slow_cold typical_cold fast_hot}} {vce_max vcb_q2_min}]
+    set chosen [best $records]
+    if {$chosen eq ""} {
+        error "stage b: no evaluation of the VCE window ran"
+    }
+    set picked [dict get $chosen result]
+    progress [format "stage b: RLA l %s, RLB l %s, VCE %s, VCB of Q2 %s, supply %s" \
+        [dict get $picked rla l] [dict get $picked rlb l] [figure_at $chosen vce_max] \
+        [figure_at $chosen vcb_q2_min] [figure_at $chosen supply_current]]
+    return $picked
+}
+
+# Stage c: the least unit counts of Q1 and Q2, raised together from the start's until the
+# untrimmed offset's sigma over fixed-seed mismatch samples meets its row at every corner. When
+# no count in range meets it, the start's counts stay and the miss is reported, because more
+# units cost match at 10 GHz.
+proc ::lewtrim::size::stage_units {result} {
+    variable state
+    variable unit_steps
+    set row [find_row [dict get $state offset_rows] offset_untrimmed_sigma]
+    set variables [dict get $state variables]
+    set least [expr {max([get $result q1.units], [get $result q2.units])}]
+    set records {}
+    foreach step $unit_steps {
+        set units [expr {$least + $step}]
+        if {$units > [lindex [dict get $variables q1.units] 2] || $units > [lindex [dict get $variables q2.units] 2]} {
+            break
+        }
+        set candidate [put [put $result q1.units $units] q2.units $units]
+        set record [evaluate_offset $candidate $row]
+        lappend records $record
+        if {[dict get $record status] eq "ok" && [dict get $record score] >= 0} {
+            break
+        }
+    }
+    set chosen [lindex $records end]
+    if {$chosen eq "" || [dict get $chosen status] ne "ok"} {
+        error "stage c: the offset Monte Carlo did not run"
+    }
+    set sigma [figure_at $chosen offset_untrimmed_sigma offset_rows]
+    if {[dict get $chosen score] < 0} {
+        progress "stage c: offset_in_mv sigma $sigma at [get [dict get $chosen result] q1.units] units misses its max of [dict get $row max]; counts held at $least"
+        set chosen [lindex $records 0]
+    } else {
+        progress "stage c: Q1 and Q2 of [get [dict get $chosen result] q1.units] units, offset_in_mv sigma $sigma"
+    }
+    set picked [dict get $chosen result]
+    return [dict create q1 [get $picked q1.units] q2 [get $picked q2.units]]
+}
+
+# The untrimmed offset of one candidate: each corner's sample sigma of offset_in_mv and
+# offset_out_mv over the row's count of samples, each sample a fixed seed with the kit's
+# mismatch sections
+proc ::lewtrim::size::evaluate_offset {result row} {
+    variable state
+    if {[dict get $state count] >= [dict get $state budget]} {
+        return -code error -errorcode {LEWTRIM SIZE BUDGET} "the budget of [dict get $state budget] evaluations is spent"
+    }
+    dict incr state count
+    set id [format e%04d [dict get $state count]]
+    set folder [::lewtrim::run::folder [dict get $state group] $id]
+    set cell [file join $folder [dict get $state block].spice]
+    ::lewtrim::run::write $cell [netlist $result [dict get $state wiring] $id]
+    set samples [dict get $row samples]
+    set jobs {}
+    dict for {name corner} [dict get $state corners] {
+        set models [regsub -all -line {^(\.lib\s+\S+\s+\S+)$} [::lewtrim::spec::models $corner] {\1_mismatch}]
+        for {set seed 1} {$seed <= $samples} {incr seed} {
+            set deck [::lewtrim::bench::deck "$id offset at $name, sample $seed" $corner $cell \
+                [dict get $state bodies offset] "$models\n.option seed=$seed\n.param mm_ok=1"]
+            lappend jobs [list [::lewtrim::run::folder [dict get $state group]/$id offset_${name}_$seed] $deck]
+        }
+    }
+
+    set record [dict create id $id stage c result $result status ok reason "" figures {} drawable [drawable $result]]
+    set values {}
+    foreach job $jobs outcome [simulate $jobs [dict get $state jobs]] {
+        lassign $outcome status log
+        regexp {offset_(\w+)_\d+$} [lindex $job 0] -> corner
+        if {$status ne "ok" || [catch {figures $log [dict get $state offset_rows] offset} figures]} {
+            dict set record status failed
+            dict set record reason "offset at $corner: [expr {$status ne "ok" ? $log : $figures}]"
+            continue
+        }
+        dict for {name value} $figures {
+            dict lappend values $corner $name $value
+        }
+    }
+    if {[dict get $record status] eq "ok"} {
+        dict for {corner pairs} $values {
+            foreach name [lsort -unique [dict keys $pairs]] {
+                set list {}
+                foreach {key value} $pairs {
+                    if {$key eq $name} {
+                        lappend list $value
+                    }
+                }
+                dict set record figures $corner $name [sigma $list]
+            }
+        }
+    }
+    set failed [expr {[dict get $record status] ne "ok"}]
+    dict set record score [score [dict get $state offset_rows] [dict get $record figures] [list [dict get $row name]] {} $failed]
+    log $record
+    return $record
+}
+
+proc ::lewtrim::size::sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "a sigma needs two samples or more"
+    }
+    set mean [expr {[::tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ($count - 1))}]
+}
+
+# Stage d: the discrete choices, each evaluated once at the stage-b point
+proc ::lewtrim::size::stage_choices {result floor plan soft} {
+    variable state
+    variable q2_shapes
+    set variables [dict get $state variables]
+    set shapes {}
+    foreach shape $q2_shapes {
+        lassign $shape units nx
+        set units [clamp $variables q2.units [expr {max($units, [dict get $floor q2])}]]
+        set nx [clamp $variables q2.nx $nx]
+        if {[list $units $nx] ni $shapes} {
+            lappend shapes [list $units $nx]
+        }
+    }
+    set candidates {}
+    foreach shape $shapes {
+        lassign $shape units nx
+        set shaped [put [put $result q2.units $units] q2.nx $nx]
+        foreach across [choices $variables cb.across] {
+            foreach bypass [choices $variables re_bypass] {
+                foreach diode [choices $variables diode] {
+                    set candidate [put [put [put $shaped cb.across $across] re_bypass $bypass] diode $diode]
+                    # The diode takes about a VBE from the load, so RLB starts at its least length.
+                    if {$diode ne "none"} {
+                        set candidate [put $candidate rlb.l [lindex [dict get $variables rlb.l] 1]]
+                    }
+                    lappend candidates $candidate
+                }
+            }
+        }
+    }
+    return [evaluate d $candidates $plan $soft]
+}
+
+proc ::lewtrim::size::choices {variables name} {
+    if {![dict exists $variables $name]} {
+        error "the block spec has no variable $name"
+    }
+    return [lindex [dict get $variables $name] 1]
+}
+
+# Bounded variables go through a logistic of the logarithm, so every simplex point is in range.
+proc ::lewtrim::size::inward {value low high} {
+    set fraction [expr {log($value / $low) / log($high / $low)}]
+    set fraction [expr {min(max($fraction, 0.02), 0.98)}]
+    return [expr {log($fraction / (1.0 - $fraction))}]
+}
+
+proc ::lewtrim::size::outward {unbounded low high} {
+    set fraction [expr {1.0 / (1.0 + exp(-$unbounded))}]
+    return [expr {$low * exp($fraction * log($high / $low))}]
+}
+
+proc ::lewtrim::size::objective {args} {
+    variable state
+    variable tuned
+    set result [dict get $state simplex base]
+    foreach name $tuned value $args {
+        lassign [dict get $state variables $name] kind low high
+        set result [put $result $name [outward $value $low $high]]
+    }
+    set record [lindex [evaluate d [list $result] [dict get $state simplex plan] [dict get $state simplex soft]] 0]
+    dict set state simplex best [best [list [dict get $state simplex best] $record]]
+    return [expr {-[dict get $record score]}]
+}
+
+# Stage d: Nelder-Mead on the continuous variables until the budget, less the final run, is spent
+proc ::lewtrim::size::stage_simplex {start_record plan soft} {
+    variable state
+    variable tuned
+    set result [dict get $start_record result]
+    set point {}
+    foreach name $tuned {
+        if {![dict exists $state variables $name] || [lindex [dict get $state variables $name] 0] ne "real"} {
+            error "the block spec has no real variable $name"
+        }
+        lassign [dict get $state variables $name] kind low high
+        lappend point [inward [get $result $name] $low $high]
+    }
+    dict set state simplex [dict create base $result plan $plan soft $soft best $start_record]
+    set budget [dict get $state budget]
+    dict set state budget [expr {$budget - 1}]
+    set scale [lrepeat [llength $tuned] 0.4]
+    if {[catch {::math::optimize::nelderMead ::lewtrim::size::objective $point -scale $scale -ftol 1e-4 -maxiter 100000} message options]} {
+        if {[dict get $options -errorcode] ne {LEWTRIM SIZE BUDGET}} {
+            dict set state budget $budget
+            return -options $options $message
+        }
+    }
+    dict set state budget $budget
+    return [dict get $state simplex best]
+}
+
+# The whole search
+
+# Reads the inputs and sets up the search state; options as lewtrim size takes them, with the
+# evaluation log and the run group beside
+proc ::lewtrim::size::prepare {options} {
+    variable state
+    variable benches
+    variable levels
+    variable rules
+    variable hard_rows
+    set root $::lewtrim::run::root
+
+    # Inputs
+    set spec_path [file normalize [dict get $options spec]]
+    set block_spec [block_spec $spec_path]
+    set block [dict get $block_spec block]
+    set limits [::lewtrim::spec::read [file join $root [dict get $block_spec limits]]]
+    set rows [concat [binding_rows $limits] $rules]
+    foreach name $hard_rows {
+        find_row $rows $name
+    }
+    set start_path [dict get $options start]
+    if {$start_path eq ""} {
+        set start_path [file join $root design $block sizing.tcl]
+    }
+    set start [::lewtrim::result::sizing $start_path]
+    ::lewtrim::write::options $start $start_path
+    dict for {name range} [dict get $block_spec variables] {
+        if {[catch {get $start $name}]} {
+            error "variable $name is not in the start sizing $start_path"
+        }
+    }
+    set wiring [wiring [file join $root design $block wiring.tcl] $block]
+    set corners {}
+    foreach corner [::lewtrim::spec::corners $limits] {
+        dict set corners [dict get $corner name] $corner
+    }
+    set offset_rows [list [offset_row $limits]]
+    set bodies {}
+    foreach bench [concat $benches offset] {
+        dict set bodies $bench [::lewtrim::bench::body [file join $root benches $bench.sp]]
+    }
+    set columns {}
+    foreach row [concat $rows $offset_rows] {
+        if {[dict get $row figure] ni $columns} {
+            lappend columns [dict get $row figure]
+        }
+    }
+    dict for {bench names} $levels {
+        foreach name $names {
+            lappend columns $bench.$name
+        }
+    }
+
+    # Log and run folders
+    set group [dict get $options group]
+    file delete -force [file join $root build runs $group]
+    file mkdir [file dirname [dict get $options log]]
+    set channel [open [dict get $options log] w]
+    set jobs [dict get $options jobs]
+    if {$jobs < 1} {
+        set jobs [::lewtrim::run::cores]
+    }
+    set state [dict create root $root block $block rows $rows variables [dict get $block_spec variables] \
+        offset_rows $offset_rows start $start wiring $wiring corners $corners bodies $bodies columns $columns jobs $jobs group $group \
+        budget [dict get $options budget] count 0 cache {} log $channel began [clock milliseconds] \
+        spec_path $spec_path]
+    puts $channel "evaluations of lewtrim size $spec_path from $start_path, each figure the worst of its bench at the corner"
+    puts $channel [log_header]
+    flush $channel
+}
+
+proc ::lewtrim::size::search {options} {
+    variable state
+    variable q1_nx
+    variable sink_factors
+    variable rlb_factors
+    variable q2_shapes
+    variable tuned
+    variable unit_steps
+    set root $::lewtrim::run::root
+
+    # Budget of the fixed stages
+    set choice_count [expr {[llength $q2_shapes] * 8}]
+    set fixed [expr {2 + [llength $unit_steps] + [llength $q1_nx] * [llength $sink_factors] + 2 * [llength $rlb_factors] - 1 + $choice_count}]
+    set least [expr {$fixed + 2 * ([llength $tuned] + 1)}]
+    if {[dict get $options budget] < $least} {
+        error "a budget of [dict get $options budget] evaluations is under the $least that the stages need"
+    }
+
+    set log_path [file join $root build size evaluations.txt]
+    prepare [dict merge $options [dict create log $log_path group size]]
+    try {
+        set final [run_stages $options [dict get $state start]]
+    } finally {
+        close [dict get $state log]
+    }
+
+    # Result and summary
+    set out [file normalize [dict get $options out]]
+    write_result $out [dict get $final result] [dict get $state spec_path] $final
+    report $final $out $log_path
+}
+
+proc ::lewtrim::size::run_stages {options start} {
+    variable state
+    set corner_names [dict keys [dict get $state corners]]
+    set everywhere [dict create sp $corner_names dc $corner_names noise $corner_names]
+    set rows [dict get $state rows]
+    set soft {sdd21_min sdd21_flatness sdd11_max sdd22_max nf_5ghz}
+
+    # Start at every corner
+    set first [lindex [evaluate start [list $start] $everywhere $soft] 0]
+    if {[dict get $first status] ne "ok"} {
+        error "the start sizing did not simulate: [dict get $first reason]"
+    }
+    progress [format "start: least sdd21 %s, sdd11 %s, nf %s, supply %s, vce %s" [figure_at $first sdd21_min] \
+        [figure_at $first sdd11_max] [figure_at $first nf_5ghz] [figure_at $first supply_current] [figure_at $first vce_max]]
+
+    # A row that the start meets at every corner is held as a hard row from here on, because a
+    # met row that is missed again fails sign-off. Only the missed rows are traded in the score.
+    variable hard_rows
+    set hard $hard_rows
+    set missed {}
+    foreach name $soft {
+        set row [find_row $rows $name]
+        set worst [worst $row [dict get $first figures]]
+        if {$worst ne "" && [margin $row [lindex $worst 1]] >= 0} {
+            lappend hard $name
+        } else {
+            lappend missed $name
+        }
+    }
+    dict set state hard $hard
+    set soft $missed
+    progress "held as hard rows: [join $hard {, }]; scored: [join $soft {, }]"
+
+    set result [stage_noise $start]
+    set result [stage_window $result]
+    set floor [stage_units $result]
+
+    # Stage d runs each row at its worst corner of the start, and gain and match at slow_hot.
+    set plan [dict create sp slow_hot dc {fast_hot slow_cold typical_cold} noise slow_hot]
+    foreach row $rows {
+        set bench [lindex [split [dict get $row figure] .] 0]
+        set worst [worst $row [dict get $first figures]]
+        if {$worst ne "" && [lindex $worst 0] ni [dict get $plan $bench]} {
+            dict lappend plan $bench [lindex $worst 0]
+        }
+    }
+    set records [stage_choices $result $floor $plan $soft]
+    set any [best $records]
+    set chosen [best $records [expr {![dict get $options undrawn]}]]
+    if {$chosen eq ""} {
+        error "stage d: no discrete choice simulated"
+    }
+    progress [format "stage d: choices, best %s score %.3f%s; simplex from %s" [dict get $any id] [dict get $any score] \
+        [expr {[dict get $any drawable] ? "" : " (not drawable)"}] [dict get $chosen id]]
+    set best [stage_simplex $chosen $plan $soft]
+    progress [format "stage d: simplex best %s score %.3f, least sdd21 %s, sdd11 %s" [dict get $best id] \
+        [dict get $best score] [figure_at $best sdd21_min] [figure_at $best sdd11_max]]
+
+    # The pick at every corner
+    set final [lindex [evaluate final [list [dict get $best result]] $everywhere $soft] 0]
+    if {[dict get $final status] ne "ok"} {
+        error "the final candidate [dict get $final id] failed at the corners: [dict get $final reason]"
+    }
+    progress "final: [dict get $final id] at all [llength $corner_names] corners"
+    return $final
+}
+
+proc ::lewtrim::size::write_result {path result spec_path record} {
+    variable state
+    set lines [list "# [dict get $result block], sized by lewtrim size from [::lewtrim::write::source_name $spec_path]" \
+        "# evaluation [dict get $record id] of [dict get $state count], score [format %.3f [dict get $record score]]"]
+    if {![dict get $record drawable]} {
+        lappend lines "# not drawable: the layout draws neither the RE bypass nor the tracking diode"
+    }
+    foreach key {block spec bias q1 q2 mb mref rref re re_bypass rla rlb diode rf1 rf2 cb} {
+        lappend lines [list $key [dict get $result $key]]
+    }
+    file mkdir [file dirname $path]
+    ::lewtrim::run::write $path "[join $lines \n]\n"
+    ::lewtrim::result::sizing $path
+}
+
+proc ::lewtrim::size::report {final out log_path} {
+    variable state
+    variable levels
+    set verdict [verdict [dict get $state rows] [dict get $final figures]]
+    puts ""
+    puts "[dict get $state count] evaluations in [elapsed] (min:s) on [dict get $state jobs] cores"
+    puts "sizing [dict get $final id][expr {[dict get $final drawable] ? "" : ", not drawable"}], written to $out"
+    puts "every evaluation in $log_path"
+    puts ""
+    puts [format "  %-16s %10s %-14s %-12s %s" row worst corner limit verdict]
+    foreach line [dict get $verdict rows] {
+        set value [dict get $line value]
+        puts [format "  %-16s %10s %-14s %-12s %s" [dict get $line name] \
+            [expr {$value eq "" ? "-" : [format %.3f $value]}] [dict get $line corner] \
+            "[dict get $line bound] [dict get $line limit]" [expr {[dict get $line met] ? "met" : "missed"}]]
+    }
+    puts ""
+    dict for {bench names} $levels {
+        foreach name $names {
+            set values {}
+            dict for {corner figures} [dict get $final figures] {
+                if {[dict exists $figures $bench.$name]} {
+                    lappend values [list $corner [dict get $figures $bench.$name]]
+                }
+            }
+            if {[llength $values] == 0} {
+                continue
+            }
+            set values [lsort -real -index 1 $values]
+            puts [format "%s from %.3f at %s to %.3f at %s" $name {*}[lreverse [lindex $values 0]] {*}[lreverse [lindex $values end]]]
+        }
+    }
+    puts [expr {[dict get $verdict pass] ? "every row met" : "rows missed, see above"}]
+}
+
+# Wiring table from an extracted netlist: each net of the block (supplies aside) with the sum of
+# the capacitors that touch it, in fF
+proc ::lewtrim::wiring {args} {
+    set options [dict create result design/darlington_amp/sizing.tcl out design/darlington_amp/wiring.tcl]
+    set positional {}
+    while {[llength $args] > 0} {
+        set args [lassign $args word]
+        switch -- $word {
+            --result - --out {
+                if {[llength $args] == 0} {
+                    error "$word needs a value"
+                }
+                set args [lassign $args value]
+                dict set options [string range $word 2 end] $value
+            }
+            default {
+                lappend positional $word
+            }
+        }
+    }
+    if {[llength $positional] != 1} {
+        error "usage: lewtrim wiring EXTRACTED_NETLIST ?--result RESULT? ?--out TABLE?"
+    }
+    set extracted [lindex $positional 0]
+    set result [::lewtrim::result::sizing [dict get $options result]]
+    set block [dict get $result block]
+
+    set nets {}
+    foreach line [split [::lewtrim::write::spice $result] \n] {
+        if {[regexp -nocase {^x} $line]} {
+            foreach word [lrange $line 1 end] {
+                if {[string first = $word] >= 0} {
+                    break
+                }
+                dict set nets [string tolower $word] 0.0
+            }
+        }
+    }
+    foreach supply {vdd vss} {
+        dict unset nets $supply
+    }
+    foreach net [dict keys $nets] {
+        if {[regexp -nocase {^(npn13g2|rppd|cap_cmim|sg13_hv_nmos)$} $net]} {
+            dict unset nets $net
+        }
+    }
+
+    foreach capacitor [::lewtrim::bench::capacitors $extracted $block] {
+        lassign $capacitor first second farad
+        foreach net [lsort -unique [list $first $second]] {
+            if {[dict exists $nets $net]} {
+                dict set nets $net [expr {[dict get $nets $net] + $farad * 1e15}]
+            }
+        }
+    }
+
+    set lines [list "# Wiring capacitance of $block in fF, each net's sum of the capacitors that touch it," \
+        "# written by lewtrim wiring from $extracted for [dict get $options result]" \
+        "block $block" "nets \{"]
+    foreach net [lsort [dict keys $nets]] {
+        lappend lines [format "    %s %.1f" $net [dict get $nets $net]]
+    }
+    lappend lines "\}"
+    set path [dict get $options out]
+    ::lewtrim::run::write $path.new "[join $lines \n]\n"
+    file rename -force $path.new $path
+    puts "wrote $path"
+}

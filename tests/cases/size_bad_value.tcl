@@ -1,0 +1,6 @@
+# darlington_amp spec with a length that is no number
+block darlington_amp
+limits signoff/darlington_amp.limits.toml
+variables {
+    rla.l       {real 0.5 4O}
+}

@@ -1,0 +1,264 @@
+# lewtrim size: decision rules, the reading of bench logs, failed runs and the block spec
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root lib]
+package require lewtrim
+set cases [file join $root tests cases]
+if {![info exists ::env(PDK_ROOT)]} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
+
+proc read_case {name} {
+    ::lewtrim::run::read_file [file join $::cases $name]
+}
+
+set limits [::lewtrim::spec::read [file join $root signoff darlington_amp.limits.toml]]
+set rows [concat [::lewtrim::size::binding_rows $limits] $::lewtrim::size::rules]
+
+proc row {name} {
+    ::lewtrim::size::find_row $::rows $name
+}
+
+proc passes {name corner figure value} {
+    set verdict [::lewtrim::size::verdict [list [row $name]] [dict create $corner [dict create $figure $value]]]
+    dict get $verdict pass
+}
+
+# Rows
+
+test size-rows {the binding rows of the benches come from the locked limits, stretch rows left out} -body {
+    lmap row $rows {dict get $row name}
+} -result {sdd21_min sdd21_flatness sdd11_max sdd22_max nf_5ghz supply_current vce_max vcb_q2_min}
+
+test size-limits-read {each limit is the locked file's own} -body {
+    list [dict get [row supply_current] max] [dict get [row vce_max] max] [dict get [row sdd11_max] max] [dict get [row sdd21_min] min]
+} -result {30 1.4 -10 18}
+
+# Verdict just past and just inside each limit
+
+test size-supply-past {30.01 mA is rejected} -body {
+    passes supply_current fast_hot dc.idd_ma 30.01
+} -result 0
+
+test size-supply-inside {29.99 mA is accepted} -body {
+    passes supply_current fast_hot dc.idd_ma 29.99
+} -result 1
+
+test size-vce-past {1.401 V is rejected} -body {
+    passes vce_max slow_cold dc.vce_max_v 1.401
+} -result 0
+
+test size-vce-inside {1.399 V is accepted} -body {
+    passes vce_max slow_cold dc.vce_max_v 1.399
+} -result 1
+
+test size-sdd11-past {-9.99 dB is rejected} -body {
+    passes sdd11_max slow_hot sp.sdd11_max_db -9.99
+} -result 0
+
+test size-sdd11-inside {-10.01 dB is accepted} -body {
+    passes sdd11_max slow_hot sp.sdd11_max_db -10.01
+} -result 1
+
+test size-gain-past {17.99 dB is rejected} -body {
+    passes sdd21_min slow_hot sp.sdd21_min_db 17.99
+} -result 0
+
+test size-gain-inside {18.01 dB is accepted} -body {
+    passes sdd21_min slow_hot sp.sdd21_min_db 18.01
+} -result 1
+
+test size-vcb-only-fast-hot {Q2's VCB is held at fast_hot only} -body {
+    list [passes vcb_q2_min fast_hot dc.vcb_q2_min_v -0.01] [passes vcb_q2_min slow_cold dc.vcb_q2_min_v -0.01]
+} -result {0 0}
+
+test size-row-not-run {a row that no corner measured is not met} -body {
+    set verdict [::lewtrim::size::verdict [list [row nf_5ghz]] {slow_hot {sp.sdd21_min_db 14.0}}]
+    list [dict get $verdict pass] [dict get [lindex [dict get $verdict rows] 0] met]
+} -result {0 0}
+
+# Worst corner
+
+test size-worst-min-first {the least gain, listed first} -body {
+    ::lewtrim::size::worst [row sdd21_min] {slow_hot {sp.sdd21_min_db 13.85} fast_cold {sp.sdd21_min_db 16.89}}
+} -result {slow_hot 13.85}
+
+test size-worst-min-last {the least gain, listed last} -body {
+    ::lewtrim::size::worst [row sdd21_min] {fast_cold {sp.sdd21_min_db 16.89} slow_hot {sp.sdd21_min_db 13.85}}
+} -result {slow_hot 13.85}
+
+test size-worst-max-first {the largest supply current, listed first} -body {
+    ::lewtrim::size::worst [row supply_current] {fast_hot {dc.idd_ma 28.04} slow_cold {dc.idd_ma 19.77}}
+} -result {fast_hot 28.04}
+
+test size-worst-max-last {the largest supply current, listed last} -body {
+    ::lewtrim::size::worst [row supply_current] {slow_cold {dc.idd_ma 19.77} fast_hot {dc.idd_ma 28.04}}
+} -result {fast_hot 28.04}
+
+# Score
+
+set feasible {slow_hot {sp.sdd21_min_db 17.0 sp.sdd11_max_db -11.0 dc.idd_ma 29.0}}
+set over {slow_hot {sp.sdd21_min_db 19.0 sp.sdd11_max_db -12.0 dc.idd_ma 30.5}}
+
+test size-score-least {the least normalised margin binds} -body {
+    ::lewtrim::size::score $rows $feasible {sdd21_min sdd11_max} {supply_current}
+} -result -1.0
+
+test size-score-shortfalls {a second missed row lowers the score by a tenth of its shortfall} -body {
+    ::lewtrim::size::score $rows {slow_hot {sp.sdd21_min_db 17.0 sp.sdd11_max_db -9.5}} {sdd21_min sdd11_max} {}
+} -result -1.05
+
+test size-score-hard {a current past its limit scores under any feasible candidate} -body {
+    expr {[::lewtrim::size::score $rows $over {sdd21_min sdd11_max} {supply_current}] < \
+        [::lewtrim::size::score $rows $feasible {sdd21_min sdd11_max} {supply_current}]}
+} -result 1
+
+test size-score-guard {a current inside the guard band scores under a feasible candidate} -body {
+    set inside {slow_hot {sp.sdd21_min_db 19.0 sp.sdd11_max_db -12.0 dc.idd_ma 29.9}}
+    expr {[::lewtrim::size::score $rows $inside {sdd21_min sdd11_max} {supply_current}] < \
+        [::lewtrim::size::score $rows $feasible {sdd21_min sdd11_max} {supply_current}]}
+} -result 1
+
+test size-score-clear {a current just clear of the guard band does not count as hard} -body {
+    set clear {slow_hot {sp.sdd21_min_db 17.0 sp.sdd11_max_db -11.0 dc.idd_ma 29.79}}
+    ::lewtrim::size::score $rows $clear {sdd21_min sdd11_max} {supply_current}
+} -result -1.0
+
+test size-score-failed {a failed evaluation scores the failed score} -body {
+    ::lewtrim::size::score $rows $feasible {sdd21_min} {supply_current} 1
+} -result $::lewtrim::size::failed_score
+
+test size-best-never-failed {a failed record is never the best, whatever its score} -body {
+    set records [list {id e1 status failed score 5.0 drawable 1} {id e2 status ok score -3.0 drawable 1}]
+    dict get [::lewtrim::size::best $records] id
+} -result e2
+
+test size-best-drawable {the best drawable record when asked} -body {
+    set records [list {id e1 status ok score 1.0 drawable 0} {id e2 status ok score -3.0 drawable 1}]
+    list [dict get [::lewtrim::size::best $records] id] [dict get [::lewtrim::size::best $records 1] id]
+} -result {e1 e2}
+
+# Bench logs
+
+test size-figures-missing {a log without a row's figure fails} -body {
+    ::lewtrim::size::figures [read_case size_sp_missing.log] $rows sp
+} -returnCodes error -result "no sdd11_max_db in the log"
+
+test size-figures-nan {a figure that is no finite number fails} -body {
+    ::lewtrim::size::figures [read_case size_sp_nan.log] $rows sp
+} -returnCodes error -result "sdd21_min_db is no finite number: nan"
+
+# Untrimmed offset
+
+set offset_row [::lewtrim::size::offset_row $limits]
+
+test size-offset-row {the offset row is a sigma over the locked count of samples} -body {
+    list [dict get $offset_row figure] [dict get $offset_row samples] [dict get $offset_row max]
+} -result {offset.offset_in_mv 40 2}
+
+test size-sigma {sample sigma of four values, by hand 1.290994} -body {
+    format %.6f [::lewtrim::size::sigma {1.0 2.0 3.0 4.0}]
+} -result 1.290994
+
+test size-sigma-one {one sample gives no sigma} -body {
+    ::lewtrim::size::sigma {1.0}
+} -returnCodes error -result "a sigma needs two samples or more"
+
+test size-offset-past {a sigma of 2.01 mV is rejected, 1.99 mV accepted} -body {
+    list [dict get [::lewtrim::size::verdict [list $offset_row] {slow_hot {offset.offset_in_mv 2.01}}] pass] \
+        [dict get [::lewtrim::size::verdict [list $offset_row] {slow_hot {offset.offset_in_mv 1.99}}] pass]
+} -result {0 1}
+
+# Transform of the simplex
+
+test size-transform-range {every unbounded value maps into the range} -body {
+    set inside 1
+    foreach value {-1e3 -20 -1 0 1 20 1e3} {
+        set mapped [::lewtrim::size::outward $value 0.5 40]
+        if {$mapped < 0.5 || $mapped > 40} {
+            set inside 0
+        }
+    }
+    set inside
+} -result 1
+
+test size-transform-back {a value inside the range maps back to itself} -body {
+    format %.6f [::lewtrim::size::outward [::lewtrim::size::inward 6.21 0.5 40] 0.5 40]
+} -result 6.210000
+
+# Evaluations through ngspice
+
+set options [dict create spec [file join $root specs darlington_amp.tcl] start [file join $cases check_sizing_first_cut.tcl] \
+    budget 3 jobs 2 log [file join $root build tests size_evaluations.txt] group size-tests]
+
+test size-evaluation-failed {a run that ngspice fails counts as failed and never as a pass, and its batch neighbour still runs} -body {
+    ::lewtrim::size::prepare $options
+    set start [dict get $::lewtrim::size::state start]
+    set broken [dict set start block no_such_block]
+    set records [::lewtrim::size::evaluate test [list [dict get $::lewtrim::size::state start] $broken] {dc typical} supply_current]
+    close [dict get $::lewtrim::size::state log]
+    lassign $records good bad
+    set verdict [::lewtrim::size::verdict [list [row supply_current]] [dict get $bad figures]]
+    list [dict get $good status] [dict exists $good figures typical dc.idd_ma] \
+        [dict get $bad status] [dict get $bad score] [dict get $verdict pass] \
+        [string match "dc at typical: *" [dict get $bad reason]]
+} -result [list ok 1 failed $::lewtrim::size::failed_score 0 1]
+
+test size-budget-spent {an evaluation past the budget is refused, not run} -body {
+    ::lewtrim::size::prepare [dict replace $options budget 0]
+    try {
+        ::lewtrim::size::evaluate test [list [dict get $::lewtrim::size::state start]] {dc typical} {}
+    } finally {
+        close [dict get $::lewtrim::size::state log]
+    }
+} -returnCodes error -errorCode {LEWTRIM SIZE BUDGET} -result "the budget of 0 evaluations is spent"
+
+# Block spec and options
+
+test size-spec-garbled {a garbled block spec fails} -body {
+    ::lewtrim::size [file join $cases size_garbled_spec.tcl]
+} -returnCodes error -result "[file join $cases size_garbled_spec.tcl] is not a list of keys and values"
+
+test size-spec-range {a range whose least is above its most fails} -body {
+    ::lewtrim::size [file join $cases size_bad_range.tcl]
+} -returnCodes error -result "[file join $cases size_bad_range.tcl]: rla.l has no positive range from least to most: {real 40 0.5}"
+
+test size-spec-value {a range that is no number fails} -body {
+    ::lewtrim::size [file join $cases size_bad_value.tcl]
+} -returnCodes error -result "[file join $cases size_bad_value.tcl]: rla.l has no positive range from least to most: {real 0.5 4O}"
+
+test size-spec-limits {a garbled limits file fails} -body {
+    ::lewtrim::size [file join $cases size_garbled_limits.tcl]
+} -returnCodes error -match glob -result "cannot read *garbled.toml*"
+
+test size-spec-missing {a missing block spec fails} -body {
+    ::lewtrim::size [file join $cases no_such_spec.tcl]
+} -returnCodes error -match glob -result "missing file: *no_such_spec.tcl"
+
+test size-budget-small {a budget under the fixed stages fails before any run} -body {
+    ::lewtrim::size --budget 20
+} -returnCodes error -result "a budget of 20 evaluations is under the 64 that the stages need"
+
+test size-option-unknown {an unknown option fails} -body {
+    ::lewtrim::size --fast
+} -returnCodes error -match glob -result "unexpected argument '--fast'*"
+
+# Wiring table
+
+test size-wiring-sums {each net gets the sum of the capacitors that touch it} -body {
+    set out [file join $root build tests wiring.tcl]
+    ::lewtrim::wiring [file join $cases parasitics_unit.spice] --out $out
+    set nets [dict get [::lewtrim::result::load $out] nets]
+    list [dict get $nets tp] [dict get $nets tn] [dict get $nets fp] [dict get $nets inp] [dict exists $nets vss]
+} -result {3.0 1.0 1.0 0.0 0}
+
+test size-wiring-garbled {a garbled capacitor line fails and writes nothing} -body {
+    set out [file join $root build tests wiring_garbled.tcl]
+    file delete $out
+    list [catch {::lewtrim::wiring [file join $cases parasitics_garbled.spice] --out $out} message] \
+        [string match "*unparsed capacitor*" $message] [file exists $out]
+} -result {1 1 0}
+
+cleanupTests
