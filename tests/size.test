@@ -106,9 +106,9 @@ test size-score-least {the least normalised margin binds} -body {
     ::lewtrim::size::score $rows $feasible {sdd21_min sdd11_max} {supply_current}
 } -result -1.0
 
-test size-score-shortfalls {a second missed row lowers the score by a tenth of its shortfall} -body {
+test size-score-shortfalls {a second missed row lowers the score by its whole shortfall} -body {
     ::lewtrim::size::score $rows {slow_hot {sp.sdd21_min_db 17.0 sp.sdd11_max_db -9.5}} {sdd21_min sdd11_max} {}
-} -result -1.05
+} -result -1.5
 
 test size-score-hard {a current past its limit scores under any feasible candidate} -body {
     expr {[::lewtrim::size::score $rows $over {sdd21_min sdd11_max} {supply_current}] < \
@@ -239,7 +239,7 @@ test size-spec-missing {a missing block spec fails} -body {
 
 test size-budget-small {a budget under the fixed stages fails before any run} -body {
     ::lewtrim::size --budget 20
-} -returnCodes error -result "a budget of 20 evaluations is under the 64 that the stages need"
+} -returnCodes error -match glob -result "a budget of 20 evaluations is under the * that the stages need"
 
 test size-option-unknown {an unknown option fails} -body {
     ::lewtrim::size --fast

@@ -4,43 +4,45 @@
 
 * bias reference, shared by both halves
 XRREF vdd nbias vss rppd w=1u l=28.6u b=0 m=1
-XMREF nbias nbias vss vss sg13_hv_nmos w=30u l=1u ng=3 m=1
+XMREF nbias nbias vss vss sg13_hv_nmos w=15u l=0.5u ng=3 m=1
 
 * half p
-XQ1P_1 tp inp b2p vss npn13G2 Nx=4
-XQ1P_2 tp inp b2p vss npn13G2 Nx=4
-XQ1P_3 tp inp b2p vss npn13G2 Nx=4
-XQ1P_4 tp inp b2p vss npn13G2 Nx=4
-XQ2P_1 outp b2p e2p vss npn13G2 Nx=2
-XQ2P_2 outp b2p e2p vss npn13G2 Nx=2
-XQ2P_3 outp b2p e2p vss npn13G2 Nx=2
-XQ2P_4 outp b2p e2p vss npn13G2 Nx=2
-XQ2P_5 outp b2p e2p vss npn13G2 Nx=2
-XQ2P_6 outp b2p e2p vss npn13G2 Nx=2
-XMBP b2p nbias vss vss sg13_hv_nmos w=200u l=1u ng=20 m=1
-XREP e2p vss vss rppd w=150u l=0.51u b=0 m=1
-XRLAP vdd tp vss rppd w=12u l=5.93u b=0 m=1
-XRLBP tp outp vss rppd w=12u l=2.45u b=0 m=1
-XRF1P tp fp vss rppd w=2u l=1.83u b=0 m=1
-XRF2P fp inp vss rppd w=2u l=0.91u b=0 m=1
-XCBP fp inp cap_cmim w=3.04u l=3.3u m=1
+XQ1P_1 tp inp b2p vss npn13G2 Nx=2
+XQ1P_2 tp inp b2p vss npn13G2 Nx=2
+XQ1P_3 tp inp b2p vss npn13G2 Nx=2
+XQ1P_4 tp inp b2p vss npn13G2 Nx=2
+XQ1P_5 tp inp b2p vss npn13G2 Nx=2
+XQ1P_6 tp inp b2p vss npn13G2 Nx=2
+XQ2P_1 outp b2p e2p vss npn13G2 Nx=5
+XQ2P_2 outp b2p e2p vss npn13G2 Nx=5
+XQ2P_3 outp b2p e2p vss npn13G2 Nx=5
+XQ2P_4 outp b2p e2p vss npn13G2 Nx=5
+XQ2P_5 outp b2p e2p vss npn13G2 Nx=5
+XMBP b2p nbias vss vss sg13_hv_nmos w=180u l=0.5u ng=36 m=1
+XREP e2p vss vss rppd w=200u l=0.502u b=0 m=1
+XRLAP vdd tp vss rppd w=12u l=6.03u b=0 m=1
+XRLBP tp outp vss rppd w=12u l=2.7u b=0 m=1
+XRF1P tp fp vss rppd w=2u l=0.61u b=0 m=1
+XRF2P fp inp vss rppd w=2u l=0.81u b=0 m=1
+XCBP tp fp cap_cmim w=3u l=3u m=1
 
 * half n
-XQ1N_1 tn inn b2n vss npn13G2 Nx=4
-XQ1N_2 tn inn b2n vss npn13G2 Nx=4
-XQ1N_3 tn inn b2n vss npn13G2 Nx=4
-XQ1N_4 tn inn b2n vss npn13G2 Nx=4
-XQ2N_1 outn b2n e2n vss npn13G2 Nx=2
-XQ2N_2 outn b2n e2n vss npn13G2 Nx=2
-XQ2N_3 outn b2n e2n vss npn13G2 Nx=2
-XQ2N_4 outn b2n e2n vss npn13G2 Nx=2
-XQ2N_5 outn b2n e2n vss npn13G2 Nx=2
-XQ2N_6 outn b2n e2n vss npn13G2 Nx=2
-XMBN b2n nbias vss vss sg13_hv_nmos w=200u l=1u ng=20 m=1
-XREN e2n vss vss rppd w=150u l=0.51u b=0 m=1
-XRLAN vdd tn vss rppd w=12u l=5.93u b=0 m=1
-XRLBN tn outn vss rppd w=12u l=2.45u b=0 m=1
-XRF1N tn fn vss rppd w=2u l=1.83u b=0 m=1
-XRF2N fn inn vss rppd w=2u l=0.91u b=0 m=1
-XCBN fn inn cap_cmim w=3.04u l=3.3u m=1
+XQ1N_1 tn inn b2n vss npn13G2 Nx=2
+XQ1N_2 tn inn b2n vss npn13G2 Nx=2
+XQ1N_3 tn inn b2n vss npn13G2 Nx=2
+XQ1N_4 tn inn b2n vss npn13G2 Nx=2
+XQ1N_5 tn inn b2n vss npn13G2 Nx=2
+XQ1N_6 tn inn b2n vss npn13G2 Nx=2
+XQ2N_1 outn b2n e2n vss npn13G2 Nx=5
+XQ2N_2 outn b2n e2n vss npn13G2 Nx=5
+XQ2N_3 outn b2n e2n vss npn13G2 Nx=5
+XQ2N_4 outn b2n e2n vss npn13G2 Nx=5
+XQ2N_5 outn b2n e2n vss npn13G2 Nx=5
+XMBN b2n nbias vss vss sg13_hv_nmos w=180u l=0.5u ng=36 m=1
+XREN e2n vss vss rppd w=200u l=0.502u b=0 m=1
+XRLAN vdd tn vss rppd w=12u l=6.03u b=0 m=1
+XRLBN tn outn vss rppd w=12u l=2.7u b=0 m=1
+XRF1N tn fn vss rppd w=2u l=0.61u b=0 m=1
+XRF2N fn inn vss rppd w=2u l=0.81u b=0 m=1
+XCBN tn fn cap_cmim w=3u l=3u m=1
 .ends darlington_amp

@@ -2,17 +2,17 @@
 # written by lewtrim wiring from build/signoff/darlington_amp/netlists/darlington_amp.spice for design/darlington_amp/sizing.tcl
 block darlington_amp
 nets {
-    b2n 87.8
-    b2p 97.9
-    e2n 83.9
-    e2p 84.9
-    fn 7.8
-    fp 6.6
-    inn 39.2
-    inp 41.2
-    nbias 132.2
-    outn 50.3
-    outp 45.8
-    tn 49.1
-    tp 52.5
+    b2n 121.1
+    b2p 134.8
+    e2n 111.2
+    e2p 111.5
+    fn 6.0
+    fp 4.9
+    inn 39.3
+    inp 42.8
+    nbias 110.9
+    outn 58.1
+    outp 52.6
+    tn 60.3
+    tp 64.7
 }

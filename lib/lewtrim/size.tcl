@@ -15,7 +15,7 @@ namespace eval ::lewtrim::size {
 
     # One normalised unit of margin: a dB, a mA or 100 mV
     variable scales {dB 1.0 mA 1.0 V 0.1 mV 1.0}
-    variable shortfall_weight 0.1
+    variable shortfall_weight 1.0
     variable failed_score -1000.0
 
     # Hard rows must clear their limits by this many units, because the search sees the wiring
@@ -33,8 +33,9 @@ namespace eval ::lewtrim::size {
     # Stage b: RLB lengths as factors of the start's, with RLA held or shortened by as much
     variable rlb_factors {0.8 1.0 1.25 1.5 1.8}
 
-    # Stage d: discrete shapes of Q2 as {units nx}, and the continuous variables of the simplex
-    variable q2_shapes {{4 2} {4 3} {6 2}}
+    # Stage d: discrete shapes of Q2 as {units nx}, besides the start's own, and the continuous
+    # variables of the simplex
+    variable q2_shapes {{4 2} {4 3} {6 2} {3 9} {5 5}}
     variable tuned {rla.l rlb.l rf1.l rf2.l cb.w re.l}
     variable bypass {w 20u l 20u}
     variable grid_um 0.01
@@ -265,9 +266,8 @@ proc ::lewtrim::size::verdict {rows figures} {
     return [dict create pass $pass rows $lines]
 }
 
-# Score to maximise: the least normalised margin of the soft rows, less a tenth of the other
-# shortfalls, so that a row already missed is not traded away for nothing while the least one
-# binds. A hard row inside its guard band or outside its limit scores below any feasible
+# Score to maximise: the least normalised margin of the soft rows, less the shortfalls of the
+# others, so that a row that cannot be met does not hold the others where they are. A hard row inside its guard band or outside its limit scores below any feasible
 # candidate and keeps a slope towards the limit, so a simplex can climb back.
 proc ::lewtrim::size::score {rows figures soft hard {failed 0}} {
     variable failed_score
@@ -697,14 +697,16 @@ proc ::lewtrim::size::stage_units {result} {
     variable unit_steps
     set row [find_row [dict get $state offset_rows] offset_untrimmed_sigma]
     set variables [dict get $state variables]
-    set least [expr {max([get $result q1.units], [get $result q2.units])}]
+    set start_q1 [get $result q1.units]
+    set start_q2 [get $result q2.units]
     set records {}
     foreach step $unit_steps {
-        set units [expr {$least + $step}]
-        if {$units > [lindex [dict get $variables q1.units] 2] || $units > [lindex [dict get $variables q2.units] 2]} {
+        set q1 [expr {$start_q1 + $step}]
+        set q2 [expr {$start_q2 + $step}]
+        if {$q1 > [lindex [dict get $variables q1.units] 2] || $q2 > [lindex [dict get $variables q2.units] 2]} {
             break
         }
-        set candidate [put [put $result q1.units $units] q2.units $units]
+        set candidate [put [put $result q1.units $q1] q2.units $q2]
         set record [evaluate_offset $candidate $row]
         lappend records $record
         if {[dict get $record status] eq "ok" && [dict get $record score] >= 0} {
@@ -717,7 +719,7 @@ proc ::lewtrim::size::stage_units {result} {
     }
     set sigma [figure_at $chosen offset_untrimmed_sigma offset_rows]
     if {[dict get $chosen score] < 0} {
-        progress "stage c: offset_in_mv sigma $sigma at [get [dict get $chosen result] q1.units] units misses its max of [dict get $row max]; counts held at $least"
+        progress "stage c: offset_in_mv sigma $sigma at [get [dict get $chosen result] q1.units] and [get [dict get $chosen result] q2.units] units misses its max of [dict get $row max]; counts held at $start_q1 and $start_q2"
         set chosen [lindex $records 0]
     } else {
         progress "stage c: Q1 and Q2 of [get [dict get $chosen result] q1.units] units, offset_in_mv sigma $sigma"
@@ -802,7 +804,7 @@ proc ::lewtrim::size::stage_choices {result floor plan soft} {
     variable q2_shapes
     set variables [dict get $state variables]
     set shapes {}
-    foreach shape $q2_shapes {
+    foreach shape [linsert $q2_shapes 0 [list [get $result q2.units] [get $result q2.nx]]] {
         lassign $shape units nx
         set units [clamp $variables q2.units [expr {max($units, [dict get $floor q2])}]]
         set nx [clamp $variables q2.nx $nx]
