@@ -19,16 +19,16 @@ Q2's collector-base voltage stays positive at fast_hot.
 
 | device | connection | size | typical value |
 | --- | --- | --- | --- |
-| Q1 | base `inp`, collector `tp`, emitter `b2p` | 4 units of npn13G2 Nx=4 | 2.0 mA |
-| Q2 | base `b2p`, collector `outp`, emitter `e2p` | 6 units of npn13G2 Nx=2 | 10.1 mA |
-| MB | `b2p` to vss, Q1's emitter sink | sg13_hv_nmos 200/1 um, 20 fingers | 2.0 mA, 6.7 times the reference |
-| RE | `e2p` to vss | rppd 150 x 0.51 um | 1.4 ohm |
-| RLA | vdd to `tp` | rppd 12 x 5.93 um | 134 ohm |
-| RLB | `tp` to `outp` | rppd 12 x 2.45 um | 59 ohm |
-| RF1 | `tp` to `fp` | rppd 2 x 1.83 um | 273 ohm |
-| RF2 | `fp` to `inp` | rppd 2 x 0.91 um | 153 ohm |
-| CB | across RF2 | cap_cmim 3.04 x 3.3 um | 15 fF |
-| RREF, MREF | vdd to `nbias`, diode-connected sink | rppd 1 x 28.6 um, sg13_hv_nmos 30/1 um | 7.5 kohm, 0.3 mA |
+| Q1 | base `inp`, collector `tp`, emitter `b2p` | 6 units of npn13G2 Nx=2 | 3.6 mA |
+| Q2 | base `b2p`, collector `outp`, emitter `e2p` | 5 units of npn13G2 Nx=5 | 8.4 mA |
+| MB | `b2p` to vss, Q1's emitter sink | sg13_hv_nmos 180/0.5 um, 36 fingers | 3.6 mA, 12 times the reference |
+| RE | `e2p` to vss | rppd 200 x 0.502 um | 1.0 ohm |
+| RLA | vdd to `tp` | rppd 12 x 6.03 um | 136 ohm |
+| RLB | `tp` to `outp` | rppd 12 x 2.7 um | 64 ohm |
+| RF1 | `tp` to `fp` | rppd 2 x 0.61 um | 112 ohm |
+| RF2 | `fp` to `inp` | rppd 2 x 0.81 um | 138 ohm |
+| CB | across RF1 | cap_cmim 3 x 3 um | 14 fF |
+| RREF, MREF | vdd to `nbias`, diode-connected sink | rppd 1 x 28.6 um, sg13_hv_nmos 15/0.5 um, 3 fingers | 7.5 kohm, 0.3 mA |
 
 The resistances and capacitances in the table are worked out by hand from the kit's models, and
 the currents are the equation model's (`lewtrim predict --corner typical`). The n half is the same
@@ -46,8 +46,8 @@ mismatch for the schematic as for the layout.
 | vdd | supply | 3.3 V |
 | vss | ground | 0 V, also the substrate |
 
-The open-port levels printed by the dc bench in the run named below are 1.493 V (fast_hot) to
-1.797 V (slow_cold) at the inputs and 0.822 V to 1.256 V at the outputs. The input level moves by
+The open-port levels printed by the dc bench in the run named below are 1.477 V (fast_hot) to
+1.782 V (slow_cold) at the inputs and 0.852 V to 1.296 V at the outputs. The input level moves by
 about 0.3 V over the corners, so a source that drives the block DC-coupled must present the
 block's own level. Both benches therefore run an operating point with
 the ports open first, then hold both inputs at the mean of the open `inp` and `inn` levels and both
@@ -73,42 +73,44 @@ IHP generators, and `layout/add_extblock.py` adds the EXTBlock layer that Magic 
 
 The device layers are mirror-symmetric about the centre line. The routing is symmetric only in its
 risers, because each p and n pair runs on two full-width tracks at different heights. The MOS
-section has a ptap ring but no ntap ring. The block covers 24183 um2 in the run named below.
+section has a ptap ring but no ntap ring. The block covers 30630 um2 in the run named below.
 
 ## Figures
 
-The figures below come from `signoff run signoff/darlington_amp.toml` (signoff 1.6c) on commit
-759aea3, on 2026-12-23, on the extracted netlist with wiring capacitance. DRC, LVS, extraction,
-the LEF and the rebuilt views passed in that run, and its verdict was SIGNOFF OPEN.
+The figures below come from `signoff run signoff/darlington_amp.toml` (signoff 1.6c) in CI's
+script on commit d6573b5, on 2026-12-23, on the extracted netlist with wiring capacitance. DRC,
+LVS, extraction, the LEF and the rebuilt views passed in that run, and its verdict was SIGNOFF
+OPEN.
 
 | figure | limit | typical | typical_cold | typical_hot | slow_cold | slow_hot | fast_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| least Sdd21, dB | at least 18 | 15.41 | 15.90 | 14.54 | 15.09 | 13.59 | 16.72 | 15.45 |
-| flatness, +/- dB | at most 1.5 | 0.76 | 0.67 | 0.96 | 0.78 | 1.15 | 0.56 | 0.78 |
-| largest Sdd11, dB | at most -10 | -8.37 | -8.83 | -7.58 | -7.27 | -6.24 | -11.10 | -9.52 |
-| largest Sdd22, dB | at most -10 | -10.79 | -10.75 | -10.74 | -10.02 | -10.07 | -11.36 | -11.47 |
-| NF at 5 GHz, dB | at most 5 | 3.22 | 2.57 | 4.20 | 2.91 | 4.58 | 2.25 | 3.83 |
-| supply current, mA | at most 30 | 24.48 | 23.03 | 26.60 | 20.84 | 24.01 | 25.63 | 29.65 |
-| largest VCE, V | at most 1.4 | 1.07 | 1.22 | 0.83 | 1.24 | 0.86 | 1.21 | 0.81 |
-| phase imbalance at 10 GHz, deg (stretch) | at most 3 | 0.12 | 0.02 | 0.27 | 0.08 | 0.35 | 0.03 | 0.20 |
-| largest port DC current, uA (own row) | at most 10 | 0.04 | 0.02 | 0.19 | 0.30 | 0.25 | 0.36 | 0.16 |
+| least Sdd21, dB | at least 18 | 15.49 | 16.08 | 14.60 | 15.52 | 13.85 | 16.57 | 15.22 |
+| flatness, +/- dB | at most 1.5 | 0.55 | 0.48 | 0.72 | 0.64 | 0.95 | 0.34 | 0.51 |
+| largest Sdd11, dB | at most -10 | -16.92 | -19.01 | -14.28 | -14.50 | -11.23 | -23.96 | -19.95 |
+| largest Sdd22, dB | at most -10 | -11.26 | -11.18 | -11.06 | -10.71 | -10.31 | -11.00 | -11.50 |
+| NF at 5 GHz, dB | at most 5 | 3.26 | 2.63 | 4.17 | 2.94 | 4.51 | 2.35 | 3.86 |
+| supply current, mA | at most 30 | 24.32 | 22.88 | 26.44 | 20.73 | 23.88 | 25.44 | 29.45 |
+| largest VCE, V | at most 1.4 | 1.11 | 1.28 | 0.86 | 1.29 | 0.88 | 1.27 | 0.84 |
+| phase imbalance at 10 GHz, deg (stretch) | at most 3 | 0.09 | 0.01 | 0.22 | 0.08 | 0.32 | 0.06 | 0.13 |
+| largest port DC current, uA (own row) | at most 10 | 0.30 | 0.11 | 0.26 | 0.12 | 0.12 | 0.24 | 0.32 |
 
-Flatness, Sdd22, NF, supply current and VCE are met at every corner. Sdd21 is short at every corner
-and Sdd11 is met only at fast_cold, both worst at slow_hot. Note that Sdd22 clears its limit by only
-0.02 dB at slow_cold. The untrimmed input-referred offset sigma over 40 samples at typical was
-3.94 mV, against the stretch row's 2 mV.
+Every binding row that the benches measure is met at every corner except the gain, which is short
+at every corner and worst at slow_hot. `doc/sizing.md` shows why it is out of reach by sizing. The
+untrimmed input-referred offset sigma over 40 samples at typical was 3.39 mV, against the stretch
+row's 2 mV.
 
 The review estimates that the trim DAC adds about 0.1 V to the largest VCE at an end code, which
-would bring slow_cold to about 1.34 V. The sizer's VCE check at codes 0, 32 and 63 has to hold that
-once the DAC exists.
+would bring slow_cold to about 1.39 V, and the supply leaves 0.55 mA at fast_hot for the DAC and
+its level shifters. Both are tight for the calibration part. The sizer's VCE check at codes 0, 32
+and 63 has to hold them once the DAC exists.
 
 ## Equation model
 
 `lewtrim predict` computes the block from a hybrid-pi model of the half circuit with the device
 values of `char/tables`, the kit's resistor and capacitor models and the bias found by equations.
 The sizer bench of sign-off compares it with ngspice on the extracted netlist at typical. In the
-`signoff run` named above the largest differences were 0.18 dB in Sdd21 and 0.12 dB in Sdd11
-over 1 to 10 GHz, and 0.36 dB in NF at 5 GHz, against 1.5 dB for each row. The
+`signoff run` named above the largest differences were 0.12 dB in Sdd21 and 0.29 dB in Sdd11
+over 1 to 10 GHz, and 0.26 dB in NF at 5 GHz, against 1.5 dB for each row. The
 model reads NF low because it has no element for the VBIC card's parasitic base resistance rbp,
 and the tabulated rb gives about 30% less base noise than ngspice's rbx and rbi.
 
@@ -116,5 +118,5 @@ and the tabulated rb gives about 30% less base noise than ngspice's rbx and rbi.
 
 The calibration, p1db, scikit-rf and Verilog-A benches do not exist yet, so those rows are not
 measured. The faults of the specification are not planted. The current density in the wide load
-resistors (about 1.1 mA per um of width in RLA) was not checked against the kit's rating, which
+resistors (about 1 mA per um of width in RLA) was not checked against the kit's rating, which
 was not available here in text form.
