@@ -35,8 +35,9 @@ Rows S1 and S2 come from a second reading of the plan, in which nothing was simu
      - The sizer maximises the least Sdd21 at slow_hot with the fast_hot current as a hard
        bound, and may bias Q2 from an hv nmos sink instead. If the row stays short, three
        recorded attempts and the best figure are kept and the row stays pending.
-     - sp and dc benches at every corner, in ``signoff run``. The attempts will be in
-       ``doc/sizing.md`` (sizer search part).
+     - sp and dc benches at every corner, in ``signoff run``. ``lewtrim size`` holds the fast_hot
+       current as a hard row. The three attempts and the best figure (13.85 dB at slow_hot with
+       every other row met) are in ``doc/sizing.md``, and the row stays pending.
    * - R3
      - Every npn13G2 instance has a 10% area sigma whatever its Nx, about 2.6 mV of VBE. With one
        or two instances a device, the untrimmed output sigma (122 to 213 mV with shorted inputs)
@@ -45,8 +46,9 @@ Rows S1 and S2 come from a second reading of the plan, in which nothing was simu
      - The offset row is held with the inputs terminated in the 100 ohm source. Q1 and Q2 are
        built from repeated unit instances, their count set by a 40-sample Monte Carlo, and the
        DAC range is set from that run. The SAR flags a search that ends at code 0 or 63.
-     - The netlist already repeats unit instances. The offset and cal benches come with the trim
-       DAC and calibration part.
+     - The netlist repeats unit instances. The offset bench runs 40 samples with terminated
+       inputs (3.39 mV input sigma at typical), and stage c of ``lewtrim size`` sets the unit
+       counts from it. The cal bench comes with the trim DAC and calibration part.
    * - R4
      - A trim current injected at the tap moves the output with a sign that depends on the
        source impedance (-65 ohm shorted, +35 ohm open, zero near 40 ohm a side).
@@ -94,8 +96,8 @@ Rows S1 and S2 come from a second reading of the plan, in which nothing was simu
        1 mA, 4.2 dB for Nx=10 at 3 mA.
      - serious
      - Q1's size and current are set from the noise row at slow_hot before the gain study.
-     - The noise bench at every corner. It reads 5.30 dB at slow_hot on the first cut, which is
-       listed as a miss of ``nf_5ghz`` until the sizer sets Q1 from that row.
+     - The noise bench at every corner, and stage a of ``lewtrim size``, which sets Q1 from the
+       noise row at slow_hot. The first cut read 5.30 dB there and the sized block 4.51 dB.
    * - R10
      - The kit's KLayout LVS deck merges equal npn13G2 into ``m`` and keeps dummies. A
        schematic Q1 drawn as one instance gets one mismatch draw against two in the layout.

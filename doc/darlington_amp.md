@@ -71,7 +71,9 @@ IHP generators, and `layout/add_extblock.py` adds the EXTBlock layer that Magic 
 | `rl_array` | RLAP RLBN RLBP RLAN between end dummies |
 | `mb_array` | REP, MBP, MREF, MBN, REN, with MREF on the centre line, inside `bias_core` with its ptap ring |
 
-The device layers are mirror-symmetric about the centre line. The routing is symmetric only in its
+Q2 has an odd count of units per half (5), so its row cannot be exactly common-centroid. The
+script then repeats P N N P, and the centroids of the two halves lie 0.2 unit pitches apart. The
+device layers are mirror-symmetric about the centre line. The routing is symmetric only in its
 risers, because each p and n pair runs on two full-width tracks at different heights. The MOS
 section has a ptap ring but no ntap ring. The block covers 30630 um2 in the run named below.
 
