@@ -47,8 +47,8 @@ Rows S1 and S2 come from a second reading of the plan, in which nothing was simu
        built from repeated unit instances, their count set by a 40-sample Monte Carlo, and the
        DAC range is set from that run. The SAR flags a search that ends at code 0 or 63.
      - The netlist repeats unit instances. The offset bench runs 40 samples with terminated
-       inputs (3.39 mV input sigma at typical), and stage c of ``lewtrim size`` sets the unit
-       counts from it. The cal bench comes with the trim DAC and calibration part.
+       inputs (3.39 mV input sigma at typical), and stage c of ``lewtrim size`` tries unit counts
+       against it. The cal bench comes with the trim DAC and calibration part.
    * - R4
      - A trim current injected at the tap moves the output with a sign that depends on the
        source impedance (-65 ohm shorted, +35 ohm open, zero near 40 ohm a side).

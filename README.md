@@ -22,15 +22,18 @@ other commands work on it:
     bin/lewtrim write [RESULT] [--out DIR]    netlist, xschem schematic and symbol of the result
     bin/lewtrim check [RESULT]                operating point at every corner, rejects any VCE above 1.4 V
     bin/lewtrim predict [RESULT] [--corner NAME]   equation model: Sdd21, Sdd11, Sdd22 and NF at 5 GHz
+    bin/lewtrim size [SPEC] [--start RESULT]  search over the corners, writes build/size/sizing.tcl
+    bin/lewtrim wiring EXTRACTED_NETLIST      wiring capacitance table for the next search
 
 `make netlist` writes the views into `build/design`, and sign-off holds the committed copies in
 `design/darlington_amp/` equal to them. The Magic layout reads the written netlist.
 
-The block is at its first cut. The netlist is sized by hand, the layout is complete and the
-amplifier core goes through DRC, LVS and extraction. The sizing search, the offset
-trim and the other views are not built yet. `signoff/pending` lists
-every row of the specification that is not met or not built, with its reason, and
-`doc/darlington_amp.md` gives the figures of the current cut.
+The amplifier core is sized by `lewtrim size`, laid out, and goes through DRC, LVS and
+extraction. Every binding row that the benches measure is met at every corner except the gain,
+which `doc/sizing.md` shows to be out of reach by sizing on this architecture. The offset trim, the
+remaining benches and views, and the faults of the specification are not built yet.
+`signoff/pending` lists every row that is not met or not built, with its reason, and
+`doc/darlington_amp.md` gives the block's figures.
 
 ## Set-up on a fresh machine
 
@@ -71,4 +74,5 @@ failing item is on the pending list, which is the state while rows are still ope
 | `benches/` | ngspice testbenches that signoff runs |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest suite, with our own inputs in `cases/` and outside files in `fixtures/` |
-| `doc/` | block page and design review |
+| `specs/` | block specs that the sizer reads |
+| `doc/` | block page, sizing study, design review and the KLayout LVS record |

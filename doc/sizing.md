@@ -149,3 +149,10 @@ Every binding row that the benches measure is met at every corner but the gain. 
 input-referred offset sigma over 40 samples at typical was 3.39 mV, against the stretch row's
 2 mV. The supply leaves 0.55 mA at fast_hot for the level shifters and the DAC's standing current,
 which the calibration part must fit.
+
+## Not built
+
+The search has only the self-biased form. Biasing Q2 from an hv nmos sink at its emitter, which
+the gain study points to, is not built. The layout draws neither the tracking diode nor the RE
+bypass, so `lewtrim size` does not pick them unless it is given `--undrawn`, and the equation
+model does not take the diode.
