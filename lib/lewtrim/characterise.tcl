@@ -227,9 +227,7 @@ proc ::lewtrim::characterisation::read_table {path} {
     if {![file readable $path]} {
         error "missing table: $path"
     }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [::lewtrim::run::read_file $path] \n]
 
     set header {}
     set rows {}

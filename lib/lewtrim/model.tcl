@@ -23,10 +23,7 @@ proc ::lewtrim::model::file_lines {path} {
     if {![file readable $path]} {
         error "missing model file: $path"
     }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-    return $lines
+    return [split [::lewtrim::run::read_file $path] \n]
 }
 
 proc ::lewtrim::model::pairs {line} {

@@ -448,6 +448,18 @@ proc ::lewtrim::size::wanted {rows bench} {
     return $names
 }
 
+# Counts one more evaluation against the budget, and gives its id, run folder and cell netlist path
+proc ::lewtrim::size::next_evaluation {} {
+    variable state
+    if {[dict get $state count] >= [dict get $state budget]} {
+        return -code error -errorcode {LEWTRIM SIZE BUDGET} "the budget of [dict get $state budget] evaluations is spent"
+    }
+    dict incr state count
+    set id [format e%04d [dict get $state count]]
+    set folder [::lewtrim::run::folder [dict get $state group] $id]
+    return [list $id $folder [file join $folder [dict get $state block].spice]]
+}
+
 # Evaluates candidates in one batch, each under plan {bench {corner ...}}, and returns their
 # records. Evaluations already made are taken from the cache and not counted again.
 proc ::lewtrim::size::evaluate {stage candidates plan soft} {
@@ -462,13 +474,7 @@ proc ::lewtrim::size::evaluate {stage candidates plan soft} {
             lappend records [dict get $state cache $key]
             continue
         }
-        if {[dict get $state count] >= [dict get $state budget]} {
-            return -code error -errorcode {LEWTRIM SIZE BUDGET} "the budget of [dict get $state budget] evaluations is spent"
-        }
-        dict incr state count
-        set id [format e%04d [dict get $state count]]
-        set folder [::lewtrim::run::folder [dict get $state group] $id]
-        set cell [file join $folder [dict get $state block].spice]
+        lassign [next_evaluation] id folder cell
         set record [dict create id $id stage $stage result $result status ok reason "" figures {} jobs {}]
         if {[catch {::lewtrim::run::write $cell [netlist $result [dict get $state wiring] $id]} message]} {
             dict set record status failed
@@ -733,13 +739,7 @@ proc ::lewtrim::size::stage_units {result} {
 # mismatch sections
 proc ::lewtrim::size::evaluate_offset {result row} {
     variable state
-    if {[dict get $state count] >= [dict get $state budget]} {
-        return -code error -errorcode {LEWTRIM SIZE BUDGET} "the budget of [dict get $state budget] evaluations is spent"
-    }
-    dict incr state count
-    set id [format e%04d [dict get $state count]]
-    set folder [::lewtrim::run::folder [dict get $state group] $id]
-    set cell [file join $folder [dict get $state block].spice]
+    lassign [next_evaluation] id folder cell
     ::lewtrim::run::write $cell [netlist $result [dict get $state wiring] $id]
     set samples [dict get $row samples]
     set jobs {}

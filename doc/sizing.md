@@ -49,7 +49,8 @@ what the circuit can reach. The score, the Q2 shapes and the variable ranges wer
 what this page describes.
 
 Each study candidate is kept in `design/darlington_amp/study/` under its name, with its changes in
-its first line. Every one was run on 2026-12-23 as `lewtrim write`, `make layout` and
+its first line, except c00_firstcut, which is `design/darlington_amp/first_cut.tcl`, and b3, which
+is `design/darlington_amp/hand_study.tcl`. Every one was run on 2026-12-23 as `lewtrim write`, `make layout` and
 `signoff sim signoff/darlington_amp.toml sp noise dc --corner slow_hot,fast_hot,slow_cold`, on the
 extracted netlist unless marked sch (run with `--schematic`). The figures are at slow_hot, with the
 supply current at fast_hot and the largest VCE at slow_cold.
