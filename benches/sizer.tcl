@@ -17,11 +17,7 @@ proc ::sizer::setting {name} {
 
 # A bench deck without its title line and .end, with lines added before its last .endc
 proc ::sizer::body {path extra} {
-    set lines [lrange [split [::lewtrim::run::read_file $path] \n] 1 end]
-    set end [lsearch -regexp $lines {^\s*\.end\s*$}]
-    if {$end >= 0} {
-        set lines [lrange $lines 0 [expr {$end - 1}]]
-    }
+    set lines [split [::lewtrim::bench::body $path] \n]
     set close [lindex [lsearch -all -regexp $lines {^\s*\.endc\s*$}] end]
     if {$close eq ""} {
         error "$path has no .endc"
