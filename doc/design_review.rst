@@ -37,7 +37,8 @@ Rows S1 and S2 come from a second reading of the plan, in which nothing was simu
        recorded attempts and the best figure are kept and the row stays pending.
      - sp and dc benches at every corner, in ``signoff run``. ``lewtrim size`` holds the fast_hot
        current as a hard row. The three attempts and the best figure (13.85 dB at slow_hot with
-       every other row met) are in ``doc/sizing.md``, and the row stays pending.
+       every other row met, signoff run on commit d6573b5) are in ``doc/sizing.md``, and the row
+       stays pending.
    * - R3
      - Every npn13G2 instance has a 10% area sigma whatever its Nx, about 2.6 mV of VBE. With one
        or two instances a device, the untrimmed output sigma (122 to 213 mV with shorted inputs)
@@ -47,8 +48,8 @@ Rows S1 and S2 come from a second reading of the plan, in which nothing was simu
        built from repeated unit instances, their count set by a 40-sample Monte Carlo, and the
        DAC range is set from that run. The SAR flags a search that ends at code 0 or 63.
      - The netlist repeats unit instances. The offset bench runs 40 samples with terminated
-       inputs (3.39 mV input sigma at typical), and stage c of ``lewtrim size`` tries unit counts
-       against it. The cal bench comes with the trim DAC and calibration part.
+       inputs (3.39 mV input sigma at typical, signoff run on commit d6573b5), and stage c of
+       ``lewtrim size`` tries unit counts against it. The cal bench comes with the trim DAC and calibration part.
    * - R4
      - A trim current injected at the tap moves the output with a sign that depends on the
        source impedance (-65 ohm shorted, +35 ohm open, zero near 40 ohm a side).
@@ -97,7 +98,8 @@ Rows S1 and S2 come from a second reading of the plan, in which nothing was simu
      - serious
      - Q1's size and current are set from the noise row at slow_hot before the gain study.
      - The noise bench at every corner, and stage a of ``lewtrim size``, which sets Q1 from the
-       noise row at slow_hot. The first cut read 5.30 dB there and the sized block 4.51 dB.
+       noise row at slow_hot. The first cut read 5.30 dB there (signoff run on
+       commit 43cc1df) and the sized block 4.51 dB (commit d6573b5).
    * - R10
      - The kit's KLayout LVS deck merges equal npn13G2 into ``m`` and keeps dummies. A
        schematic Q1 drawn as one instance gets one mismatch draw against two in the layout.

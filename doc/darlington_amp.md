@@ -120,5 +120,5 @@ and the tabulated rb gives about 30% less base noise than ngspice's rbx and rbi.
 
 The calibration, p1db, scikit-rf and Verilog-A benches do not exist yet, so those rows are not
 measured. The faults of the specification are not planted. The current density in the wide load
-resistors (about 1 mA per um of width in RLA) was not checked against the kit's rating, which
+resistors (about 1 mA per um of width in RLA, by hand from the typical current) was not checked against the kit's rating, which
 was not available here in text form.

@@ -33,20 +33,22 @@ Stage c cannot meet the only offset limit the specification gives, the stretch r
 sigma, so it keeps the start's counts and prints the miss. The trim DAC of the calibration part
 must cover the resulting spread.
 
-The search is bounded at 200 evaluations. The runs named below took 200 evaluations in 1 min 46 s
-on 6 cores from the first cut, and 86 evaluations in 53 s on 7 cores from the hand study's start,
-where the simplex stopped on its tolerance.
+The search is bounded at 200 evaluations. On this machine (8 cores) on 2026-12-23, the second pass
+from the first cut (`lewtrim size --start` with the pass-one sizing, tool as in commit 759aea3)
+took 200 evaluations in 1 min 46 s with `--jobs 6`. The run from the hand study's start (tool as
+in commit d6573b5) took 86 evaluations in 53 s with `--jobs 7`, where the simplex stopped on its
+tolerance.
 
 ## The study
 
 The first cut (`design/darlington_amp/first_cut.tcl`) was sized by hand. After extraction it gave
-13.79 dB at slow_hot, Sdd11 of -6.49 dB and NF of 5.30 dB, with flatness, Sdd22, current and VCE met.
-Two passes of `lewtrim size` from it met NF and left gain and match about where they were (13.59 dB
-and -6.24 dB after extraction). Its score then was the least margin plus a tenth of the other
-shortfalls, so with the gain row 4 dB short the match row had little weight, and its Q2 shapes
-did not reach the region found below. A hand study was run next, on extracted layouts, to learn
-what the circuit can reach. The score, the Q2 shapes and the variable ranges were then changed to
-what this page describes.
+13.79 dB at slow_hot, Sdd11 of -6.49 dB and NF of 5.30 dB, with flatness, Sdd22, current and VCE met
+(signoff run on commit 43cc1df). Two passes of `lewtrim size` from it met NF and left gain and match
+about where they were (13.59 dB and -6.24 dB after extraction, in the signoff run on commit
+759aea3). Its score then was the least margin plus a tenth of the other shortfalls, so with the gain
+row 4 dB short the match row had little weight, and its Q2 shapes did not reach the region found
+below. A hand study was run next, on extracted layouts, to learn what the circuit can reach. The
+score, the Q2 shapes and the variable ranges were then changed to what this page describes.
 
 Each study candidate is kept in `design/darlington_amp/study/` under its name, with its changes in
 its first line, except c00_firstcut, which is `design/darlington_amp/first_cut.tcl`, and b3, which
