@@ -55,8 +55,10 @@ print i_port_max_ua
 let idd_ma = -i(vsupply) * 1e3
 let vce_q1p_v = v(xdut.tp) - v(xdut.b2p)
 let vce_q1n_v = v(xdut.tn) - v(xdut.b2n)
-let vce_q2p_v = v(outp) - v(xdut.e2p)
-let vce_q2n_v = v(outn) - v(xdut.e2n)
+* Every Q2 unit has its own emitter net, and the units carry equal currents at every corner,
+* so unit 1 stands for its half here. lewtrim check reads every unit.
+let vce_q2p_v = v(outp) - v(xdut.e2p_1)
+let vce_q2n_v = v(outn) - v(xdut.e2n_1)
 let vcb_q2p_v = v(outp) - v(xdut.b2p)
 let vcb_q2n_v = v(outn) - v(xdut.b2n)
 let vce_all = vector(4)

@@ -9,24 +9,7 @@ if {[info exists ::env(BUILD_DIR)]} { set build_dir [file normalize $::env(BUILD
 set top_cell darlington_amp
 set ground vss
 
-# Dimensions in um
-set grid 0.005
-set ring_width 1.0
-set ring_metal 2.0
-set track_width 1.0
-set supply_track_width 2.0
-set track_gap 1.0
-set channel_clearance 1.0
-set riser_width 1.0
-set supply_riser_width 2.0
-set riser_gap 1.0
-set riser_margin 2.0
-set core_margin 2.0
-set region_gap 2.0
-set device_gap 1.0
-set group_gap 2.0
-set spacing_check 0.25
-set resistor_segment_max 20.0
+source [file join $layout_dir cells.tcl]
 
 # Units and reading the kit's npn13G2 cells
 units microns
@@ -40,361 +23,7 @@ dict for {count entry} $npn_geometry {
 }
 
 # Netlist
-proc spice_number {text} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
-    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[fpnumk])?[a-z]*$} $text -> number suffix]} {
-        error "cannot read the number $text"
-    }
-    if {$suffix eq ""} { return $number }
-    return [expr {$number * [dict get $scale [string tolower $suffix]]}]
-}
-
-proc microns {text} {
-    return [expr {[spice_number $text] * 1e6}]
-}
-
-proc read_subckt {path cell} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text " " text
-    set devices [dict create]
-    set inside 0
-    foreach line [split $text "\n"] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        set words [regexp -all -inline {\S+} $line]
-        set head [string tolower [lindex $words 0]]
-        if {$head eq ".subckt"} {
-            set inside [expr {[string tolower [lindex $words 1]] eq $cell}]
-            continue
-        }
-        if {$head eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {!$inside || [string index $head 0] ne "x"} continue
-        set nodes {}
-        set params [dict create]
-        foreach word [lrange $words 1 end] {
-            if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
-                dict set params [string tolower $key] $value
-            } else {
-                lappend nodes $word
-            }
-        }
-        dict set devices [string toupper [lindex $words 0]] \
-            [dict create model [string tolower [lindex $nodes end]] nodes [lrange $nodes 0 end-1] params $params]
-    }
-    if {[dict size $devices] == 0} { error "no devices in subcircuit $cell of $path" }
-    return $devices
-}
-
 set devices [read_subckt $netlist_path $top_cell]
-
-proc device {name} {
-    global devices
-    if {![dict exists $devices $name]} { error "the netlist has no $name" }
-    return [dict get $devices $name]
-}
-
-proc param {name key {default ""}} {
-    set params [dict get [device $name] params]
-    if {[dict exists $params $key]} { return [dict get $params $key] }
-    if {$default ne ""} { return $default }
-    error "$name has no $key"
-}
-
-proc node {name index} {
-    return [lindex [dict get [device $name] nodes] $index]
-}
-
-proc units_of {prefix} {
-    global devices
-    set found {}
-    foreach name [dict keys $devices] {
-        if {[regexp "^${prefix}_(\\d+)\$" $name -> index]} { lappend found [list $index $name] }
-    }
-    if {$found eq ""} { error "the netlist has no units ${prefix}_N" }
-    return [lmap entry [lsort -integer -index 0 $found] {lindex $entry 1}]
-}
-
-# Geometry helpers
-proc on_grid {value} {
-    global grid
-    return [expr {round($value / $grid) * $grid}]
-}
-
-proc normal {x1 y1 x2 y2} {
-    return [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
-}
-
-proc set_box {rect} {
-    lassign [lmap value $rect {on_grid $value}] x1 y1 x2 y2
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-}
-
-proc paint_rect {type rect} {
-    set_box $rect
-    paint $type
-}
-
-# Magic's orientations: v flips top to bottom, h left to right, 90 and 270 turn clockwise
-proc turn_point {orient x y} {
-    switch -- $orient {
-        0 { return [list $x $y] }
-        v { return [list $x [expr {-$y}]] }
-        h { return [list [expr {-$x}] $y] }
-        90 { return [list $y [expr {-$x}]] }
-        270 { return [list [expr {-$y}] $x] }
-        default { error "orientation $orient is not handled" }
-    }
-}
-
-proc place_rect {rect orient dx dy} {
-    lassign $rect x1 y1 x2 y2
-    lassign [turn_point $orient $x1 $y1] ax ay
-    lassign [turn_point $orient $x2 $y2] bx by
-    return [normal [expr {$ax + $dx}] [expr {$ay + $dy}] [expr {$bx + $dx}] [expr {$by + $dy}]]
-}
-
-proc mirror_side {orient side} {
-    if {$orient eq "v"} { return [dict get {top bottom bottom top} $side] }
-    return $side
-}
-
-proc name_part {value} {
-    return [string map {. p - m} [format %.3f $value]]
-}
-
-# Device cells
-set templates [dict create]
-
-proc generate {type name params} {
-    if {[cellname list exists $name] ne "0"} return
-    cellname create $name
-    load $name -silent
-    set params [dict merge [sg13g2::${type}_defaults] $params]
-    if {[catch {set params [sg13g2::${type}_check $params]} problem]} {
-        puts stderr "$name: $problem"
-    }
-    box values 0 0 0 0
-    sg13g2::${type}_draw $params
-}
-
-proc terminal {layer rect side {stub 0} {landing ""}} {
-    return [dict create layer $layer rect $rect side $side stub $stub landing $landing]
-}
-
-proc npn_template {count stub} {
-    global npn_geometry
-    if {![dict exists $npn_geometry $count]} { error "no npn13G2 cell with Nx=$count was written" }
-    set entry [dict get $npn_geometry $count]
-    lassign [dict get $entry e] x1 y1 x2 y2
-    # Via2 lands on the emitter's Metal2 plate, inside its pin
-    set plate [list $x1 [expr {$y1 + 0.1}] $x2 [expr {$y2 - 0.1}]]
-    return [dict create cell [dict get $entry cell] outline [dict get $entry outline] terminals [dict create \
-        c [terminal m1 [dict get $entry c] top $stub] \
-        b [terminal m1 [dict get $entry b] bottom $stub] \
-        e [terminal m3 $plate bottom $stub via2]]]
-}
-
-proc rppd_template {width length} {
-    set name "rppd_w[name_part $width]_l[name_part $length]"
-    generate rppd $name [dict create w $width l $length bar 0 guard 0 doports 0]
-    set half_width [expr {$width / 2.0}]
-    set half_length [expr {$length / 2.0}]
-    # Contact rows sit 0.095 to 0.385 um beyond the body on Metal1
-    set pad_x [expr {$half_width - 0.02}]
-    set near [expr {$half_length + 0.095}]
-    set far [expr {$half_length + 0.385}]
-    set stub [expr {max(0.3, min(2.0 * $pad_x - 0.4, 6.0))}]
-    return [dict create cell $name \
-        outline [list [expr {-$half_width - 0.18}] [expr {-$half_length - 0.61}] [expr {$half_width + 0.18}] [expr {$half_length + 0.61}]] \
-        terminals [dict create \
-            1 [terminal m1 [list [expr {-$pad_x}] $near $pad_x $far] top $stub] \
-            2 [terminal m1 [list [expr {-$pad_x}] [expr {-$far}] $pad_x [expr {-$near}]] bottom $stub]]]
-}
-
-proc nmos_template {width length fingers} {
-    set finger [on_grid [expr {$width / $fingers}]]
-    set name "hvnmos_w[name_part $finger]_l[name_part $length]_nf$fingers"
-    # No Metal2 on the gate bar: the generator's would stand 0.15 um from the drain strips
-    generate sg13_hv_nmos $name [dict create w $finger l $length nf $fingers guard 0 conn_gates 1 topc 1 botc 0 viagate 0 doports 0]
-    # With gate contacts on top only, the generator centres the diffusion 0.095 um low
-    set pitch [expr {$length + 0.38}]
-    set centre -0.095
-    set half [expr {$finger / 2.0}]
-    set reach [expr {$fingers * $pitch / 2.0}]
-    set terminals [dict create g [terminal m1 \
-        [list [expr {-$reach}] [expr {$centre + $half + 0.115}] $reach [expr {$centre + $half + 0.325}]] top \
-        [expr {min(2.0 * $reach, 2.0)}]]]
-    for {set i 0} {$i <= $fingers} {incr i} {
-        set x [expr {($i - $fingers / 2.0) * $pitch}]
-        dict set terminals sd$i [terminal m1 \
-            [list [expr {$x - 0.15}] [expr {$centre - $half + 0.07}] [expr {$x + 0.15}] [expr {$centre + $half - 0.07}]] bottom 0.3]
-    }
-    return [dict create cell $name \
-        outline [list [expr {-$reach - 0.42}] [expr {$centre - $half - 0.27}] [expr {$reach + 0.42}] [expr {$centre + $half + 0.37}]] \
-        terminals $terminals]
-}
-
-proc cmim_template {width length} {
-    set name "cmim_w[name_part $width]_l[name_part $length]"
-    generate cap_cmim $name [dict create w $width l $length doports 0]
-    set top_x [expr {max($width / 2.0 - 0.2, 0.82)}]
-    set top_y [expr {max($length / 2.0 - 0.2, 0.82)}]
-    set bottom_x [expr {$width / 2.0 + 0.6}]
-    set bottom_y [expr {$length / 2.0 + 0.6}]
-    # Top plate leaves on TopMetal1 from its left part, bottom plate on Metal5 from its right edge
-    set plus_right [expr {-$top_x + 1.64}]
-    set minus_left [expr {max($plus_right + 0.8, $bottom_x - 0.8)}]
-    return [dict create cell $name \
-        outline [list [expr {-$bottom_x}] [expr {-$bottom_y}] $bottom_x $bottom_y] \
-        terminals [dict create \
-            plus [terminal m6 [list [expr {-$top_x}] [expr {$top_y - 0.5}] $plus_right $top_y] top 1.64] \
-            minus [terminal m5 [list $minus_left [expr {$bottom_y - 0.5}] $bottom_x $bottom_y] top 0.6]]]
-}
-
-# Rows: each slot is one instance with the net and stub side of each terminal
-proc slot {instance template orient nets {sides {}}} {
-    return [dict create instance $instance template $template orient $orient nets $nets sides $sides]
-}
-
-proc slot_width {slot} {
-    lassign [place_rect [dict get $slot template outline] [dict get $slot orient] 0 0] x1 y1 x2 y2
-    return [expr {$x2 - $x1}]
-}
-
-# Slots left to right, centred on x = 0; gaps between neighbours come from each slot's gap entry
-proc lay_row {name group slots} {
-    set total 0
-    set previous ""
-    foreach slot $slots {
-        if {$previous ne ""} { set total [expr {$total + [dict get $slot gap]}] }
-        set total [expr {$total + [slot_width $slot]}]
-        set previous $slot
-    }
-    set x [expr {-$total / 2.0}]
-    set placed {}
-    set top -1e9
-    set bottom 1e9
-    set previous ""
-    foreach slot $slots {
-        if {$previous ne ""} { set x [expr {$x + [dict get $slot gap]}] }
-        set orient [dict get $slot orient]
-        lassign [place_rect [dict get $slot template outline] $orient 0 0] x1 y1 x2 y2
-        dict set slot x [on_grid [expr {$x - $x1}]]
-        set top [expr {max($top, $y2)}]
-        set bottom [expr {min($bottom, $y1)}]
-        set x [expr {$x + $x2 - $x1}]
-        lappend placed $slot
-        set previous $slot
-    }
-    return [dict create name $name group $group slots $placed top $top bottom $bottom width $total]
-}
-
-proc with_gap {slots gap {first_gap ""}} {
-    set slots [lmap slot $slots {dict set slot gap $gap}]
-    if {$first_gap ne ""} { lset slots 0 [dict replace [lindex $slots 0] gap $first_gap] }
-    return $slots
-}
-
-# Common-centroid order of two halves. With a multiple of four units per half, the
-# right half is the left one mirrored with the halves exchanged, so the order is
-# symmetric about the centre line as well.
-proc centroid_order {count} {
-    if {$count % 4 == 0} {
-        set left {}
-        for {set i 0} {$i < $count} {incr i} { lappend left [lindex {P N N P} [expr {$i % 4}]] }
-        set right [lmap half [lreverse $left] {expr {$half eq "P" ? "N" : "P"}}]
-        return [concat $left $right]
-    }
-    set order {}
-    for {set i 0} {$i < 2 * $count} {incr i} { lappend order [lindex {P N N P} [expr {$i % 4}]] }
-    return $order
-}
-
-proc npn_row {name group stage stub} {
-    global ground
-    set units [dict create P [units_of XQ${stage}P] N [units_of XQ${stage}N]]
-    if {[llength [dict get $units P]] != [llength [dict get $units N]]} {
-        error "Q$stage has [llength [dict get $units P]] units in half p and [llength [dict get $units N]] in half n"
-    }
-    set count [llength [dict get $units P]]
-    set used [dict create P 0 N 0]
-    set slots {}
-    set largest 0
-    foreach half [centroid_order $count] {
-        set index [dict get $used $half]
-        dict incr used $half
-        set instance [lindex [dict get $units $half] $index]
-        check_model $instance npn13g2
-        set emitters [param $instance nx 1]
-        set largest [expr {max($largest, $emitters)}]
-        lappend slots [slot $instance [npn_template $emitters $stub] 0 \
-            [dict create c [node $instance 0] b [node $instance 1] e [node $instance 2]]]
-    }
-    set dummy [npn_template $largest $stub]
-    set tied [dict create c $ground b $ground e $ground]
-    set slots [concat [list [slot DUMMY_Q${stage}_L $dummy 0 $tied]] $slots [list [slot DUMMY_Q${stage}_R $dummy 0 $tied]]]
-    return [lay_row $name $group [with_gap $slots 0]]
-}
-
-proc rppd_of {instance} {
-    return [rppd_template [microns [param $instance w]] [microns [param $instance l]]]
-}
-
-proc check_model {instance model} {
-    set found [dict get [device $instance] model]
-    if {$found ne $model} { error "$instance is a $found, the layout draws a $model" }
-    if {[param $instance m 1] != 1} { error "$instance has m=[param $instance m], the layout draws single devices" }
-    if {$model eq "rppd" && [param $instance b 0] != 0} { error "$instance is bent (b=[param $instance b]), the layout draws straight resistors" }
-}
-
-proc resistor_slot {instance top_node {orient 0}} {
-    check_model $instance rppd
-    set nets [dict create 1 [node $instance $top_node] 2 [node $instance [expr {1 - $top_node}]]]
-    return [slot $instance [rppd_of $instance] $orient $nets]
-}
-
-proc dummy_resistor {name like} {
-    global ground
-    return [slot $name [rppd_of $like] 0 [dict create 1 $ground 2 $ground]]
-}
-
-# Resistor drawn as equal parallel segments, turned so that they stand side by side
-proc segmented_resistor {instance orient} {
-    global resistor_segment_max
-    check_model $instance rppd
-    set width [microns [param $instance w]]
-    set count [expr {int(ceil($width / $resistor_segment_max - 1e-9))}]
-    set template [rppd_template [on_grid [expr {$width / $count}]] [microns [param $instance l]]]
-    set nets [dict create 1 [node $instance 0] 2 [node $instance 1]]
-    set sides [dict create 1 top 2 bottom]
-    set slots {}
-    for {set i 1} {$i <= $count} {incr i} {
-        lappend slots [slot ${instance}_$i $template $orient $nets $sides]
-    }
-    return $slots
-}
-
-proc nmos_slot {instance orient} {
-    check_model $instance sg13_hv_nmos
-    set fingers [param $instance ng 1]
-    set template [nmos_template [microns [param $instance w]] [microns [param $instance l]] $fingers]
-    set nets [dict create g [node $instance 1]]
-    for {set i 0} {$i <= $fingers} {incr i} {
-        dict set nets sd$i [node $instance [expr {$i % 2 == 0 ? 0 : 2}]]
-    }
-    return [slot $instance $template $orient $nets]
-}
-
-proc cap_slot {instance orient} {
-    check_model $instance cap_cmim
-    set template [cmim_template [microns [param $instance w]] [microns [param $instance l]]]
-    return [slot $instance $template $orient [dict create plus [node $instance 0] minus [node $instance 1]]]
-}
 
 # Rows of the core
 foreach name [dict keys $devices] {
@@ -405,7 +34,9 @@ foreach name [dict keys $devices] {
 set rows [dict create]
 
 dict set rows q1 [npn_row q1 q1_array 1 1.0]
-dict set rows q2 [npn_row q2 q2_array 2 2.0]
+# Q2 is turned over, so its base meets Q1's emitter in one channel and its emitter strap runs
+# down to its own RE under the row
+dict set rows q2 [npn_row q2 q2_array 2 2.0 v 1]
 
 dict set rows rl [lay_row rl rl_array [with_gap [list \
     [dummy_resistor DUMMY_RL_L XRLAP] \
@@ -419,13 +50,48 @@ set rf_slots [with_gap [list \
 set rf_slots [concat [with_gap [list [cap_slot XCBP 0]] $group_gap] $rf_slots [with_gap [list [cap_slot XCBN h]] $group_gap]]
 dict set rows rf [lay_row rf rf_array $rf_slots]
 
-set bias_slots [concat \
-    [with_gap [segmented_resistor XREP 90] $device_gap] \
-    [with_gap [list [nmos_slot XMBP 0] [nmos_slot XMREF 0] [nmos_slot XMBN h]] $group_gap] \
-    [with_gap [segmented_resistor XREN 270] $device_gap $group_gap]]
-dict set rows mb [lay_row mb mb_array $bias_slots]
+dict set rows mb [lay_row mb mb_array [with_gap [list [nmos_slot XMBP 0] [nmos_slot XMREF 0] [nmos_slot XMBN h]] $group_gap]]
 
 dict set rows ref [lay_row ref ref_resistor [list [dict replace [resistor_slot XRREF 0 90] sides {1 top 2 top} gap 0]]]
+
+# RE of each Q2 unit: parallel segments stacked under the unit, with the emitter strap on
+# Metal3 and Metal1 bars down each side to the ring. The segments face each other in pairs, so
+# emitter and ground contact rows alternate and each pair shares one via array.
+set column_bar_gap 0.4
+set column_bar_width 1.0
+set column_gap 1.0
+set strap_neck 3.0
+
+proc emitter_resistor {instance} {
+    global devices
+    set emitter [node $instance 2]
+    set found {}
+    dict for {name entry} $devices {
+        if {$name eq $instance || $emitter ni [dict get $entry nodes]} continue
+        if {[dict get $entry model] ne "rppd"} { error "$name on the emitter of $instance is a [dict get $entry model], which the layout does not draw there" }
+        lappend found $name
+    }
+    if {[llength $found] != 1} { error "$instance has [llength $found] resistors on its emitter, the layout draws one" }
+    return [lindex $found 0]
+}
+
+proc emitter_column {instance slot_width} {
+    global column_bar_gap column_bar_width column_gap
+    set resistor [emitter_resistor $instance]
+    check_model $resistor rppd
+    set width [microns [param $resistor w]]
+    set length [microns [param $resistor l]]
+    set widest [expr {$slot_width - 2.0 * ($column_bar_gap + $column_bar_width) - 0.36}]
+    set count [expr {int(ceil($width / $widest - 1e-9))}]
+    if {$count % 2} { incr count }
+    set segment [on_grid [expr {$width / $count}]]
+    set template [rppd_template $segment $length]
+    lassign [dict get $template outline] x1 y1 x2 y2
+    set pitch [expr {$y2 - $y1 + $column_gap}]
+    return [dict create resistor $resistor count $count template $template pitch $pitch \
+        height [expr {$count * $pitch - $column_gap}] \
+        nets [dict create e [node $resistor [expr {[node $resistor 0] eq "vss" ? 1 : 0}]]]]
+}
 
 # Floorplan from top to bottom: regions in guard rings, rows between routing channels
 set plan {
@@ -443,6 +109,7 @@ set plan {
     {channel hbt_mid}
     {row q2}
     {channel hbt_bottom}
+    {emitter_columns q2}
     {ring_bottom hbt_core}
     {gap}
     {ring_top bias_core}
@@ -478,19 +145,6 @@ proc net_side {net} {
     return S
 }
 
-# Terminals of each row that reach into the channel above or below it
-proc row_terminals {row} {
-    set found {}
-    foreach slot [dict get $row slots] {
-        set orient [dict get $slot orient]
-        dict for {key term} [dict get $slot template terminals] {
-            set side [mirror_side $orient [dict get $term side]]
-            if {[dict exists [dict get $slot sides] $key]} { set side [dict get [dict get $slot sides] $key] }
-            lappend found [dict create slot $slot key $key net [dict get [dict get $slot nets] $key] side $side term $term]
-        }
-    }
-    return $found
-}
 
 # Channel tracks: nets of the row above first, shared ones next, the row below's last.
 # Metal1 stubs from the two rows then overlap in height only on the shared nets.
@@ -562,6 +216,17 @@ foreach step $plan {
             }
             if {[llength [dict get $channel_nets $name]] > 0} { set y [expr {$y + $track_gap}] }
         }
+        emitter_columns {
+            set y [expr {$y - $channel_clearance}]
+            set column_top $y
+            set column_height 0.0
+            foreach slot [dict get $rows $name slots] {
+                if {[string match DUMMY* [dict get $slot instance]]} continue
+                set column [emitter_column [dict get $slot instance] [slot_width $slot]]
+                set column_height [expr {max($column_height, [dict get $column height])}]
+            }
+            set y [expr {$y - $column_height}]
+        }
         row {
             set y [expr {$y - $channel_clearance}]
             set row [dict get $rows $name]
@@ -588,106 +253,34 @@ proc channel_beside {row side} {
     return [lindex $neighbour 1]
 }
 
-# Wiring: every shape is kept with its net for the short check before writing
-set shapes {}
-
-# Magic places via cuts 5 nm inside the painted via, so each via is painted inset
-# in metal that covers the whole rectangle, for the kit's endcap enclosures.
-proc wire {type net rect} {
-    global shapes
-    set layers [dict create m1 m1 m2 m2 m3 m3 m4 m4 m5 m5 m6 m6 \
-        via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5} via5 {m5 m6}]
-    foreach layer [dict get $layers $type] {
-        paint_rect $layer $rect
-        lappend shapes [list $layer $net {*}[lmap value $rect {on_grid $value}]]
-    }
-    if {[string match via* $type]} {
-        lassign $rect x1 y1 x2 y2
-        set inset_x [expr {min(0.06, max(0.0, ($x2 - $x1 - 0.3) / 2.0))}]
-        set inset_y [expr {min(0.06, max(0.0, ($y2 - $y1 - 0.3) / 2.0))}]
-        paint_rect $type [list [expr {$x1 + $inset_x}] [expr {$y1 + $inset_y}] [expr {$x2 - $inset_x}] [expr {$y2 - $inset_y}]]
-    }
-}
-
-# Down from a stub's layer to the Metal2 track
-proc via_stack {layer net x1 x2 track} {
-    set y1 [dict get $track y1]
-    set y2 [dict get $track y2]
-    switch -- $layer {
-        m1 { wire via1 $net [list $x1 $y1 $x2 $y2] }
-        m3 { wire via2 $net [list $x1 $y1 $x2 $y2] }
-        m5 {
-            wire via2 $net [list $x1 $y1 $x2 $y2]
-            wire via3 $net [list $x1 $y1 $x2 $y2]
-            wire via4 $net [list $x1 $y1 $x2 $y2]
-        }
-        m6 {
-            # One TopVia1 in the middle of a 1.64 um pad: Magic's own cut array misses
-            # TopMetal1's 0.42 um enclosure, and its corner cuts miss the endcap rules.
-            set middle [expr {($y1 + $y2) / 2.0}]
-            set centre [expr {($x1 + $x2) / 2.0}]
-            set pad [list $x1 [expr {$middle - 0.82}] $x2 [expr {$middle + 0.82}]]
-            set inner [list [expr {$x1 + 0.2}] [expr {$middle - 0.62}] [expr {$x2 - 0.2}] [expr {$middle + 0.62}]]
-            foreach layer {m3 m4 m5 m6} { wire $layer $net $pad }
-            wire via2 $net [list $x1 $y1 $x2 $y2]
-            wire via3 $net $inner
-            wire via4 $net $inner
-            wire via5 $net [list [expr {$centre - 0.37}] [expr {$middle - 0.37}] [expr {$centre + 0.37}] [expr {$middle + 0.37}]]
-        }
-    }
-}
-
-# Device placement, into one group cell per row
-proc place_row {row origin} {
-    load [dict get $row group] -silent
-    foreach slot [dict get $row slots] {
-        set orient [dict get $slot orient]
-        set x [dict get $slot x]
-        if {$orient eq "0"} {
-            getcell [dict get $slot template cell] child 0 0 parent ${x}um ${origin}um
-        } else {
-            getcell [dict get $slot template cell] $orient child 0 0 parent ${x}um ${origin}um
-        }
-        identify [dict get $slot instance]
-    }
-}
-
+# Device placement
 dict for {name row} $rows {
     place_row $row [dict get $row_y $name]
 }
 
-# Guard rings: Activ with contacts under a wide Metal1 band, tied to vss
-proc guard_ring {cell top bottom} {
-    global frame_left frame_right ring_width ring_metal
-    load $cell -silent
-    set x1 $frame_left
-    set x2 $frame_right
-    set w $ring_width
-    set inset 0.2
-    foreach rect [list \
-        [list $x1 [expr {$top - $w}] $x2 $top] \
-        [list $x1 $bottom $x2 [expr {$bottom + $w}]] \
-        [list $x1 $bottom [expr {$x1 + $w}] $top] \
-        [list [expr {$x2 - $w}] $bottom $x2 $top]] {
-        paint_rect psd $rect
+# RE segments of each Q2 unit, centred under its emitter
+set columns {}
+load re_array -silent
+foreach slot [dict get $rows q2 slots] {
+    set instance [dict get $slot instance]
+    if {[string match DUMMY* $instance]} continue
+    set column [emitter_column $instance [slot_width $slot]]
+    lassign [place_rect [dict get $slot template plate] [dict get $slot orient] [dict get $slot x] [dict get $row_y q2]] px1 py1 px2 py2
+    set centre [on_grid [expr {($px1 + $px2) / 2.0}]]
+    lassign [dict get $column template outline] ox1 oy1 ox2 oy2
+    set centres {}
+    for {set i 0} {$i < [dict get $column count]} {incr i} {
+        set middle [on_grid [expr {$column_top - $oy2 - $i * [dict get $column pitch]}]]
+        lappend centres $middle
+        getcell [dict get $column template cell] child 0 0 parent ${centre}um ${middle}um
+        identify [dict get $column resistor]_$i
     }
-    paint_rect psc [list [expr {$x1 + $w}] [expr {$top - $w + $inset}] [expr {$x2 - $w}] [expr {$top - $inset}]]
-    paint_rect psc [list [expr {$x1 + $w}] [expr {$bottom + $inset}] [expr {$x2 - $w}] [expr {$bottom + $w - $inset}]]
-    paint_rect psc [list [expr {$x1 + $inset}] [expr {$bottom + $w}] [expr {$x1 + $w - $inset}] [expr {$top - $w}]]
-    paint_rect psc [list [expr {$x2 - $w + $inset}] [expr {$bottom + $w}] [expr {$x2 - $inset}] [expr {$top - $w}]]
-    set extra [expr {($ring_metal - $w) / 2.0}]
-    foreach rect [list \
-        [list [expr {$x1 - $extra}] [expr {$top - $w - $extra}] [expr {$x2 + $extra}] [expr {$top + $extra}]] \
-        [list [expr {$x1 - $extra}] [expr {$bottom - $extra}] [expr {$x2 + $extra}] [expr {$bottom + $w + $extra}]] \
-        [list [expr {$x1 - $extra}] [expr {$bottom - $extra}] [expr {$x1 + $w + $extra}] [expr {$top + $extra}]] \
-        [list [expr {$x2 - $w - $extra}] [expr {$bottom - $extra}] [expr {$x2 + $extra}] [expr {$top + $extra}]]] {
-        paint_rect m1 $rect
-    }
+    lappend columns [dict merge $column [dict create instance $instance centre $centre centres $centres plate [list $px1 $py1 $px2 $py2]]]
 }
 
 set cores {
     resistor_core {rl_array rf_array}
-    hbt_core {q1_array q2_array}
+    hbt_core {q1_array q2_array re_array}
     bias_core {mb_array ref_resistor}
 }
 dict for {core groups} $cores {
@@ -727,6 +320,7 @@ for {set i 0} {$i < [llength $core_names] - 1} {incr i} {
 
 # Stubs from terminals to their tracks
 set track_spans [dict create]
+set ring_ties {}
 dict for {name row} $rows {
     set origin [dict get $row_y $name]
     foreach found [row_terminals $row] {
@@ -742,6 +336,10 @@ dict for {name row} $rows {
             set middle [expr {($x1 + $x2) / 2.0}]
             set x1 [expr {$middle - $stub / 2.0}]
             set x2 [expr {$middle + $stub / 2.0}]
+        }
+        if {$side eq "ring"} {
+            lappend ring_ties [list $slot $term $rect]
+            continue
         }
         set channel [channel_beside $name $side]
         set track [track_of $channel $net]
@@ -760,6 +358,92 @@ dict for {name row} $rows {
             dict set track_spans $key [list $x1 $x2]
         }
     }
+}
+
+# Dummy terminals straight out to the side of the ring: the bars on Metal1, the emitter plate
+# on Metal2 with a Via1 array on the ring
+foreach tie $ring_ties {
+    lassign $tie slot term rect
+    lassign $rect x1 y1 x2 y2
+    if {[dict get $slot x] < 0} {
+        set band [list $frame_left [expr {$frame_left + $ring_width}]]
+        set reach [list $frame_left $x2]
+    } else {
+        set band [list [expr {$frame_right - $ring_width}] $frame_right]
+        set reach [list $x1 $frame_right]
+    }
+    if {[dict get $term layer] eq "m1"} {
+        wire m1 $ground [list [lindex $reach 0] $y1 [lindex $reach 1] $y2]
+    } else {
+        wire m2 $ground [list [lindex $reach 0] $y1 [lindex $reach 1] $y2]
+        wire via1 $ground [list [lindex $band 0] $y1 [lindex $band 1] $y2]
+    }
+}
+
+# Emitter straps and RE contacts of each Q2 unit
+set emitter_labels {}
+set ring_band_top [expr {[dict get $region_bottom hbt_core] + $ring_width}]
+foreach column $columns {
+    set net [dict get $column nets e]
+    set centre [dict get $column centre]
+    set centres [dict get $column centres]
+    set count [dict get $column count]
+    lassign [dict get [dict get $column template] terminals 1 rect] tx1 near tx2 far
+    set pad [expr {$tx2 - $tx1}]
+    set half_pad [expr {$pad / 2.0}]
+    set via_half [expr {$half_pad - 0.1}]
+    lassign [dict get [dict get $column template] outline] ox1 oy1 ox2 oy2
+    set bar_inner [expr {$ox2 + $column_bar_gap}]
+    set bar_outer [expr {$bar_inner + $column_bar_width}]
+    set lowest_via ""
+
+    # Ground bars down both sides into the ring
+    set top_strip [expr {[lindex $centres 0] + $far}]
+    foreach sign {-1 1} {
+        set inner [expr {$centre + $sign * $bar_inner}]
+        set outer [expr {$centre + $sign * $bar_outer}]
+        wire m1 $ground [normal $inner $ring_band_top $outer $top_strip]
+    }
+    wire m1 $ground [list [expr {$centre - $bar_outer}] [expr {[lindex $centres 0] + $near}] [expr {$centre + $bar_outer}] $top_strip]
+    set last [lindex $centres end]
+    wire m1 $ground [list [expr {$centre - $bar_outer}] $ring_band_top [expr {$centre + $bar_outer}] [expr {$last - $near}]]
+
+    # Contact rows between neighbours: emitter pairs get the via arrays, ground pairs the bars
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set upper [lindex $centres $i]
+        set lower [lindex $centres [expr {$i + 1}]]
+        if {$i % 2 == 0} {
+            wire m1 $net [list [expr {$centre - $half_pad}] [expr {$lower + $near}] [expr {$centre + $half_pad}] [expr {$upper - $near}]]
+            # Three rows of cuts at most, since larger Via1 arrays need wider spacing (V1.b1)
+            set middle [expr {($upper + $lower) / 2.0}]
+            set via [list [expr {$centre - $via_half}] [expr {$middle - 0.565}] [expr {$centre + $via_half}] [expr {$middle + 0.565}]]
+            wire via1 $net $via
+            wire via2 $net $via
+            # The generator's own Metal2 strips on the contact rows are joined into one plate,
+            # which also keeps the via pads out of their notch
+            wire m2 $net [list [expr {$centre - $half_pad}] [expr {$lower + $near - 0.04}] [expr {$centre + $half_pad}] [expr {$upper - $near + 0.04}]]
+            set lowest_via $via
+        } else {
+            wire m1 $ground [list [expr {$centre - $bar_outer}] [expr {$lower + $near}] [expr {$centre + $bar_outer}] [expr {$upper - $near}]]
+        }
+    }
+
+    # Strap from the emitter plate down over the collector and its channel
+    lassign [dict get $column plate] px1 py1 px2 py2
+    wire via2 $net [dict get $column plate]
+    set strap_left [expr {min($px1, $centre - $via_half)}]
+    set strap_right [expr {max($px2, $centre + $via_half)}]
+    set column_top_edge [expr {[lindex $centres 0] + $far}]
+    wire m3 $net [list $strap_left $py1 $strap_right $py2]
+    wire m3 $net [list $strap_left [lindex $lowest_via 1] $strap_right $column_top_edge]
+
+    # The strap narrows where it crosses the output tracks and keeps to the plate's edge, clear
+    # of the collector stub, to hold the output's capacitance down. The neck adds about 0.15 ohm
+    # to one unit's 5 ohm.
+    wire m3 $net [list $strap_left $column_top_edge [expr {$strap_left + $strap_neck}] $py1]
+    set middle_x [expr {($px1 + $px2) / 2.0}]
+    set middle_y [expr {($py1 + $py2) / 2.0}]
+    lappend emitter_labels [list $net [list $middle_x $middle_y $middle_x $middle_y]]
 }
 
 # Risers: Metal3 columns outside the rings, one per net that spans channels or is a port
@@ -832,45 +516,34 @@ foreach riser $risers {
     dict set riser y1 $low
     dict set riser y2 $high
     wire m3 $net [list [dict get $riser x1] $low [dict get $riser x2] $high]
+
+    # Metal4 doubles the riser, joined by a Via3 strip at most three cuts wide (V3.b1)
+    set middle [expr {([dict get $riser x1] + [dict get $riser x2]) / 2.0}]
+    set strip [expr {min(1.13, [dict get $riser x2] - [dict get $riser x1])}]
+    wire m4 $net [list [dict get $riser x1] $low [dict get $riser x2] $high]
+    wire via3 $net [list [expr {$middle - $strip / 2.0}] $low [expr {$middle + $strip / 2.0}] $high]
     lappend placed_risers $riser
 }
 
-# Short check: shapes of different nets on one layer must keep their distance
-proc apart {a b} {
-    global spacing_check
-    lassign $a layer_a net_a ax1 ay1 ax2 ay2
-    lassign $b layer_b net_b bx1 by1 bx2 by2
-    return [expr {$ax2 + $spacing_check <= $bx1 || $bx2 + $spacing_check <= $ax1 ||
-                  $ay2 + $spacing_check <= $by1 || $by2 + $spacing_check <= $ay1}]
-}
-
-set by_layer [dict create]
-foreach shape $shapes { dict lappend by_layer [lindex $shape 0] $shape }
-set shorts {}
-dict for {layer list} $by_layer {
-    set count [llength $list]
-    for {set i 0} {$i < $count} {incr i} {
-        set a [lindex $list $i]
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            set b [lindex $list $j]
-            if {[lindex $a 1] ne [lindex $b 1] && ![apart $a $b]} {
-                lappend shorts "$layer: [lrange $a 1 5] against [lrange $b 1 5]"
-            }
-        }
-    }
-}
-if {[llength $shorts] > 0} {
-    puts stderr [join [lrange $shorts 0 19] "\n"]
-    error "[llength $shorts] wires of different nets touch or stand too close"
-}
+check_shorts
 
 # Ports, labelled on the metal of the top cell
-proc port_label {net layer rect} {
-    set_box $rect
-    label $net c $layer
-    select area label
-    port make
-    select clear
+# Ports and the shared nets that an extraction ties at one point are named on the centre line
+# of their track, so that the point lies where the two halves mirror each other. RC extraction
+# takes a named net's own node at its label.
+proc centre_label {channel net is_port} {
+    set track [track_of $channel $net]
+    set middle [expr {([dict get $track y1] + [dict get $track y2]) / 2.0}]
+    if {$is_port} {
+        port_label $net m2 [list -0.5 $middle 0.5 $middle]
+    } else {
+        net_label $net m2 [list -0.5 $middle 0.5 $middle]
+    }
+}
+centre_label rl_top vdd 1
+set labelled(vdd) 1
+foreach net {b2p b2n} {
+    centre_label hbt_mid $net 0
 }
 
 foreach riser $placed_risers {
@@ -879,6 +552,9 @@ foreach riser $placed_risers {
     set middle [expr {([dict get $riser y1] + [dict get $riser y2]) / 2.0}]
     port_label $net m3 [list [dict get $riser x1] $middle [dict get $riser x2] $middle]
     set labelled($net) 1
+}
+foreach entry $emitter_labels {
+    net_label {*}[linsert $entry 1 m3]
 }
 set bottom [dict get $region_bottom bias_core]
 port_label $ground m1 [list -1.0 $bottom 1.0 [expr {$bottom + $ring_width}]]

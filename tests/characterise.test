@@ -7,7 +7,7 @@ lappend auto_path [file join $root lib]
 package require lewtrim
 set cases [file join $root tests cases]
 namespace eval ::lewtrim::characterisation {
-    namespace export read_table optima optimum parabola compare
+    namespace export read_table optima optimum refined_optima refined_optimum parabola compare
 }
 namespace import ::lewtrim::characterisation::*
 
@@ -17,6 +17,17 @@ proc best_currents {name} {
     dict for {key row} [optima [read_table [file join $::cases $name]]] {
         lassign $key temp nx f
         lappend result $f [format %g [dict get $row ic_per_emitter_ma]]
+    }
+    return [lsort -stride 2 -real $result]
+}
+
+# Refined optimum {current nfmin edge} at each frequency of a table's Nx = 4 and 27 C
+proc refined_currents {name} {
+    set result {}
+    dict for {key best} [refined_optima [read_table [file join $::cases $name]]] {
+        lassign $key temp nx f
+        lassign $best current nfmin edge
+        lappend result $f [list [format %.4g $current] [format %.4f $nfmin] $edge]
     }
     return [lsort -stride 2 -real $result]
 }
@@ -46,6 +57,60 @@ test optimum-no-points {no points to pick from} -body {
 test optimum-not-a-number {a point that is no pair of numbers} -body {
     optimum {{1 0.6} {3 low}}
 } -returnCodes error -result {point '3 low' is not a pair of numbers}
+
+# Refinement between grid points
+
+test refine-edge {a least point at either end of the grid is kept and marked, an inner one refined} -body {
+    refined_currents char_least_edge.csv
+} -result {1 {0.05 0.2000 1} 5 {0.15 0.3000 0} 20 {0.5 0.6500 1}}
+
+test refine-edge-first-last {least NFmin at the first current, then at the last} -body {
+    refined_currents char_least_first_last.csv
+} -result {2 {0.1 0.5000 1} 10 {3 0.9000 1}}
+
+test refine-edge-last-first {least NFmin at the last current, then at the first} -body {
+    refined_currents char_least_last_first.csv
+} -result {2 {3 0.5000 1} 10 {0.1 0.9000 1}}
+
+test refine-above-below {optimum above its grid point at 2 GHz and below it at 10 GHz} -body {
+    refined_currents char_refine_above_below.csv
+} -result {2 {0.3 0.4000 0} 10 {0.8 0.6000 0}}
+
+test refine-below-above {optimum below its grid point at 2 GHz and above it at 10 GHz} -body {
+    refined_currents char_refine_below_above.csv
+} -result {2 {0.15 0.4000 0} 10 {1.3 0.6000 0}}
+
+# Of the tie at 1 and 3 mA the lower current is the least point. The parabola through it and its
+# neighbours has equal values at 1 and 3 mA, so its least point is at sqrt(1 * 3) = 1.732 mA.
+test refine-tie {the tie refines to the midpoint in log(IC) of the tied currents} -body {
+    refined_currents char_tie.csv
+} -result {10 {1.732 0.5884 0}}
+
+test refine-tie-order {the refined tie is the same whatever the order of the points} -body {
+    lmap points {{{3 0.6} {1 0.6} {0.1 0.9}} {{0.1 0.9} {1 0.6} {3 0.6}} {{1 0.6} {0.1 0.9} {3 0.6}}} {
+        format %.4g [lindex [refined_optimum $points] 0]
+    }
+} -result {1.732 1.732 1.732}
+
+test refine-no-points {no points to refine} -body {
+    refined_optimum {}
+} -returnCodes error -result {no points to pick an optimum from}
+
+test refine-not-a-number {a point that is no pair of numbers} -body {
+    refined_optimum {{0.1 0.9} {1 0.6} {3 low}}
+} -returnCodes error -result {point '3 low' is not a pair of numbers}
+
+test refine-twice {a current given twice} -body {
+    refined_optimum {{0.1 0.9} {1 0.6} {1.0 0.7} {3 0.8}}
+} -returnCodes error -result {a current appears twice in '{0.1 0.9} {1 0.6} {1.0 0.7} {3 0.8}'}
+
+test refine-garbled-table {a garbled number in the table} -body {
+    refined_currents char_garbled.csv
+} -returnCodes error -result "table [file join $cases char_garbled.csv] line 4: nfmin_db is not a number: '0.6O00'"
+
+test refine-missing-table {a missing table} -body {
+    refined_currents no_such_table.csv
+} -returnCodes error -result "missing table: [file join $cases no_such_table.csv]"
 
 # Tables
 

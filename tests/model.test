@@ -86,6 +86,46 @@ test model-parasitics-stamps {a mirror pair counts twice, a capacitor inside a h
     lmap key {t,t t,f f,f f,t} {format %.2f [dict get $sums $key]}
 } -result {3.00 -0.50 0.50 -0.50}
 
+test model-parasitics-unit-emitter {a capacitor on a unit's emitter net counts on e2} -body {
+    set sums {}
+    foreach stamp [::lewtrim::model::parasitics [file join $cases wiring_hand.spice] darlington_amp] {
+        lassign $stamp row column farad
+        if {![dict exists $sums $row,$column]} {
+            dict set sums $row,$column 0.0
+        }
+        dict set sums $row,$column [expr {[dict get $sums $row,$column] + $farad * 1e15}]
+    }
+    lmap key {e2,e2 out,out in,in} {format %.2f [dict get $sums $key]}
+} -result {0.50 1.00 1.00}
+
+# Hand values of wiring_hand.spice: RE units of 1.4 and 2.6 ohm in half p and 3 and 5 ohm in
+# half n, so (2.0 / 2 + 4.0 / 2) / 2 = 1.5 ohm; RLB 16 and 24 ohm; RF2 5 and 7 ohm at the input
+# and 15 and 8 ohm at f; RF1 10 and 0 ohm at f; CB 6 and 0 ohm at f. The tap of half n is not
+# exact, so it is left out.
+# RE's ground returns are shared by both halves and stay out of the half circuit
+test model-wire-resistances {units in parallel and the mean of the halves} -body {
+    set netlist [::lewtrim::run::read_file [file join $cases wiring_schematic.spice]]
+    set wires [::lewtrim::model::wire_resistances [file join $cases wiring_hand.spice] darlington_amp $netlist]
+    lmap key [lsort [dict keys $wires]] {list $key [format %.4f [dict get $wires $key]]}
+} -result {{cb.f 3.0000} {re.e2 1.5000} {rf1.f 5.0000} {rf2.f 11.5000} {rf2.in 6.0000} {rlb.out 20.0000}}
+
+test model-wire-resistances-c-only {a C-only extraction has no wire resistance} -body {
+    ::lewtrim::model::wire_resistances [file join $cases parasitics_unit.spice] darlington_amp ""
+} -result {}
+
+proc low_frequency {values} {
+    lassign [lindex [::lewtrim::model::sparameters [::lewtrim::model::half_circuit $values] 1e6] 0] frequency s11 s21
+    lmap value [list $s21 $s11] {format %.6f [::math::complexnumbers::real $value]}
+}
+
+test model-wire-in-series {wire resistance at RE, RLB and RF2 acts as that much more resistance} -body {
+    set wired [ideal_values 140.0 60.0 400.0 5.0]
+    dict set wired wires {re.e2 5.0 rlb.out 10.0 rf2.in 20.0}
+    set bare [low_frequency [ideal_values 140.0 60.0 400.0 5.0]]
+    list [expr {[low_frequency $wired] eq [low_frequency [ideal_values 140.0 70.0 420.0 10.0]]}] \
+        [expr {[low_frequency $wired] ne $bare}]
+} -result {1 1}
+
 test model-missing-table {a missing device table fails} -body {
     ::lewtrim::predict --tables [file join $cases no_tables]
 } -returnCodes error -match glob -result "missing table: *npn13g2_typ.csv"

@@ -35,6 +35,15 @@ proc hbt_runs {} {
     return $hbt
 }
 
+# Points with a real |h21| = product / f at each of the test frequencies
+proc h21_points {products} {
+    set points {}
+    foreach frequency $::frequencies product $products {
+        dict set points $frequency [list z21 [list [expr {-$product / $frequency}] 0] z22 {1 0}]
+    }
+    return $points
+}
+
 # Figures of a network netlist between b, c and ground
 proc network_points {name netlist temp} {
     set folder [::lewtrim::run::folder twoport-tests $name]
@@ -140,6 +149,51 @@ test twoport-ft-refused {fT is refused when |h21| falls at 20 dB a decade nowher
     }
     ::lewtrim::twoport::transit_frequency $points
 } -returnCodes error -match glob -result {|h21| falls at 20 dB a decade at none*}
+
+# fT of Nx=10 at 3 mA, 27 C, on the frequencies of the characterisation. The second method is a
+# run of the same point from 0.5 to 150 GHz: at 9 GHz the slopes of |h21| to 8 and to 10 GHz are
+# both -19.97 dB a decade, and f |h21| there is 198.1 GHz. Reading fT from the slope between 1 and
+# 2 GHz alone gives 190.9 GHz, 3.6% low, which the tolerance must catch.
+test twoport-ft-second-method {fT within 0.5% of f |h21| where the slope reads -20 dB a decade at 9 GHz} -body {
+    set grid $::lewtrim::characterisation::full
+    set swept [lmap f [concat [dict get $grid frequencies_ghz] [dict get $grid rolloff_ghz]] {expr {$f * 1e9}}]
+    set folder [::lewtrim::run::folder twoport-tests ft_nx10]
+    ::lewtrim::run::batch [list [list $folder [::lewtrim::twoport::deck $typical 27 10 3e-3 1.2 $swept]]] 1
+    relative [expr {[::lewtrim::twoport::transit_frequency [::lewtrim::twoport::points $folder $swept]] / 1e9}] 198.1
+} -match at_most -result 0.005
+
+# Local slope nearest -20 dB a decade on hand-made points. The local slopes at 2, 5 and 10 GHz are
+# -19.28, -18.62 and -17.34 dB a decade in the first case and -22.15, -20.69 and -20.24 in the
+# second.
+test twoport-ft-low-end {the nearest slope at the lowest frequency that has one} -body {
+    format %.3f [expr {[::lewtrim::twoport::transit_frequency [h21_points {150e9 155e9 158e9 170e9 190e9}]] / 1e9}]
+} -result 155.000
+
+test twoport-ft-high-end {the nearest slope at the highest frequency that has one} -body {
+    format %.3f [expr {[::lewtrim::twoport::transit_frequency [h21_points {210e9 190e9 180e9 178e9 177e9}]] / 1e9}]
+} -result 178.000
+
+test twoport-ft-too-short {two frequencies give no local slope} -body {
+    ::lewtrim::twoport::transit_frequency [dict filter [h21_points {150e9 155e9 158e9 170e9 190e9}] key 1e9 2e9]
+} -returnCodes error -result {fT needs at least three frequencies, not 2}
+
+test twoport-ft-garbled {a point with a garbled z21} -body {
+    set points [h21_points {150e9 155e9 158e9 170e9 190e9}]
+    dict set points 5e9 z21 {-31.6 O}
+    ::lewtrim::twoport::transit_frequency $points
+} -returnCodes error -result {fT: the point at 5e9 Hz has no complex z21}
+
+test twoport-ft-missing {a point without z22} -body {
+    set points [h21_points {150e9 155e9 158e9 170e9 190e9}]
+    dict unset points 10e9 z22
+    ::lewtrim::twoport::transit_frequency $points
+} -returnCodes error -result {fT: the point at 10e9 Hz has no complex z22}
+
+test twoport-ft-not-a-frequency {a key that is no frequency} -body {
+    set points [h21_points {150e9 155e9 158e9 170e9 190e9}]
+    dict set points 20GHz [dict get $points 20e9]
+    ::lewtrim::twoport::transit_frequency $points
+} -returnCodes error -result {fT: frequency '20GHz' is no positive number}
 
 # Refusals
 test twoport-garbled {a garbled raw file fails} -body {

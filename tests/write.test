@@ -149,9 +149,10 @@ proc instance {netlist name} {
 test write-schematic-reference {xschem's netlist of the written schematic equals the written netlist} -body {
     set folder [write_result [file join $root design darlington_amp sizing.tcl] reference]
     set netlist [read_text [file join $folder darlington_amp.spice]]
-    # RREF and MREF, then per half the Q1 and Q2 units and MB, RE, RLA, RLB, RF1, RF2 and CB
+    # RREF and MREF, then per half the Q1 units, the Q2 units each with its RE, and MB, RLA, RLB,
+    # RF1, RF2 and CB
     set result [::lewtrim::result::sizing [file join $root design darlington_amp sizing.tcl]]
-    set expected [expr {2 + 2 * ([dict get $result q1 units] + [dict get $result q2 units] + 7)}]
+    set expected [expr {2 + 2 * ([dict get $result q1 units] + 2 * [dict get $result q2 units] + 6)}]
     list [expr {[llength [lindex [netlist_view $netlist] 1]] == $expected}] [differences $netlist [xschem_netlist [file join $folder darlington_amp.sch]]]
 } -result {1 {}}
 
@@ -165,17 +166,20 @@ test write-optional-devices {the diode, the RE bypass and CB across rf2 sit on t
     set folder [write_result [file join $cases write_options.tcl] devices]
     set netlist [read_text [file join $folder darlington_amp.spice]]
     set found {}
-    foreach name {XQDP XRLBP XCEP XCBP XRF2P XQDN XRLBN XCEN XCBN} {
+    foreach name {XQDP XRLBP XCEP_1 XCEP_3 XREP_2 XCBP XRF2P XQDN XRLBN XCEN_1 XCBN} {
         lappend found $name [instance $netlist $name]
     }
     set found
-} -result {XQDP {{dp dp outp vss} npn13g2} XRLBP {{tp dp vss} rppd} XCEP {{e2p vss} cap_cmim} XCBP {{fp inp} cap_cmim} XRF2P {{fp inp vss} rppd} XQDN {{dn dn outn vss} npn13g2} XRLBN {{tn dn vss} rppd} XCEN {{e2n vss} cap_cmim} XCBN {{fn inn} cap_cmim}}
+} -result {XQDP {{dp dp outp vss} npn13g2} XRLBP {{tp dp vss} rppd} XCEP_1 {{e2p_1 vss} cap_cmim} XCEP_3 {{e2p_3 vss} cap_cmim} XREP_2 {{e2p_2 vss vss} rppd} XCBP {{fp inp} cap_cmim} XRF2P {{fp inp vss} rppd} XQDN {{dn dn outn vss} npn13g2} XRLBN {{tn dn vss} rppd} XCEN_1 {{e2n_1 vss} cap_cmim} XCBN {{fn inn} cap_cmim}}
 
-test write-optional-values {the diode's Nx and the bypass's size come from the result} -body {
+# The result's RE and bypass are a half's, shared among its 3 Q2 units: RE 150 um wide and the
+# bypass 15 um long become 50 um and 5 um a unit
+test write-optional-values {the diode's Nx and the unit shares of RE and its bypass come from the result} -body {
     set folder [write_result [file join $cases write_options.tcl] values]
     set view [lindex [netlist_view [read_text [file join $folder darlington_amp.spice]]] 1]
-    list [lindex [lsearch -inline -index 0 $view XQDP] 3] [lindex [lsearch -inline -index 0 $view XCEN] 3]
-} -result {{{nx 2}} {{l 1.5e-05} {m 1} {w 2e-05}}}
+    list [lindex [lsearch -inline -index 0 $view XQDP] 3] [lindex [lsearch -inline -index 0 $view XCEN_2] 3] \
+        [lindex [lsearch -inline -index 0 $view XREP_3] 3]
+} -result {{{nx 2}} {{l 5e-06} {m 1} {w 2e-05}} {{b 0} {l 5e-07} {m 1} {w 5e-05}}}
 
 # Symbol
 

@@ -28,37 +28,13 @@ proc ::lewtrim::bench::deck {title corner cell body {models ""}} {
     return "[join $lines \n]\n"
 }
 
-# Capacitors of a block in an extracted netlist, as {net net farad}; nets in lower case
+# Capacitors of a block in an extracted netlist, as {net net farad} with nets in lower case. A
+# piece of a net (NET__something in an RC extraction) counts as the net.
 proc ::lewtrim::bench::capacitors {path block} {
-    if {![file readable $path]} {
-        error "missing parasitics netlist: $path"
-    }
-    set inside 0
-    set found 0
     set result {}
-    set number 0
-    foreach line [split [::lewtrim::run::read_file $path] \n] {
-        incr number
-        if {[regexp -nocase "^\\s*\\.subckt\\s+$block\\s" $line]} {
-            set inside 1
-            set found 1
-            continue
-        }
-        if {$inside && [regexp -nocase {^\s*\.ends} $line]} {
-            set inside 0
-            continue
-        }
-        if {!$inside || ![regexp -nocase {^\s*c} $line]} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 4 || [catch {::lewtrim::result::number [lindex $fields 3]} farad] || $farad < 0} {
-            error "$path line $number: unparsed capacitor '$line'"
-        }
-        lappend result [list [string tolower [lindex $fields 1]] [string tolower [lindex $fields 2]] $farad]
-    }
-    if {!$found} {
-        error "$path holds no subcircuit $block"
+    foreach capacitor [dict get [::lewtrim::wires::read $path $block] capacitors] {
+        lassign $capacitor first second farad
+        lappend result [list [::lewtrim::wires::net $first] [::lewtrim::wires::net $second] $farad]
     }
     return $result
 }

@@ -3,7 +3,7 @@ namespace eval ::lewtrim::characterisation {
     variable cores 1
     variable full {
         nx {1 2 4 6 8 10}
-        currents_ma {0.05 0.07 0.1 0.15 0.2 0.3 0.5 0.7 1 1.5 2 3}
+        currents_ma {0.007 0.01 0.015 0.02 0.03 0.05 0.07 0.1 0.15 0.2 0.3 0.5 0.7 1 1.5 2 3}
         frequencies_ghz {1 2 5 10 20}
         rolloff_ghz {40 80}
         corners {typ bcs wcs}
@@ -11,10 +11,10 @@ namespace eval ::lewtrim::characterisation {
         vce 1.2
     }
 
-    # The decks also run 40 and 80 GHz, which are not tabulated. The twoport figures read fT at
-    # the lowest frequency where |h21| falls at 20 dB a decade, which a hot device at 3 mA per
-    # emitter reaches only above 20 GHz, and the base resistance at the highest frequency. The
-    # short form keeps the same list for that reason and compares only 2 and 10 GHz.
+    # The decks also run 40 and 80 GHz, which are not tabulated. The twoport figures read fT where
+    # the local slope of |h21| is nearest -20 dB a decade, which for a hot device at 3 mA per
+    # emitter is at 40 GHz, and the base resistance at the highest frequency. The short form keeps
+    # the same list for that reason and compares only 2 and 10 GHz.
     variable short {
         nx {4}
         currents_ma {0.1 1 3}
@@ -199,15 +199,20 @@ proc ::lewtrim::characterisation::column_names {} {
     return $names
 }
 
+# A value as printed, without the sign of a zero
+proc ::lewtrim::characterisation::printed {format value} {
+    set text [format $format $value]
+    if {[regexp {^-0\.?0*$} $text]} {
+        set text [string range $text 1 end]
+    }
+    return $text
+}
+
 proc ::lewtrim::characterisation::format_row {row} {
     variable columns
     set fields {}
     foreach {name format tolerance} $columns {
-        set text [format $format [dict get $row $name]]
-        if {[regexp {^-0\.?0*$} $text]} {
-            set text [string range $text 1 end]
-        }
-        lappend fields $text
+        lappend fields [printed $format [dict get $row $name]]
     }
     return $fields
 }
@@ -295,6 +300,32 @@ proc ::lewtrim::characterisation::optimum {points} {
     return $best
 }
 
+# The optimum {current nfmin edge} between grid points, from the parabola in log(IC) through the
+# least point and its two neighbours. A least point at either end of the currents is kept as it is
+# and marked as an edge.
+proc ::lewtrim::characterisation::refined_optimum {points} {
+    lassign [optimum $points] current nfmin
+    set sorted [lsort -real -index 0 $points]
+    if {[llength [lsort -real -unique -index 0 $points]] < [llength $points]} {
+        error "a current appears twice in '$sorted'"
+    }
+    set index [lsearch -exact -index 0 $sorted $current]
+    if {$index == 0 || $index == [llength $sorted] - 1} {
+        return [list $current $nfmin 1]
+    }
+
+    # The tie rule leaves the lower neighbour strictly above the least point, so c > 0.
+    lassign [lindex $sorted $index-1] below_current below_nfmin
+    lassign [lindex $sorted $index+1] above_current above_nfmin
+    set below [expr {log($below_current / $current)}]
+    set above [expr {log($above_current / $current)}]
+    set rise_below [expr {($below_nfmin - $nfmin) / $below}]
+    set rise_above [expr {($above_nfmin - $nfmin) / $above}]
+    set c [expr {($rise_above - $rise_below) / ($above - $below)}]
+    set b [expr {$rise_above - $c * $above}]
+    return [list [expr {$current * exp(-$b / (2.0 * $c))}] [expr {$nfmin - $b * $b / (4.0 * $c)}] 0]
+}
+
 proc ::lewtrim::characterisation::key {row args} {
     lmap name $args {format %g [dict get $row $name]}
 }
@@ -318,6 +349,20 @@ proc ::lewtrim::characterisation::optima {rows} {
                 break
             }
         }
+    }
+    return $result
+}
+
+# Refined optimum {current nfmin edge} for each temperature, Nx and frequency
+proc ::lewtrim::characterisation::refined_optima {rows} {
+    set groups {}
+    foreach row $rows {
+        dict lappend groups [key $row temp_c nx freq_ghz] \
+            [list [dict get $row ic_per_emitter_ma] [dict get $row nfmin_db]]
+    }
+    set result {}
+    dict for {key points} $groups {
+        dict set result $key [refined_optimum $points]
     }
     return $result
 }
@@ -671,7 +716,7 @@ proc ::lewtrim::characterisation::write_report {path tables made_by run} {
 
     set lines [list "<!-- made by $made_by -->" "# npn13G2 characterisation" ""]
     lappend lines \
-        "These tables give the small-signal and noise figures of npn13G2 that the sizer reads. Each bias point is one ngspice run of the device alone, with the emitter current forced until IC meets its target within 0.1% and VCE held at [dict get $full vce] V. Beta is IC over IB at the operating point. The noise parameters come from the Z-parameter method of \"$title\" (abstract, second contribution), and NFmin is referred to 290 K at every temperature." \
+        "These tables give the small-signal and noise figures of npn13G2 that the sizer reads. Each bias point is one ngspice run of the device alone, with the emitter current forced until IC meets its target within 0.1% and VCE held at [dict get $full vce] V. Beta is IC over IB at the operating point. fT is f |h21| at the frequency where the local slope of |h21| is nearest -20 dB a decade, the slope at a frequency being that of the parabola in log f through it and its two neighbours. The decks run [and_list [concat [dict get $full frequencies_ghz] [dict get $full rolloff_ghz]]] GHz for this, so fT is read between [lindex [dict get $full frequencies_ghz] 1] and [lindex [dict get $full rolloff_ghz] end-1] GHz. The noise parameters come from the Z-parameter method of \"$title\" (abstract, second contribution), and NFmin is referred to 290 K at every temperature." \
         "" \
         "| quantity | values |" \
         "|---|---|" \
@@ -692,9 +737,9 @@ proc ::lewtrim::characterisation::write_report {path tables made_by run} {
         ""
 
     lappend lines "## Optimum collector current" "" \
-        "\"$title\" (abstract, third contribution) finds an optimum collector current for each frequency, at which NFmin is least. We take it as the grid current of least NFmin, so it is known only to the step of the grid, and a tie goes to the lower current. Each cell gives the IC per emitter in mA and the NFmin there in dB. A cell marked (edge) lies at the end of the grid, so the true optimum may lie beyond it." ""
+        "\"$title\" (abstract, third contribution) finds an optimum collector current for each frequency, at which NFmin is least. We first take the grid current of least NFmin, where a tie goes to the lower current. A parabola in log(IC) is then put through that point and its two neighbours on the grid, and each cell gives the IC per emitter at the least point of the parabola in mA and the parabola's NFmin there in dB. A least grid point at the end of the grid has no neighbour on one side, so it is given unrefined and marked (edge), and the true optimum may lie beyond it." ""
     dict for {corner rows} $tables {
-        set best [optima $rows]
+        set best [refined_optima $rows]
         foreach temp [dict get $full temperatures] {
             lappend lines "### hbt_$corner at $temp C" "" \
                 "| Nx | [join [lmap f $frequencies {string cat $f " GHz"}] { | }] |" \
@@ -702,10 +747,9 @@ proc ::lewtrim::characterisation::write_report {path tables made_by run} {
             foreach nx [dict get $full nx] {
                 set cells {}
                 foreach f $frequencies {
-                    set row [dict get $best [lmap value [list $temp $nx $f] {format %g $value}]]
-                    set current [dict get $row ic_per_emitter_ma]
-                    set cell [format "%g / %.2f" $current [dict get $row nfmin_db]]
-                    if {$current == [lindex $currents 0] || $current == [lindex $currents end]} {
+                    lassign [dict get $best [lmap value [list $temp $nx $f] {format %g $value}]] current nfmin edge
+                    set cell [format "%.2g / %.3f" $current $nfmin]
+                    if {$edge} {
                         append cell " (edge)"
                     }
                     lappend cells $cell
@@ -717,7 +761,7 @@ proc ::lewtrim::characterisation::write_report {path tables made_by run} {
     }
 
     lappend lines "## NFmin against frequency" "" \
-        "At each current that is optimal at some frequency, NFmin at the five frequencies is fitted by least squares with NFmin = a + b f + c f², f in GHz. \"$title\" (abstract, third contribution) finds that NFmin grows parabolically with f, and reads the conditions for a low NFmin (high beta, low base resistance, high fT) from the slope of the parabola. The residual is the rms distance of the five points from the fit." ""
+        "At each grid current of least NFmin at some frequency, NFmin at the five frequencies is fitted by least squares with NFmin = a + b f + c f², f in GHz. \"$title\" (abstract, third contribution) finds that NFmin grows parabolically with f, and reads the conditions for a low NFmin (high beta, low base resistance, high fT) from the slope of the parabola. The residual is the rms distance of the five points from the fit." ""
     dict for {corner rows} $tables {
         foreach temp [dict get $full temperatures] {
             set here {}
@@ -730,9 +774,10 @@ proc ::lewtrim::characterisation::write_report {path tables made_by run} {
                 "| Nx | IC per emitter (mA) | optimum at (GHz) | a (dB) | b (dB/GHz) | c (dB/GHz²) | residual (dB) |" \
                 "|---|---|---|---|---|---|---|"
             foreach fit [fits $here] {
-                lappend lines [format "| %d | %g | %s | %.4f | %.5f | %.6f | %.4f |" [dict get $fit nx] \
+                lappend lines [format "| %d | %g | %s | %s | %s | %s | %.4f |" [dict get $fit nx] \
                     [dict get $fit ic_per_emitter_ma] [join [lmap f [dict get $fit optimal_at] {format %g $f}] {, }] \
-                    [dict get $fit a] [dict get $fit b] [dict get $fit c] [dict get $fit rms]]
+                    [printed %.4f [dict get $fit a]] [printed %.5f [dict get $fit b]] \
+                    [printed %.6f [dict get $fit c]] [dict get $fit rms]]
             }
             lappend lines ""
         }
@@ -750,7 +795,7 @@ proc ::lewtrim::characterisation::write_report {path tables made_by run} {
     lappend lines ""
 
     lappend lines "## Check in CI" "" \
-        [format "CI runs `lewtrim characterise --short`. It reruns Nx = %s at %s mA per emitter, at hbt_typ and 27 C, and compares every figure at %s GHz with `tables/npn13g2_typ.csv`. Its decks keep all five frequencies and the two untabulated ones at 40 and 80 GHz, because fT is read at the lowest frequency of the list where h21 falls at 20 dB a decade and the base resistance at the highest (80 GHz), so a shorter list would give other values. It writes nothing here and fails on any point missing from the table or any figure outside the tolerances below, which allow one unit of the last printed digit besides the relative part." \
+        [format "CI runs `lewtrim characterise --short`. It reruns Nx = %s at %s mA per emitter, at hbt_typ and 27 C, and compares every figure at %s GHz with `tables/npn13g2_typ.csv`. Its decks keep all five frequencies and the two untabulated ones at 40 and 80 GHz, because fT is read where the local slope of |h21| is nearest -20 dB a decade and the base resistance at the highest (80 GHz), so a shorter list would give other values. It writes nothing here and fails on any point missing from the table or any figure outside the tolerances below, which allow one unit of the last printed digit besides the relative part." \
             [join [dict get $short nx] {, }] [and_list [dict get $short currents_ma]] [and_list [dict get $short compared_ghz]]] \
         "" "| column | tolerance |" "|---|---|"
     foreach {name format tolerance} $columns {

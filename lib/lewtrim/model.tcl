@@ -416,15 +416,28 @@ proc ::lewtrim::model::current_range {tables} {
     return [list $least $most]
 }
 
+# Sum of the wire resistances of some terminals, 0 where none is given
+proc ::lewtrim::model::wire_sum {wires args} {
+    set sum 0.0
+    foreach key $args {
+        if {[dict exists $wires $key]} {
+            set sum [expr {$sum + [dict get $wires $key]}]
+        }
+    }
+    return $sum
+}
+
 # Operating point of the self-biased half with the ports open. Q1's emitter carries the sink
 # current and Q2's base current; the tap sits at VBE1 + VBE2 + RE IE2 plus the drop of Q1's base
 # current in the feedback resistors; RLA carries both collector currents and that base current.
-proc ::lewtrim::model::bias {result corner kit tables sweep} {
+# Wire resistances in series with the resistors count in their values.
+proc ::lewtrim::model::bias {result corner kit tables sweep {wires {}}} {
     set vdd [dict get $corner vdd]
-    set rla [dict get [rppd $kit [dict get $result rla]] ohm]
-    set rlb [dict get [rppd $kit [dict get $result rlb]] ohm]
-    set rf [expr {[dict get [rppd $kit [dict get $result rf1]] ohm] + [dict get [rppd $kit [dict get $result rf2]] ohm]}]
-    set re [dict get [rppd $kit [dict get $result re]] ohm]
+    set rla [expr {[dict get [rppd $kit [dict get $result rla]] ohm] + [wire_sum $wires rla.t rla.0]}]
+    set rlb [expr {[dict get [rppd $kit [dict get $result rlb]] ohm] + [wire_sum $wires rlb.t rlb.out]}]
+    set rf [expr {[dict get [rppd $kit [dict get $result rf1]] ohm] + [dict get [rppd $kit [dict get $result rf2]] ohm] \
+        + [wire_sum $wires rf1.t rf1.f rf2.f rf2.in]}]
+    set re [expr {[dict get [rppd $kit [dict get $result re]] ohm] + [wire_sum $wires re.e2]}]
     set units1 [dict get $result q1 units]
     set units2 [dict get $result q2 units]
     set nx1 [dict get $result q1 nx]
@@ -527,9 +540,9 @@ proc ::lewtrim::model::stage {kit units nx collector_current device vce vcb coll
 }
 
 # All element values of the half circuit at one corner
-proc ::lewtrim::model::values {result corner kit tables sweep name wiring} {
-    set point [bias $result $corner $kit $tables $sweep]
-    set values [dict create kelvin [expr {[dict get $corner temp] + 273.15}] bias $point wiring $wiring]
+proc ::lewtrim::model::values {result corner kit tables sweep name wiring {wires {}}} {
+    set point [bias $result $corner $kit $tables $sweep $wires]
+    set values [dict create kelvin [expr {[dict get $corner temp] + 273.15}] bias $point wiring $wiring wires $wires]
     foreach key {rla rlb rf1 rf2 re} {
         dict set values resistors $key [rppd $kit [dict get $result $key]]
     }
@@ -558,9 +571,10 @@ proc ::lewtrim::model::values {result corner kit tables sweep name wiring} {
 # Parasitics
 
 # Capacitors of an extracted netlist as admittance stamps of the half circuit in differential
-# mode. A net of one half is node and sign (tp is t at +1, tn is t at -1); supplies, the gate
-# line of the sinks and floating pieces are AC ground. Each capacitor is stamped once from each
-# of its ends with half weight, which is the mean of the two halves' equations.
+# mode. A net of one half is node and sign (tp is t at +1, tn is t at -1, a unit's emitter net
+# e2p_3 is e2 at +1); supplies, the gate line of the sinks and floating pieces are AC ground.
+# Each capacitor is stamped once from each of its ends with half weight, which is the mean of
+# the two halves' equations.
 proc ::lewtrim::model::parasitics {path block} {
     variable half_nets
     set stamps {}
@@ -568,7 +582,7 @@ proc ::lewtrim::model::parasitics {path block} {
         lassign $capacitor first second farad
         set ends {}
         foreach net [list $first $second] {
-            if {[regexp {^(.+)([pn])$} $net -> base side] && $base in $half_nets} {
+            if {[regexp {^(.+)([pn])(_\d+)?$} $net -> base side] && $base in $half_nets} {
                 lappend ends [list $base [expr {$side eq "p" ? 1 : -1}]]
             } else {
                 lappend ends {0 0}
@@ -590,6 +604,51 @@ proc ::lewtrim::model::parasitics {path block} {
         error "$path holds no capacitor on a net of the amplifier"
     }
     return $stamps
+}
+
+# Series wire resistance of the half circuit's terminals in an extraction of the block's netlist,
+# as KIND.NODE -> ohm (re.e2, rf2.in, rlb.out ...), for each terminal where series resistors
+# stand for the net exactly. The units of a device are in parallel, so a half takes the mean of its
+# units over their count, and the two halves are averaged as the capacitors are. npn13G2
+# terminals sit on the main node of their net by construction of the extraction, so they have
+# none. Supplies and the gate line are AC ground in differential mode, which RLA reaches through
+# its own branch of the vdd wiring (rla.0).
+proc ::lewtrim::model::wire_resistances {path block netlist} {
+    variable half_nets
+    set extracted [::lewtrim::wires::read $path $block]
+    if {![::lewtrim::wires::resistive $extracted]} {
+        return {}
+    }
+    set units {}
+    foreach terminal [::lewtrim::wires::terminals $extracted $netlist] {
+        # RLA's branch from vdd's label on the centre line is its own, so the differential
+        # signal sees it. RE's ground return is shared by both halves and is left out.
+        if {[dict get $terminal net] eq "vdd" && [regexp {^X(RLA)([PN])$} [dict get $terminal instance] -> kind side]} {
+            dict lappend units [string tolower $kind].0 [string tolower $side] [dict get $terminal ohm]
+            continue
+        }
+        if {![dict get $terminal exact] || [dict get $terminal model] eq "npn13g2" \
+            || ![regexp {^X(\w+?)([PN])(?:_\d+)?$} [dict get $terminal instance] -> kind] \
+            || ![regexp {^(.+)([pn])(?:_\d+)?$} [dict get $terminal net] -> node side] || $node ni $half_nets} {
+            continue
+        }
+        dict lappend units [string tolower $kind].$node $side [dict get $terminal ohm]
+    }
+    set wires {}
+    dict for {key pairs} $units {
+        set halves {}
+        foreach {side ohm} $pairs {
+            dict lappend halves $side $ohm
+        }
+        set sum 0.0
+        dict for {side values} $halves {
+            set sum [expr {$sum + [::tcl::mathop::+ {*}$values] / [llength $values] ** 2}]
+        }
+        if {$sum > 0} {
+            dict set wires $key [expr {$sum / [dict size $halves]}]
+        }
+    }
+    return $wires
 }
 
 # Half circuit
@@ -630,30 +689,44 @@ proc ::lewtrim::model::transistor {name base collector emitter device} {
     return $elements
 }
 
+# Node of a device's terminal: the net's own node, or a node of its own behind the series wire
+# resistance of the extraction (rf2.in behind wire.rf2.in), whose element is added to the caller's
+proc ::lewtrim::model::terminal {values kind node} {
+    upvar 1 elements elements
+    set key $kind.$node
+    if {![dict exists $values wires $key] || [dict get $values wires $key] <= 0} {
+        return $node
+    }
+    lappend elements {*}[resistor wire.$key $node $key [dict get $values wires $key] [dict get $values kelvin]]
+    return $key
+}
+
 # Elements of the half circuit in differential mode: Q1 from the input to the tap with its
 # emitter at b2, Q2 from b2 to the output with its emitter at e2, RLA from the tap to AC ground,
 # RLB from the tap to the output, RF1 from the tap to f, RF2 from f to the input, CB across one
-# section, RE (and its bypass) at e2, and the sink at b2.
+# section, RE (and its bypass) at e2, and the sink at b2. The wire resistances, when given, sit
+# between each net and the terminals of the resistors, CB and the sink.
 proc ::lewtrim::model::half_circuit {values} {
     set kelvin [dict get $values kelvin]
     set elements {}
     foreach {key a b} {rla 0 t rlb t out rf1 t f rf2 f in re e2 0} {
         set resistor [dict get $values resistors $key]
+        set a [terminal $values $key $a]
+        set b [terminal $values $key $b]
         lappend elements {*}[resistor $key $a $b [dict get $resistor ohm] $kelvin [dict get $resistor farad_end]]
     }
-    if {[dict get $values cb across] eq "rf1"} {
-        lappend elements [list c t f [dict get $values cb farad]]
-    } else {
-        lappend elements [list c f in [dict get $values cb farad]]
-    }
+    set ends [expr {[dict get $values cb across] eq "rf1" ? {t f} : {f in}}]
+    lappend elements [list c [terminal $values cb [lindex $ends 0]] [terminal $values cb [lindex $ends 1]] \
+        [dict get $values cb farad]]
     lappend elements [list c e2 0 [dict get $values ce]]
 
     lappend elements {*}[transistor q1 in t b2 [dict get $values q1]]
     lappend elements {*}[transistor q2 b2 out e2 [dict get $values q2]]
 
     set sink [dict get $values sink]
-    lappend elements [list g b2 0 [dict get $sink siemens]] [list c b2 0 [dict get $sink farad]] \
-        [list noise b2 0 [dict get $sink psd] sink]
+    set drain [terminal $values mb b2]
+    lappend elements [list g $drain 0 [dict get $sink siemens]] [list c $drain 0 [dict get $sink farad]] \
+        [list noise $drain 0 [dict get $sink psd] sink]
     foreach stamp [dict get $values wiring] {
         lappend elements [list y {*}$stamp]
     }
@@ -908,13 +981,15 @@ proc ::lewtrim::predict {args} {
     set table_path [file join $tables npn13g2_[dict get $corner hbt].csv]
     set device_tables [::lewtrim::model::device_table $table_path [dict get $corner temp]]
     set wiring {}
+    set wires {}
     if {$netlist ne ""} {
         set wiring [::lewtrim::model::parasitics $netlist $block]
+        set wires [::lewtrim::model::wire_resistances $netlist $block [::lewtrim::write::spice $result]]
     }
 
     set kit [::lewtrim::model::kit $corner]
     set sweep [::lewtrim::model::sink_sweep $result $corner $corner_name]
-    set values [::lewtrim::model::values $result $corner $kit $device_tables $sweep $corner_name $wiring]
+    set values [::lewtrim::model::values $result $corner $kit $device_tables $sweep $corner_name $wiring $wires]
     set elements [::lewtrim::model::half_circuit $values]
 
     set frequencies {}
@@ -928,7 +1003,19 @@ proc ::lewtrim::predict {args} {
     # Readable summary
     set point [dict get $values bias]
     puts "$block at $corner_name: hbt_[dict get $corner hbt], res_[dict get $corner res], cap_[dict get $corner cap], [dict get $corner temp] C"
-    puts "sizing $path[expr {$netlist eq "" ? ", no wiring capacitance" : ", wiring capacitance of $netlist"}]"
+    if {$netlist eq ""} {
+        puts "sizing $path, no wiring"
+    } else {
+        puts "sizing $path, wiring capacitance of $netlist"
+        if {[dict size $wires] == 0} {
+            puts "no wire resistance in $netlist"
+        } else {
+            puts "wire resistance, mean of the halves (npn13G2 terminals are on their net's main node, so have none):"
+            dict for {key ohm} $wires {
+                puts [format "  %-8s %8.3f ohm" $key $ohm]
+            }
+        }
+    }
     puts ""
     puts [format "  %8s %10s %10s %10s" f_ghz sdd21_db sdd11_db sdd22_db]
     foreach entry $points {

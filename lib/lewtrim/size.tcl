@@ -121,8 +121,10 @@ proc ::lewtrim::size::block_spec {path} {
     return $spec
 }
 
-# Wiring capacitance table: net -> fF
-proc ::lewtrim::size::wiring {path block} {
+# Wiring table: {nets {NET fF ...} resistance {INSTANCE.NET ohm ...}}. A table without the
+# resistance section gives none. When a sizing result is given, a trial netlist of it checks that
+# every entry names a net or terminal of the block.
+proc ::lewtrim::size::wiring {path block {result ""}} {
     set table [::lewtrim::result::load $path]
     if {![dict exists $table block] || [dict get $table block] ne $block} {
         error "$path is no wiring table of $block"
@@ -131,11 +133,102 @@ proc ::lewtrim::size::wiring {path block} {
         error "$path has no nets"
     }
     dict for {net femto} [dict get $table nets] {
-        if {![string is double -strict $femto] || $femto < 0} {
+        if {![string is double -strict $femto] || !($femto >= 0 && $femto < Inf)} {
             error "$path: capacitance of $net is no number of fF: $femto"
         }
     }
-    return [dict get $table nets]
+
+    set resistance {}
+    if {[dict exists $table resistance]} {
+        set resistance [dict get $table resistance]
+        if {[catch {dict size $resistance}]} {
+            error "$path: resistance is not a list of terminals and ohms"
+        }
+    }
+    dict for {key ohm} $resistance {
+        if {![regexp {^X\w+\.([a-z]\w*)$} $key -> net]} {
+            error "$path: resistance key $key is not INSTANCE.NET"
+        }
+        if {$net eq "vss" || ($net eq "vdd" && ![regexp {^X(RLA[PN]|RREF)\.} $key])} {
+            error "$path: resistance of $key is on a supply, where the sizer inserts only the vdd paths of RLA and RREF"
+        }
+        if {![string is double -strict $ohm] || !($ohm >= 0 && $ohm < Inf)} {
+            error "$path: resistance of $key is no number of ohms: $ohm"
+        }
+    }
+    set wiring [dict create nets [dict get $table nets] resistance $resistance]
+    if {$result ne ""} {
+        if {[catch {netlist $result $wiring ""} message]} {
+            error "$path: $message"
+        }
+    }
+    return $wiring
+}
+
+# Kind of a table key, without its unit numbers (e2p_3 is e2p, XREP_3.e2p_3 is XREP.e2p)
+proc ::lewtrim::size::kind {key} {
+    return [regsub -all {_\d+(?=\.|$)} $key ""]
+}
+
+# Value of a candidate's net or terminal from the wiring table, or "" when the table has none of
+# its kind. A unit that the table lacks takes the mean of the table's units of its kind. Between
+# one emitter net per half and one per unit, a capacitance is shared out or summed, and a
+# resistance is scaled by the count or combined in parallel, as the units are in parallel.
+proc ::lewtrim::size::table_value {table key count quantity} {
+    if {[dict exists $table $key]} {
+        return [dict get $table $key]
+    }
+    set kind [kind $key]
+    set values {}
+    dict for {entry value} $table {
+        if {$entry ne $kind && [kind $entry] eq $kind} {
+            lappend values $value
+        }
+    }
+    if {$key ne $kind} {
+        if {[llength $values] > 0} {
+            return [expr {[::tcl::mathop::+ {*}$values] / [llength $values]}]
+        }
+        if {[dict exists $table $kind]} {
+            set value [dict get $table $kind]
+            return [expr {$quantity eq "capacitance" ? $value / $count : $value * $count}]
+        }
+        return ""
+    }
+    if {[llength $values] == 0} {
+        return ""
+    }
+    if {$quantity eq "capacitance"} {
+        return [::tcl::mathop::+ {*}$values]
+    }
+    foreach value $values {
+        if {$value == 0} {
+            return 0.0
+        }
+    }
+    return [expr {1.0 / [::tcl::mathop::+ {*}[lmap value $values {expr {1.0 / $value}}]]}]
+}
+
+# Values of a candidate's keys from one section of the wiring table; every entry of the table
+# must be of a kind that the candidate has
+proc ::lewtrim::size::table_values {table keys quantity what} {
+    set counts {}
+    foreach key $keys {
+        dict incr counts [kind $key]
+    }
+    foreach entry [dict keys $table] {
+        if {![dict exists $counts [kind $entry]]} {
+            error "wiring $what $entry is no [expr {$quantity eq "capacitance" ? "net" : "terminal"}] of the block"
+        }
+    }
+    set result {}
+    foreach key $keys {
+        set value [table_value $table $key [dict get $counts [kind $key]] $quantity]
+        if {$value ne ""} {
+            dict set result $key $value
+        }
+    }
+    return $result
 }
 
 # Binding rows
@@ -387,25 +480,59 @@ proc ::lewtrim::size::changes {result} {
 
 # Evaluation
 
-# The block's netlist with the wiring capacitance of each net to ground; the block's own
-# netlist file never carries these.
+# The block's netlist with the wiring of the last extraction: each net's capacitance to ground,
+# and each terminal's series wire resistance, which moves the terminal onto a node of its own
+# (outp_w_XRLBP behind Rwire_XRLBP_outp). The block's own netlist file never carries these.
 proc ::lewtrim::size::netlist {result wiring source} {
     set text [::lewtrim::write::spice $result $source]
-    set nodes {}
+    set nets {}
+    set terminals {}
     foreach instance [::lewtrim::write::instances $text] {
-        foreach node [dict get $instance nodes] {
-            dict set nodes $node 1
+        foreach node [lsort -unique [dict get $instance nodes]] {
+            dict set nets $node 1
+            if {$node ni {vdd vss} || [dict get $instance model] eq "rppd"} {
+                lappend terminals [dict get $instance name].$node
+            }
         }
     }
-    set lines {"* wiring capacitance"}
-    dict for {net femto} $wiring {
-        if {![dict exists $nodes $net]} {
-            error "wiring net $net is no net of the block"
+    set capacitance [table_values [dict get $wiring nets] [dict keys $nets] capacitance net]
+    set resistance [table_values [dict get $wiring resistance] $terminals resistance resistance]
+
+    # Split terminals
+    set lines {}
+    set added {}
+    foreach line [split [string trimright $text \n] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set name [lindex $words 0]
+        if {![regexp -nocase {^x} $name]} {
+            lappend lines $line
+            continue
         }
-        lappend lines "Cwire_$net $net vss ${femto}f"
+        set count [llength [dict get [lindex [::lewtrim::write::instances $line] 0] nodes]]
+        set nodes [lrange $words 1 $count]
+        foreach net [lsort -unique $nodes] {
+            if {![dict exists $resistance $name.$net] || [dict get $resistance $name.$net] <= 0} {
+                continue
+            }
+            set split ${net}_w_$name
+            set nodes [lmap node $nodes {expr {$node eq $net ? $split : $node}}]
+            lappend added [format "Rwire_%s_%s %s %s %.4g" $name $net $net $split [dict get $resistance $name.$net]]
+        }
+        if {$nodes ne [lrange $words 1 $count]} {
+            set line [join [concat [list $name] $nodes [lrange $words [expr {$count + 1}] end]]]
+        }
+        lappend lines $line
     }
-    set end [string last ".ends" $text]
-    return "[string range $text 0 [expr {$end - 1}]][join $lines \n]\n[string range $text $end end]"
+
+    if {[llength $added] > 0} {
+        set added [linsert $added 0 "* wiring resistance"]
+    }
+    lappend added "* wiring capacitance"
+    dict for {net femto} $capacitance {
+        lappend added "Cwire_$net $net vss [format %.4g $femto]f"
+    }
+    set end [lsearch -regexp $lines {^\s*\.ends}]
+    return "[join [concat [lrange $lines 0 [expr {$end - 1}]] $added [lrange $lines $end end]] \n]\n"
 }
 
 # Runs the jobs {folder deck} and returns for each {status log}. A failed run fails only its
@@ -923,7 +1050,7 @@ proc ::lewtrim::size::prepare {options} {
             error "variable $name is not in the start sizing $start_path"
         }
     }
-    set wiring [wiring [file join $root design $block wiring.tcl] $block]
+    set wiring [wiring [file join $root design $block wiring.tcl] $block $start]
     set corners {}
     foreach corner [::lewtrim::spec::corners $limits] {
         dict set corners [dict get $corner name] $corner
@@ -1113,7 +1240,7 @@ proc ::lewtrim::size::report {final out log_path} {
 }
 
 # Wiring table from an extracted netlist: each net of the block (supplies aside) with the sum of
-# the capacitors that touch it, in fF
+# the capacitors that touch it in fF, and the series wire resistance of each terminal in ohm
 proc ::lewtrim::wiring {args} {
     set options [dict create result design/darlington_amp/sizing.tcl out design/darlington_amp/wiring.tcl]
     set positional {}
@@ -1135,48 +1262,106 @@ proc ::lewtrim::wiring {args} {
     if {[llength $positional] != 1} {
         error "usage: lewtrim wiring EXTRACTED_NETLIST ?--result RESULT? ?--out TABLE?"
     }
-    set extracted [lindex $positional 0]
+    set path [lindex $positional 0]
     set result [::lewtrim::result::sizing [dict get $options result]]
     set block [dict get $result block]
+    set netlist [::lewtrim::write::spice $result]
+    set extracted [::lewtrim::wires::read $path $block]
 
+    # Capacitance
     set nets {}
-    foreach line [split [::lewtrim::write::spice $result] \n] {
-        if {[regexp -nocase {^x} $line]} {
-            foreach word [lrange $line 1 end] {
-                if {[string first = $word] >= 0} {
-                    break
-                }
-                dict set nets [string tolower $word] 0.0
-            }
+    foreach instance [::lewtrim::write::instances $netlist] {
+        foreach node [dict get $instance nodes] {
+            dict set nets $node 0.0
         }
     }
-    foreach supply {vdd vss} {
-        dict unset nets $supply
-    }
-    foreach net [dict keys $nets] {
-        if {[regexp -nocase {^(npn13g2|rppd|cap_cmim|sg13_hv_nmos)$} $net]} {
-            dict unset nets $net
-        }
-    }
-
-    foreach capacitor [::lewtrim::bench::capacitors $extracted $block] {
+    set nets [dict remove $nets vdd vss]
+    foreach capacitor [dict get $extracted capacitors] {
         lassign $capacitor first second farad
-        foreach net [lsort -unique [list $first $second]] {
+        foreach net [lsort -unique [list [::lewtrim::wires::net $first] [::lewtrim::wires::net $second]]] {
             if {[dict exists $nets $net]} {
                 dict set nets $net [expr {[dict get $nets $net] + $farad * 1e15}]
             }
         }
     }
 
-    set lines [list "# Wiring capacitance of $block in fF, each net's sum of the capacitors that touch it," \
-        "# written by lewtrim wiring from $extracted for [dict get $options result]" \
+    # Resistance
+    set resistive [::lewtrim::wires::resistive $extracted]
+    set resistance {}
+    set shared {}
+    set supplies {}
+    set npn 0
+    set npn_main 0
+    if {$resistive} {
+        foreach terminal [::lewtrim::wires::terminals $extracted $netlist] {
+            set key [dict get $terminal instance].[dict get $terminal net]
+            if {[dict get $terminal model] eq "npn13g2"} {
+                incr npn
+                incr npn_main [dict get $terminal main]
+            }
+            # vdd is labelled on the centre line, so RLA of each half has a branch of its own from
+            # the label, which the differential signal sees. The ground return of RE is shared by
+            # both halves and carries none of it, so it and the other supply terminals are
+            # printed only.
+            if {[dict get $terminal net] in {vdd vss}} {
+                if {[regexp {^X(RLA[PN]|RREF)$} [dict get $terminal instance]] && [dict get $terminal net] eq "vdd" \
+                    && [dict get $terminal ohm] > 0} {
+                    dict set resistance $key [dict get $terminal ohm]
+                } else {
+                    dict set supplies $key [dict get $terminal ohm]
+                }
+            } elseif {[dict get $terminal exact] && [dict get $terminal ohm] > 0} {
+                dict set resistance $key [dict get $terminal ohm]
+            } elseif {![dict get $terminal exact] && ![dict get $terminal main]} {
+                dict set shared $key [dict get $terminal ohm]
+            }
+        }
+    }
+
+    # Table
+    set lines [list "# Wiring of $block, written by lewtrim wiring from $path for [dict get $options result]" \
+        "# nets: each net's sum of the capacitors that touch it, in fF" \
+        "# resistance: series wire resistance of each terminal in ohm, where it stands for the net exactly," \
+        "# and of RLA and RREF from vdd's label" \
         "block $block" "nets \{"]
     foreach net [lsort [dict keys $nets]] {
         lappend lines [format "    %s %.1f" $net [dict get $nets $net]]
     }
     lappend lines "\}"
-    set path [dict get $options out]
-    ::lewtrim::run::write $path.new "[join $lines \n]\n"
-    file rename -force $path.new $path
-    puts "wrote $path"
+    if {$resistive} {
+        lappend lines "resistance \{"
+        foreach key [lsort -dictionary [dict keys $resistance]] {
+            lappend lines [format "    %s %.4g" $key [dict get $resistance $key]]
+        }
+        lappend lines "\}"
+    }
+    set out [dict get $options out]
+    ::lewtrim::run::write $out.new "[join $lines \n]\n"
+    file rename -force $out.new $out
+    puts "wrote $out"
+
+    # Summary
+    if {!$resistive} {
+        puts "$path has no wire resistance, so the table has no resistance section"
+        return
+    }
+    puts "series wire resistance of the terminals, ohm:"
+    foreach key [lsort -dictionary [dict keys $resistance]] {
+        puts [format "  %-16s %8.3f" $key [dict get $resistance $key]]
+    }
+    puts "$npn_main of $npn npn13G2 terminals are on their net's main node, where the extraction ties them, so they have 0 ohm"
+    if {[dict size $shared] > 0} {
+        puts "not in the table, because series resistors cannot stand for their nets, ohm from the main node:"
+        foreach key [lsort -dictionary [dict keys $shared]] {
+            puts [format "  %-16s %8.3f" $key [dict get $shared $key]]
+        }
+    }
+    puts "other supply terminals, not in the table, ohm:"
+    foreach key [lsort -dictionary [dict keys $supplies]] {
+        puts [format "  %-16s %8.3f" $key [dict get $supplies $key]]
+    }
+    set largest [::lewtrim::wires::imbalance $resistance]
+    if {$largest ne ""} {
+        puts [format "largest difference between the halves: %s %.3f ohm, %s %.3f ohm" {*}$largest]
+    }
 }

@@ -246,39 +246,69 @@ proc ::lewtrim::twoport::h21 {point} {
     return [c::/ [c::* [complex -1 0] [dict get $point z21]] [dict get $point z22]]
 }
 
-# fT as f |h21| at a frequency where |h21| falls at 20 dB a decade: the slopes to both
-# neighbours must lie within 1 dB a decade of it, or the one slope at either end of the list.
-# Of the frequencies that qualify the lowest is taken, being furthest from the excess phase.
+# fT as f |h21| at the frequency where the local slope of |h21| is nearest -20 dB a decade.
+# Only a frequency with a neighbour on each side has a local slope, and a tie goes to the lower
+# frequency, being further from the excess phase. A slope more than 1 dB a decade off is refused.
 proc ::lewtrim::twoport::transit_frequency {points} {
-    set frequencies [lsort -real [dict keys $points]]
-    if {[llength $frequencies] < 2} {
-        error "fT needs at least two frequencies"
+    if {[catch {dict keys $points} keys]} {
+        error "fT needs a dictionary of points by frequency"
     }
+    if {[llength $keys] < 3} {
+        error "fT needs at least three frequencies, not [llength $keys]"
+    }
+    foreach frequency $keys {
+        if {![finite $frequency] || $frequency <= 0} {
+            error "fT: frequency '$frequency' is no positive number"
+        }
+    }
+    if {[llength [lsort -real -unique $keys]] < [llength $keys]} {
+        error "fT: a frequency is given twice in '[lsort -real $keys]'"
+    }
+
+    # |h21| at each frequency
+    set frequencies [lsort -real $keys]
+    set decades {}
+    set magnitudes {}
     set gains {}
     foreach frequency $frequencies {
-        lappend gains [mod [h21 [dict get $points $frequency]]]
-    }
-    set slopes {}
-    for {set i 1} {$i < [llength $frequencies]} {incr i} {
-        set f0 [lindex $frequencies [expr {$i - 1}]]
-        set f1 [lindex $frequencies $i]
-        set g0 [lindex $gains [expr {$i - 1}]]
-        set g1 [lindex $gains $i]
-        lappend slopes [expr {20.0 * log10($g1 / $g0) / log10($f1 / $f0)}]
-    }
-    for {set i 0} {$i < [llength $frequencies]} {incr i} {
-        set neighbours [lrange $slopes [expr {max($i - 1, 0)}] [expr {min($i, [llength $slopes] - 1)}]]
-        set qualifies 1
-        foreach slope $neighbours {
-            if {abs($slope + 20.0) > 1.0} {
-                set qualifies 0
+        set point [dict get $points $frequency]
+        foreach name {z21 z22} {
+            if {[catch {dict get $point $name} value] || [llength $value] != 2
+                    || ![finite [lindex $value 0]] || ![finite [lindex $value 1]]} {
+                error "fT: the point at $frequency Hz has no complex $name"
             }
         }
-        if {$qualifies} {
-            return [expr {[lindex $frequencies $i] * [lindex $gains $i]}]
+        if {[mod [dict get $point z22]] == 0} {
+            error "fT: z22 is zero at $frequency Hz"
+        }
+        set gain [mod [h21 $point]]
+        if {![finite $gain] || $gain <= 0} {
+            error "fT: |h21| is $gain at $frequency Hz"
+        }
+        lappend decades [expr {log10($frequency)}]
+        lappend magnitudes $gain
+        lappend gains [expr {20.0 * log10($gain)}]
+    }
+
+    # Local slope of the parabola through a point and its neighbours, centred even on uneven steps
+    set slopes {}
+    set best {}
+    for {set i 1} {$i < [llength $frequencies] - 1} {incr i} {
+        lassign [lrange $decades $i-1 $i+1] u0 u1 u2
+        lassign [lrange $gains $i-1 $i+1] g0 g1 g2
+        set below [expr {($g1 - $g0) / ($u1 - $u0)}]
+        set above [expr {($g2 - $g1) / ($u2 - $u1)}]
+        set slope [expr {(($u2 - $u1) * $below + ($u1 - $u0) * $above) / ($u2 - $u0)}]
+        lappend slopes $slope
+        if {$best eq "" || abs($slope + 20.0) < abs([lindex $slopes $best] + 20.0)} {
+            set best [expr {$i - 1}]
         }
     }
-    error "|h21| falls at 20 dB a decade at none of the frequencies (slopes [join [lmap s $slopes {format %.1f $s}] {, }] dB a decade)"
+
+    if {abs([lindex $slopes $best] + 20.0) > 1.0} {
+        error "|h21| falls at 20 dB a decade at none of the frequencies (local slopes [join [lmap s $slopes {format %.1f $s}] {, }] dB a decade)"
+    }
+    return [expr {[lindex $frequencies $best+1] * [lindex $magnitudes $best+1]}]
 }
 
 # Base resistance as Re(h11) at the highest frequency, h11 = det(Z) / Z22

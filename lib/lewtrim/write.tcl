@@ -13,6 +13,17 @@ proc ::lewtrim::write::cmim {name plus minus size} {
     return "$name $plus $minus cap_cmim w=[dict get $size w] l=[dict get $size l] m=1"
 }
 
+# One unit's part of a device of the half, with one dimension divided by the unit count, on the
+# 5 nm grid
+proc ::lewtrim::write::share_of {size dimension units} {
+    set microns [expr {[::lewtrim::result::number [dict get $size $dimension]] * 1e6 / $units}]
+    set microns [expr {round($microns / 0.005) * 0.005}]
+    if {$microns <= 0} {
+        error "$dimension of [dict get $size $dimension] cannot be shared among $units units"
+    }
+    return [dict replace $size $dimension [string trimright [string trimright [format %.3f $microns] 0] .]u]
+}
+
 # One half; every drawn unit of Q1 and Q2 is its own instance, so that the schematic and the
 # layout carry the same mismatch draws.
 proc ::lewtrim::write::half {result side} {
@@ -28,14 +39,23 @@ proc ::lewtrim::write::half {result side} {
     for {set unit 1} {$unit <= [dict get $result q1 units]} {incr unit} {
         lappend lines "XQ1${upper}_$unit $tap $input $base2 vss npn13G2 Nx=[dict get $result q1 nx]"
     }
-    for {set unit 1} {$unit <= [dict get $result q2 units]} {incr unit} {
-        lappend lines "XQ2${upper}_$unit $output $base2 $emitter2 vss npn13G2 Nx=[dict get $result q2 nx]"
+    # Each Q2 unit has its own emitter net and its own share of RE, so no emitter current runs
+    # along a shared track and the RC extraction sees each unit's path on its own.
+    set units [dict get $result q2 units]
+    set share [share_of [dict get $result re] w $units]
+    if {[dict get $result re_bypass] ne "none"} {
+        set bypass_share [share_of [dict get $result re_bypass] l $units]
+    }
+    for {set unit 1} {$unit <= $units} {incr unit} {
+        lappend lines "XQ2${upper}_$unit $output $base2 ${emitter2}_$unit vss npn13G2 Nx=[dict get $result q2 nx]"
+    }
+    for {set unit 1} {$unit <= $units} {incr unit} {
+        lappend lines [rppd XRE${upper}_$unit ${emitter2}_$unit vss $share]
+        if {[dict get $result re_bypass] ne "none"} {
+            lappend lines [cmim XCE${upper}_$unit ${emitter2}_$unit vss $bypass_share]
+        }
     }
     lappend lines [hv_nmos XMB$upper $base2 nbias [dict get $result mb]]
-    lappend lines [rppd XRE$upper $emitter2 vss [dict get $result re]]
-    if {[dict get $result re_bypass] ne "none"} {
-        lappend lines [cmim XCE$upper $emitter2 vss [dict get $result re_bypass]]
-    }
     lappend lines [rppd XRLA$upper vdd $tap [dict get $result rla]]
 
     # The tracking diode sits between RLB and the output, so its drop follows VBE

@@ -9,7 +9,7 @@ Vb2p b2p vss 1.7
 Vtn tn vss 2.1
 Vb2n b2n vss 1.0
 Vop outp vss 1.5
-Ve2p e2p vss 0.3
+Ve2p e2p_1 vss 0.3
 Von outn vss 1.5
-Ve2n e2n vss 0.2
+Ve2n e2n_1 vss 0.2
 .ends darlington_amp

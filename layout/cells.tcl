@@ -1,0 +1,538 @@
+# Procedures shared by the Magic layout scripts of every cell
+
+# Dimensions in um
+set grid 0.005
+set ring_width 1.0
+set ring_metal 2.0
+set track_width 1.0
+set supply_track_width 2.0
+set track_gap 1.0
+set channel_clearance 1.0
+set riser_width 1.0
+set supply_riser_width 2.0
+set riser_gap 1.0
+set riser_margin 2.0
+set core_margin 2.0
+set region_gap 2.0
+set device_gap 1.0
+set group_gap 2.0
+set spacing_check 0.25
+set resistor_segment_max 20.0
+
+# Netlist
+proc spice_number {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
+    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[fpnumk])?[a-z]*$} $text -> number suffix]} {
+        error "cannot read the number $text"
+    }
+    if {$suffix eq ""} { return $number }
+    return [expr {$number * [dict get $scale [string tolower $suffix]]}]
+}
+
+proc microns {text} {
+    return [expr {[spice_number $text] * 1e6}]
+}
+
+proc read_subckt {path cell} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+    set devices [dict create]
+    set inside 0
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt"} {
+            set inside [expr {[string tolower [lindex $words 1]] eq $cell}]
+            continue
+        }
+        if {$head eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || [string index $head 0] ne "x"} continue
+        set nodes {}
+        set params [dict create]
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
+                dict set params [string tolower $key] $value
+            } else {
+                lappend nodes $word
+            }
+        }
+        dict set devices [string toupper [lindex $words 0]] \
+            [dict create model [string tolower [lindex $nodes end]] nodes [lrange $nodes 0 end-1] params $params]
+    }
+    if {[dict size $devices] == 0} { error "no devices in subcircuit $cell of $path" }
+    return $devices
+}
+
+
+proc device {name} {
+    global devices
+    if {![dict exists $devices $name]} { error "the netlist has no $name" }
+    return [dict get $devices $name]
+}
+
+proc param {name key {default ""}} {
+    set params [dict get [device $name] params]
+    if {[dict exists $params $key]} { return [dict get $params $key] }
+    if {$default ne ""} { return $default }
+    error "$name has no $key"
+}
+
+proc node {name index} {
+    return [lindex [dict get [device $name] nodes] $index]
+}
+
+proc units_of {prefix} {
+    global devices
+    set found {}
+    foreach name [dict keys $devices] {
+        if {[regexp "^${prefix}_(\\d+)\$" $name -> index]} { lappend found [list $index $name] }
+    }
+    if {$found eq ""} { error "the netlist has no units ${prefix}_N" }
+    return [lmap entry [lsort -integer -index 0 $found] {lindex $entry 1}]
+}
+
+# Geometry helpers
+proc on_grid {value} {
+    global grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+proc normal {x1 y1 x2 y2} {
+    return [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+
+proc set_box {rect} {
+    lassign [lmap value $rect {on_grid $value}] x1 y1 x2 y2
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+}
+
+proc paint_rect {type rect} {
+    set_box $rect
+    paint $type
+}
+
+# Magic's orientations: v flips top to bottom, h left to right, 90 and 270 turn clockwise
+proc turn_point {orient x y} {
+    switch -- $orient {
+        0 { return [list $x $y] }
+        v { return [list $x [expr {-$y}]] }
+        h { return [list [expr {-$x}] $y] }
+        90 { return [list $y [expr {-$x}]] }
+        270 { return [list [expr {-$y}] $x] }
+        default { error "orientation $orient is not handled" }
+    }
+}
+
+proc place_rect {rect orient dx dy} {
+    lassign $rect x1 y1 x2 y2
+    lassign [turn_point $orient $x1 $y1] ax ay
+    lassign [turn_point $orient $x2 $y2] bx by
+    return [normal [expr {$ax + $dx}] [expr {$ay + $dy}] [expr {$bx + $dx}] [expr {$by + $dy}]]
+}
+
+proc mirror_side {orient side} {
+    if {$orient eq "v"} { return [dict get {top bottom bottom top} $side] }
+    return $side
+}
+
+proc name_part {value} {
+    return [string map {. p - m} [format %.3f $value]]
+}
+
+# Device cells
+
+proc generate {type name params} {
+    if {[cellname list exists $name] ne "0"} return
+    cellname create $name
+    load $name -silent
+    set params [dict merge [sg13g2::${type}_defaults] $params]
+    if {[catch {set params [sg13g2::${type}_check $params]} problem]} {
+        puts stderr "$name: $problem"
+    }
+    box values 0 0 0 0
+    sg13g2::${type}_draw $params
+}
+
+proc terminal {layer rect side {stub 0} {landing ""}} {
+    return [dict create layer $layer rect $rect side $side stub $stub landing $landing]
+}
+
+# With own_emitter set, the emitter is left out of the channel routing and drawn by the floorplan
+proc npn_template {count stub {own_emitter 0}} {
+    global npn_geometry
+    if {![dict exists $npn_geometry $count]} { error "no npn13G2 cell with Nx=$count was written" }
+    set entry [dict get $npn_geometry $count]
+    lassign [dict get $entry e] x1 y1 x2 y2
+    # Via2 lands on the emitter's Metal2 plate, inside its pin
+    set plate [list $x1 [expr {$y1 + 0.1}] $x2 [expr {$y2 - 0.1}]]
+    set terminals [dict create \
+        c [terminal m1 [dict get $entry c] top $stub] \
+        b [terminal m1 [dict get $entry b] bottom $stub]]
+    if {!$own_emitter} {
+        dict set terminals e [terminal m3 $plate bottom $stub via2]
+    }
+    return [dict create cell [dict get $entry cell] outline [dict get $entry outline] plate $plate terminals $terminals]
+}
+
+proc rppd_template {width length} {
+    set name "rppd_w[name_part $width]_l[name_part $length]"
+    generate rppd $name [dict create w $width l $length bar 0 guard 0 doports 0]
+    set half_width [expr {$width / 2.0}]
+    set half_length [expr {$length / 2.0}]
+    # Contact rows sit 0.095 to 0.385 um beyond the body on Metal1
+    set pad_x [expr {$half_width - 0.02}]
+    set near [expr {$half_length + 0.095}]
+    set far [expr {$half_length + 0.385}]
+    set stub [expr {max(0.3, min(2.0 * $pad_x - 0.4, 6.0))}]
+    return [dict create cell $name \
+        outline [list [expr {-$half_width - 0.18}] [expr {-$half_length - 0.61}] [expr {$half_width + 0.18}] [expr {$half_length + 0.61}]] \
+        terminals [dict create \
+            1 [terminal m1 [list [expr {-$pad_x}] $near $pad_x $far] top $stub] \
+            2 [terminal m1 [list [expr {-$pad_x}] [expr {-$far}] $pad_x [expr {-$near}]] bottom $stub]]]
+}
+
+proc nmos_template {width length fingers} {
+    set finger [on_grid [expr {$width / $fingers}]]
+    set name "hvnmos_w[name_part $finger]_l[name_part $length]_nf$fingers"
+    # No Metal2 on the gate bar: the generator's would stand 0.15 um from the drain strips
+    generate sg13_hv_nmos $name [dict create w $finger l $length nf $fingers guard 0 conn_gates 1 topc 1 botc 0 viagate 0 doports 0]
+    # With gate contacts on top only, the generator centres the diffusion 0.095 um low
+    set pitch [expr {$length + 0.38}]
+    set centre -0.095
+    set half [expr {$finger / 2.0}]
+    set reach [expr {$fingers * $pitch / 2.0}]
+    set terminals [dict create g [terminal m1 \
+        [list [expr {-$reach}] [expr {$centre + $half + 0.115}] $reach [expr {$centre + $half + 0.325}]] top \
+        [expr {min(2.0 * $reach, 2.0)}]]]
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set x [expr {($i - $fingers / 2.0) * $pitch}]
+        dict set terminals sd$i [terminal m1 \
+            [list [expr {$x - 0.15}] [expr {$centre - $half + 0.07}] [expr {$x + 0.15}] [expr {$centre + $half - 0.07}]] bottom 0.3]
+    }
+    return [dict create cell $name \
+        outline [list [expr {-$reach - 0.42}] [expr {$centre - $half - 0.27}] [expr {$reach + 0.42}] [expr {$centre + $half + 0.37}]] \
+        terminals $terminals]
+}
+
+proc cmim_template {width length} {
+    set name "cmim_w[name_part $width]_l[name_part $length]"
+    generate cap_cmim $name [dict create w $width l $length doports 0]
+    set top_x [expr {max($width / 2.0 - 0.2, 0.82)}]
+    set top_y [expr {max($length / 2.0 - 0.2, 0.82)}]
+    set bottom_x [expr {$width / 2.0 + 0.6}]
+    set bottom_y [expr {$length / 2.0 + 0.6}]
+    # Top plate leaves on TopMetal1 from its left part, bottom plate on Metal5 from its right edge
+    set plus_right [expr {-$top_x + 1.64}]
+    set minus_left [expr {max($plus_right + 0.8, $bottom_x - 0.8)}]
+    return [dict create cell $name \
+        outline [list [expr {-$bottom_x}] [expr {-$bottom_y}] $bottom_x $bottom_y] \
+        terminals [dict create \
+            plus [terminal m6 [list [expr {-$top_x}] [expr {$top_y - 0.5}] $plus_right $top_y] top 1.64] \
+            minus [terminal m5 [list $minus_left [expr {$bottom_y - 0.5}] $bottom_x $bottom_y] top 0.6]]]
+}
+
+# Rows: each slot is one instance with the net and stub side of each terminal
+proc slot {instance template orient nets {sides {}}} {
+    return [dict create instance $instance template $template orient $orient nets $nets sides $sides]
+}
+
+proc slot_width {slot} {
+    lassign [place_rect [dict get $slot template outline] [dict get $slot orient] 0 0] x1 y1 x2 y2
+    return [expr {$x2 - $x1}]
+}
+
+# Slots left to right, centred on x = 0; gaps between neighbours come from each slot's gap entry
+proc lay_row {name group slots} {
+    set total 0
+    set previous ""
+    foreach slot $slots {
+        if {$previous ne ""} { set total [expr {$total + [dict get $slot gap]}] }
+        set total [expr {$total + [slot_width $slot]}]
+        set previous $slot
+    }
+    set x [expr {-$total / 2.0}]
+    set placed {}
+    set top -1e9
+    set bottom 1e9
+    set previous ""
+    foreach slot $slots {
+        if {$previous ne ""} { set x [expr {$x + [dict get $slot gap]}] }
+        set orient [dict get $slot orient]
+        lassign [place_rect [dict get $slot template outline] $orient 0 0] x1 y1 x2 y2
+        dict set slot x [on_grid [expr {$x - $x1}]]
+        set top [expr {max($top, $y2)}]
+        set bottom [expr {min($bottom, $y1)}]
+        set x [expr {$x + $x2 - $x1}]
+        lappend placed $slot
+        set previous $slot
+    }
+    return [dict create name $name group $group slots $placed top $top bottom $bottom width $total]
+}
+
+proc with_gap {slots gap {first_gap ""}} {
+    set slots [lmap slot $slots {dict set slot gap $gap}]
+    if {$first_gap ne ""} { lset slots 0 [dict replace [lindex $slots 0] gap $first_gap] }
+    return $slots
+}
+
+# Common-centroid order of two halves. With a multiple of four units per half, the
+# right half is the left one mirrored with the halves exchanged, so the order is
+# symmetric about the centre line as well.
+proc centroid_order {count} {
+    if {$count % 4 == 0} {
+        set left {}
+        for {set i 0} {$i < $count} {incr i} { lappend left [lindex {P N N P} [expr {$i % 4}]] }
+        set right [lmap half [lreverse $left] {expr {$half eq "P" ? "N" : "P"}}]
+        return [concat $left $right]
+    }
+    set order {}
+    for {set i 0} {$i < 2 * $count} {incr i} { lappend order [lindex {P N N P} [expr {$i % 4}]] }
+    return $order
+}
+
+# Units of one stage of both halves in common-centroid order, a dummy at each end
+proc npn_row {name group stage stub {orient 0} {own_emitter 0}} {
+    global ground
+    set units [dict create P [units_of XQ${stage}P] N [units_of XQ${stage}N]]
+    if {[llength [dict get $units P]] != [llength [dict get $units N]]} {
+        error "Q$stage has [llength [dict get $units P]] units in half p and [llength [dict get $units N]] in half n"
+    }
+    set count [llength [dict get $units P]]
+    set used [dict create P 0 N 0]
+    set slots {}
+    set largest 0
+    foreach half [centroid_order $count] {
+        set index [dict get $used $half]
+        dict incr used $half
+        set instance [lindex [dict get $units $half] $index]
+        check_model $instance npn13g2
+        set emitters [param $instance nx 1]
+        set largest [expr {max($largest, $emitters)}]
+        lappend slots [slot $instance [npn_template $emitters $stub $own_emitter] $orient \
+            [dict create c [node $instance 0] b [node $instance 1] e [node $instance 2]]]
+    }
+    # Dummies are tied sideways to the guard ring, which keeps ground tracks out of the channels
+    set dummy [npn_template $largest $stub]
+    set tied [dict create c $ground b $ground e $ground]
+    set ring_sides [dict create c ring b ring e ring]
+    set slots [concat [list [slot DUMMY_Q${stage}_L $dummy $orient $tied $ring_sides]] $slots \
+        [list [slot DUMMY_Q${stage}_R $dummy $orient $tied $ring_sides]]]
+    return [lay_row $name $group [with_gap $slots 0]]
+}
+
+proc rppd_of {instance} {
+    return [rppd_template [microns [param $instance w]] [microns [param $instance l]]]
+}
+
+proc check_model {instance model} {
+    set found [dict get [device $instance] model]
+    if {$found ne $model} { error "$instance is a $found, the layout draws a $model" }
+    if {[param $instance m 1] != 1} { error "$instance has m=[param $instance m], the layout draws single devices" }
+    if {$model eq "rppd" && [param $instance b 0] != 0} { error "$instance is bent (b=[param $instance b]), the layout draws straight resistors" }
+}
+
+proc resistor_slot {instance top_node {orient 0}} {
+    check_model $instance rppd
+    set nets [dict create 1 [node $instance $top_node] 2 [node $instance [expr {1 - $top_node}]]]
+    return [slot $instance [rppd_of $instance] $orient $nets]
+}
+
+proc dummy_resistor {name like} {
+    global ground
+    return [slot $name [rppd_of $like] 0 [dict create 1 $ground 2 $ground]]
+}
+
+# Resistor drawn as equal parallel segments, turned so that they stand side by side
+proc segmented_resistor {instance orient} {
+    global resistor_segment_max
+    check_model $instance rppd
+    set width [microns [param $instance w]]
+    set count [expr {int(ceil($width / $resistor_segment_max - 1e-9))}]
+    set template [rppd_template [on_grid [expr {$width / $count}]] [microns [param $instance l]]]
+    set nets [dict create 1 [node $instance 0] 2 [node $instance 1]]
+    set sides [dict create 1 top 2 bottom]
+    set slots {}
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend slots [slot ${instance}_$i $template $orient $nets $sides]
+    }
+    return $slots
+}
+
+proc nmos_slot {instance orient} {
+    check_model $instance sg13_hv_nmos
+    set fingers [param $instance ng 1]
+    set template [nmos_template [microns [param $instance w]] [microns [param $instance l]] $fingers]
+    set nets [dict create g [node $instance 1]]
+    for {set i 0} {$i <= $fingers} {incr i} {
+        dict set nets sd$i [node $instance [expr {$i % 2 == 0 ? 0 : 2}]]
+    }
+    return [slot $instance $template $orient $nets]
+}
+
+proc cap_slot {instance orient} {
+    check_model $instance cap_cmim
+    set template [cmim_template [microns [param $instance w]] [microns [param $instance l]]]
+    return [slot $instance $template $orient [dict create plus [node $instance 0] minus [node $instance 1]]]
+}
+
+# Terminals of each row that reach into the channel above or below it
+proc row_terminals {row} {
+    set found {}
+    foreach slot [dict get $row slots] {
+        set orient [dict get $slot orient]
+        dict for {key term} [dict get $slot template terminals] {
+            set side [mirror_side $orient [dict get $term side]]
+            if {[dict exists [dict get $slot sides] $key]} { set side [dict get [dict get $slot sides] $key] }
+            lappend found [dict create slot $slot key $key net [dict get [dict get $slot nets] $key] side $side term $term]
+        }
+    }
+    return $found
+}
+
+# Wiring: every shape is kept with its net for the short check before writing
+set shapes {}
+
+# Magic places via cuts 5 nm inside the painted via, so each via is painted inset
+# in metal that covers the whole rectangle, for the kit's endcap enclosures.
+proc wire {type net rect} {
+    global shapes
+    set layers [dict create m1 m1 m2 m2 m3 m3 m4 m4 m5 m5 m6 m6 \
+        via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5} via5 {m5 m6}]
+    foreach layer [dict get $layers $type] {
+        paint_rect $layer $rect
+        lappend shapes [list $layer $net {*}[lmap value $rect {on_grid $value}]]
+    }
+    if {[string match via* $type]} {
+        lassign $rect x1 y1 x2 y2
+        set inset_x [expr {min(0.06, max(0.0, ($x2 - $x1 - 0.3) / 2.0))}]
+        set inset_y [expr {min(0.06, max(0.0, ($y2 - $y1 - 0.3) / 2.0))}]
+        paint_rect $type [list [expr {$x1 + $inset_x}] [expr {$y1 + $inset_y}] [expr {$x2 - $inset_x}] [expr {$y2 - $inset_y}]]
+    }
+}
+
+# Down from a stub's layer to the Metal2 track
+proc via_stack {layer net x1 x2 track} {
+    set y1 [dict get $track y1]
+    set y2 [dict get $track y2]
+    switch -- $layer {
+        m1 { wire via1 $net [list $x1 $y1 $x2 $y2] }
+        m3 { wire via2 $net [list $x1 $y1 $x2 $y2] }
+        m5 {
+            wire via2 $net [list $x1 $y1 $x2 $y2]
+            wire via3 $net [list $x1 $y1 $x2 $y2]
+            wire via4 $net [list $x1 $y1 $x2 $y2]
+        }
+        m6 {
+            # One TopVia1 in the middle of a 1.64 um pad: Magic's own cut array misses
+            # TopMetal1's 0.42 um enclosure, and its corner cuts miss the endcap rules.
+            set middle [expr {($y1 + $y2) / 2.0}]
+            set centre [expr {($x1 + $x2) / 2.0}]
+            set pad [list $x1 [expr {$middle - 0.82}] $x2 [expr {$middle + 0.82}]]
+            set inner [list [expr {$x1 + 0.2}] [expr {$middle - 0.62}] [expr {$x2 - 0.2}] [expr {$middle + 0.62}]]
+            foreach layer {m3 m4 m5 m6} { wire $layer $net $pad }
+            wire via2 $net [list $x1 $y1 $x2 $y2]
+            wire via3 $net $inner
+            wire via4 $net $inner
+            wire via5 $net [list [expr {$centre - 0.37}] [expr {$middle - 0.37}] [expr {$centre + 0.37}] [expr {$middle + 0.37}]]
+        }
+    }
+}
+
+# Device placement, into one group cell per row
+proc place_row {row origin} {
+    load [dict get $row group] -silent
+    foreach slot [dict get $row slots] {
+        set orient [dict get $slot orient]
+        set x [dict get $slot x]
+        if {$orient eq "0"} {
+            getcell [dict get $slot template cell] child 0 0 parent ${x}um ${origin}um
+        } else {
+            getcell [dict get $slot template cell] $orient child 0 0 parent ${x}um ${origin}um
+        }
+        identify [dict get $slot instance]
+    }
+}
+
+# Guard rings: Activ with contacts under a wide Metal1 band, tied to vss
+proc guard_ring {cell top bottom} {
+    global frame_left frame_right ring_width ring_metal
+    load $cell -silent
+    set x1 $frame_left
+    set x2 $frame_right
+    set w $ring_width
+    set inset 0.2
+    foreach rect [list \
+        [list $x1 [expr {$top - $w}] $x2 $top] \
+        [list $x1 $bottom $x2 [expr {$bottom + $w}]] \
+        [list $x1 $bottom [expr {$x1 + $w}] $top] \
+        [list [expr {$x2 - $w}] $bottom $x2 $top]] {
+        paint_rect psd $rect
+    }
+    paint_rect psc [list [expr {$x1 + $w}] [expr {$top - $w + $inset}] [expr {$x2 - $w}] [expr {$top - $inset}]]
+    paint_rect psc [list [expr {$x1 + $w}] [expr {$bottom + $inset}] [expr {$x2 - $w}] [expr {$bottom + $w - $inset}]]
+    paint_rect psc [list [expr {$x1 + $inset}] [expr {$bottom + $w}] [expr {$x1 + $w - $inset}] [expr {$top - $w}]]
+    paint_rect psc [list [expr {$x2 - $w + $inset}] [expr {$bottom + $w}] [expr {$x2 - $inset}] [expr {$top - $w}]]
+    set extra [expr {($ring_metal - $w) / 2.0}]
+    foreach rect [list \
+        [list [expr {$x1 - $extra}] [expr {$top - $w - $extra}] [expr {$x2 + $extra}] [expr {$top + $extra}]] \
+        [list [expr {$x1 - $extra}] [expr {$bottom - $extra}] [expr {$x2 + $extra}] [expr {$bottom + $w + $extra}]] \
+        [list [expr {$x1 - $extra}] [expr {$bottom - $extra}] [expr {$x1 + $w + $extra}] [expr {$top + $extra}]] \
+        [list [expr {$x2 - $w - $extra}] [expr {$bottom - $extra}] [expr {$x2 + $extra}] [expr {$top + $extra}]]] {
+        paint_rect m1 $rect
+    }
+}
+
+# Short check: shapes of different nets on one layer must keep their distance
+proc apart {a b} {
+    global spacing_check
+    lassign $a layer_a net_a ax1 ay1 ax2 ay2
+    lassign $b layer_b net_b bx1 by1 bx2 by2
+    return [expr {$ax2 + $spacing_check <= $bx1 || $bx2 + $spacing_check <= $ax1 ||
+                  $ay2 + $spacing_check <= $by1 || $by2 + $spacing_check <= $ay1}]
+}
+
+
+proc check_shorts {} {
+    global shapes
+    set by_layer [dict create]
+    foreach shape $shapes { dict lappend by_layer [lindex $shape 0] $shape }
+    set shorts {}
+    dict for {layer list} $by_layer {
+        set count [llength $list]
+        for {set i 0} {$i < $count} {incr i} {
+            set a [lindex $list $i]
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                set b [lindex $list $j]
+                if {[lindex $a 1] ne [lindex $b 1] && ![apart $a $b]} {
+                    lappend shorts "$layer: [lrange $a 1 5] against [lrange $b 1 5]"
+                }
+            }
+        }
+    }
+    if {[llength $shorts] > 0} {
+        puts stderr [join [lrange $shorts 0 19] "\n"]
+        error "[llength $shorts] wires of different nets touch or stand too close"
+    }
+}
+
+# Ports, labelled on the metal of the top cell
+# A name on an inner net, which extraction keeps in place of one taken from a subcell's label
+proc net_label {net layer rect} {
+    set_box $rect
+    label $net c $layer
+}
+
+proc port_label {net layer rect} {
+    set_box $rect
+    label $net c $layer
+    select area label
+    port make
+    select clear
+}
