@@ -320,6 +320,7 @@ for {set i 0} {$i < [llength $core_names] - 1} {incr i} {
 
 # Stubs from terminals to their tracks
 set track_spans [dict create]
+set stub_centres [dict create]
 set ring_ties {}
 dict for {name row} $rows {
     set origin [dict get $row_y $name]
@@ -351,6 +352,7 @@ dict for {name row} $rows {
         wire $layer $net [list $x1 $inner $x2 $outer]
         via_stack $layer $net $x1 $x2 $track
         set key [list $channel $net]
+        dict lappend stub_centres $key [expr {($x1 + $x2) / 2.0}]
         if {[dict exists $track_spans $key]} {
             lassign [dict get $track_spans $key] low high
             dict set track_spans $key [list [expr {min($low, $x1)}] [expr {max($high, $x2)}]]
@@ -437,50 +439,50 @@ foreach column $columns {
     wire m3 $net [list $strap_left $py1 $strap_right $py2]
     wire m3 $net [list $strap_left [lindex $lowest_via 1] $strap_right $column_top_edge]
 
-    # The strap narrows where it crosses the output tracks and keeps to the plate's edge, clear
-    # of the collector stub, to hold the output's capacitance down. The neck adds about 0.15 ohm
-    # to one unit's 5 ohm.
-    wire m3 $net [list $strap_left $column_top_edge [expr {$strap_left + $strap_neck}] $py1]
+    # The strap narrows where it crosses the output tracks and keeps to the plate's outer edge,
+    # clear of the collector stub and of the spines, to hold the output's capacitance down. The
+    # neck adds about 0.15 ohm to one unit's 5 ohm.
+    if {$centre < 0} {
+        wire m3 $net [list $strap_left $column_top_edge [expr {$strap_left + $strap_neck}] $py1]
+    } else {
+        wire m3 $net [list [expr {$strap_right - $strap_neck}] $column_top_edge $strap_right $py1]
+    }
     set middle_x [expr {($px1 + $px2) / 2.0}]
     set middle_y [expr {($py1 + $py2) / 2.0}]
     lappend emitter_labels [list $net [list $middle_x $middle_y $middle_x $middle_y]]
 }
 
-# Risers: Metal3 columns outside the rings, one per net that spans channels or is a port
-set ports {inp inn outp outn vdd vss}
+# Vertical connections between channels. The nets of one half run on Metal4 spines just off the
+# centre line, mirrored for the other half, which keeps the path from the HBT rows to the
+# resistor rows short. Their places clear Q1's emitter stubs in hbt_mid and Q2's emitter necks
+# in hbt_bottom, where the spines land. Shared nets use Metal3 risers outside the rings.
+set spine_places {inp 2.0 outp 5.0 b2p 8.0 tp 14.5}
+set spine_width 2.0
+
 set net_channels [dict create]
 foreach track $tracks { dict lappend net_channels [dict get $track net] [dict get $track channel] }
-set riser_nets {}
-dict for {net channels} $net_channels {
-    if {$net eq $ground} continue
-    if {[llength $channels] > 1 || $net in $ports} { lappend riser_nets $net }
-}
-set riser_order {}
-foreach net {inp inn outp outn tp tn b2p b2n e2p e2n fp fn nbias vdd} {
-    if {$net in $riser_nets} { lappend riser_order $net }
-}
-foreach net [lsort $riser_nets] {
-    if {$net ni $riser_order} { lappend riser_order $net }
-}
-
+set spines {}
 set risers {}
-set placed_risers {}
 set left_edge [expr {$frame_left - $extra - $riser_margin}]
 set right_edge [expr {$frame_right + $extra + $riser_margin}]
-foreach net $riser_order {
-    set width [expr {$net eq "vdd" ? $supply_riser_width : $riser_width}]
+foreach net [lsort [dict keys $net_channels]] {
+    if {$net eq $ground || [llength [dict get $net_channels $net]] < 2} continue
     set side [net_side $net]
-    if {$side in {P S}} {
-        lappend risers [dict create net $net x1 [expr {$left_edge - $width}] x2 $left_edge]
-        set left_edge [expr {$left_edge - $width - $riser_gap}]
+    if {$side in {P N}} {
+        set base [regsub {[pn]$} $net p]
+        if {![dict exists $spine_places $base]} { error "net $net spans channels but has no spine place" }
+        set x [expr {($side eq "P" ? -1.0 : 1.0) * [dict get $spine_places $base]}]
+        dict set spines $net [list [expr {$x - $spine_width / 2.0}] [expr {$x + $spine_width / 2.0}]]
+        continue
     }
-    if {$side in {N S}} {
-        lappend risers [dict create net $net x1 $right_edge x2 [expr {$right_edge + $width}]]
-        set right_edge [expr {$right_edge + $width + $riser_gap}]
-    }
+    set width [expr {$net eq "vdd" ? $supply_riser_width : $riser_width}]
+    lappend risers [dict create net $net x1 [expr {$left_edge - $width}] x2 $left_edge]
+    set left_edge [expr {$left_edge - $width - $riser_gap}]
+    lappend risers [dict create net $net x1 $right_edge x2 [expr {$right_edge + $width}]]
+    set right_edge [expr {$right_edge + $width + $riser_gap}]
 }
 
-# Tracks, stretched to their risers or, for vss, to both rings
+# Tracks, stretched to their spines and risers or, for vss, to both rings
 foreach track $tracks {
     set net [dict get $track net]
     set channel [dict get $track channel]
@@ -494,9 +496,15 @@ foreach track $tracks {
             wire via1 $net [list $x $y1 [expr {$x + $ring_width}] $y2]
         }
     }
+    if {[dict exists $spines $net]} {
+        lassign [dict get $spines $net] left right
+        set x1 [expr {min($x1, $left)}]
+        set x2 [expr {max($x2, $right)}]
+        wire via2 $net [list $left $y1 $right $y2]
+        wire via3 $net [list $left $y1 $right $y2]
+    }
     foreach riser $risers {
         if {[dict get $riser net] ne $net} continue
-        if {[llength [dict get $net_channels $net]] < 2 && $net ni $ports} continue
         set x1 [expr {min($x1, [dict get $riser x1])}]
         set x2 [expr {max($x2, [dict get $riser x2])}]
         wire via2 $net [list [dict get $riser x1] $y1 [dict get $riser x2] $y2]
@@ -504,8 +512,8 @@ foreach track $tracks {
     wire m2 $net [list $x1 $y1 $x2 $y2]
 }
 
-foreach riser $risers {
-    set net [dict get $riser net]
+proc track_extent {net} {
+    global tracks
     set low 1e9
     set high -1e9
     foreach track $tracks {
@@ -513,46 +521,51 @@ foreach riser $risers {
         set low [expr {min($low, [dict get $track y1])}]
         set high [expr {max($high, [dict get $track y2])}]
     }
-    dict set riser y1 $low
-    dict set riser y2 $high
-    wire m3 $net [list [dict get $riser x1] $low [dict get $riser x2] $high]
+    return [list $low $high]
+}
 
-    # Metal4 doubles the riser, joined by a Via3 strip at most three cuts wide (V3.b1)
-    set middle [expr {([dict get $riser x1] + [dict get $riser x2]) / 2.0}]
-    set strip [expr {min(1.13, [dict get $riser x2] - [dict get $riser x1])}]
-    wire m4 $net [list [dict get $riser x1] $low [dict get $riser x2] $high]
-    wire via3 $net [list [expr {$middle - $strip / 2.0}] $low [expr {$middle + $strip / 2.0}] $high]
-    lappend placed_risers $riser
+dict for {net span} $spines {
+    lassign [track_extent $net] low high
+    wire m4 $net [list [lindex $span 0] $low [lindex $span 1] $high]
+}
+foreach riser $risers {
+    lassign [track_extent [dict get $riser net]] low high
+    wire m3 [dict get $riser net] [list [dict get $riser x1] $low [dict get $riser x2] $high]
 }
 
 check_shorts
 
-# Ports, labelled on the metal of the top cell
-# Ports and the shared nets that an extraction ties at one point are named on the centre line
-# of their track, so that the point lies where the two halves mirror each other. RC extraction
-# takes a named net's own node at its label.
-proc centre_label {channel net is_port} {
+# Labels
+# RC extraction ties every npn13G2 terminal of a net to the net's own node, which lies at its label.
+# The ports and the inner nets that join HBTs are therefore labelled on the track that joins the
+# HBT terminals, at the centre of those terminals, so that the tie stands where the devices are
+# and the two halves mirror each other. vdd is labelled on the centre line, between the two RLA.
+proc track_label {channel net is_port} {
+    global stub_centres
     set track [track_of $channel $net]
-    set middle [expr {([dict get $track y1] + [dict get $track y2]) / 2.0}]
+    set centres [dict get $stub_centres [list $channel $net]]
+    set x [on_grid [expr {[::tcl::mathop::+ {*}$centres] / [llength $centres]}]]
+    set y [expr {([dict get $track y1] + [dict get $track y2]) / 2.0}]
+    set rect [list [expr {$x - 0.5}] $y [expr {$x + 0.5}] $y]
     if {$is_port} {
-        port_label $net m2 [list -0.5 $middle 0.5 $middle]
+        port_label $net m2 $rect
     } else {
-        net_label $net m2 [list -0.5 $middle 0.5 $middle]
+        net_label $net m2 $rect
     }
 }
-centre_label rl_top vdd 1
-set labelled(vdd) 1
-foreach net {b2p b2n} {
-    centre_label hbt_mid $net 0
-}
 
-foreach riser $placed_risers {
-    set net [dict get $riser net]
-    if {$net ni $ports || [info exists labelled($net)]} continue
-    set middle [expr {([dict get $riser y1] + [dict get $riser y2]) / 2.0}]
-    port_label $net m3 [list [dict get $riser x1] $middle [dict get $riser x2] $middle]
-    set labelled($net) 1
+foreach {channel nets is_port} {
+    hbt_mid {inp inn} 1
+    hbt_bottom {outp outn} 1
+    hbt_mid {b2p b2n} 0
+    hbt_top {tp tn} 0
+} {
+    foreach net $nets {
+        track_label $channel $net $is_port
+    }
 }
+set middle [expr {([dict get [track_of rl_top vdd] y1] + [dict get [track_of rl_top vdd] y2]) / 2.0}]
+port_label vdd m2 [list -0.5 $middle 0.5 $middle]
 foreach entry $emitter_labels {
     net_label {*}[linsert $entry 1 m3]
 }

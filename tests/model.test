@@ -102,12 +102,14 @@ test model-parasitics-unit-emitter {a capacitor on a unit's emitter net counts o
 # half n, so (2.0 / 2 + 4.0 / 2) / 2 = 1.5 ohm; RLB 16 and 24 ohm; RF2 5 and 7 ohm at the input
 # and 15 and 8 ohm at f; RF1 10 and 0 ohm at f; CB 6 and 0 ohm at f. The tap of half n is not
 # exact, so it is left out.
-# RE's ground returns are shared by both halves and stay out of the half circuit
+# RE's ground returns are shared by both halves and stay out of the half circuit. On tn RLBN sits
+# on the main node, so the trunk is 0 and RF1N and CBN keep their 2 and 3 ohm as arms; tp has
+# none, so the means of the halves are 1 and 1.5 ohm.
 test model-wire-resistances {units in parallel and the mean of the halves} -body {
     set netlist [::lewtrim::run::read_file [file join $cases wiring_schematic.spice]]
     set wires [::lewtrim::model::wire_resistances [file join $cases wiring_hand.spice] darlington_amp $netlist]
     lmap key [lsort [dict keys $wires]] {list $key [format %.4f [dict get $wires $key]]}
-} -result {{cb.f 3.0000} {re.e2 1.5000} {rf1.f 5.0000} {rf2.f 11.5000} {rf2.in 6.0000} {rlb.out 20.0000}}
+} -result {{cb.f 3.0000} {cb.t 1.5000} {re.e2 1.5000} {rf1.f 5.0000} {rf1.t 1.0000} {rf2.f 11.5000} {rf2.in 6.0000} {rlb.out 20.0000}}
 
 test model-wire-resistances-c-only {a C-only extraction has no wire resistance} -body {
     ::lewtrim::model::wire_resistances [file join $cases parasitics_unit.spice] darlington_amp ""

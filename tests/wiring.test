@@ -25,6 +25,20 @@ proc terminals {name} {
     return $result
 }
 
+# Trunk and arms of the tap, whichever order the extraction lists the wiring in
+
+foreach order {first last} {
+    test wiring-trunk-$order "the tap's trunk is its nearest resistor's path, listed $order" -body {
+        set found [terminals wiring_trunk_$order.spice]
+        set result {}
+        foreach key {XCBP.tp XRLBP.tp XRF1P.tp XCBN.tn XRLBN.tn XRF1N.tn} {
+            set terminal [dict get $found $key]
+            lappend result $key [format %.3f [dict get $terminal ohm]] [format %.3f [dict get $terminal trunk]]
+        }
+        set result
+    } -result {XCBP.tp 4.000 4.000 XRLBP.tp 6.000 4.000 XRF1P.tp 7.000 4.000 XCBN.tn 6.500 6.500 XRLBN.tn 8.000 6.500 XRF1N.tn 7.000 6.500}
+}
+
 # Reader
 
 test wiring-net-of-piece {a piece NET__something belongs to NET, the main node to itself} -body {
@@ -178,6 +192,23 @@ test wiring-netlist-terminals {each series resistor sits on its own terminal's s
         [regexp -all -line {^Rwire_} $text]
 } -result {1 1 1 1 1 1 1 1 1 1 6}
 
+test wiring-netlist-trunk {Q1 stays on the tap's own node and the resistors hang behind its trunk} -body {
+    set text [::lewtrim::size::netlist $::first_cut [table wiring_trunk_table.tcl] ""]
+    list \
+        [regexp -line {^Rtrunk_tp tp tp_trunk 7.5$} $text] \
+        [regexp -line {^XQ1P_1 tp inp b2p vss npn13G2 } $text] \
+        [regexp -line {^XRLAP vdd tp_trunk vss rppd } $text] \
+        [regexp -line {^XRLBP tp_w_XRLBP outp vss rppd } $text] \
+        [regexp -line {^Rwire_XRLBP_tp tp_trunk tp_w_XRLBP 1.4$} $text] \
+        [regexp -line {^Rwire_XRF1P_tp tp_trunk tp_w_XRF1P 2.8$} $text] \
+        [regexp -line {^XCBP tp_trunk fp cap_cmim } $text] \
+        [regexp -line {^XRLAN vdd tn vss rppd } $text]
+} -result {1 1 1 1 1 1 1 1}
+
+test wiring-table-trunk-negative {a negative trunk is refused, naming its key} -body {
+    table wiring_trunk_negative.tcl
+} -returnCodes error -match glob -result "*wiring_trunk_negative.tcl: resistance of trunk.tp is no number of ohms: -7.5"
+
 test wiring-netlist-ends {the wiring stands inside the subcircuit} -body {
     set lines [split [string trim [::lewtrim::size::netlist $::first_cut [table wiring_table.tcl] ""]] \n]
     list [string match ".ends *" [lindex $lines end]] [string match "Cwire_*" [lindex $lines end-1]]
@@ -187,7 +218,9 @@ test wiring-netlist-ends {the wiring stands inside the subcircuit} -body {
 # a resistor, capacitor or sink on a piece of its own behind its own wire, 1 ohm for half p and
 # 2 ohm for half n, supplies and npn13G2 terminals on the main nodes. The taps (four terminals
 # off the main node) and nbias are not exact, and f is a star of three.
-test wiring-command {the table keeps the exact terminals, and no supply} -body {
+# Each terminal of the tap hangs 1 ohm (half p) or 2 ohm (half n) off the main node here, so the
+# whole path is taken as the trunk and no arm is left.
+test wiring-command {the table keeps the exact terminals and the tap's trunk, and no supply} -body {
     set lines {"* RC extraction made from the first cut" ".subckt darlington_amp inp inn outp outn vdd vss"}
     set wires {}
     foreach instance [::lewtrim::write::instances [::lewtrim::write::spice $::first_cut]] {
@@ -219,6 +252,6 @@ test wiring-command {the table keeps the exact terminals, and no supply} -body {
     set resistance [dict get [::lewtrim::result::load $out] resistance]
     list [lsort [dict keys $resistance]] [dict get $resistance XRLBN.outn] \
         [string match "*largest difference between the halves: XCBP.fp 1.000 ohm, XCBN.fn 2.000 ohm*" $printed]
-} -result {{XCBN.fn XCBP.fp XMBN.b2n XMBP.b2p XREN_1.e2n_1 XREN_2.e2n_2 XREN_3.e2n_3 XREN_4.e2n_4 XREP_1.e2p_1 XREP_2.e2p_2 XREP_3.e2p_3 XREP_4.e2p_4 XRF1N.fn XRF1P.fp XRF2N.fn XRF2N.inn XRF2P.fp XRF2P.inp XRLBN.outn XRLBP.outp} 2 1}
+} -result {{XCBN.fn XCBP.fp XMBN.b2n XMBP.b2p XREN_1.e2n_1 XREN_2.e2n_2 XREN_3.e2n_3 XREN_4.e2n_4 XREP_1.e2p_1 XREP_2.e2p_2 XREP_3.e2p_3 XREP_4.e2p_4 XRF1N.fn XRF1P.fp XRF2N.fn XRF2N.inn XRF2P.fp XRF2P.inp XRLBN.outn XRLBP.outp trunk.tn trunk.tp} 2 1}
 
 cleanupTests

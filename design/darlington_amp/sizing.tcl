@@ -1,5 +1,5 @@
 # darlington_amp, sized by lewtrim size from specs/darlington_amp.tcl
-# evaluation e0086 of 86, score -4.107
+# evaluation e0072 of 72, score -3.749
 block darlington_amp
 spec specs/darlington_amp.tcl
 bias self
@@ -8,10 +8,10 @@ q2 {units 5 nx 5}
 mb {w 180u l 0.5u ng 36}
 mref {w 15u l 0.5u ng 3}
 rref {w 1u l 28.6u}
-re {w 200u l 0.502u}
+re {w 500u l 0.502u}
 re_bypass none
 rla {w 12u l 6.03u}
-rlb {w 12u l 2.7u}
+rlb {w 12u l 2u}
 diode none
 rf1 {w 2u l 0.61u}
 rf2 {w 2u l 0.81u}

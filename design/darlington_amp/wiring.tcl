@@ -1,55 +1,63 @@
 # Wiring of darlington_amp, written by lewtrim wiring from build/signoff/darlington_amp/netlists/darlington_amp.spice for design/darlington_amp/sizing.tcl
 # nets: each net's sum of the capacitors that touch it, in fF
 # resistance: series wire resistance of each terminal in ohm, where it stands for the net exactly,
-# and of RLA and RREF from vdd's label
+# and of RLA and RREF from vdd's label; trunk.NET is the path that a net's terminals share
 block darlington_amp
 nets {
     b2n 90.0
-    b2p 93.9
-    e2n_1 18.4
-    e2n_2 18.7
-    e2n_3 18.7
-    e2n_4 18.7
-    e2n_5 18.5
-    e2p_1 18.5
-    e2p_2 18.7
-    e2p_3 18.7
-    e2p_4 18.7
-    e2p_5 18.7
-    fn 6.0
-    fp 4.9
-    inn 36.6
-    inp 41.2
-    nbias 106.5
-    outn 64.2
-    outp 67.4
-    tn 59.2
-    tp 61.2
+    b2p 90.3
+    e2n_1 41.0
+    e2n_2 41.3
+    e2n_3 48.5
+    e2n_4 41.3
+    e2n_5 40.8
+    e2p_1 40.9
+    e2p_2 41.3
+    e2p_3 48.6
+    e2p_4 41.3
+    e2p_5 41.0
+    fn 7.2
+    fp 6.1
+    inn 22.7
+    inp 28.2
+    nbias 100.3
+    outn 49.8
+    outp 52.7
+    tn 38.8
+    tp 39.8
 }
 resistance {
+    trunk.tn 7.719
+    trunk.tp 7.704
     XCBN.fn 14.67
+    XCBN.tn 0.1109
     XCBP.fp 14.38
-    XMBN.b2n 22.44
-    XMBP.b2p 22.49
-    XREN_1.e2n_1 0.7055
-    XREN_2.e2n_2 0.7055
-    XREN_3.e2n_3 0.7055
-    XREN_4.e2n_4 0.7055
-    XREN_5.e2n_5 0.7055
-    XREP_1.e2p_1 0.7055
-    XREP_2.e2p_2 0.7055
-    XREP_3.e2p_3 0.7055
-    XREP_4.e2p_4 0.7055
-    XREP_5.e2p_5 0.7055
+    XCBP.tp 0.1046
+    XMBN.b2n 7.5
+    XMBP.b2p 7.551
+    XREN_1.e2n_1 0.5673
+    XREN_2.e2n_2 0.5673
+    XREN_3.e2n_3 0.5673
+    XREN_4.e2n_4 0.5673
+    XREN_5.e2n_5 0.5673
+    XREP_1.e2p_1 0.5673
+    XREP_2.e2p_2 0.5673
+    XREP_3.e2p_3 0.5673
+    XREP_4.e2p_4 0.5673
+    XREP_5.e2p_5 0.5673
     XRF1N.fn 3.982
+    XRF1N.tn 2.641
     XRF1P.fp 3.841
+    XRF1P.tp 2.797
     XRF2N.fn 4.566
-    XRF2N.inn 15.21
+    XRF2N.inn 9.153
     XRF2P.fp 4.425
-    XRF2P.inp 15.35
+    XRF2P.inp 9.294
     XRLAN.vdd 1.565
     XRLAP.vdd 1.565
-    XRLBN.outn 15.2
-    XRLBP.outp 15.17
+    XRLBN.outn 9.383
+    XRLBN.tn 1.347
+    XRLBP.outp 9.346
+    XRLBP.tp 1.357
     XRREF.vdd 15.08
 }

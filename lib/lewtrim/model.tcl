@@ -620,6 +620,7 @@ proc ::lewtrim::model::wire_resistances {path block netlist} {
         return {}
     }
     set units {}
+    set shared {}
     foreach terminal [::lewtrim::wires::terminals $extracted $netlist] {
         # RLA's branch from vdd's label on the centre line is its own, so the differential
         # signal sees it. RE's ground return is shared by both halves and is left out.
@@ -627,12 +628,31 @@ proc ::lewtrim::model::wire_resistances {path block netlist} {
             dict lappend units [string tolower $kind].0 [string tolower $side] [dict get $terminal ohm]
             continue
         }
-        if {![dict get $terminal exact] || [dict get $terminal model] eq "npn13g2" \
+        if {[dict get $terminal model] eq "npn13g2" \
             || ![regexp {^X(\w+?)([PN])(?:_\d+)?$} [dict get $terminal instance] -> kind] \
             || ![regexp {^(.+)([pn])(?:_\d+)?$} [dict get $terminal net] -> node side] || $node ni $half_nets} {
             continue
         }
+        if {![dict get $terminal exact]} {
+            dict lappend shared $node $side [list [string tolower $kind] [dict get $terminal ohm] [dict get $terminal trunk]]
+            continue
+        }
         dict lappend units [string tolower $kind].$node $side [dict get $terminal ohm]
+    }
+
+    # A net whose terminals share their way to the main node, such as the tap from Q1's collectors
+    # to the spine and on to RLA, RLB, RF1 and CB, gets the shared path as a trunk and the rest of
+    # each path as that terminal's own arm
+    dict for {node pairs} $shared {
+        set trunks {}
+        foreach {side entry} $pairs {
+            lassign $entry kind ohm trunk
+            dict set trunks $side $trunk
+            dict lappend units $kind.$node $side [expr {max(0.0, $ohm - $trunk)}]
+        }
+        dict for {side trunk} $trunks {
+            dict lappend units trunk.$node $side $trunk
+        }
     }
     set wires {}
     dict for {key pairs} $units {
@@ -694,6 +714,9 @@ proc ::lewtrim::model::transistor {name base collector emitter device} {
 proc ::lewtrim::model::terminal {values kind node} {
     upvar 1 elements elements
     set key $kind.$node
+    if {[dict exists $values wires] && [dict exists $values wires trunk.$node]} {
+        set node $node.junction
+    }
     if {![dict exists $values wires $key] || [dict get $values wires $key] <= 0} {
         return $node
     }
@@ -709,6 +732,12 @@ proc ::lewtrim::model::terminal {values kind node} {
 proc ::lewtrim::model::half_circuit {values} {
     set kelvin [dict get $values kelvin]
     set elements {}
+    set wires [expr {[dict exists $values wires] ? [dict get $values wires] : {}}]
+    dict for {key ohm} $wires {
+        if {[regexp {^trunk\.(.+)$} $key -> node] && $ohm > 0} {
+            lappend elements {*}[resistor wire.$key $node $node.junction $ohm $kelvin]
+        }
+    }
     foreach {key a b} {rla 0 t rlb t out rf1 t f rf2 f in re e2 0} {
         set resistor [dict get $values resistors $key]
         set a [terminal $values $key $a]

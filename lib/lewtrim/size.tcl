@@ -121,8 +121,8 @@ proc ::lewtrim::size::block_spec {path} {
     return $spec
 }
 
-# Wiring table: {nets {NET fF ...} resistance {INSTANCE.NET ohm ...}}. A table without the
-# resistance section gives none. When a sizing result is given, a trial netlist of it checks that
+# Wiring table: {nets {NET fF ...} resistance {INSTANCE.NET ohm ... trunk.NET ohm ...}}. A table
+# without the resistance section gives none. When a sizing result is given, a trial netlist of it checks that
 # every entry names a net or terminal of the block.
 proc ::lewtrim::size::wiring {path block {result ""}} {
     set table [::lewtrim::result::load $path]
@@ -146,8 +146,17 @@ proc ::lewtrim::size::wiring {path block {result ""}} {
         }
     }
     dict for {key ohm} $resistance {
+        if {[regexp {^trunk\.([a-z]\w*)$} $key -> net]} {
+            if {$net in {vdd vss}} {
+                error "$path: resistance of $key is on a supply, where the sizer inserts only the vdd paths of RLA and RREF"
+            }
+            if {![string is double -strict $ohm] || !($ohm >= 0 && $ohm < Inf)} {
+                error "$path: resistance of $key is no number of ohms: $ohm"
+            }
+            continue
+        }
         if {![regexp {^X\w+\.([a-z]\w*)$} $key -> net]} {
-            error "$path: resistance key $key is not INSTANCE.NET"
+            error "$path: resistance key $key is not INSTANCE.NET or trunk.NET"
         }
         if {$net eq "vss" || ($net eq "vdd" && ![regexp {^X(RLA[PN]|RREF)\.} $key])} {
             error "$path: resistance of $key is on a supply, where the sizer inserts only the vdd paths of RLA and RREF"
@@ -496,7 +505,19 @@ proc ::lewtrim::size::netlist {result wiring source} {
         }
     }
     set capacitance [table_values [dict get $wiring nets] [dict keys $nets] capacitance net]
-    set resistance [table_values [dict get $wiring resistance] $terminals resistance resistance]
+    set trunks {}
+    set own {}
+    dict for {key ohm} [dict get $wiring resistance] {
+        if {[regexp {^trunk\.(\w+)$} $key -> net]} {
+            if {![dict exists $nets $net]} {
+                error "wiring resistance $key is on no net of the block"
+            }
+            dict set trunks $net $ohm
+        } else {
+            dict set own $key $ohm
+        }
+    }
+    set resistance [table_values $own $terminals resistance resistance]
 
     # Split terminals
     set lines {}
@@ -508,15 +529,21 @@ proc ::lewtrim::size::netlist {result wiring source} {
             lappend lines $line
             continue
         }
-        set count [llength [dict get [lindex [::lewtrim::write::instances $line] 0] nodes]]
+        set instance [lindex [::lewtrim::write::instances $line] 0]
+        set count [llength [dict get $instance nodes]]
         set nodes [lrange $words 1 $count]
         foreach net [lsort -unique $nodes] {
+            set from $net
+            if {[dict exists $trunks $net] && [dict get $instance model] ne "npn13G2"} {
+                set from ${net}_trunk
+                set nodes [lmap node $nodes {expr {$node eq $net ? $from : $node}}]
+            }
             if {![dict exists $resistance $name.$net] || [dict get $resistance $name.$net] <= 0} {
                 continue
             }
             set split ${net}_w_$name
-            set nodes [lmap node $nodes {expr {$node eq $net ? $split : $node}}]
-            lappend added [format "Rwire_%s_%s %s %s %.4g" $name $net $net $split [dict get $resistance $name.$net]]
+            set nodes [lmap node $nodes {expr {$node eq $from ? $split : $node}}]
+            lappend added [format "Rwire_%s_%s %s %s %.4g" $name $net $from $split [dict get $resistance $name.$net]]
         }
         if {$nodes ne [lrange $words 1 $count]} {
             set line [join [concat [list $name] $nodes [lrange $words [expr {$count + 1}] end]]]
@@ -524,6 +551,9 @@ proc ::lewtrim::size::netlist {result wiring source} {
         lappend lines $line
     }
 
+    dict for {net ohm} $trunks {
+        lappend added [format "Rtrunk_%s %s %s_trunk %.4g" $net $net $net [expr {max($ohm, 1e-3)}]]
+    }
     if {[llength $added] > 0} {
         set added [linsert $added 0 "* wiring resistance"]
     }
@@ -1292,12 +1322,15 @@ proc ::lewtrim::wiring {args} {
     set supplies {}
     set npn 0
     set npn_main 0
+    set npn_nets {}
+    set trunks {}
     if {$resistive} {
         foreach terminal [::lewtrim::wires::terminals $extracted $netlist] {
             set key [dict get $terminal instance].[dict get $terminal net]
             if {[dict get $terminal model] eq "npn13g2"} {
                 incr npn
                 incr npn_main [dict get $terminal main]
+                dict set npn_nets [dict get $terminal net] 1
             }
             # vdd is labelled on the centre line, so RLA of each half has a branch of its own from
             # the label, which the differential signal sees. The ground return of RE is shared by
@@ -1314,15 +1347,34 @@ proc ::lewtrim::wiring {args} {
                 dict set resistance $key [dict get $terminal ohm]
             } elseif {![dict get $terminal exact] && ![dict get $terminal main]} {
                 dict set shared $key [dict get $terminal ohm]
+                dict set trunks [dict get $terminal net] [dict get $terminal trunk]
             }
         }
+    }
+
+    # On a net of HBTs, terminals that share their way to the main node, such as the tap's from
+    # Q1's collectors to the spine and on to RLA, RLB, RF1 and CB, get the shared path as a trunk
+    # and the rest of each path as their own arm. The npn13G2 terminals stay on the main node.
+    dict for {key ohm} $shared {
+        set net [lindex [split $key .] 1]
+        if {![dict exists $npn_nets $net]} {
+            continue
+        }
+        set trunk [dict get $trunks $net]
+        if {$trunk > 0} {
+            dict set resistance trunk.$net $trunk
+        }
+        if {$ohm - $trunk > 0} {
+            dict set resistance $key [expr {$ohm - $trunk}]
+        }
+        dict unset shared $key
     }
 
     # Table
     set lines [list "# Wiring of $block, written by lewtrim wiring from $path for [dict get $options result]" \
         "# nets: each net's sum of the capacitors that touch it, in fF" \
         "# resistance: series wire resistance of each terminal in ohm, where it stands for the net exactly," \
-        "# and of RLA and RREF from vdd's label" \
+        "# and of RLA and RREF from vdd's label; trunk.NET is the path that a net's terminals share" \
         "block $block" "nets \{"]
     foreach net [lsort [dict keys $nets]] {
         lappend lines [format "    %s %.1f" $net [dict get $nets $net]]

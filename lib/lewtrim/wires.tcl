@@ -307,15 +307,36 @@ proc ::lewtrim::wires::terminals {extracted netlist} {
             set values [arms $graph [lmap terminal $list {lindex $terminal 2}]]
             set exact 1
         }
+        set trunk 0.0
+        if {!$exact} {
+            set trunk [trunk [lmap terminal $list {lindex $terminal 1}] $values]
+        }
         foreach terminal $list ohm $values {
             lassign $terminal names model pieces
             foreach instance $names {
                 lappend result [dict create instance $instance model $model net $name \
-                    ohm [expr {$ohm * [llength $names]}] main [expr {$name in $pieces}] exact $exact]
+                    ohm [expr {$ohm * [llength $names]}] main [expr {$name in $pieces}] exact $exact trunk $trunk]
             }
         }
     }
     return $result
+}
+
+# Path from the main node that a net's terminals other than the HBTs share, taken as the path of
+# the nearest one: the others hang off the point where it joins. That holds where the nearest
+# terminal sits at the branch point, as RLA does on the tap, and is 0 when one sits on the main
+# node.
+proc ::lewtrim::wires::trunk {models values} {
+    set paths {}
+    foreach model $models ohm $values {
+        if {$model ne "npn13g2"} {
+            lappend paths $ohm
+        }
+    }
+    if {[llength $paths] == 0} {
+        return 0.0
+    }
+    return [::tcl::mathfunc::min {*}$paths]
 }
 
 # Arms of the star equal to the wiring between three terminals, from the resistance between
