@@ -72,6 +72,11 @@ let vcb_q2_all[0] = vcb_q2p_v
 let vcb_q2_all[1] = vcb_q2n_v
 let vcb_q2_min_v = vecmin(vcb_q2_all)
 print vce_q1p_v vce_q1n_v vce_q2p_v vce_q2n_v vcb_q2_min_v vce_max_v idd_ma
+
+* Q2's emitters of the two halves. An extraction that charged one half's emitter wiring to the
+* other once put them tens of mV apart, so an own row holds them together.
+let ve2_difference_mv = abs(v(xdut.e2p_1) - v(xdut.e2n_1)) * 1e3
+print ve2_difference_mv
 .endc
 
 .end

@@ -454,32 +454,90 @@ foreach column $columns {
 
 # Vertical connections between channels. The nets of one half run on Metal4 spines just off the
 # centre line, mirrored for the other half, which keeps the path from the HBT rows to the
-# resistor rows short. Their places clear Q1's emitter stubs in hbt_mid and Q2's emitter necks
-# in hbt_bottom, where the spines land. Shared nets use Metal3 risers outside the rings.
-set spine_places {inp 2.0 outp 5.0 b2p 8.0 tp 14.5}
+# resistor rows short. Shared nets use Metal3 risers outside the rings.
 set spine_width 2.0
+set spine_gap 1.0
+set spine_step 0.25
+set spine_tries 200
+set spine_order {inp outp b2p tp}
 
 set net_channels [dict create]
 foreach track $tracks { dict lappend net_channels [dict get $track net] [dict get $track channel] }
-set spines {}
+set half_nets {}
 set risers {}
 set left_edge [expr {$frame_left - $extra - $riser_margin}]
 set right_edge [expr {$frame_right + $extra + $riser_margin}]
 foreach net [lsort [dict keys $net_channels]] {
     if {$net eq $ground || [llength [dict get $net_channels $net]] < 2} continue
-    set side [net_side $net]
-    if {$side in {P N}} {
-        set base [regsub {[pn]$} $net p]
-        if {![dict exists $spine_places $base]} { error "net $net spans channels but has no spine place" }
-        set x [expr {($side eq "P" ? -1.0 : 1.0) * [dict get $spine_places $base]}]
-        dict set spines $net [list [expr {$x - $spine_width / 2.0}] [expr {$x + $spine_width / 2.0}]]
+    if {[net_side $net] eq "P"} {
+        lappend half_nets $net
         continue
     }
+    if {[net_side $net] eq "N"} continue
     set width [expr {$net eq "vdd" ? $supply_riser_width : $riser_width}]
     lappend risers [dict create net $net x1 [expr {$left_edge - $width}] x2 $left_edge]
     set left_edge [expr {$left_edge - $width - $riser_gap}]
     lappend risers [dict create net $net x1 $right_edge x2 [expr {$right_edge + $width}]]
     set right_edge [expr {$right_edge + $width + $riser_gap}]
+}
+
+# A spine's place must let its landing pads on Metal3 clear every other net's Metal3 in the
+# channels where it lands (Q1's emitter stubs, Q2's emitter necks), and its Metal4 clear every
+# other net's Metal4 along its length (the MIM via stacks). Places are tried from the centre line
+# outwards, the p net at -x and its n net at +x.
+proc spine_clear {net x planned} {
+    global shapes tracks spine_width
+    set left [expr {$x - $spine_width / 2.0}]
+    set right [expr {$x + $spine_width / 2.0}]
+    set low 1e9
+    set high -1e9
+    set trial {}
+    foreach track $tracks {
+        if {[dict get $track net] ne $net} continue
+        lappend trial [list m3 $net $left [dict get $track y1] $right [dict get $track y2]]
+        set low [expr {min($low, [dict get $track y1])}]
+        set high [expr {max($high, [dict get $track y2])}]
+    }
+    lappend trial [list m4 $net $left $low $right $high]
+    foreach shape $shapes {
+        foreach mine $trial {
+            if {[lindex $shape 0] eq [lindex $mine 0] && [lindex $shape 1] ne $net && ![apart $shape $mine]} {
+                return ""
+            }
+        }
+    }
+
+    # Spines of other nets keep a wider gap, because a spine of the output beside one of the
+    # input couples them along its whole length
+    global spine_gap
+    foreach shape $planned {
+        lassign $shape layer other x1 y1 x2 y2
+        if {$layer eq "m4" && $other ne $net && $x1 < $right + $spine_gap && $left < $x2 + $spine_gap} {
+            return ""
+        }
+    }
+    return $trial
+}
+
+set ordered [concat [lmap base $spine_order {expr {$base in $half_nets ? $base : [continue]}}] \
+    [lmap net $half_nets {expr {$net in $spine_order ? [continue] : $net}}]]
+set spines {}
+set planned {}
+foreach net $ordered {
+    set mirror [regsub {p$} $net n]
+    set placed 0
+    for {set try 0} {$try < $spine_tries && !$placed} {incr try} {
+        set x [expr {$spine_width / 2.0 + 0.5 + $try * $spine_step}]
+        set own [spine_clear $net [expr {-$x}] $planned]
+        set other [spine_clear $mirror $x $planned]
+        if {$own ne "" && $other ne ""} {
+            dict set spines $net [list [expr {-$x - $spine_width / 2.0}] [expr {-$x + $spine_width / 2.0}]]
+            dict set spines $mirror [list [expr {$x - $spine_width / 2.0}] [expr {$x + $spine_width / 2.0}]]
+            lappend planned {*}$own {*}$other
+            set placed 1
+        }
+    }
+    if {!$placed} { error "no place for the spines of $net and $mirror within [expr {$spine_tries * $spine_step}] um of the centre line" }
 }
 
 # Tracks, stretched to their spines and risers or, for vss, to both rings

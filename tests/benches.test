@@ -85,6 +85,16 @@ test dc-port-inp {largest port current on inp, the other order} -body {
     list [near [dict get $values i_port_max_ua] $port_max_ua 1e-3] [near [dict get $values i_inp_ua] $port_max_ua 1e-3]
 } -result {1 1}
 
+test dc-emitters {Q2's emitters 100 mV apart, the p half above} -body {
+    set values [run_bench dc_emitters_p $dc [file join $cases dc_q2n_worst.spice]]
+    near [dict get $values ve2_difference_mv] 100.0 1e-6
+} -result 1
+
+test dc-emitters-other-order {Q2's emitters 20 mV apart, the n half above} -body {
+    set values [run_bench dc_emitters_n $dc [file join $cases dc_q1p_worst.spice]]
+    near [dict get $values ve2_difference_mv] 20.0 1e-6
+} -result 1
+
 test dc-missing-net {a probe of a missing net fails the run} -body {
     run_bench dc_missing $dc [file join $cases dc_missing_net.spice]
 } -returnCodes error -match glob -result {ngspice*}

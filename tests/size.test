@@ -126,6 +126,15 @@ test size-score-clear {a current just clear of the guard band does not count as 
     ::lewtrim::size::score $rows $clear {sdd21_min sdd11_max} {supply_current}
 } -result -1.0
 
+# A start at 29.9 mA clears the supply row by 0.1 mA only, inside the 0.2 mA guard band, so the
+# row is held at that margin: the start's own current stays feasible and 29.91 mA does not
+test size-score-held {a hard row held at the start's margin inside the guard band} -body {
+    set start {slow_hot {sp.sdd21_min_db 17.0 sp.sdd11_max_db -11.0 dc.idd_ma 29.9}}
+    set worse {slow_hot {sp.sdd21_min_db 17.0 sp.sdd11_max_db -11.0 dc.idd_ma 29.91}}
+    list [::lewtrim::size::score $rows $start {sdd21_min sdd11_max} {supply_current} 0 {supply_current 0.1}] \
+        [expr {[::lewtrim::size::score $rows $worse {sdd21_min sdd11_max} {supply_current} 0 {supply_current 0.1}] < -100}]
+} -result {-1.0 1}
+
 test size-score-failed {a failed evaluation scores the failed score} -body {
     ::lewtrim::size::score $rows $feasible {sdd21_min} {supply_current} 1
 } -result $::lewtrim::size::failed_score

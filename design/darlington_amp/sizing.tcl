@@ -1,5 +1,5 @@
 # darlington_amp, sized by lewtrim size from specs/darlington_amp.tcl
-# evaluation e0072 of 72, score -3.749
+# evaluation e0001 of 115, score -3.576
 block darlington_amp
 spec specs/darlington_amp.tcl
 bias self

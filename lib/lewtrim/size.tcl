@@ -369,9 +369,11 @@ proc ::lewtrim::size::verdict {rows figures} {
 }
 
 # Score to maximise: the least normalised margin of the soft rows, less the shortfalls of the
-# others, so that a row that cannot be met does not hold the others where they are. A hard row inside its guard band or outside its limit scores below any feasible
-# candidate and keeps a slope towards the limit, so a simplex can climb back.
-proc ::lewtrim::size::score {rows figures soft hard {failed 0}} {
+# others, so that a row that cannot be met does not hold the others where they are. A hard row
+# inside its guard band (or inside the start's own margin, where held gives a smaller one) or
+# outside its limit scores below any feasible candidate and keeps a slope towards the limit, so a
+# simplex can climb back.
+proc ::lewtrim::size::score {rows figures soft hard {failed 0} {held {}}} {
     variable failed_score
     variable shortfall_weight
     variable guard
@@ -382,8 +384,9 @@ proc ::lewtrim::size::score {rows figures soft hard {failed 0}} {
     foreach name $hard {
         set row [find_row $rows $name]
         set worst [worst $row $figures]
+        set required [expr {[dict exists $held $name] ? [dict get $held $name] : $guard}]
         if {$worst ne ""} {
-            set excess [expr {$excess + max(0.0, $guard - [margin $row [lindex $worst 1]])}]
+            set excess [expr {$excess + max(0.0, $required - [margin $row [lindex $worst 1]])}]
         }
     }
     if {$excess > 0} {
@@ -674,7 +677,8 @@ proc ::lewtrim::size::evaluate {stage candidates plan soft} {
         dict unset record jobs
         set failed [expr {[dict get $record status] ne "ok"}]
         set hard [expr {[dict exists $state hard] ? [dict get $state hard] : $hard_rows}]
-        dict set record score [score [dict get $state rows] [dict get $record figures] $soft $hard $failed]
+        set held [expr {[dict exists $state held] ? [dict get $state held] : {}}]
+        dict set record score [score [dict get $state rows] [dict get $record figures] $soft $hard $failed $held]
         dict set record drawable [drawable [dict get $record result]]
         dict set state cache [list [dict get $record result] $plan] $record
         log $record
@@ -1169,7 +1173,10 @@ proc ::lewtrim::size::run_stages {options start} {
 
     # A row that the start meets at every corner is held as a hard row from here on, because a
     # met row that is missed again fails sign-off. Only the missed rows are traded in the score.
+    # A hard row that the start clears by less than the guard band is held at the start's own
+    # margin, so that the start stays feasible and no candidate gives that margin away.
     variable hard_rows
+    variable guard
     set hard $hard_rows
     set missed {}
     foreach name $soft {
@@ -1181,7 +1188,18 @@ proc ::lewtrim::size::run_stages {options start} {
             lappend missed $name
         }
     }
+    set held {}
+    foreach name $hard {
+        set worst [worst [find_row $rows $name] [dict get $first figures]]
+        if {$worst ne ""} {
+            set start_margin [margin [find_row $rows $name] [lindex $worst 1]]
+            if {$start_margin >= 0 && $start_margin < $guard} {
+                dict set held $name $start_margin
+            }
+        }
+    }
     dict set state hard $hard
+    dict set state held $held
     set soft $missed
     progress "held as hard rows: [join $hard {, }]; scored: [join $soft {, }]"
 
@@ -1216,6 +1234,15 @@ proc ::lewtrim::size::run_stages {options start} {
         error "the final candidate [dict get $final id] failed at the corners: [dict get $final reason]"
     }
     progress "final: [dict get $final id] at all [llength $corner_names] corners"
+
+    # The start, scored as the search scored its candidates, is kept when the pick is no better
+    set start_score [score $rows [dict get $first figures] $soft $hard 0 $held]
+    if {[dict get $final score] <= $start_score} {
+        dict set first score $start_score
+        progress [format "final: %s scores %.3f, the start %.3f, so the start is kept" [dict get $final id] \
+            [dict get $final score] $start_score]
+        return $first
+    }
     return $final
 }
 

@@ -1,4 +1,4 @@
-* Stand-in cell for the dc bench: fixed inner levels, unequal input port currents, the largest VCE on Q2 of the n half, negative VCB on Q2 of the n half
+* Stand-in cell for the dc bench: fixed inner levels, unequal input port currents, the largest VCE on Q2 of the n half, negative VCB on Q2 of the n half, Q2's emitter of the p half 100 mV above the n half's
 .subckt darlington_amp inp inn outp outn vdd vss
 Rsupply vdd vss 330
 Rinp inp one 10k
