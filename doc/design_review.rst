@@ -5,7 +5,8 @@ The faults below were found in the plan of ``darlington_amp`` before any design 
 requirements and the plan alone. Each was shown with a failing case, mostly from short
 half-circuit decks at the kit's corner and mismatch sections. The figures in the failing cases are
 those decks' and not the project's. The plan was fixed for every row and no limit was changed.
-Rows S1 and S2 come from a second reading of the plan, in which nothing was simulated.
+Rows S1 and S2 come from a second reading of the plan, in which nothing was simulated. Row S3 comes
+from the first sign-off with wire resistance extracted, and its figures are the project's.
 
 .. list-table::
    :header-rows: 1
@@ -126,3 +127,24 @@ Rows S1 and S2 come from a second reading of the plan, in which nothing was simu
        the sizer and in the sp, noise, p1db and skrf benches.
      - Not built yet. It comes with the comparator, listed in ``signoff/pending`` under
        ``lewtrim:calibration``.
+   * - S3
+     - With wire resistance extracted, the first layout fell to 5.0 dB of least Sdd21 at
+       slow_hot, because Q2's emitters reached RE through about 14 ohm of shared track. signoff's
+       RC extraction ties every npn13G2 terminal of a net to one node of that net, so one unit's
+       emitter path was charged to all, e2n sat about 10 ohm above e2p, and 741 to 1042 uA flowed
+       into the ports. The wiring between each HBT terminal and that node is not extracted at all.
+     - blocking
+     - Each Q2 unit has its own emitter net and its own RE under it, so no emitter current shares
+       a track. The ports and the inner HBT nets are labelled at the centre of their HBT terminals
+       and vdd on the centre line, so the tie point lies where the devices are and mirrors
+       between the halves. The nets of each half rise on Metal4 spines beside the centre line.
+       ``lewtrim wiring``, the sizer and the equation model carry the extracted wire resistance.
+       The wiring that the extraction leaves out (1.9 to 7.7 ohm for each HBT terminal by hand)
+       moves Sdd21 at slow_hot by -0.23 dB, NF by +0.20 dB and the port current at typical from
+       2.4 to 8.7 uA in a study run, and every row stays met. No pending row is kept for it,
+       because no sign-off item fails, and signoff's rules say that a pending row under which
+       nothing fails must be removed.
+     - Our row ``emitter_difference`` (dc bench, Q2's emitters of the two halves within 3 mV at
+       every corner) and ``port_dc_current``. The RC sign-off run on commit 80eb216 and the study,
+       both in ``doc/darlington_amp.md``, and the hand calculation of the emitter path there
+       (0.57 ohm against 0.567 ohm extracted).

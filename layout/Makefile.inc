@@ -14,7 +14,7 @@ $(LAYOUT_BUILD)/npn13g2_cells.tcl: layout/npn13g2_cells.py $(LAYOUT_NETLIST)
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd netlist=$(LAYOUT_NETLIST) -rd outdir=$(LAYOUT_BUILD) -r layout/npn13g2_cells.py
 
 # Magic exits with 0 even when the script stops, so the GDS is removed first and looked for after
-$(LAYOUT_BUILD)/darlington_amp.gds: layout/darlington_amp.tcl layout/add_extblock.py $(LAYOUT_BUILD)/npn13g2_cells.tcl $(LAYOUT_NETLIST)
+$(LAYOUT_BUILD)/darlington_amp.gds: layout/darlington_amp.tcl layout/cells.tcl layout/add_extblock.py $(LAYOUT_BUILD)/npn13g2_cells.tcl $(LAYOUT_NETLIST)
 	rm -f $@
 	cd $(LAYOUT_BUILD) && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/darlington_amp.tcl > magic.log 2>&1 < /dev/null
 	@test -s $@ || { grep -iA8 "error" $(LAYOUT_BUILD)/magic.log; echo "Magic wrote no $@; see $(LAYOUT_BUILD)/magic.log"; exit 1; }

@@ -23,14 +23,15 @@ other commands work on it:
     bin/lewtrim check [RESULT]                operating point at every corner, rejects any VCE above 1.4 V
     bin/lewtrim predict [RESULT] [--corner NAME]   equation model: Sdd21, Sdd11, Sdd22 and NF at 5 GHz
     bin/lewtrim size [SPEC] [--start RESULT]  search over the corners, writes build/size/sizing.tcl
-    bin/lewtrim wiring EXTRACTED_NETLIST      wiring capacitance table for the next search
+    bin/lewtrim wiring EXTRACTED_NETLIST      wiring table (capacitance and wire resistance) for the next search
 
 `make netlist` writes the views into `build/design`, and sign-off holds the committed copies in
 `design/darlington_amp/` equal to them. The Magic layout reads the written netlist.
 
 The amplifier core is sized by `lewtrim size`, laid out, and goes through DRC, LVS and
-extraction. Every binding row that the benches measure is met at every corner except the gain,
-which `doc/sizing.md` shows to be out of reach by sizing on this architecture. The offset trim, the
+extraction with wire resistance (`parasitics = "rc"`), on which every figure is measured. Every
+binding row that the benches measure is met at every corner except the gain, which
+`doc/sizing.md` shows to be out of reach by sizing on this architecture. The offset trim, the
 remaining benches and views, and the faults of the specification are not built yet.
 `signoff/pending` lists every row that is not met or not built, with its reason, and
 `doc/darlington_amp.md` gives the block's figures.
@@ -70,7 +71,7 @@ failing item is on the pending list, which is the state while rows are still ope
 | `bin/`, `lib/lewtrim/` | the tool and its Tcl package |
 | `char/` | device tables, plots and report, made by `lewtrim characterise` |
 | `design/darlington_amp/` | the block's netlist |
-| `layout/` | Magic Tcl layout script and KLayout Python helpers |
+| `layout/` | Magic Tcl floorplan of the block, procedures shared by cell layouts (`cells.tcl`) and KLayout Python helpers |
 | `benches/` | ngspice testbenches that signoff runs |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest suite, with our own inputs in `cases/` and outside files in `fixtures/` |

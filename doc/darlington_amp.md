@@ -3,8 +3,9 @@
 `darlington_amp` is a fully differential, DC-coupled Darlington feedback amplifier for a 3.3 V
 supply and 100 ohm differential ports. It is made of two identical halves that share only the bias
 reference, so the pair is pseudo-differential. The block in the repository is sized by
-`lewtrim size` (`design/darlington_amp/sizing.tcl`), starting from the hand-sized first cut in
-`design/darlington_amp/first_cut.tcl`. `lewtrim write` turns the result into the netlist,
+`lewtrim size` (`design/darlington_amp/sizing.tcl`) on the wiring of its own RC extraction. The
+search started from the hand-sized first cut in `design/darlington_amp/first_cut.tcl` and was
+repeated after each change of the layout. `lewtrim write` turns the result into the netlist,
 schematic and symbol, and the layout script reads the netlist. `doc/sizing.md` tells how the
 sizing was reached. Every row of the specification that the block does not meet stands in
 `signoff/pending`.
@@ -20,22 +21,29 @@ Q2's collector-base voltage stays positive at fast_hot.
 | device | connection | size | typical value |
 | --- | --- | --- | --- |
 | Q1 | base `inp`, collector `tp`, emitter `b2p` | 6 units of npn13G2 Nx=2 | 3.6 mA |
-| Q2 | base `b2p`, collector `outp`, emitter `e2p` | 5 units of npn13G2 Nx=5 | 8.4 mA |
+| Q2 | base `b2p`, collector `outp`, emitter `e2p_1` to `e2p_5` | 5 units of npn13G2 Nx=5 | 8.4 mA |
 | MB | `b2p` to vss, Q1's emitter sink | sg13_hv_nmos 180/0.5 um, 36 fingers | 3.6 mA, 12 times the reference |
-| RE | `e2p` to vss | rppd 200 x 0.502 um | 1.0 ohm |
+| RE | `e2p_k` to vss, one for each Q2 unit | 5 x rppd 100 x 0.502 um | 2.0 ohm each, 0.40 ohm for the half |
 | RLA | vdd to `tp` | rppd 12 x 6.03 um | 136 ohm |
-| RLB | `tp` to `outp` | rppd 12 x 2.7 um | 64 ohm |
-| RF1 | `tp` to `fp` | rppd 2 x 0.61 um | 112 ohm |
-| RF2 | `fp` to `inp` | rppd 2 x 0.81 um | 138 ohm |
+| RLB | `tp` to `outp` | rppd 12 x 2 um | 49 ohm |
+| RF1 | `tp` to `fp` | rppd 2 x 0.61 um | 114 ohm |
+| RF2 | `fp` to `inp` | rppd 2 x 0.81 um | 140 ohm |
 | CB | across RF1 | cap_cmim 3 x 3 um | 14 fF |
 | RREF, MREF | vdd to `nbias`, diode-connected sink | rppd 1 x 28.6 um, sg13_hv_nmos 15/0.5 um, 3 fingers | 7.5 kohm, 0.3 mA |
 
-The resistances and capacitances in the table are worked out by hand from the kit's models, and
-the currents are the equation model's (`lewtrim predict --corner typical`). The n half is the same
-with `inn`, `tn`, `b2n`, `e2n`, `fn` and `outn`. Each half is self-biased: it draws
+The resistances and capacitances in the table come from the kit's models at the typical corner, as
+the equation model reads them, and the currents are the equation model's
+(`lewtrim predict --corner typical`). The n half is the same with `inn`, `tn`, `b2n`, `e2n_k`, `fn`
+and `outn`. Each half is self-biased: it draws
 (VDD - V(t))/RLA, which grows by about a fifth from typical to fast_hot. Every Q1 and Q2
 unit is its own instance, both in the netlist and in the layout, so a Monte Carlo run draws the same
 mismatch for the schematic as for the layout.
+
+Each Q2 unit has its own emitter net and its own share of RE. The units are in parallel, so this is
+the same circuit as one RE for the half, but no emitter current runs along a shared track. The
+first layout collected the emitters on one Metal2 track of up to 144 um, which put about 14 ohm in
+series with an RE of 1 ohm once wire resistance was extracted, and took the least Sdd21 at slow_hot
+to 5.0 dB.
 
 ## Ports
 
@@ -46,8 +54,8 @@ mismatch for the schematic as for the layout.
 | vdd | supply | 3.3 V |
 | vss | ground | 0 V, also the substrate |
 
-The open-port levels printed by the dc bench in the run named below are 1.477 V (fast_hot) to
-1.782 V (slow_cold) at the inputs and 0.852 V to 1.296 V at the outputs. The input level moves by
+The open-port levels printed by the dc bench in the run named below are 1.484 V (fast_hot) to
+1.787 V (slow_cold) at the inputs and 0.916 V to 1.359 V at the outputs. The input level moves by
 about 0.3 V over the corners, so a source that drives the block DC-coupled must present the
 block's own level. Both benches therefore run an operating point with
 the ports open first, then hold both inputs at the mean of the open `inp` and `inn` levels and both
@@ -60,65 +68,136 @@ must be zero) and `port_dc_current` (at most 10 uA into any port).
 ## Layout
 
 The layout is drawn by `layout/darlington_amp.tcl`, which reads every size and unit count from the
-netlist at build time. The npn13G2 cells are the kit's KLayout PCells, written by
+netlist at build time. It holds the floorplan. The procedures that any cell's layout needs (netlist
+reading, device templates, rows with dummies, wires and via arrays, guard rings, labels and the
+short check) are in `layout/cells.tcl`. The npn13G2 cells are the kit's KLayout PCells, written by
 `layout/npn13g2_cells.py` and read into Magic as read-only GDS. The other devices come from Magic's
 IHP generators, and `layout/add_extblock.py` adds the EXTBlock layer that Magic leaves out of rppd.
 
 | group | arrangement |
 | --- | --- |
-| `q1_array`, `q2_array` | one row each in P N N P order, repeated, with a dummy at each end, inside `hbt_core` with its ptap ring |
+| `q1_array` | Q1 of both halves in one row, P N N P order repeated, a dummy at each end, inside `hbt_core` with its ptap ring |
+| `q2_array` | Q2 likewise, turned over so that its base faces Q1's emitter in one channel |
+| `re_array` | under each Q2 unit, its RE as a column of 10 x 10 um segments, inside `hbt_core` |
 | `rf_array` | RF1P RF2N RF2P RF1N between end dummies, CBP and CBN mirrored at its ends |
 | `rl_array` | RLAP RLBN RLBP RLAN between end dummies |
-| `mb_array` | REP, MBP, MREF, MBN, REN, with MREF on the centre line, inside `bias_core` with its ptap ring |
+| `mb_array` | MBP, MREF, MBN, with MREF on the centre line, inside `bias_core` with its ptap ring |
+
+Rows are joined through channels of Metal2 tracks. The nets of one half that go from one channel to
+another (`inp`, `outp`, `b2p` and `tp`) rise on Metal4 spines a few um left of the centre line, and
+those of half n on the mirrored spines to the right. The script places each spine as near the
+centre line as the Metal3 in its landing channels and the MIM via stacks allow, with at least 1 um
+between spines. The gap matters. With only 0.25 um between the output spine and the input spine,
+Sdd22 at slow_hot was 0.65 dB worse and Sdd21 0.35 dB lower. The shared nets `vdd` and `nbias` use
+Metal3 risers outside the rings. The dummies are tied sideways to their ring, so the HBT channels
+carry no ground track.
+
+Each Q2 emitter leaves its Metal2 plate through a Via2 array onto a Metal3 strap. The strap narrows
+to 3 um where it crosses the output tracks, keeping to the plate's outer edge, and widens again over
+the unit's RE column. The segments of a column face each other in pairs, so every other contact row
+is an emitter row with Via1 and Via2 arrays up to the strap, and the ground rows reach the ring
+through Metal1 bars on both sides of the column. Via1 arrays are kept to three rows, because larger
+arrays need wider spacing (V1.b1).
+
+RC extraction ties every npn13G2 terminal of a net to the net's own node, which lies at its label.
+The ports and the inner nets that join HBTs are therefore labelled on the track that joins the HBT
+terminals, at the centre of those terminals, and `vdd` on the centre line between the two RLA. An
+earlier label on the left riser gave the two halves different supply paths (8.2 and 7.4 ohm to RLA)
+and a 3.6 mV output offset, and the centre label took it to 0.3 mV.
 
 Q2 has an odd count of units per half (5), so its row cannot be exactly common-centroid. The
 script then repeats P N N P, and the centroids of the two halves lie 0.2 unit pitches apart. The
-device layers are mirror-symmetric about the centre line. The routing is symmetric only in its
-risers, because each p and n pair runs on two full-width tracks at different heights. The MOS
-section has a ptap ring but no ntap ring. The block covers 30630 um2 in the run named below.
+device layers and the spines are mirror-symmetric about the centre line. The channel tracks are
+not, because each p and n pair runs on two tracks at different heights. The MOS section has a ptap
+ring but no ntap ring. The block covers 26059 um2 in the run named below.
+
+### Emitter path by hand
+
+The emitter path of one Q2 unit, from the label on the emitter plate to the emitter contacts of
+its ten RE segments, is worked out below with the sheet and via values of the kit's Magic
+technology file (88 mohm per square on Metal3, 9 ohm per Via1 or Via2 cut).
+
+| part | size | resistance |
+| --- | --- | --- |
+| plate, label to the neck | 3.4 um of Metal3, 1.36 um wide | 0.22 ohm |
+| neck | 8.1 um of Metal3, 3 um wide | 0.24 ohm |
+| strap over the column and 5 emitter rows | 2 um, then 5.4 um steps of 9.8 um wide Metal3; 72 Via2 and 72 Via1 cuts a row | 0.11 ohm |
+| total | | 0.57 ohm |
+
+The extraction in the run named below gives 0.567 ohm (`lewtrim wiring`, XREP_1.e2p_1). Against the
+unit's RE of 2.0 ohm the wiring adds 28%, which the sizer and the equation model both carry.
 
 ## Figures
 
-The figures below come from `signoff run signoff/darlington_amp.toml` (signoff 1.6c) in CI's
-script on commit d6573b5, on 2026-12-23, on the extracted netlist with wiring capacitance. DRC,
-LVS, extraction, the LEF and the rebuilt views passed in that run, and its verdict was SIGNOFF
-OPEN.
+The figures below come from `signoff run signoff/darlington_amp.toml` (signoff 1.6c) on commit
+80eb216, on 2026-12-23, on the netlist extracted with wire resistance and capacitance
+(`parasitics = "rc"`). DRC, LVS, extraction, the
+LEF and the rebuilt views passed in that run, and its verdict was SIGNOFF OPEN.
 
 | figure | limit | typical | typical_cold | typical_hot | slow_cold | slow_hot | fast_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| least Sdd21, dB | at least 18 | 15.49 | 16.08 | 14.60 | 15.52 | 13.85 | 16.57 | 15.22 |
-| flatness, +/- dB | at most 1.5 | 0.55 | 0.48 | 0.72 | 0.64 | 0.95 | 0.34 | 0.51 |
-| largest Sdd11, dB | at most -10 | -16.92 | -19.01 | -14.28 | -14.50 | -11.23 | -23.96 | -19.95 |
-| largest Sdd22, dB | at most -10 | -11.26 | -11.18 | -11.06 | -10.71 | -10.31 | -11.00 | -11.50 |
-| NF at 5 GHz, dB | at most 5 | 3.26 | 2.63 | 4.17 | 2.94 | 4.51 | 2.35 | 3.86 |
-| supply current, mA | at most 30 | 24.32 | 22.88 | 26.44 | 20.73 | 23.88 | 25.44 | 29.45 |
-| largest VCE, V | at most 1.4 | 1.11 | 1.28 | 0.86 | 1.29 | 0.88 | 1.27 | 0.84 |
-| phase imbalance at 10 GHz, deg (stretch) | at most 3 | 0.09 | 0.01 | 0.22 | 0.08 | 0.32 | 0.06 | 0.13 |
-| largest port DC current, uA (own row) | at most 10 | 0.30 | 0.11 | 0.26 | 0.12 | 0.12 | 0.24 | 0.32 |
+| least Sdd21, dB | at least 18 | 15.93 | 16.56 | 15.00 | 15.97 | 14.25 | 17.08 | 15.65 |
+| flatness, +/- dB | at most 1.5 | 0.55 | 0.48 | 0.71 | 0.63 | 0.93 | 0.35 | 0.52 |
+| largest Sdd11, dB | at most -10 | -18.46 | -21.57 | -15.08 | -16.05 | -11.91 | -22.93 | -21.02 |
+| largest Sdd22, dB | at most -10 | -10.95 | -10.79 | -10.83 | -10.44 | -10.20 | -10.58 | -11.19 |
+| NF at 5 GHz, dB | at most 5 | 3.20 | 2.58 | 4.10 | 2.89 | 4.44 | 2.29 | 3.78 |
+| supply current, mA | at most 30 | 23.71 | 22.30 | 25.79 | 20.25 | 23.35 | 24.72 | 28.64 |
+| largest VCE, V | at most 1.4 | 1.17 | 1.33 | 0.92 | 1.35 | 0.95 | 1.31 | 0.90 |
+| phase imbalance at 10 GHz, deg (stretch) | at most 3 | 0.82 | 0.81 | 0.82 | 0.84 | 0.83 | 0.76 | 0.79 |
+| largest port DC current, uA (own row) | at most 10 | 2.44 | 2.32 | 2.59 | 1.92 | 2.15 | 2.82 | 3.02 |
+| Q2 emitter difference, mV (own row) | at most 3 | 0.22 | 0.20 | 0.26 | 0.18 | 0.24 | 0.21 | 0.28 |
 
 Every binding row that the benches measure is met at every corner except the gain, which is short
 at every corner and worst at slow_hot. `doc/sizing.md` shows why it is out of reach by sizing. The
-untrimmed input-referred offset sigma over 40 samples at typical was 3.39 mV, against the stretch
+untrimmed input-referred offset sigma over 40 samples at typical was 3.62 mV, against the stretch
 row's 2 mV.
 
+### What the extraction leaves out
+
+Magic gives no resistance to the wires of an npn13G2 terminal. It ties every such terminal to its
+net's labelled node, so the track between the label and each HBT is not in the extracted netlist.
+With the labels at the centre of the HBT terminals the hidden part is a track of up to 60 um on
+each side. By hand, with 88 mohm per square of the 1 um Metal2 track and the stub vias, it comes to
+1.9 to 7.7 ohm for each Q1 or Q2 terminal. A study run outside CI put those values into the
+extracted netlist of the run above, unit by unit, and ran the sp, noise and dc benches again:
+
+| figure | corner | as extracted | with the hidden wiring |
+| --- | --- | --- | --- |
+| least Sdd21, dB | slow_hot | 14.25 | 14.02 |
+| largest Sdd11, dB | slow_hot | -11.91 | -11.52 |
+| largest Sdd22, dB | slow_hot | -10.20 | -10.14 |
+| NF at 5 GHz, dB | slow_hot | 4.44 | 4.64 |
+| largest port DC current, uA | typical | 2.44 | 8.74 |
+
+Every row stays met, but the signed-off figures are optimistic by about these amounts. No pending
+row is kept for it, because no sign-off item fails, and `signoff`'s rules say that a pending row
+under which nothing fails must be removed. The row `emitter_difference` stands in for the failure that the old layout showed,
+an emitter path charged to one half only.
+
 The review estimates that the trim DAC adds about 0.1 V to the largest VCE at an end code, which
-would bring slow_cold to about 1.39 V, and the supply leaves 0.55 mA at fast_hot for the DAC and
-its level shifters. Both are tight for the calibration part. The sizer's VCE check at codes 0, 32
-and 63 has to hold them once the DAC exists.
+would bring slow_cold to about 1.45 V, and the supply leaves 1.36 mA at fast_hot for the DAC and
+its level shifters. The VCE budget no longer holds the DAC, so the calibration part must recover
+it (RLB shorter, or the DAC's standing current carved out of Q1's sink as in row G1 of the second
+review). The sizer's VCE check at codes 0, 32 and 63 has to hold it once the DAC exists.
 
 ## Equation model
 
 `lewtrim predict` computes the block from a hybrid-pi model of the half circuit with the device
 values of `char/tables`, the kit's resistor and capacitor models and the bias found by equations.
-The sizer bench of sign-off compares it with ngspice on the extracted netlist at typical. In the
-`signoff run` named above the largest differences were 0.12 dB in Sdd21 and 0.29 dB in Sdd11
-over 1 to 10 GHz, and 0.26 dB in NF at 5 GHz, against 1.5 dB for each row. The
-model reads NF low because it has no element for the VBIC card's parasitic base resistance rbp,
-and the tabulated rb gives about 30% less base noise than ngspice's rbx and rbi.
+With `--parasitics` it adds the extracted capacitors and the wire resistance in series with each
+device terminal (`lib/lewtrim/wires.tcl`). A net whose terminals share their path, such as the tap
+from Q1's collectors along the spine to RLA, RLB, RF1 and CB, gets a trunk as long as the nearest
+terminal's path and an arm for the rest of each path. The sizer bench of sign-off compares the
+model with ngspice on the extracted netlist at typical. In the `signoff run` named above the
+largest differences were 0.07 dB in Sdd21 and 1.01 dB in Sdd11 over 1 to 10 GHz, and 0.33 dB in
+NF at 5 GHz, against 1.5 dB for each row. The Sdd11 difference is largest at 1 GHz, where Sdd11 is
+-28 dB and 1.1 dB stands for about 1 ohm of input resistance. The model reads NF low because it
+has no element for the VBIC card's parasitic base resistance rbp, and the tabulated rb gives about
+30% less base noise than ngspice's rbx and rbi.
 
 ## Not built yet
 
 The calibration, p1db, scikit-rf and Verilog-A benches do not exist yet, so those rows are not
 measured. The faults of the specification are not planted. The current density in the wide load
-resistors (about 1 mA per um of width in RLA, by hand from the typical current) was not checked against the kit's rating, which
-was not available here in text form.
+resistors (about 1 mA per um of width in RLA, by hand from the typical current) was not checked
+against the kit's rating, which was not available here in text form.

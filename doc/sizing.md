@@ -11,9 +11,14 @@ short. It is listed in `signoff/pending` as out of reach by sizing, with its bes
 ## How lewtrim size works
 
 `lewtrim size` sizes the block from `specs/darlington_amp.tcl` in four stages, and every figure
-that decides comes from ngspice. A candidate is written with `lewtrim write`, the wiring
-capacitance of `design/darlington_amp/wiring.tcl` is added net by net, and the sp, dc and noise
-benches run at the corners each stage needs, one ngspice run per core.
+that decides comes from ngspice. A candidate is written with `lewtrim write`, the wiring of
+`design/darlington_amp/wiring.tcl` is added to it, and the sp, dc and noise benches run at the
+corners each stage needs, one ngspice run per core. The wiring is each net's capacitance to
+ground and each device terminal's series wire resistance from the net's own node, as the RC
+extraction gives them. On the tap, whose resistors share the path along the spine, the shared part
+is one trunk resistor and each resistor keeps the rest of its path (see the block page, Equation
+model). RLA's branch from the vdd label is inserted too, because the two halves have their own
+branches. The ground return of RE is shared by both halves and is left out.
 
 | stage | what it sets | from |
 | --- | --- | --- |
@@ -25,7 +30,10 @@ benches run at the corners each stage needs, one ngspice run per core.
 A row that the start sizing meets at every corner is held as a hard row for the rest of the
 search, because a met row that is missed again fails sign-off. Hard rows must also clear their
 limits by a guard band (0.2 dB, 0.2 mA or 20 mV), since the search sees the wiring only through the
-table of the last extraction. The score is the least margin of the rows still missed, less the
+table of the last extraction. A row that the start clears by less than the guard band is held at
+the start's own margin instead, and the start is kept when the search's pick scores no better.
+Without this a start inside a guard band was scored infeasible, and the search returned the
+candidate least inside its guard bands, which was 0.7 dB lower in gain. The score is the least margin of the rows still missed, less the
 shortfalls of the others. The wiring table is written by `lewtrim wiring` from signoff's extracted
 netlist, so sizing and layout are iterated: size, lay out, extract, write the table, size again.
 
@@ -130,28 +138,69 @@ outside the sizing, such as biasing Q2 from an hv nmos sink, which does not scal
 corner and would recover about a fifth of the current at slow_hot, or a layout with less
 capacitance on `b2`, the inputs and the outputs.
 
+## After RC extraction
+
+Sign-off extracts wire resistance since the RC issue (`parasitics = "rc"`). The block of the
+previous section, drawn as it was, fell to 5.0 dB of least Sdd21 at slow_hot, with Sdd11 at -4.7 dB,
+Sdd22 at -6.4 dB and 741 to 1042 uA into the ports. Q2's emitters reached RE through about 14 ohm
+of track and vias, against an RE of 1 ohm. The layout was re-drawn (block page, Layout), and
+`lewtrim wiring` now gives the sizer and the model the wire resistance as well. Each step below was
+run as `lewtrim write`, `make layout` and `signoff run --only drc,lvs,pex,spec` at every corner,
+on 2026-12-23. The figures are at slow_hot.
+
+| step | Sdd21 | Sdd11 | Sdd22 | note |
+| --- | --- | --- | --- | --- |
+| C-only block, old layout | 13.85 | -11.23 | -10.31 | commit d6573b5, C only |
+| same sizing, old layout, RC | 4.95 | -4.69 | -6.44 | 741 to 1042 uA into the ports |
+| RE at each Q2 unit | 13.51 | -9.34 | -9.40 | emitter path 0.7 ohm a unit |
+| vdd and b2 labelled on the centre line | 13.85 | met | -9.47 | output offset 3.6 to 0.3 mV |
+| dummies tied to the ring, no ground tracks in the HBT channels | 13.90 | met | -9.47 | |
+| RE 200 to 300 um, RLB 2.7 to 2 um | 13.97 | -11.09 | -9.99 | |
+| RE 400 um, RLB 1.7 um | 13.98 | -11.64 | -10.10 | largest VCE 1.351 V |
+| no Metal4 on the port risers | 14.07 | -11.49 | -10.34 | |
+| RE 500 um, RLB 1.85 um, no Metal4 on any riser | 14.21 | -11.46 | -10.26 | start of the re-sizing |
+| `lewtrim size` from that start: RLB 2 um | 14.26 | -11.29 | -10.20 | largest VCE 1.302 V |
+| HBT nets labelled at their devices | 14.68 | -9.63 | -10.03 | the tap's wiring now seen, 22 to 28 ohm |
+| Metal4 spines beside the centre line | 14.26 | -11.92 | -10.18 | the tap's wiring 7.7 to 10.5 ohm |
+
+RE and the output capacitance were the levers. A wider RE lowers Q2's emitter degeneration, which
+the study of the previous sections found worth about 0.2 dB per 0.3 ohm, and it gains gain and
+match together. RLB trades Sdd22 against gain and VCE. A Metal4 strap on the 1 um risers cost
+0.24 dB of Sdd22 by its fringe capacitance. Moving the labels to the devices made the extraction
+see the path from Q1's collectors to the resistor rows, which ran out to risers at the block's edge
+and back, about 250 um by hand. The spines cut that path to a third.
+
+The sizer's view of the final block at slow_hot, with the wiring table from its own extraction,
+is 14.42 dB, -12.10 dB and -10.08 dB, against 14.25, -11.91 and -10.20 dB from sign-off. The last
+`lewtrim size --start design/darlington_amp/sizing.tcl --jobs 7`, on this machine (8 cores) with
+the tool as in commit 80eb216, took 115 evaluations in 2 min 12 s and kept the start.
+
 ## The block as sized
 
-The block in the repository is `lewtrim size --start design/darlington_amp/hand_study.tcl`, where
-the start is the study's candidate b3. The tool kept Q1 at 6 x Nx=2, changed Q2 from 3 x Nx=9 to
-5 x Nx=5 in stage d, and left the other sizes within 0.01 um. With the wiring table rewritten from
-that layout's own extraction, the search returns the same sizing. The figures below come from
-`signoff run signoff/darlington_amp.toml` in CI's script on commit d6573b5, on 2026-12-23.
+The block in the repository is the output of `lewtrim size`, run from the start named in the table
+above (RE 500 um, RLB 1.85 um) on the wiring of that layout's RC extraction. The tool changed RLB
+to 2 um in stage b, and a run from its own result on the final layout's wiring keeps it. The
+figures below come from `signoff run signoff/darlington_amp.toml` on commit 80eb216, on
+2026-12-23, with wire resistance and capacitance extracted.
 
 | figure | limit | typical | typical_cold | typical_hot | slow_cold | slow_hot | fast_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| least Sdd21, dB | at least 18 | 15.49 | 16.08 | 14.60 | 15.52 | 13.85 | 16.57 | 15.22 |
-| flatness, +/- dB | at most 1.5 | 0.55 | 0.48 | 0.72 | 0.64 | 0.95 | 0.34 | 0.51 |
-| largest Sdd11, dB | at most -10 | -16.92 | -19.01 | -14.28 | -14.50 | -11.23 | -23.96 | -19.95 |
-| largest Sdd22, dB | at most -10 | -11.26 | -11.18 | -11.06 | -10.71 | -10.31 | -11.00 | -11.50 |
-| NF at 5 GHz, dB | at most 5 | 3.26 | 2.63 | 4.17 | 2.94 | 4.51 | 2.35 | 3.86 |
-| supply current, mA | at most 30 | 24.32 | 22.88 | 26.44 | 20.73 | 23.88 | 25.44 | 29.45 |
-| largest VCE, V | at most 1.4 | 1.11 | 1.28 | 0.86 | 1.29 | 0.88 | 1.27 | 0.84 |
+| least Sdd21, dB | at least 18 | 15.93 | 16.56 | 15.00 | 15.97 | 14.25 | 17.08 | 15.65 |
+| flatness, +/- dB | at most 1.5 | 0.55 | 0.48 | 0.71 | 0.63 | 0.93 | 0.35 | 0.52 |
+| largest Sdd11, dB | at most -10 | -18.46 | -21.57 | -15.08 | -16.05 | -11.91 | -22.93 | -21.02 |
+| largest Sdd22, dB | at most -10 | -10.95 | -10.79 | -10.83 | -10.44 | -10.20 | -10.58 | -11.19 |
+| NF at 5 GHz, dB | at most 5 | 3.20 | 2.58 | 4.10 | 2.89 | 4.44 | 2.29 | 3.78 |
+| supply current, mA | at most 30 | 23.71 | 22.30 | 25.79 | 20.25 | 23.35 | 24.72 | 28.64 |
+| largest VCE, V | at most 1.4 | 1.17 | 1.33 | 0.92 | 1.35 | 0.95 | 1.31 | 0.90 |
 
-Every binding row that the benches measure is met at every corner but the gain. The untrimmed
-input-referred offset sigma over 40 samples at typical was 3.39 mV, against the stretch row's
-2 mV. The supply leaves 0.55 mA at fast_hot for the level shifters and the DAC's standing current,
-which the calibration part must fit.
+Every binding row that the benches measure is met at every corner but the gain, and the least
+Sdd21 at slow_hot is 0.4 dB above the C-only block's. The gain row stays in `signoff/pending` with
+this figure. The three attempts above were made on the C-only block. They bound the gain by the
+transit time and the current at slow_hot, which the RC re-draw does not change, so they stand. The
+untrimmed input-referred offset sigma over 40 samples at typical was 3.62 mV, against the stretch
+row's 2 mV. The supply leaves 1.36 mA at fast_hot for the level shifters and the DAC, and the
+largest VCE leaves 55 mV at slow_cold, which is less than the review's estimate of what the DAC
+adds. The calibration part has to win it back.
 
 ## Not built
 
