@@ -1,7 +1,12 @@
 # lewtrim-sizer on the reference block darlington_amp
 
 export PDK_ROOT ?= /opt/pdk
-export PDK := ihp-sg13g2
+export PDK ?= ihp-sg13g2
+
+# The block, its benches and the tool's models are those of SG13G2
+ifneq ($(PDK),ihp-sg13g2)
+$(error PDK is $(PDK), but the block is built on ihp-sg13g2 only (export PDK=ihp-sg13g2))
+endif
 
 BLOCK := darlington_amp
 BUILD := build

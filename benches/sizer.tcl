@@ -5,6 +5,9 @@ package require lewtrim
 if {![info exists ::env(PDK_ROOT)]} {
     set ::env(PDK_ROOT) /opt/pdk
 }
+if {![info exists ::env(PDK)]} {
+    set ::env(PDK) ihp-sg13g2
+}
 
 namespace eval ::sizer {}
 

@@ -3,8 +3,8 @@
 PDK_ROOT ?= /opt/pdk
 LAYOUT_BUILD := build/layout
 LAYOUT_NETLIST := design/darlington_amp/darlington_amp.spice
-KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_TECH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .PHONY: layout
 layout: $(LAYOUT_BUILD)/darlington_amp.gds

@@ -1,4 +1,8 @@
 # tcltest suite of lewtrim-sizer
+
+# The cases are written for this kit, whatever PDK the shell names. It is set before tcltest is
+# loaded, because tcltest puts the environment back as it found it after each file.
+set ::env(PDK) ihp-sg13g2
 package require tcltest 2.5
 namespace import ::tcltest::*
 

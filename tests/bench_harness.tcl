@@ -5,6 +5,8 @@ package require lewtrim
 if {![info exists ::env(PDK_ROOT)]} {
     set ::env(PDK_ROOT) /opt/pdk
 }
+# The cases are written for this kit, whatever PDK the shell names
+set ::env(PDK) ihp-sg13g2
 
 # Returns a dict of every "name = number" line; raises an error on any ngspice error or a missing file.
 proc run_bench {name deck cell args} {

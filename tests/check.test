@@ -9,6 +9,8 @@ set cases [file join $root tests cases]
 if {![info exists ::env(PDK_ROOT)]} {
     set ::env(PDK_ROOT) /opt/pdk
 }
+# The cases are written for this kit, whatever PDK the shell names
+set ::env(PDK) ihp-sg13g2
 
 proc read_case {name} {
     ::lewtrim::run::read_file [file join $::cases $name]

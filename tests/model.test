@@ -8,6 +8,8 @@ package require lewtrim
 if {![info exists ::env(PDK_ROOT)]} {
     set ::env(PDK_ROOT) /opt/pdk
 }
+# The cases are written for this kit, whatever PDK the shell names
+set ::env(PDK) ihp-sg13g2
 set cases [file join $root tests cases]
 source [file join $root benches sizer.tcl]
 

@@ -9,6 +9,8 @@ set cases [file join $root tests cases]
 if {![info exists ::env(PDK_ROOT)]} {
     set ::env(PDK_ROOT) /opt/pdk
 }
+# The cases are written for this kit, whatever PDK the shell names
+set ::env(PDK) ihp-sg13g2
 
 proc resistor_deck {ohms} {
     return "resistor\nR1 a 0 $ohms\nV1 a 0 1\n.control\nset num_threads=1\nop\nlet current = -i(v1)\nprint current\n.endc\n.end\n"

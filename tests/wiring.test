@@ -9,6 +9,8 @@ set cases [file join $root tests cases]
 if {![info exists ::env(PDK_ROOT)]} {
     set ::env(PDK_ROOT) /opt/pdk
 }
+# The cases are written for this kit, whatever PDK the shell names
+set ::env(PDK) ihp-sg13g2
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}

@@ -9,6 +9,8 @@ set cases [file join $root tests cases]
 if {![info exists ::env(PDK_ROOT)]} {
     set ::env(PDK_ROOT) /opt/pdk
 }
+# The cases are written for this kit, whatever PDK the shell names
+set ::env(PDK) ihp-sg13g2
 
 # Written files
 
@@ -69,7 +71,7 @@ proc xschem_netlist {schematic} {
 # Netlist comparison
 
 proc normal_value {value} {
-    if {[catch {::lewtrim::result::number $value} number]} {
+    if {[catch {::lewtrim::spice::number $value} number]} {
         return [string tolower $value]
     }
     return [format %.6g $number]

@@ -13,10 +13,7 @@ namespace eval ::lewtrim::model {
 # Kit model files
 
 proc ::lewtrim::model::models_folder {} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    return [file join [::lewtrim::run::kit] libs.tech ngspice models]
 }
 
 proc ::lewtrim::model::file_lines {path} {
@@ -103,7 +100,7 @@ proc ::lewtrim::model::evaluate {text scope {depth 0}} {
     while {$rest ne ""} {
         if {[regexp {^\s+} $rest match]} {
         } elseif {[regexp -nocase {^((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?(?![\w.])} $rest match]} {
-            append expression "([::lewtrim::result::number $match])"
+            append expression "([::lewtrim::spice::number $match])"
         } elseif {[regexp {^[A-Za-z_]\w*} $rest match]} {
             set name [string tolower $match]
             if {![dict exists $scope $name]} {
@@ -158,8 +155,8 @@ proc ::lewtrim::model::kit {corner} {
 # the end resistance rc at each end.
 proc ::lewtrim::model::rppd {kit size} {
     set scope [dict get $kit rppd]
-    dict set scope w [::lewtrim::result::number [dict get $size w]]
-    dict set scope l [::lewtrim::result::number [dict get $size l]]
+    dict set scope w [::lewtrim::spice::number [dict get $size w]]
+    dict set scope l [::lewtrim::spice::number [dict get $size l]]
     if {[dict exists $size b]} {
         dict set scope b [dict get $size b]
     }
@@ -187,8 +184,8 @@ proc ::lewtrim::model::tnom {scope} {
 # cap_cmim: area and perimeter terms with l and w in micrometres
 proc ::lewtrim::model::cmim {kit size} {
     set scope [dict get $kit cmim]
-    set l [expr {[::lewtrim::result::number [dict get $size l]] * 1e6}]
-    set w [expr {[::lewtrim::result::number [dict get $size w]] * 1e6}]
+    set l [expr {[::lewtrim::spice::number [dict get $size l]] * 1e6}]
+    set w [expr {[::lewtrim::spice::number [dict get $size w]] * 1e6}]
     set farad [expr {[evaluate cj $scope] * $l * $w + [evaluate cjsw $scope] * 2 * ($l + $w)}]
     set delta [expr {[dict get $kit temp] - [tnom $scope]}]
     return [expr {$farad * (1 + [evaluate tc1 $scope] * $delta + [evaluate tc2 $scope] * $delta ** 2)}]

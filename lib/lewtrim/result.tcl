@@ -20,18 +20,6 @@ proc ::lewtrim::result::load {path} {
     return $text
 }
 
-# SPICE number with an SI suffix, such as 1.27u, in its base unit
-proc ::lewtrim::result::number {text} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
-    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$} $text -> value suffix]} {
-        error "not a number: $text"
-    }
-    if {$suffix eq ""} {
-        return [expr {double($value)}]
-    }
-    return [expr {$value * [dict get $scale [string tolower $suffix]]}]
-}
-
 # A sizing result, checked against the keys every writer and model needs
 proc ::lewtrim::result::sizing {path} {
     set result [load $path]
@@ -47,9 +35,6 @@ proc ::lewtrim::result::sizing {path} {
             if {![dict exists $result $key $field]} {
                 error "$path: $key has no $field"
             }
-            if {$field ni {across} && [catch {number [dict get $result $key $field]}]} {
-                error "$path: $key $field is not a number: [dict get $result $key $field]"
-            }
         }
     }
     foreach key [dict keys $result] {
@@ -63,15 +48,47 @@ proc ::lewtrim::result::sizing {path} {
     if {[dict get $result cb across] ni {rf1 rf2}} {
         error "$path: cb across must be rf1 or rf2"
     }
+    if {[catch {check_sizes $result} message]} {
+        error "$path: $message"
+    }
+    options $result $path
+    return $result
+}
+
+# Every size of a result above zero and every count whole, so that no netlist is written and no
+# run started with a size that the kit cannot draw
+proc ::lewtrim::result::check_sizes {result} {
     foreach stage {q1 q2} {
-        set units [dict get $result $stage units]
-        set nx [dict get $result $stage nx]
-        if {![string is integer -strict $units] || $units < 1} {
-            error "$path: $stage units must be a positive integer"
-        }
-        if {![string is integer -strict $nx] || $nx < 1 || $nx > 10} {
-            error "$path: $stage nx must be an integer from 1 to 10"
+        ::lewtrim::spice::count "$stage units" [dict get $result $stage units]
+        ::lewtrim::spice::count "$stage nx" [dict get $result $stage nx] 1 10
+    }
+    foreach key {mb mref rref re rla rlb rf1 rf2 cb} {
+        foreach field {w l} {
+            ::lewtrim::spice::size "$key $field" [dict get $result $key $field]
         }
     }
-    return $result
+    foreach key {mb mref} {
+        ::lewtrim::spice::count "$key ng" [dict get $result $key ng]
+    }
+}
+
+# The optional devices, each none or a device of its own
+proc ::lewtrim::result::options {result path} {
+    set bypass [dict get $result re_bypass]
+    if {$bypass ne "none"} {
+        foreach field {w l} {
+            if {[catch {dict get $bypass $field} value] || [catch {::lewtrim::spice::number $value}]} {
+                error "$path: re_bypass must be none or a cap_cmim {w W l L}, not: $bypass"
+            }
+            if {[catch {::lewtrim::spice::size "re_bypass $field" $value} message]} {
+                error "$path: $message"
+            }
+        }
+    }
+    set diode [dict get $result diode]
+    if {$diode ne "none"} {
+        if {[catch {dict get $diode nx} nx] || ![string is integer -strict $nx] || $nx < 1 || $nx > 10} {
+            error "$path: diode must be none or an npn13G2 {nx N} with N from 1 to 10, not: $diode"
+        }
+    }
 }

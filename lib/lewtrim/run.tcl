@@ -5,6 +5,7 @@ namespace eval ::lewtrim::run {
     variable running {}
     variable logs
     variable done
+    variable kits {ihp-sg13g2}
     variable error_pattern {^\s*(error|fatal)\y(?!\s*=)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|^\s*doAnalyses:|Unable to open|could not find a valid modelname|^Undefined parameter|Too (few|many) parameters for subcircuit|is not a valid .* line}
 }
 
@@ -16,11 +17,27 @@ proc ::lewtrim::run::cores {} {
     return $count
 }
 
-proc ::lewtrim::run::spiceinit {} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
+# Folder of the kit named by PDK under PDK_ROOT. The tool's models, symbols and device limits are
+# those of SG13G2, so any other kit is refused, and so is one that is not installed.
+proc ::lewtrim::run::kit {} {
+    variable kits
+    foreach name {PDK_ROOT PDK} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set (export PDK_ROOT=/opt/pdk PDK=[lindex $kits 0])"
+        }
     }
-    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    set folder [file join $::env(PDK_ROOT) $::env(PDK)]
+    if {![file isdirectory $folder]} {
+        error "kit $::env(PDK) is not installed: no folder $folder"
+    }
+    if {$::env(PDK) ni $kits} {
+        error "kit $::env(PDK) is not supported, only [join $kits {, }]"
+    }
+    return $folder
+}
+
+proc ::lewtrim::run::spiceinit {} {
+    set path [file join [kit] libs.tech ngspice .spiceinit]
     if {![file readable $path]} {
         error "no ngspice start-up file of the kit at $path"
     }
@@ -53,9 +70,9 @@ proc ::lewtrim::run::read_file {path} {
     return $text
 }
 
-# Runs every job {folder deck_text} with at most one ngspice a core, and returns the logs in
-# the jobs' order. Any failed run stops the whole batch with an error naming its folder.
-proc ::lewtrim::run::batch {jobs {limit 0}} {
+# Runs every job {folder deck_text} with at most one ngspice a core, and returns for each job, in
+# the jobs' order, a dict of its folder, status (ok or failed), reason and log
+proc ::lewtrim::run::outcomes {jobs {limit 0}} {
     variable pending
     variable running
     variable logs
@@ -66,7 +83,7 @@ proc ::lewtrim::run::batch {jobs {limit 0}} {
     if {$limit < 1} {
         set limit [cores]
     }
-    set ::env(PDK) ihp-sg13g2
+    kit
     set ::env(OMP_NUM_THREADS) 1
     set pending {}
     set running {}
@@ -78,25 +95,39 @@ proc ::lewtrim::run::batch {jobs {limit 0}} {
         lappend pending [list $index $path]
         incr index
     }
-    set failures {}
+    set reasons {}
     while {[llength $pending] > 0 || [llength $running] > 0} {
         while {[llength $pending] > 0 && [llength $running] < $limit} {
             set pending [lassign $pending next]
             launch {*}$next
         }
         vwait ::lewtrim::run::done
-        lassign $done finished path status
+        lassign $done finished path reason
         set running [lsearch -all -inline -not -exact $running $finished]
-        if {$status ne ""} {
-            lappend failures "$status in $path"
-        }
-    }
-    if {[llength $failures] > 0} {
-        error "ngspice failed: [join [lsort $failures] {; }]"
+        dict set reasons $finished $reason
     }
     set result {}
     for {set i 0} {$i < $index} {incr i} {
-        lappend result $logs($i)
+        set reason [dict get $reasons $i]
+        lappend result [dict create folder [lindex $jobs $i 0] status [expr {$reason eq "" ? "ok" : "failed"}] \
+            reason $reason log $logs($i)]
+    }
+    return $result
+}
+
+# As outcomes, but returns only the logs; any failed run stops the whole batch with an error
+# naming its folder and ngspice's own error line
+proc ::lewtrim::run::batch {jobs {limit 0}} {
+    set failures {}
+    set result {}
+    foreach outcome [outcomes $jobs $limit] {
+        if {[dict get $outcome status] ne "ok"} {
+            lappend failures "[dict get $outcome reason] in [dict get $outcome folder]"
+        }
+        lappend result [dict get $outcome log]
+    }
+    if {[llength $failures] > 0} {
+        error "ngspice failed: [join [lsort $failures] {; }]"
     }
     return $result
 }
@@ -123,15 +154,22 @@ proc ::lewtrim::run::collect {channel index path} {
         return
     }
     fconfigure $channel -blocking 1
-    set status ""
+    set exit ""
     if {[catch {close $channel} message]} {
-        set status "exit status ([string trim [lindex [split $message \n] end]])"
+        set exit "exit status ([string trim [lindex [split $message \n] end]])"
     }
     write [file join $path run.log] $logs($index)
+
+    # The first error line of the log names the cause, which the exit status does not
+    set status ""
     foreach line [split $logs($index) \n] {
-        if {$status eq "" && [regexp -nocase $error_pattern $line]} {
+        if {[regexp -nocase $error_pattern $line]} {
             set status "error ([string trim $line])"
+            break
         }
+    }
+    if {$exit ne ""} {
+        set status [string trim "$status $exit"]
     }
     set done [list $index $path $status]
 }

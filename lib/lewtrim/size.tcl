@@ -40,6 +40,12 @@ namespace eval ::lewtrim::size {
     variable bypass {w 20u l 20u}
     variable grid_um 0.01
 
+    # Corners that the stages' plans name
+    variable stage_corners {slow_hot fast_hot slow_cold typical_cold}
+
+    # Counts that the kit can draw, by the variable's field: npn13G2 takes Nx from 1 to 10
+    variable count_ranges {nx {1 10} units {1 ""} ng {1 ""}}
+
     variable state
 }
 
@@ -86,6 +92,7 @@ proc ::lewtrim::size {args} {
 
 # The block spec's structure and variables, each variable checked for its kind and range
 proc ::lewtrim::size::block_spec {path} {
+    variable count_ranges
     set spec [::lewtrim::result::load $path]
     foreach key {block limits variables} {
         if {![dict exists $spec $key]} {
@@ -106,6 +113,16 @@ proc ::lewtrim::size::block_spec {path} {
                 set test [expr {$kind eq "integer" ? "integer" : "double"}]
                 if {![string is $test -strict $low] || ![string is $test -strict $high] || $low > $high || $low <= 0} {
                     error "$path: $name has no positive range from least to most: {$range}"
+                }
+                set field [lindex [split $name .] end]
+                if {[dict exists $count_ranges $field]} {
+                    lassign [dict get $count_ranges $field] least most
+                    if {$kind ne "integer"} {
+                        error "$path: $name is a count, so its kind must be integer, not $kind"
+                    }
+                    if {$low < $least || ($most ne "" && $high > $most)} {
+                        error "$path: $name range {$range} is outside the kit's $field of $least to [expr {$most eq "" ? "any" : $most}]"
+                    }
                 }
             }
             choice {
@@ -294,6 +311,27 @@ proc ::lewtrim::size::offset_row {spec} {
     return $row
 }
 
+# Every corner that a row or a stage names must be one of the limits, because a row measured at
+# no corner is found out only when it is scored.
+proc ::lewtrim::size::check_corners {rows corners} {
+    variable stage_corners
+    foreach row $rows {
+        if {![dict exists $row corners]} {
+            continue
+        }
+        foreach corner [dict get $row corners] {
+            if {![dict exists $corners $corner]} {
+                error "row [dict get $row name] names corner $corner, which the limits do not define"
+            }
+        }
+    }
+    foreach corner $stage_corners {
+        if {![dict exists $corners $corner]} {
+            error "the stages of the search need corner $corner, which the limits do not define"
+        }
+    }
+}
+
 proc ::lewtrim::size::find_row {rows name} {
     foreach row $rows {
         if {[dict get $row name] eq $name} {
@@ -427,7 +465,7 @@ proc ::lewtrim::size::get {result name} {
         return [expr {$value eq "none" ? "none" : [dict get {re_bypass cap diode npn} $name]}]
     }
     if {[regexp {\.(w|l)$} $name]} {
-        return [expr {[::lewtrim::result::number $value] * 1e6}]
+        return [expr {[::lewtrim::spice::number $value] * 1e6}]
     }
     return $value
 }
@@ -568,30 +606,16 @@ proc ::lewtrim::size::netlist {result wiring source} {
     return "[join [concat [lrange $lines 0 [expr {$end - 1}]] $added [lrange $lines $end end]] \n]\n"
 }
 
-# Runs the jobs {folder deck} and returns for each {status log}. A failed run fails only its
-# own job, so one candidate's broken deck does not stop the others of its batch.
+# Runs the jobs {folder deck} and returns for each {status log}, where a failed run's log is its
+# reason. A failed run fails only its own job, so one candidate's broken deck does not stop the
+# others of its batch.
 proc ::lewtrim::size::simulate {jobs limit} {
     set outcomes {}
-    if {![catch {::lewtrim::run::batch $jobs $limit} logs]} {
-        foreach log $logs {
-            lappend outcomes [list ok $log]
-        }
-        return $outcomes
-    }
-    if {![string match "ngspice failed: *" $logs]} {
-        error $logs
-    }
-    foreach job $jobs {
-        set folder [lindex $job 0]
-        set at [string first " in $folder;" "$logs;"]
-        if {$at >= 0} {
-            set start [expr {[string last "; " [string range $logs 0 $at]] + 2}]
-            if {$start < 2} {
-                set start [string length "ngspice failed: "]
-            }
-            lappend outcomes [list failed [string range $logs $start [expr {$at - 1}]]]
+    foreach outcome [::lewtrim::run::outcomes $jobs $limit] {
+        if {[dict get $outcome status] eq "ok"} {
+            lappend outcomes [list ok [dict get $outcome log]]
         } else {
-            lappend outcomes [list ok [::lewtrim::run::read_file [file join $folder run.log]]]
+            lappend outcomes [list failed "[dict get $outcome reason] in [dict get $outcome folder]"]
         }
     }
     return $outcomes
@@ -1078,7 +1102,6 @@ proc ::lewtrim::size::prepare {options} {
         set start_path [file join $root design $block sizing.tcl]
     }
     set start [::lewtrim::result::sizing $start_path]
-    ::lewtrim::write::options $start $start_path
     dict for {name range} [dict get $block_spec variables] {
         if {[catch {get $start $name}]} {
             error "variable $name is not in the start sizing $start_path"
@@ -1090,6 +1113,7 @@ proc ::lewtrim::size::prepare {options} {
         dict set corners [dict get $corner name] $corner
     }
     set offset_rows [list [offset_row $limits]]
+    check_corners [concat $rows $offset_rows] $corners
     set bodies {}
     foreach bench [concat $benches offset] {
         dict set bodies $bench [::lewtrim::bench::body [file join $root benches $bench.sp]]
@@ -1299,7 +1323,9 @@ proc ::lewtrim::size::report {final out log_path} {
 # Wiring table from an extracted netlist: each net of the block (supplies aside) with the sum of
 # the capacitors that touch it in fF, and the series wire resistance of each terminal in ohm
 proc ::lewtrim::wiring {args} {
-    set options [dict create result design/darlington_amp/sizing.tcl out design/darlington_amp/wiring.tcl]
+    set root $::lewtrim::run::root
+    set options [dict create result [file join $root design darlington_amp sizing.tcl] \
+        out [file join $root design darlington_amp wiring.tcl]]
     set positional {}
     while {[llength $args] > 0} {
         set args [lassign $args word]
@@ -1398,7 +1424,7 @@ proc ::lewtrim::wiring {args} {
     }
 
     # Table
-    set lines [list "# Wiring of $block, written by lewtrim wiring from $path for [dict get $options result]" \
+    set lines [list "# Wiring of $block, written by lewtrim wiring from [::lewtrim::write::source_name $path] for [::lewtrim::write::source_name [dict get $options result]]" \
         "# nets: each net's sum of the capacitors that touch it, in fF" \
         "# resistance: series wire resistance of each terminal in ohm, where it stands for the net exactly," \
         "# and of RLA and RREF from vdd's label; trunk.NET is the path that a net's terminals share" \

@@ -7,9 +7,26 @@ proc ::lewtrim::spec::read {path} {
     if {![file readable $path]} {
         error "missing specification file: $path"
     }
-    set script {import json, sys, tomllib; print(json.dumps(tomllib.load(open(sys.argv[1], "rb"))))}
+    if {[auto_execok python3] eq ""} {
+        error "python3 is not on PATH"
+    }
+
+    # Python's own message goes to stdout with exit status 3, so that it reaches the error
+    # whole instead of behind a traceback.
+    set script [join {
+        "import json, sys"
+        "try:"
+        "    import tomllib"
+        "except ImportError:"
+        "    print('python3 3.11 or later is needed for tomllib'); sys.exit(3)"
+        "try:"
+        "    print(json.dumps(tomllib.load(open(sys.argv[1], 'rb'))))"
+        "except (OSError, tomllib.TOMLDecodeError) as error:"
+        "    print(error); sys.exit(3)"
+    } \n]
     if {[catch {exec python3 -c $script $path 2>@1} text]} {
-        error "cannot read $path: [lindex [split $text \n] end]"
+        set lines [split [string trim [regsub {child process exited abnormally\s*$} $text ""]] \n]
+        error "cannot read $path: [lindex $lines end]"
     }
     return [::json::json2dict $text]
 }
@@ -55,10 +72,7 @@ proc ::lewtrim::spec::row {spec name} {
 
 # Model library lines of the kit for a corner
 proc ::lewtrim::spec::models {corner} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set folder [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set folder [file join [::lewtrim::run::kit] libs.tech ngspice models]
     set process [dict get $corner process]
     set lines {}
     foreach {file section} [list MOSlv mos_$process MOShv mos_$process RES res_[dict get $corner res] \

@@ -69,7 +69,7 @@ proc ::lewtrim::wires::read {path block} {
             }
             r - c {
                 set kind [dict get {r resistor c capacitor} $letter]
-                if {[llength $fields] != 4 || [catch {::lewtrim::result::number [lindex $fields 3]} value]
+                if {[llength $fields] != 4 || [catch {::lewtrim::spice::number [lindex $fields 3]} value]
                     || !($value >= 0 && $value < Inf) || ($kind eq "resistor" && $value == 0)} {
                     error "$path line $number: unparsed $kind '$line'"
                 }

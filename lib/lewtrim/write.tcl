@@ -16,7 +16,7 @@ proc ::lewtrim::write::cmim {name plus minus size} {
 # One unit's part of a device of the half, with one dimension divided by the unit count, on the
 # 5 nm grid
 proc ::lewtrim::write::share_of {size dimension units} {
-    set microns [expr {[::lewtrim::result::number [dict get $size $dimension]] * 1e6 / $units}]
+    set microns [expr {[::lewtrim::spice::number [dict get $size $dimension]] * 1e6 / $units}]
     set microns [expr {round($microns / 0.005) * 0.005}]
     if {$microns <= 0} {
         error "$dimension of [dict get $size $dimension] cannot be shared among $units units"
@@ -126,10 +126,7 @@ namespace eval ::lewtrim::write {
 }
 
 proc ::lewtrim::write::kit_xschem {} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem]
+    return [file join [::lewtrim::run::kit] libs.tech xschem]
 }
 
 # Text inside an xschem brace field
@@ -379,24 +376,6 @@ proc ::lewtrim::write::symbol {result {source ""}} {
     return "[join $lines \n]\n"
 }
 
-# The optional devices, which result::sizing leaves to their writers
-proc ::lewtrim::write::options {result path} {
-    set bypass [dict get $result re_bypass]
-    if {$bypass ne "none"} {
-        foreach field {w l} {
-            if {[catch {dict get $bypass $field} value] || [catch {::lewtrim::result::number $value}]} {
-                error "$path: re_bypass must be none or a cap_cmim {w W l L}, not: $bypass"
-            }
-        }
-    }
-    set diode [dict get $result diode]
-    if {$diode ne "none"} {
-        if {[catch {dict get $diode nx} nx] || ![string is integer -strict $nx] || $nx < 1 || $nx > 10} {
-            error "$path: diode must be none or an npn13G2 {nx N} with N from 1 to 10, not: $diode"
-        }
-    }
-}
-
 # The result's path as the written files name it: inside the project it is relative to the
 # project, so that the files do not depend on where the project lies.
 proc ::lewtrim::write::source_name {path} {
@@ -430,7 +409,6 @@ proc ::lewtrim::write {args} {
     }
 
     set result [::lewtrim::result::sizing $path]
-    ::lewtrim::write::options $result $path
     set source [::lewtrim::write::source_name $path]
     set block [dict get $result block]
     if {$out eq ""} {
