@@ -226,6 +226,56 @@ test size-budget-spent {an evaluation past the budget is refused, not run} -body
     }
 } -returnCodes error -errorCode {LEWTRIM SIZE BUDGET} -result "the budget of 0 evaluations is spent"
 
+test size-progress {a batch prints the runs done of its total and the evaluations of the budget} -setup {
+    set saved $::lewtrim::size::tick_seconds
+    set ::lewtrim::size::tick_seconds 0
+} -body {
+    ::lewtrim::size::prepare $options
+    try {
+        ::lewtrim::size::evaluate test [list [dict get $::lewtrim::size::state start]] {dc {typical fast_hot}} {}
+    } finally {
+        close [dict get $::lewtrim::size::state log]
+    }
+    return
+} -cleanup {
+    set ::lewtrim::size::tick_seconds $saved
+} -match regexp -output {^ *\d+:\d\d     1 of 3 evaluations  stage test: 1 of 2 runs
+ *\d+:\d\d     1 of 3 evaluations  stage test: 2 of 2 runs
+$}
+
+# Results of a failed search
+
+proc put_text {path text} {
+    file mkdir [file dirname $path]
+    ::lewtrim::run::write $path $text
+}
+
+test size-failed-keeps-result {a failed search leaves the last good result and its evaluations beside it as they were, and says so} -setup {
+    set folder [file join $root build tests size_kept]
+    file delete -force $folder
+    put_text [file join $folder sizing.tcl] "earlier result\n"
+    put_text [file join $folder evaluations.txt] "earlier evaluations\n"
+    set default_log [file join $root build size evaluations.txt]
+    set before [expr {[file exists $default_log] ? [file mtime $default_log] : "none"}]
+} -body {
+    set code [catch {::lewtrim::size [file join $cases size_unknown_hbt.tcl] --out [file join $folder sizing.tcl] --jobs 4} message]
+    list $code [::lewtrim::run::read_file [file join $folder sizing.tcl]] \
+        [::lewtrim::run::read_file [file join $folder evaluations.txt]] \
+        [string match "evaluations of lewtrim size *" [::lewtrim::run::read_file [file join $folder evaluations.txt.partial]]] \
+        [lindex [split $message \n] end] \
+        [expr {([file exists $default_log] ? [file mtime $default_log] : "none") eq $before}]
+} -result [list 1 "earlier result\n" "earlier evaluations\n" 1 \
+    "the last good result [file join $root build tests size_kept sizing.tcl] and its evaluations are as they were; the evaluations of this run are in [file join $root build tests size_kept evaluations.txt.partial]" 1]
+
+test size-failed-no-result {a failed first search writes no result and says so} -setup {
+    set folder [file join $root build tests size_none]
+    file delete -force $folder
+} -body {
+    catch {::lewtrim::size [file join $cases size_unknown_hbt.tcl] --out [file join $folder sizing.tcl] --jobs 4} message
+    list [file exists [file join $folder sizing.tcl]] [file exists [file join $folder evaluations.txt]] \
+        [lindex [split $message \n] end]
+} -result [list 0 0 "no result is written; the evaluations of this run are in [file join $root build tests size_none evaluations.txt.partial]"]
+
 # Block spec and options
 
 test size-spec-garbled {a garbled block spec fails} -body {

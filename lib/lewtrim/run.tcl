@@ -71,8 +71,9 @@ proc ::lewtrim::run::read_file {path} {
 }
 
 # Runs every job {folder deck_text} with at most one ngspice a core, and returns for each job, in
-# the jobs' order, a dict of its folder, status (ok or failed), reason and log
-proc ::lewtrim::run::outcomes {jobs {limit 0}} {
+# the jobs' order, a dict of its folder, status (ok or failed), reason and log. A progress command
+# is called with the runs done and their total after each run.
+proc ::lewtrim::run::outcomes {jobs {limit 0} {progress ""}} {
     variable pending
     variable running
     variable logs
@@ -105,6 +106,9 @@ proc ::lewtrim::run::outcomes {jobs {limit 0}} {
         lassign $done finished path reason
         set running [lsearch -all -inline -not -exact $running $finished]
         dict set reasons $finished $reason
+        if {$progress ne ""} {
+            {*}$progress [dict size $reasons] $index
+        }
     }
     set result {}
     for {set i 0} {$i < $index} {incr i} {

@@ -46,6 +46,9 @@ namespace eval ::lewtrim::size {
     # Counts that the kit can draw, by the variable's field: npn13G2 takes Nx from 1 to 10
     variable count_ranges {nx {1 10} units {1 ""} ng {1 ""}}
 
+    # Seconds between the progress lines of a batch
+    variable tick_seconds 5
+
     variable state
 }
 
@@ -611,7 +614,7 @@ proc ::lewtrim::size::netlist {result wiring source} {
 # others of its batch.
 proc ::lewtrim::size::simulate {jobs limit} {
     set outcomes {}
-    foreach outcome [::lewtrim::run::outcomes $jobs $limit] {
+    foreach outcome [::lewtrim::run::outcomes $jobs $limit ::lewtrim::size::tick] {
         if {[dict get $outcome status] eq "ok"} {
             lappend outcomes [list ok [dict get $outcome log]]
         } else {
@@ -649,6 +652,7 @@ proc ::lewtrim::size::next_evaluation {} {
 proc ::lewtrim::size::evaluate {stage candidates plan soft} {
     variable state
     variable hard_rows
+    dict set state stage $stage
     set records {}
     set jobs {}
     set fresh {}
@@ -788,9 +792,26 @@ proc ::lewtrim::size::best {records {only_drawable 0}} {
     return $best
 }
 
+# A line on the runs of the batch at most every few seconds, because one batch of the offset
+# Monte Carlo takes minutes
+proc ::lewtrim::size::tick {done total} {
+    variable state
+    variable tick_seconds
+    if {![info exists state] || ![dict exists $state ticked]} {
+        return
+    }
+    set now [clock milliseconds]
+    if {$now - [dict get $state ticked] >= 1000 * $tick_seconds} {
+        dict set state ticked $now
+        puts [format "%s  %4d of %d evaluations  stage %s: %d of %d runs" [elapsed] [dict get $state count] \
+            [dict get $state bound] [dict get $state stage] $done $total]
+        flush stdout
+    }
+}
+
 proc ::lewtrim::size::progress {text} {
     variable state
-    puts [format "%s  %4d evaluations  %s" [elapsed] [dict get $state count] $text]
+    puts [format "%s  %4d of %d evaluations  %s" [elapsed] [dict get $state count] [dict get $state bound] $text]
     flush stdout
 }
 
@@ -924,6 +945,7 @@ proc ::lewtrim::size::stage_units {result} {
 # mismatch sections
 proc ::lewtrim::size::evaluate_offset {result row} {
     variable state
+    dict set state stage c
     lassign [next_evaluation] id folder cell
     ::lewtrim::run::write $cell [netlist $result [dict get $state wiring] $id]
     set samples [dict get $row samples]
@@ -1142,6 +1164,7 @@ proc ::lewtrim::size::prepare {options} {
     set state [dict create root $root block $block rows $rows variables [dict get $block_spec variables] \
         offset_rows $offset_rows start $start wiring $wiring corners $corners bodies $bodies columns $columns jobs $jobs group $group \
         budget [dict get $options budget] count 0 cache {} log $channel began [clock milliseconds] \
+        bound [dict get $options budget] ticked [clock milliseconds] stage start \
         spec_path $spec_path]
     puts $channel "evaluations of lewtrim size $spec_path from $start_path, each figure the worst of its bench at the corner"
     puts $channel [log_header]
@@ -1166,17 +1189,24 @@ proc ::lewtrim::size::search {options} {
         error "a budget of [dict get $options budget] evaluations is under the $least that the stages need"
     }
 
-    set log_path [file join $root build size evaluations.txt]
-    prepare [dict merge $options [dict create log $log_path group size]]
-    try {
-        set final [run_stages $options [dict get $state start]]
-    } finally {
-        close [dict get $state log]
+    # The result and its evaluations are written under names of their own and renamed together
+    # when the run has finished, so that a failed or interrupted run leaves the last good pair as
+    # it was. An interrupted run leaves its evaluations under the .partial name.
+    set out [file normalize [dict get $options out]]
+    set log_path [file join [file dirname $out] evaluations.txt]
+    set partial $log_path.partial
+    prepare [dict merge $options [dict create log $partial group size]]
+    set code [catch {run_stages $options [dict get $state start]} final details]
+    close [dict get $state log]
+    if {$code} {
+        set kept [expr {[file exists $out] ? "the last good result $out and its evaluations are as they were" : "no result is written"}]
+        return -options $details "$final\n$kept; the evaluations of this run are in $partial"
     }
 
     # Result and summary
-    set out [file normalize [dict get $options out]]
-    write_result $out [dict get $final result] [dict get $state spec_path] $final
+    write_result $out.new [dict get $final result] [dict get $state spec_path] $final
+    file rename -force $partial $log_path
+    file rename -force $out.new $out
     report $final $out $log_path
 }
 
