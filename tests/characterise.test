@@ -182,4 +182,19 @@ test compare-missing-point {a point that the table does not hold} -body {
     compare [list $row] $reference
 } -result {{no point at temp_c=27 nx=4 ic_ma=0.4000 ic_per_emitter_ma=0.100 freq_ghz=2.0 in the table}}
 
+# Report
+
+test report-host {the report made from the committed tables is the committed one, without the host's core count or the time of the sweep} -body {
+    set tables {}
+    foreach corner {typ bcs wcs} {
+        dict set tables $corner [read_table [file join $root char tables npn13g2_$corner.csv]]
+    }
+    set path [file join $root build tests report.md]
+    file mkdir [file dirname $path]
+    ::lewtrim::characterisation::write_report $path $tables "lewtrim characterise" {runs 918}
+    set made [::lewtrim::run::read_file $path]
+    list [expr {$made eq [::lewtrim::run::read_file [file join $root char report.md]]}] \
+        [regexp -nocase {cores|wall time| min \d+ s} $made]
+} -result {1 0}
+
 cleanupTests

@@ -584,8 +584,7 @@ proc ::lewtrim::characterisation::sweep_and_write {jobs} {
     }
     set runs [expr {[llength [dict get $full corners]] * [llength [dict get $full temperatures]] \
         * [llength [dict get $full nx]] * [llength [dict get $full currents_ma]]}]
-    write_report [file join $stage report.md] $tables $made_by \
-        [dict create runs $runs seconds $seconds limit $jobs cores $cores]
+    write_report [file join $stage report.md] $tables $made_by [dict create runs $runs]
     lappend outputs report.md
 
     foreach output $outputs {
@@ -593,7 +592,8 @@ proc ::lewtrim::characterisation::sweep_and_write {jobs} {
         file mkdir [file dirname $target]
         file rename -force [file join $stage $output] $target
     }
-    puts [format "characterise: %d runs in %.0f s, tables, plots and report written to char" $runs $seconds]
+    puts [format "characterise: %d runs in %s of wall time with at most %d at a time on %d cores, tables, plots and report written to char" \
+        $runs [duration $seconds] $jobs $cores]
 }
 
 # Plots
@@ -729,9 +729,8 @@ proc ::lewtrim::characterisation::write_report {path tables made_by run} {
         "" \
         "MOS is at tt and the resistors and capacitors at typ throughout. The currents are a rounded logarithmic grid of about 1.5 per step." \
         "" \
-        [format "The sweep made %d ngspice runs, one for each bias point, in %d batches (one for each corner and temperature) with at most %d runs at a time on a machine with %d cores. It took %s of wall time, extraction included." \
-            [dict get $run runs] [expr {[llength [dict get $full corners]] * [llength [dict get $full temperatures]]}] \
-            [dict get $run limit] [dict get $run cores] [duration [dict get $run seconds]]] \
+        [format "The sweep makes %d ngspice runs, one for each bias point, in %d batches (one for each corner and temperature)." \
+            [dict get $run runs] [expr {[llength [dict get $full corners]] * [llength [dict get $full temperatures]]}]] \
         "" \
         "The tables are `tables/npn13g2_typ.csv`, `tables/npn13g2_bcs.csv` and `tables/npn13g2_wcs.csv`, with one row for each temperature, Nx, IC and frequency. Currents are in mA, fT in GHz, resistances in ohm and the optimum source admittance Yopt = Gopt + jBopt in mS." \
         ""

@@ -7,26 +7,88 @@ fully differential DC-coupled Darlington feedback amplifier with 100 ohm differe
 3.3 V supply. The block is laid out with Magic Tcl scripts and signed off over the corners and
 mismatch of its specification, `signoff/darlington_amp.limits.toml`.
 
-The tool is `bin/lewtrim`. Its first command characterises the device:
+The tool is `bin/lewtrim`. It reads the kit from the environment, and every command refuses to
+start when `PDK` is unset, names a kit that is not installed under `PDK_ROOT`, or names any kit
+other than `ihp-sg13g2`. `PDK_ROOT` defaults to `/opt/pdk`. The Makefile sets both when they are
+unset, and the tests run on `ihp-sg13g2` whatever the shell names.
 
-    bin/lewtrim characterise            full sweep of npn13G2, writes char/tables and char/report.md
-    bin/lewtrim characterise --short    a few points, compared with the committed tables (run in CI)
+    export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2
 
-The sweep covers Nx, collector current, the HBT corners and three temperatures, and extracts the
-two-port noise parameters by the Z-parameter method. `char/report.md` gives the optimum collector
-current for each frequency.
+## Commands
 
-A sizing result (`design/darlington_amp/sizing.tcl`) holds every device size of the block. The
-other commands work on it:
+Paths given on the command line are taken from the current folder. Every default path is in the
+project, so the tool can be run from any folder.
 
-    bin/lewtrim write [RESULT] [--out DIR]    netlist, xschem schematic and symbol of the result
-    bin/lewtrim check [RESULT]                operating point at every corner, rejects any VCE above 1.4 V
-    bin/lewtrim predict [RESULT] [--corner NAME]   equation model: Sdd21, Sdd11, Sdd22 and NF at 5 GHz
-    bin/lewtrim size [SPEC] [--start RESULT]  search over the corners, writes build/size/sizing.tcl
-    bin/lewtrim wiring EXTRACTED_NETLIST      wiring table (capacitance and wire resistance) for the next search
+| command | what it does |
+| --- | --- |
+| `characterise [--short] [--jobs N]` | full sweep of npn13G2 into `char/tables`, `char/plots` and `char/report.md`; with `--short`, a few points compared with the committed tables (run in CI) |
+| `write [RESULT] [--out DIR]` | SPICE netlist, xschem schematic and symbol of a sizing result |
+| `check [RESULT] [--jobs N]` | operating point at every corner, rejects any VCE above the `vce_max` row (1.4 V) |
+| `predict [RESULT] [--corner NAME] [--parasitics NETLIST] [--tables DIR] [--step GHZ]` | equation model of the block |
+| `size [SPEC] [--out RESULT] [--start RESULT] [--budget N] [--jobs N] [--undrawn]` | search of a sizing over the corners, every figure from ngspice |
+| `wiring EXTRACTED_NETLIST [--result RESULT] [--out TABLE]` | wiring table (capacitance and wire resistance) for the next search |
 
-`make netlist` writes the views into `build/design`, and sign-off holds the committed copies in
-`design/darlington_amp/` equal to them. The Magic layout reads the written netlist.
+RESULT defaults to `design/darlington_amp/sizing.tcl` and SPEC to `specs/darlington_amp.tcl`. The
+options are:
+
+| option | commands | meaning | default |
+| --- | --- | --- | --- |
+| `--jobs N` | characterise, check, size | ngspice runs at a time, each on one thread | the core count |
+| `--short` | characterise | the short comparison instead of the full sweep | off |
+| `--out DIR` | write | folder of the three views | `design/darlington_amp` |
+| `--corner NAME` | predict | corner of the limits file | `typical` |
+| `--parasitics NETLIST` | predict | extracted netlist whose capacitance and wire resistance are added | none |
+| `--tables DIR` | predict | device tables of `characterise` | `char/tables` |
+| `--step GHZ` | predict | frequency step, above 0 and at most 9 GHz | 1 |
+| `--out RESULT` | size | result file, with `evaluations.txt` beside it | `build/size/sizing.tcl` |
+| `--start RESULT` | size | sizing that the search starts from | the committed sizing |
+| `--budget N` | size | most evaluations of the search, at least the stages' own need | 200 |
+| `--undrawn` | size | lets the pick use the RE bypass or the tracking diode, which the layout does not draw | off |
+| `--result RESULT` | wiring | sizing whose netlist names the terminals | the committed sizing |
+| `--out TABLE` | wiring | table file | `design/darlington_amp/wiring.tcl` |
+
+The corners are those of `signoff/darlington_amp.limits.toml`: `typical`, `typical_cold`,
+`typical_hot`, `slow_cold`, `slow_hot`, `fast_cold` and `fast_hot`. The cold corners are at -40 C
+and the hot ones at 125 C.
+
+Note that plain `lewtrim write` overwrites the committed views in `design/darlington_amp/`.
+`make netlist` writes them into `build/design` instead, and sign-off holds the committed copies
+equal to them. The Magic layout reads the committed netlist
+(`design/darlington_amp/darlington_amp.spice`), not the one in `build/design`.
+
+`predict` prints Sdd21, Sdd11 and Sdd22 from 1 to 10 GHz in steps of `--step`, the noise figure at
+5 GHz with the share of each noise source, and the bias point, each figure also as a
+`name = value` line.
+
+`lewtrim wiring` takes the netlist that `make signoff` extracts,
+`build/signoff/darlington_amp/netlists/darlington_amp.spice`, and overwrites the committed
+`design/darlington_amp/wiring.tcl` unless `--out` is given.
+
+## Sizing
+
+`lewtrim size` takes about 1.5 to 2.5 min with `--jobs 7` on 8 cores, for 72 to 115 evaluations
+(`doc/sizing.md`). Every stage prints a progress line at least every 5 s of runs, with the
+evaluations done of the budget. The result and `evaluations.txt` are written under other names
+during the run and renamed together when it has finished. A run that fails leaves the last good
+result and its `evaluations.txt` as they were, says so, and keeps its own evaluations in
+`evaluations.txt.partial`. An interrupted run leaves the same `.partial` file.
+
+| exit code | meaning |
+| --- | --- |
+| 0 | a result is written; its table gives each row as met or missed |
+| 1 | no result is written, for the reason printed (bad input, a failed run, a spent budget) |
+| 2 | unknown command |
+
+A result is adopted by copying it over the committed sizing, writing the views from it and
+checking it, then laying it out and signing it off:
+
+    cp build/size/sizing.tcl design/darlington_amp/sizing.tcl
+    bin/lewtrim write
+    bin/lewtrim check
+    make signoff
+    bin/lewtrim wiring build/signoff/darlington_amp/netlists/darlington_amp.spice
+
+The new wiring table is then the input of the next search.
 
 The amplifier core is sized by `lewtrim size`, laid out, and goes through DRC, LVS and
 extraction with wire resistance (`parasitics = "rc"`), on which every figure is measured. Every
@@ -46,7 +108,15 @@ Run the tests:
 
     make setup test
 
-`make setup` installs the Debian packages the tool uses (Tcl 8.6, tcllib, make, rsync, patch, gnuplot). The
+A passing run ends with the listed misses of `signoff/pending` and the totals, and exits with 0:
+
+    miss: twoport-ft (...)
+    1 listed misses
+    261 passed, 0 failed
+
+`make setup` installs the Debian packages the tool uses (Tcl 8.6, tcllib, make, rsync, patch,
+python3, gnuplot). Python 3.11 or later is needed, because the limits are read with its `tomllib`,
+and `make setup` stops with a message on an older one. The
 EDA tools (ngspice, Magic, KLayout, Netgen, xschem) and the kit under `$PDK_ROOT` come with the
 machine image, and `make setup` stops with a message if one is missing. Every package named in the
 requirements is served here, so no substitute is used.

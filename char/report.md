@@ -14,7 +14,7 @@ These tables give the small-signal and noise figures of npn13G2 that the sizer r
 
 MOS is at tt and the resistors and capacitors at typ throughout. The currents are a rounded logarithmic grid of about 1.5 per step.
 
-The sweep made 918 ngspice runs, one for each bias point, in 9 batches (one for each corner and temperature) with at most 2 runs at a time on a machine with 8 cores. It took 3 min 21 s of wall time, extraction included.
+The sweep makes 918 ngspice runs, one for each bias point, in 9 batches (one for each corner and temperature).
 
 The tables are `tables/npn13g2_typ.csv`, `tables/npn13g2_bcs.csv` and `tables/npn13g2_wcs.csv`, with one row for each temperature, Nx, IC and frequency. Currents are in mA, fT in GHz, resistances in ohm and the optimum source admittance Yopt = Gopt + jBopt in mS.
 
