@@ -9,12 +9,16 @@ MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 .PHONY: layout
 layout: $(LAYOUT_BUILD)/darlington_amp.gds
 
-$(LAYOUT_BUILD)/npn13g2_cells.tcl: layout/npn13g2_cells.py $(LAYOUT_NETLIST)
+$(LAYOUT_BUILD)/npn13g2_counts.txt: layout/emitter_counts.tcl lib/lewtrim/spice.tcl $(LAYOUT_NETLIST)
 	mkdir -p $(LAYOUT_BUILD)
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd netlist=$(LAYOUT_NETLIST) -rd outdir=$(LAYOUT_BUILD) -r layout/npn13g2_cells.py
+	tclsh layout/emitter_counts.tcl $(LAYOUT_NETLIST) > $@.new
+	mv $@.new $@
+
+$(LAYOUT_BUILD)/npn13g2_cells.tcl: layout/npn13g2_cells.py $(LAYOUT_BUILD)/npn13g2_counts.txt
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd counts=$(LAYOUT_BUILD)/npn13g2_counts.txt -rd outdir=$(LAYOUT_BUILD) -r layout/npn13g2_cells.py
 
 # Magic exits with 0 even when the script stops, so the GDS is removed first and looked for after
-$(LAYOUT_BUILD)/darlington_amp.gds: layout/darlington_amp.tcl layout/cells.tcl layout/add_extblock.py $(LAYOUT_BUILD)/npn13g2_cells.tcl $(LAYOUT_NETLIST)
+$(LAYOUT_BUILD)/darlington_amp.gds: layout/darlington_amp.tcl layout/cells.tcl lib/lewtrim/spice.tcl layout/add_extblock.py $(LAYOUT_BUILD)/npn13g2_cells.tcl $(LAYOUT_NETLIST)
 	rm -f $@
 	cd $(LAYOUT_BUILD) && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/darlington_amp.tcl > magic.log 2>&1 < /dev/null
 	@test -s $@ || { grep -iA8 "error" $(LAYOUT_BUILD)/magic.log; echo "Magic wrote no $@; see $(LAYOUT_BUILD)/magic.log"; exit 1; }

@@ -19,57 +19,33 @@ set group_gap 2.0
 set spacing_check 0.25
 set resistor_segment_max 20.0
 
-# Netlist
-proc spice_number {text} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
-    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[fpnumk])?[a-z]*$} $text -> number suffix]} {
-        error "cannot read the number $text"
-    }
-    if {$suffix eq ""} { return $number }
-    return [expr {$number * [dict get $scale [string tolower $suffix]]}]
-}
+# Netlist, read by the tool's own reader, which needs no package that Magic lacks
+source [file join [file dirname [file normalize [info script]]] .. lib lewtrim spice.tcl]
 
 proc microns {text} {
-    return [expr {[spice_number $text] * 1e6}]
+    return [expr {[::lewtrim::spice::number $text] * 1e6}]
 }
 
 proc read_subckt {path cell} {
     set handle [open $path]
     set text [read $handle]
     close $handle
-    regsub -all {\n\+} $text " " text
+    if {[catch {::lewtrim::spice::devices $text $cell} found]} {
+        error "$path $found"
+    }
     set devices [dict create]
-    set inside 0
-    foreach line [split $text "\n"] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        set words [regexp -all -inline {\S+} $line]
-        set head [string tolower [lindex $words 0]]
-        if {$head eq ".subckt"} {
-            set inside [expr {[string tolower [lindex $words 1]] eq $cell}]
-            continue
-        }
-        if {$head eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {!$inside || [string index $head 0] ne "x"} continue
-        set nodes {}
+    foreach device $found {
+        if {[dict get $device letter] ne "x"} continue
         set params [dict create]
-        foreach word [lrange $words 1 end] {
-            if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
-                dict set params [string tolower $key] $value
-            } else {
-                lappend nodes $word
-            }
+        foreach {key value} [dict get $device parameters] {
+            dict set params [string tolower $key] $value
         }
-        dict set devices [string toupper [lindex $words 0]] \
-            [dict create model [string tolower [lindex $nodes end]] nodes [lrange $nodes 0 end-1] params $params]
+        dict set devices [string toupper [dict get $device name]] \
+            [dict create model [string tolower [dict get $device model]] nodes [dict get $device nodes] params $params]
     }
     if {[dict size $devices] == 0} { error "no devices in subcircuit $cell of $path" }
     return $devices
 }
-
 
 proc device {name} {
     global devices

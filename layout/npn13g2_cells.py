@@ -1,9 +1,8 @@
 # npn13G2 cells from the kit's PCell, one GDS per emitter count in the netlist
 import os
-import re
 import pya
 
-netlist = globals().get("netlist", "design/darlington_amp/darlington_amp.spice")
+counts_path = globals().get("counts", "build/layout/npn13g2_counts.txt")
 outdir = globals().get("outdir", "build/layout")
 
 ACTIV = (1, 0)
@@ -12,13 +11,11 @@ METAL2_PIN = (10, 2)
 
 
 def emitter_counts(path):
-    counts = set()
-    for line in open(path):
-        words = line.split()
-        if words and words[0][0] in "Xx" and any(word.lower() == "npn13g2" for word in words[1:]):
-            match = re.search(r"\bNx\s*=\s*(\d+)", line, re.I)
-            counts.add(int(match.group(1)) if match else 1)
-    return sorted(counts)
+    # Written by layout/emitter_counts.tcl with the tool's netlist reader
+    counts = sorted(int(word) for word in open(path).read().split())
+    if not counts:
+        raise RuntimeError(f"no emitter counts in {path}")
+    return counts
 
 
 def pin_box(layout, cell, layer, name):
@@ -37,7 +34,7 @@ def tcl_box(box, dbu):
 
 os.makedirs(outdir, exist_ok=True)
 geometry = []
-for count in emitter_counts(netlist):
+for count in emitter_counts(counts_path):
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001

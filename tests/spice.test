@@ -54,4 +54,45 @@ test count-fraction {a count that is no whole number is refused} -body {
     ::lewtrim::spice::count "mb ng" 2.5
 } -returnCodes error -result "mb ng must be a whole number of at least 1, not 2.5"
 
+# Netlist reader
+
+proc read_case {name} {
+    ::lewtrim::run::read_file [file join $::root tests cases $name]
+}
+
+test reader-cell {only the named cell is read, in either case, with its continuation joined} -body {
+    lmap device [::lewtrim::spice::devices [read_case reader_two_cells.spice] darlington_amp] {
+        list [dict get $device name] [dict get $device letter] [dict get $device nodes] [dict get $device model] \
+            [dict get $device value] [dict get $device parameters] [dict get $device line]
+    }
+} -result {{XQ1P_1 x {tp inp b2p vss} npn13G2 {} {Nx 2} 8} {XRLAP x {vdd tp vss} rppd {} {w 12u l 6.03u b 0 m 1} 10} {Cw1 c {tp vss} {} 1.5f {} 11} {Rw1 r {tp tp__a} {} 2.5 {} 12}}
+
+test reader-whole {without a cell every device of the text is read} -body {
+    lmap device [::lewtrim::spice::devices [read_case reader_two_cells.spice]] {dict get $device name}
+} -result {XQ9 XQ1P_1 XRLAP Cw1 Rw1}
+
+test reader-missing-cell {a cell that the text does not hold fails} -body {
+    ::lewtrim::spice::devices [read_case reader_two_cells.spice] nosuch_amp
+} -returnCodes error -result "holds no subcircuit nosuch_amp"
+
+test reader-garbled {a word after the parameters that is none fails, naming the line} -body {
+    ::lewtrim::spice::devices [read_case reader_garbled.spice] darlington_amp
+} -returnCodes error -result "line 2: unparsed device 'XRLAP vdd tp vss rppd w=12u l 6.03u'"
+
+test reader-continuation-first {a continuation of no statement fails} -body {
+    ::lewtrim::spice::devices "+ Nx=2\n"
+} -returnCodes error -result "line 1: continuation of no statement"
+
+test reader-empty {an empty text has no devices} -body {
+    ::lewtrim::spice::devices ""
+} -result {}
+
+test reader-layout-counts {the layout's emitter counts come from the same reader} -body {
+    exec tclsh [file join $root layout emitter_counts.tcl] [file join $root tests cases reader_two_cells.spice]
+} -result "2\n9"
+
+test reader-layout-no-npn {a netlist without npn13G2 gives the layout no counts} -body {
+    exec tclsh [file join $root layout emitter_counts.tcl] [file join $root tests cases attenuator_6db.spice]
+} -returnCodes error -match glob -result "*attenuator_6db.spice holds no npn13G2*"
+
 cleanupTests

@@ -95,9 +95,10 @@ proc ::lewtrim::check::limit {spec} {
 # Every npn13G2 instance of a netlist as {name collector base emitter}
 proc ::lewtrim::check::devices {netlist} {
     set devices {}
-    foreach line [split $netlist \n] {
-        if {[regexp -nocase {^\s*(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+npn13G2(\s|$)} $line -> name collector base emitter]} {
-            lappend devices [list $name $collector $base $emitter]
+    foreach device [::lewtrim::spice::devices $netlist] {
+        if {[dict get $device letter] eq "x" && [string equal -nocase [dict get $device model] npn13G2]
+                && [llength [dict get $device nodes]] == 4} {
+            lappend devices [list [dict get $device name] {*}[lrange [dict get $device nodes] 0 2]]
         }
     }
     if {[llength $devices] == 0} {

@@ -41,3 +41,75 @@ proc ::lewtrim::spice::count {key text {least 1} {most ""}} {
     }
     return $text
 }
+
+# Statements of a netlist text as {line text}, each continuation line joined to the statement
+# before it, without comments and blank lines
+proc ::lewtrim::spice::statements {text} {
+    set result {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $result] == 0} {
+                error "line $number: continuation of no statement"
+            }
+            lset result end 1 "[lindex $result end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend result [list $number $line]
+    }
+    return $result
+}
+
+# Devices of a netlist text, or of its subcircuit CELL only, each a dict of name, letter (in lower
+# case), nodes, model (of an X line), value (of any other line), parameters as {key value ...},
+# line and text. Names, nodes and parameters keep the case they are written in.
+proc ::lewtrim::spice::devices {text {cell ""}} {
+    set inside [expr {$cell eq ""}]
+    set found 0
+    set result {}
+    foreach statement [statements $text] {
+        lassign $statement number line
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt"} {
+            if {$cell ne "" && [string equal -nocase [lindex $words 1] $cell]} {
+                set inside 1
+                set found 1
+            }
+            continue
+        }
+        if {$head eq ".ends"} {
+            set inside [expr {$cell eq ""}]
+            continue
+        }
+        if {!$inside || [string index $head 0] eq "."} {
+            continue
+        }
+
+        # Nodes and model, then key=value parameters only
+        set plain {}
+        set parameters {}
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
+                lappend parameters $key $value
+            } elseif {[llength $parameters] > 0 || [string first = $word] >= 0} {
+                error "line $number: unparsed device '$line'"
+            } else {
+                lappend plain $word
+            }
+        }
+        set device [dict create name [lindex $words 0] letter [string index $head 0] \
+            nodes [lrange $plain 0 end-1] model "" value "" parameters $parameters line $number text $line]
+        dict set device [expr {[string index $head 0] eq "x" ? "model" : "value"}] [lindex $plain end]
+        lappend result $device
+    }
+    if {$cell ne "" && !$found} {
+        error "holds no subcircuit $cell"
+    }
+    return $result
+}

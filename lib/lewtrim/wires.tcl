@@ -20,69 +20,34 @@ proc ::lewtrim::wires::read {path block} {
         error "missing parasitics netlist: $path"
     }
 
-    # Continuation lines
-    set statements {}
-    set number 0
-    foreach line [split [::lewtrim::run::read_file $path] \n] {
-        incr number
-        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $statements] > 0} {
-            lset statements end 1 "[lindex $statements end 1] $rest"
-        } else {
-            lappend statements [list $number $line]
-        }
+    if {[catch {::lewtrim::spice::devices [::lewtrim::run::read_file $path] $block} devices]} {
+        error "$path $devices"
     }
-
-    set inside 0
-    set found 0
     set result [dict create devices {} resistors {} capacitors {}]
-    foreach statement $statements {
-        lassign $statement number line
-        if {!$inside} {
-            if {[regexp -nocase "^\\s*\\.subckt\\s+$block\\s" $line]} {
-                set inside 1
-                set found 1
-            }
-            continue
-        }
-        if {[regexp -nocase {^\s*\.ends} $line]} {
-            set inside 0
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "*"} {
-            continue
-        }
-        set letter [string tolower [string index [lindex $fields 0] 0]]
-        switch -- $letter {
+    foreach device $devices {
+        set line [dict get $device text]
+        set number [dict get $device line]
+        set nodes [lmap node [dict get $device nodes] {string tolower $node}]
+        switch -- [dict get $device letter] {
             x {
-                set plain {}
-                foreach word [lrange $fields 1 end] {
-                    if {[string first = $word] >= 0} {
-                        break
-                    }
-                    lappend plain [string tolower $word]
-                }
-                if {[llength $plain] < 2} {
+                if {[llength $nodes] < 1} {
                     error "$path line $number: unparsed device '$line'"
                 }
-                dict lappend result devices [list [lindex $fields 0] [lindex $plain end] [lrange $plain 0 end-1]]
+                dict lappend result devices [list [dict get $device name] [string tolower [dict get $device model]] $nodes]
             }
             r - c {
-                set kind [dict get {r resistor c capacitor} $letter]
-                if {[llength $fields] != 4 || [catch {::lewtrim::spice::number [lindex $fields 3]} value]
-                    || !($value >= 0 && $value < Inf) || ($kind eq "resistor" && $value == 0)} {
+                set kind [dict get {r resistor c capacitor} [dict get $device letter]]
+                if {[llength $nodes] != 2 || [llength [dict get $device parameters]] > 0
+                    || [catch {::lewtrim::spice::number [dict get $device value]} value]
+                    || !($value >= 0) || ($kind eq "resistor" && $value == 0)} {
                     error "$path line $number: unparsed $kind '$line'"
                 }
-                set ends [lmap node [lrange $fields 1 2] {string tolower $node}]
-                dict lappend result ${kind}s [list {*}$ends $value]
+                dict lappend result ${kind}s [list {*}$nodes $value]
             }
             default {
                 error "$path line $number: unparsed line '$line'"
             }
         }
-    }
-    if {!$found} {
-        error "$path holds no subcircuit $block"
     }
     return $result
 }

@@ -198,22 +198,9 @@ proc ::lewtrim::write::ports {netlist} {
 
 proc ::lewtrim::write::instances {netlist} {
     set instances {}
-    foreach line [split $netlist \n] {
-        if {[string trim $line] eq "" || [string match {[*.]*} $line]} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        set plain {}
-        set parameters {}
-        foreach word [lrange $words 1 end] {
-            if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
-                lappend parameters $key $value
-            } else {
-                lappend plain $word
-            }
-        }
-        lappend instances [dict create name [lindex $words 0] nodes [lrange $plain 0 end-1] \
-            model [lindex $plain end] parameters $parameters]
+    foreach device [::lewtrim::spice::devices $netlist] {
+        lappend instances [dict create name [dict get $device name] nodes [dict get $device nodes] \
+            model [dict get $device model] parameters [dict get $device parameters]]
     }
     return $instances
 }
