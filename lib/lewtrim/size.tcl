@@ -1195,6 +1195,9 @@ proc ::lewtrim::size::search {options} {
     set out [file normalize [dict get $options out]]
     set log_path [file join [file dirname $out] evaluations.txt]
     set partial $log_path.partial
+    if {[file exists $partial]} {
+        puts "an earlier run that did not finish left $partial, which this run replaces; [file tail $out] and [file tail $log_path] beside it are from the last run that finished"
+    }
     prepare [dict merge $options [dict create log $partial group size]]
     set code [catch {run_stages $options [dict get $state start]} final details]
     close [dict get $state log]

@@ -71,7 +71,8 @@ equal to them. The Magic layout reads the committed netlist
 evaluations done of the budget. The result and `evaluations.txt` are written under other names
 during the run and renamed together when it has finished. A run that fails leaves the last good
 result and its `evaluations.txt` as they were, says so, and keeps its own evaluations in
-`evaluations.txt.partial`. An interrupted run leaves the same `.partial` file.
+`evaluations.txt.partial`. An interrupted run leaves the same `.partial` file, and the next run
+says so.
 
 | exit code | meaning |
 | --- | --- |
@@ -112,7 +113,7 @@ A passing run ends with the listed misses of `signoff/pending` and the totals, a
 
     miss: twoport-ft (...)
     1 listed misses
-    269 passed, 0 failed
+    270 passed, 0 failed
 
 `make setup` installs the Debian packages the tool uses (Tcl 8.6, tcllib, make, rsync, patch,
 python3, gnuplot). Python 3.11 or later is needed, because the limits are read with its `tomllib`,
