@@ -7,10 +7,18 @@ fully differential DC-coupled Darlington feedback amplifier with 100 ohm differe
 3.3 V supply. The block is laid out with Magic Tcl scripts and signed off over the corners and
 mismatch of its specification, `signoff/darlington_amp.limits.toml`.
 
+The amplifier core is sized by `lewtrim size`, laid out, and goes through DRC, LVS and
+extraction with wire resistance (`parasitics = "rc"`), on which every figure is measured. Every
+binding row that the benches measure is met at every corner except the gain, which
+`doc/sizing.md` shows to be out of reach by sizing on this architecture. The offset trim, the
+remaining benches and views, and the faults of the specification are not built yet.
+`signoff/pending` lists every row that is not met or not built, with its reason, and
+`doc/darlington_amp.md` gives the block's figures.
+
 The tool is `bin/lewtrim`. It reads the kit from the environment, and every command refuses to
-start when `PDK` is unset, names a kit that is not installed under `PDK_ROOT`, or names any kit
-other than `ihp-sg13g2`. `PDK_ROOT` defaults to `/opt/pdk`. The Makefile sets both when they are
-unset, and the tests run on `ihp-sg13g2` whatever the shell names.
+start when `PDK` is unset or names a kit that is not installed under `PDK_ROOT`, or any kit other
+than `ihp-sg13g2`. `PDK_ROOT` defaults to `/opt/pdk`. The Makefile sets both when they are
+unset and stops on any other kit, and the tests run on `ihp-sg13g2` whatever the shell names.
 
     export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2
 
@@ -91,14 +99,6 @@ checking it, then laying it out and signing it off:
 
 The new wiring table is then the input of the next search.
 
-The amplifier core is sized by `lewtrim size`, laid out, and goes through DRC, LVS and
-extraction with wire resistance (`parasitics = "rc"`), on which every figure is measured. Every
-binding row that the benches measure is met at every corner except the gain, which
-`doc/sizing.md` shows to be out of reach by sizing on this architecture. The offset trim, the
-remaining benches and views, and the faults of the specification are not built yet.
-`signoff/pending` lists every row that is not met or not built, with its reason, and
-`doc/darlington_amp.md` gives the block's figures.
-
 ## Set-up on a fresh machine
 
 Build the reference block (netlist and layout), as root on a chip machine:
@@ -117,9 +117,9 @@ A passing run ends with the listed misses of `signoff/pending` and the totals, a
 
 `make setup` installs the Debian packages the tool uses (Tcl 8.6, tcllib, make, rsync, patch,
 python3, gnuplot). Python 3.11 or later is needed, because the limits are read with its `tomllib`,
-and `make setup` stops with a message on an older one. The
-EDA tools (ngspice, Magic, KLayout, Netgen, xschem) and the kit under `$PDK_ROOT` come with the
-machine image, and `make setup` stops with a message if one is missing. Every package named in the
+and `make setup` stops with a message on an older one. The EDA tools (ngspice, Magic, KLayout,
+Netgen, xschem) and the kit under `$PDK_ROOT` come with the machine image, and `make setup` stops
+with a message if one is missing. Every package named in the
 requirements is served here, so no substitute is used.
 
 ## Sign-off
@@ -139,10 +139,10 @@ failing item is on the pending list, which is the state while rows are still ope
 
 | folder | contents |
 | --- | --- |
-| `bin/`, `lib/lewtrim/` | the tool and its Tcl package |
+| `bin/`, `lib/lewtrim/` | the tool and its Tcl package, whose number parser and netlist reader (`spice.tcl`) the layout uses too |
 | `char/` | device tables, plots and report, made by `lewtrim characterise` |
 | `design/darlington_amp/` | the block's netlist |
-| `layout/` | Magic Tcl floorplan of the block, procedures shared by cell layouts (`cells.tcl`) and KLayout Python helpers |
+| `layout/` | Magic Tcl floorplan of the block, procedures shared by cell layouts (`cells.tcl`), the npn13G2 emitter counts of the netlist (`emitter_counts.tcl`) and KLayout Python helpers |
 | `benches/` | ngspice testbenches that signoff runs |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest suite, with our own inputs in `cases/` and outside files in `fixtures/` |
