@@ -147,7 +147,7 @@ test input-size-unknown-hbt {the search gives the outcome of each run, with ngsp
 
 test input-size-unknown-hbt-run {a search whose start fails at a corner names ngspice's error line} -body {
     ::lewtrim::size [case size_unknown_hbt.tcl] --out [file join [empty_folder size_hbt] sizing.tcl] --jobs 4
-} -returnCodes error -match glob -output "" -result "the start sizing did not simulate: * at typical: error (ERROR, library file *section definition hbt_nosuch not found)*"
+} -returnCodes error -match glob -result "the start sizing did not simulate: * at typical: error (ERROR, library file *section definition hbt_nosuch not found)*"
 
 # Limits files
 

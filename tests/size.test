@@ -276,6 +276,8 @@ test size-failed-no-result {a failed first search writes no result and says so} 
         [lindex [split $message \n] end]
 } -result [list 0 0 "no result is written; the evaluations of this run are in [file join $root build tests size_none evaluations.txt.partial]"]
 
+# The progress lines that follow the note come every 5 s of runs, so their count depends on the
+# machine's speed
 test size-earlier-partial {a run beside the evaluations of an unfinished one says so} -setup {
     set folder [file join $root build tests size_partial]
     file delete -force $folder
@@ -284,7 +286,7 @@ test size-earlier-partial {a run beside the evaluations of an unfinished one say
 } -body {
     catch {::lewtrim::size [file join $cases size_unknown_hbt.tcl] --out [file join $folder sizing.tcl] --jobs 4}
     ::lewtrim::run::read_file [file join $folder sizing.tcl]
-} -output "an earlier run that did not finish left [file join $root build tests size_partial evaluations.txt.partial], which this run replaces; sizing.tcl and evaluations.txt beside it are from the last run that finished\n" \
+} -match glob -output "an earlier run that did not finish left [file join $root build tests size_partial evaluations.txt.partial], which this run replaces; sizing.tcl and evaluations.txt beside it are from the last run that finished\n*" \
     -result "earlier result\n"
 
 # Block spec and options
