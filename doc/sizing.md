@@ -146,7 +146,8 @@ Sdd22 at -6.4 dB and 741 to 1042 uA into the ports. Q2's emitters reached RE thr
 of track and vias, against an RE of 1 ohm. The layout was re-drawn (block page, Layout), and
 `lewtrim wiring` now gives the sizer and the model the wire resistance as well. Each step below was
 run as `lewtrim write`, `make layout` and `signoff run --only drc,lvs,pex,spec` at every corner,
-on 2026-12-23. The figures are at slow_hot.
+on 2026-12-23, on working trees between commits 860efa0 and 80eb216 (the second row on a copy of
+860efa0 with `parasitics = "rc"`, the last on 80eb216). The figures are at slow_hot.
 
 | step | Sdd21 | Sdd11 | Sdd22 | note |
 | --- | --- | --- | --- | --- |
