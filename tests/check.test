@@ -90,14 +90,14 @@ test check-op-empty {an empty log fails} -body {
 # Whole runs at the seven corners
 
 test check-run-pass {the hand-sized first cut passes, its largest VCE on Q2 when cold} -body {
-    ::lewtrim::check [file join $cases check_sizing_first_cut.tcl] --jobs 4
+    ::lewtrim::check [file join $cases check_sizing_first_cut.tcl] --jobs 4 --no-wiring
 } -match glob -output "*input common mode * V at fast_hot to * V at slow_cold
 *DAC codes 0, 32 and 63 not run*
-pass: largest VCE 1.2* V on XQ2P_1 at slow_cold, limit 1.4 V
+pass: largest VCE 1.2* V on XQ2P_1 at slow_cold, limit 1.4 V; largest port current * uA at *, limit 10 uA
 "
 
 test check-run-reject {a short RLB lifts Q2 above the limit, and the check names it} -body {
-    ::lewtrim::check [file join $cases check_sizing_short_rlb.tcl] --jobs 4
+    ::lewtrim::check [file join $cases check_sizing_short_rlb.tcl] --jobs 4 --no-wiring
 } -returnCodes error -match glob -output * -result "* readings of VCE above the vce_max limit of 1.4 V, the largest 1.* V on XQ2P_1 at slow_cold:
 *  XQ2P_1     at slow_cold      VCE 1.*"
 

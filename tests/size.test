@@ -32,7 +32,7 @@ proc passes {name corner figure value} {
 
 test size-rows {the binding rows of the benches come from the locked limits, stretch rows left out} -body {
     lmap row $rows {dict get $row name}
-} -result {sdd21_min sdd21_flatness sdd11_max sdd22_max nf_5ghz supply_current vce_max vcb_q2_min}
+} -result {sdd21_min sdd21_flatness sdd11_max sdd22_max nf_5ghz supply_current vce_max vcb_q2_min cn_over_cbc}
 
 test size-limits-read {each limit is the locked file's own} -body {
     list [dict get [row supply_current] max] [dict get [row vce_max] max] [dict get [row sdd11_max] max] [dict get [row sdd21_min] min]

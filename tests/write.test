@@ -266,7 +266,7 @@ test write-garbled-value {a result with a garbled value fails} -body {
 
 test write-unknown-bias {a result with a bias form that is not built fails} -body {
     write_bad write_unknown_bias
-} -result {1 {write_unknown_bias.tcl: bias form tail is not built, only self} darlington_amp.spice {earlier
+} -result {1 {write_unknown_bias.tcl: bias form mirror is not built, only self and tail} darlington_amp.spice {earlier
 }}
 
 test write-garbled-diode {a diode without nx fails} -body {

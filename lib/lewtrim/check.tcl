@@ -5,7 +5,10 @@ namespace eval ::lewtrim::check {
 
 proc ::lewtrim::check {args} {
     set path [file join $::lewtrim::run::root design darlington_amp sizing.tcl]
+    set usage "usage: lewtrim check ?RESULT? ?--jobs N? ?--input-level V? ?--no-wiring?"
     set jobs 0
+    set wired 1
+    set level ""
     set given 0
     while {[llength $args] > 0} {
         set args [lassign $args option]
@@ -16,12 +19,21 @@ proc ::lewtrim::check {args} {
                     error "--jobs needs a count of at least 1, not '$jobs'"
                 }
             }
+            --no-wiring {
+                set wired 0
+            }
+            --input-level {
+                set args [lassign $args level]
+                if {![string is double -strict $level] || $level < 0} {
+                    error "--input-level needs a voltage of 0 or more, not '$level'"
+                }
+            }
             -* {
-                error "unknown option '$option' (usage: lewtrim check ?RESULT? ?--jobs N?)"
+                error "unknown option '$option' ($usage)"
             }
             default {
                 if {$given} {
-                    error "one sizing result at a time (usage: lewtrim check ?RESULT? ?--jobs N?)"
+                    error "one sizing result at a time ($usage)"
                 }
                 set path [file normalize $option]
                 set given 1
@@ -35,48 +47,145 @@ proc ::lewtrim::check {args} {
     set limits [file join $::lewtrim::run::root signoff $block.limits.toml]
     set spec [::lewtrim::spec::read $limits]
     set limit [::lewtrim::check::limit $spec]
+    set port_limit [::lewtrim::check::port_limit [file join $::lewtrim::run::root signoff $block.toml]]
     set corners [::lewtrim::spec::corners $spec]
 
-    set netlist [::lewtrim::write::spice $result $path]
+    # The block's wiring table of its last extraction goes in as the sizer puts it in
+    if {$wired} {
+        set table [file join $::lewtrim::run::root design $block wiring.tcl]
+        set netlist [::lewtrim::size::netlist $result [::lewtrim::size::wiring $table $block] $path]
+    } else {
+        set netlist [::lewtrim::write::spice $result $path]
+    }
     set devices [::lewtrim::check::devices $netlist]
     set folder [::lewtrim::run::folder check netlist]
     set netlist_path [file join $folder $block.spice]
     ::lewtrim::run::write $netlist_path $netlist
+    set scales [::lewtrim::bench::scales $netlist_path]
 
-    # One operating point a corner
+    # One operating point a corner and ibias scale
     set runs {}
+    set labels {}
     foreach corner $corners {
         set name [dict get $corner name]
-        lappend runs [list [::lewtrim::run::folder check $name] \
-            [::lewtrim::check::deck $block $corner $netlist_path $devices]]
+        foreach scale $scales {
+            set label [::lewtrim::check::label $name $scale [llength $scales]]
+            lappend labels [list $name $label]
+            lappend runs [list [::lewtrim::run::folder check [string map {" " _ , ""} $label]] \
+                [::lewtrim::check::deck $block $corner $netlist_path $devices $scale $level]]
+        }
     }
     set logs [::lewtrim::run::batch $runs $jobs]
 
+    # Each corner keeps the worst over the ibias scales: the largest VCE and port current, the
+    # least VCB, and the largest supply current; the port levels are those at nominal ibias.
     set vce {}
+    set ports {}
     set levels {}
-    foreach corner $corners log $logs {
-        set name [dict get $corner name]
-        set reading [::lewtrim::check::readings $log $name $devices]
+    foreach entry $labels log $logs {
+        lassign $entry name label
+        set reading [::lewtrim::check::readings $log $label $devices]
         lappend vce {*}[dict get $reading vce]
-        dict set levels $name [dict get $reading levels]
+        set here [dict get $reading levels]
+        set port 0.0
+        foreach key {i_inp_ua i_inn_ua i_outp_ua i_outn_ua} {
+            set port [expr {max($port, abs([dict get $here $key]))}]
+        }
+        lappend ports [list ports $label $port]
+        if {![dict exists $levels $name]} {
+            dict set levels $name $here
+            continue
+        }
+        set kept [dict get $levels $name]
+        if {[dict get $here idd_ma] > [dict get $kept idd_ma]} {
+            dict set kept idd_ma [dict get $here idd_ma]
+        }
+        dict for {device value} [dict get $here vcb] {
+            if {$value < [dict get $kept vcb $device]} {
+                dict set kept vcb $device $value
+            }
+        }
+        if {[::lewtrim::check::nominal $label]} {
+            foreach key {vcm_in_v vcm_out_v i_inp_ua i_inn_ua i_outp_ua i_outn_ua} {
+                dict set kept $key [dict get $here $key]
+            }
+        }
+        dict set levels $name $kept
+    }
+    set worst_vce {}
+    foreach reading $vce {
+        lassign $reading device label value
+        set name [lindex [split $label ,] 0]
+        if {![dict exists $worst_vce $device $name] || $value > [dict get $worst_vce $device $name]} {
+            dict set worst_vce $device $name $value
+        }
+    }
+    set table {}
+    dict for {device by_corner} $worst_vce {
+        dict for {name value} $by_corner {
+            lappend table [list $device $name $value]
+        }
     }
 
     # Report and verdict
-    set verdict [::lewtrim::check::verdict $vce $limit]
-    puts [::lewtrim::check::report $path $corners $devices $vce $levels]
+    puts [::lewtrim::check::report $path $corners $devices $table $levels $level]
+    puts [expr {$wired ? "wiring of design/$block/wiring.tcl included" : "no wiring"}]
+    if {[llength $scales] > 1} {
+        puts "ibias at [join $scales {, }] times the generator's nominal; each figure is the worst of the three, the levels are at nominal"
+    }
     puts "DAC codes 0, 32 and 63 not run: the block has no trim DAC yet"
+    set verdict [::lewtrim::check::verdict $vce $limit]
+    set port_verdict [::lewtrim::check::verdict $ports $port_limit]
+    set lines {}
     if {![dict get $verdict pass]} {
         lassign [dict get $verdict largest] device corner value
-        set lines [list [format "%d readings of VCE above the vce_max limit of %s V, the largest %.4f V on %s at %s:" \
-            [llength [dict get $verdict rejected]] $limit $value $device $corner]]
+        lappend lines [format "%d readings of VCE above the vce_max limit of %s V, the largest %.4f V on %s at %s:" \
+            [llength [dict get $verdict rejected]] $limit $value $device $corner]
         foreach reading [dict get $verdict rejected] {
             lassign $reading device corner value
             lappend lines [format "  %-10s at %-14s VCE %.4f V" $device $corner $value]
         }
+    }
+    if {![dict get $port_verdict pass]} {
+        lassign [dict get $port_verdict largest] - corner value
+        lappend lines [format "%d readings of port DC current above the port_dc_current limit of %s uA, the largest %.2f uA at %s" \
+            [llength [dict get $port_verdict rejected]] $port_limit $value $corner]
+    }
+    if {[llength $lines] > 0} {
         error [join $lines \n]
     }
     lassign [dict get $verdict largest] device corner value
-    puts [format "pass: largest VCE %.4f V on %s at %s, limit %s V" $value $device $corner $limit]
+    lassign [dict get $port_verdict largest] - port_corner port_value
+    puts [format "pass: largest VCE %.4f V on %s at %s, limit %s V; largest port current %.3f uA at %s, limit %s uA" \
+        $value $device $corner $limit $port_value $port_corner $port_limit]
+}
+
+# A run's name: the corner, with the ibias scale when the block has the pin
+proc ::lewtrim::check::label {corner scale count} {
+    if {$count == 1} {
+        return $corner
+    }
+    return [format "%s, ibias %g" $corner $scale]
+}
+
+proc ::lewtrim::check::nominal {label} {
+    expr {![regexp {, ibias (\S+)$} $label -> scale] || $scale == 1}
+}
+
+# Limit of our own port_dc_current row, from the block's sign-off configuration
+proc ::lewtrim::check::port_limit {path} {
+    set config [::lewtrim::spec::read $path]
+    if {[dict exists $config spec]} {
+        foreach row [dict get $config spec] {
+            if {[dict get $row name] eq "port_dc_current"} {
+                if {![dict exists $row max] || ![string is double -strict [dict get $row max]]} {
+                    error "the port_dc_current row of $path has no max"
+                }
+                return [dict get $row max]
+            }
+        }
+    }
+    error "$path has no port_dc_current row"
 }
 
 # Limit of the vce_max row
@@ -128,15 +237,21 @@ proc ::lewtrim::check::output_stage {device} {
     regexp -nocase {^XQ2} $device
 }
 
-# Operating point deck of one corner, with the ports set as in benches/dc.sp
-proc ::lewtrim::check::deck {block corner netlist_path devices} {
+# Operating point deck of one corner, with the ports set as in benches/dc.sp. A block with an
+# ibias pin is fed by benches/ibias.inc at the given scale. An input level holds both inputs
+# there in place of their own open level, as a source of another block would.
+proc ::lewtrim::check::deck {block corner netlist_path devices {scale 1} {level ""}} {
     set lines [list "$block operating point at [dict get $corner name]" \
         [::lewtrim::spec::models $corner] \
         ".temp [dict get $corner temp]" \
         ".param vdd=[dict get $corner vdd]" \
-        ".include $netlist_path" "" \
-        "Vsupply vdd 0 {vdd}" \
-        "Xdut inp inn outp outn vdd 0 $block" ""]
+        ".include $netlist_path"]
+    set dut "Xdut inp inn outp outn vdd 0 $block"
+    if {"ibias" in [::lewtrim::bench::ports $netlist_path]} {
+        lappend lines ".include [file join $::lewtrim::run::root benches ibias.inc]" ".param ibias_scale=$scale"
+        set dut [::lewtrim::bench::with_pin $dut [::lewtrim::bench::ports $netlist_path] ibias]
+    }
+    lappend lines "" "Vsupply vdd 0 {vdd}" $dut ""
 
     # The 50 ohm resistors start at 1 Tohm, so the first op sees open ports.
     foreach index {1 2 3 4} port {inp inn outp outn} {
@@ -148,8 +263,12 @@ proc ::lewtrim::check::deck {block corner netlist_path devices} {
         "let vcm_in_v = (v(inp) + v(inn)) / 2" \
         "let vcm_out_v = (v(outp) + v(outn)) / 2" \
         "print vcm_in_v vcm_out_v" ""
-    foreach index {1 2 3 4} level {vcm_in_v vcm_in_v vcm_out_v vcm_out_v} {
-        lappend lines "alter vsource$index dc = \$&$level" "alter rsource$index = 50"
+    foreach index {1 2 3 4} port_level {vcm_in_v vcm_in_v vcm_out_v vcm_out_v} {
+        if {$level ne "" && $index <= 2} {
+            lappend lines "alter vsource$index dc = $level" "alter rsource$index = 50"
+        } else {
+            lappend lines "alter vsource$index dc = \$&$port_level" "alter rsource$index = 50"
+        }
     }
 
     lappend lines "" "op" \
@@ -234,7 +353,7 @@ proc ::lewtrim::check::verdict {readings limit} {
 }
 
 # Tables of VCE, VCB of Q2, port levels and supply current by corner
-proc ::lewtrim::check::report {path corners devices vce levels} {
+proc ::lewtrim::check::report {path corners devices vce levels {held ""}} {
     set names {}
     foreach corner $corners {
         lappend names [dict get $corner name]
@@ -249,7 +368,11 @@ proc ::lewtrim::check::report {path corners devices vce levels} {
         dict set table $device $corner $value
     }
 
-    set lines [list "operating point of $path, ports held at their open levels through 50 ohm" ""]
+    if {$held eq ""} {
+        set lines [list "operating point of $path, ports held at their open levels through 50 ohm" ""]
+    } else {
+        set lines [list "operating point of $path, inputs held at $held V and outputs at their open level through 50 ohm" ""]
+    }
     lappend lines "VCE of every npn13G2 (V)" $header
     foreach device $devices {
         set name [lindex $device 0]

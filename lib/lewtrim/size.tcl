@@ -2,19 +2,35 @@
 package require math::optimize
 
 namespace eval ::lewtrim::size {
-    variable benches {sp dc noise}
+    variable benches {sp dc noise stability}
 
-    # Q2's collector must not sit below its base when hot and fast, where VCE is least.
+    # Q2's collector must not sit below its base when hot and fast, where VCE is least. The
+    # neutralisation must not exceed Q2's collector-base capacitance, or the pair is
+    # over-neutralised and its stability goes.
     variable rules {
         {name vcb_q2_min figure dc.vcb_q2_min_v min 0 unit V corners fast_hot}
+        {name cn_over_cbc figure dc.cn_over_cbc max 1 unit ratio}
     }
-    variable hard_rows {supply_current vce_max vcb_q2_min}
+    variable hard_rows {supply_current vce_max vcb_q2_min cn_over_cbc stability_mu cm_reflection step_residual step_ringing}
+
+    # Our own rows of the sign-off configuration that the search also holds
+    variable own_rows {stability_mu cm_reflection step_residual step_ringing}
 
     # Port levels that the next block must meet, reported over the corners
     variable levels {dc {vcm_in_v vcm_out_v} offset {offset_out_mv}}
 
+    # Figures that the search computes from others rather than reads from a log, and the lines it
+    # adds to a bench for them: the collector-base capacitance of Q2's first unit in the p half
+    variable derived {dc.cn_over_cbc}
+    variable probes {
+        dc {
+            "let cbc_q2_unit_ff = (@q.xdut.xq2p_1.qnpn13g2[cbc] + @q.xdut.xq2p_1.qnpn13g2[cbcx]) * 1e15"
+            "print cbc_q2_unit_ff"
+        }
+    }
+
     # One normalised unit of margin: a dB, a mA or 100 mV
-    variable scales {dB 1.0 mA 1.0 V 0.1 mV 1.0}
+    variable scales {dB 1.0 mA 1.0 V 0.1 mV 1.0 uA 1.0 % 1.0 ratio 1.0}
     variable shortfall_weight 1.0
     variable failed_score -1000.0
 
@@ -38,6 +54,9 @@ namespace eval ::lewtrim::size {
     variable q2_shapes {{4 2} {4 3} {6 2} {3 9} {5 5}}
     variable tuned {rla.l rlb.l rf1.l rf2.l cb.w re.l}
     variable bypass {w 20u l 20u}
+
+    # Devices that a choice adds, at their first size
+    variable added {cn {w 4u l 4u} mp {w 10u l 0.5u ng 2} mpref {w 10u l 0.5u ng 2}}
     variable grid_um 0.01
 
     # Corners that the stages' plans name
@@ -464,8 +483,8 @@ proc ::lewtrim::size::field {name} {
 # A variable's value in a sizing result; lengths in um
 proc ::lewtrim::size::get {result name} {
     set value [dict get $result {*}[field $name]]
-    if {$name in {re_bypass diode}} {
-        return [expr {$value eq "none" ? "none" : [dict get {re_bypass cap diode npn} $name]}]
+    if {$name in {re_bypass diode cn mp}} {
+        return [expr {$value eq "none" ? "none" : [dict get {re_bypass cap diode npn cn cap mp pmos} $name]}]
     }
     if {[regexp {\.(w|l)$} $name]} {
         return [expr {[::lewtrim::spice::number $value] * 1e6}]
@@ -476,9 +495,28 @@ proc ::lewtrim::size::get {result name} {
 proc ::lewtrim::size::put {result name value} {
     variable bypass
     variable grid_um
+    variable added
     switch -- $name {
         re_bypass {
             return [dict replace $result re_bypass [expr {$value eq "none" ? "none" : $bypass}]]
+        }
+        cn {
+            if {$value eq "none"} {
+                return [dict replace $result cn none]
+            }
+            if {[dict get $result cn] eq "none"} {
+                return [dict replace $result cn [dict get $added cn]]
+            }
+            return $result
+        }
+        mp {
+            if {$value eq "none"} {
+                return [dict replace $result mp none mpref none]
+            }
+            if {[dict get $result mp] eq "none"} {
+                return [dict replace $result mp [dict get $added mp] mpref [dict get $added mpref]]
+            }
+            return $result
         }
         diode {
             # One diode carries all of Q2's current, so it is given Q2's whole emitter count.
@@ -503,8 +541,24 @@ proc ::lewtrim::size::clamp {variables name value} {
     return $value
 }
 
+# The layout draws the self-biased form without the RE bypass and the tracking diode
 proc ::lewtrim::size::drawable {result} {
-    expr {[dict get $result re_bypass] eq "none" && [dict get $result diode] eq "none"}
+    expr {[dict get $result bias] eq "self" && [dict get $result re_bypass] eq "none" && [dict get $result diode] eq "none"}
+}
+
+# A field of an optional device of the tail form that the result leaves out
+proc ::lewtrim::size::optional_none {result name} {
+    lassign [field $name] device part
+    expr {$device in {cn mp mpref} && [dict exists $result $device] && [dict get $result $device] eq "none"}
+}
+
+# A variable that the result holds: a field of an optional device that is none is not held
+proc ::lewtrim::size::held {result name} {
+    lassign [field $name] device part
+    if {$part eq ""} {
+        return [dict exists $result $device]
+    }
+    expr {[dict exists $result $device] && [dict get $result $device] ne "none" && [dict exists $result $device $part]}
 }
 
 # The sink's fingers keep the start's width, so its current follows its total width.
@@ -520,8 +574,9 @@ proc ::lewtrim::size::changes {result} {
     set start [dict get $state start]
     set words {}
     foreach name [dict keys [dict get $state variables]] {
-        set value [dict get $result {*}[field $name]]
-        if {$value ne [dict get $start {*}[field $name]]} {
+        set value [expr {[held $result $name] ? [dict get $result {*}[field $name]] : "none"}]
+        set before [expr {[held $start $name] ? [dict get $start {*}[field $name]] : "none"}]
+        if {$value ne $before} {
             lappend words $name=[expr {[llength $value] > 1 ? "{$value}" : $value}]
         }
     }
@@ -537,6 +592,7 @@ proc ::lewtrim::size::changes {result} {
 # and each terminal's series wire resistance, which moves the terminal onto a node of its own
 # (outp_w_XRLBP behind Rwire_XRLBP_outp). The block's own netlist file never carries these.
 proc ::lewtrim::size::netlist {result wiring source} {
+    set wiring [form_wiring $result $wiring]
     set text [::lewtrim::write::spice $result $source]
     set nets {}
     set terminals {}
@@ -609,6 +665,22 @@ proc ::lewtrim::size::netlist {result wiring source} {
     return "[join [concat [lrange $lines 0 [expr {$end - 1}]] $added [lrange $lines $end end]] \n]\n"
 }
 
+# The wiring table of the self-biased layout for a candidate of the tail form: the mirror gate line
+# runs where nbias ran, so nbias stands for ibias, and RREF's supply path is dropped. The tail
+# node, the tail sink, CN and the pmos sources have no layout yet, so they get no wiring.
+proc ::lewtrim::size::form_wiring {result wiring} {
+    if {[dict get $result bias] ne "tail"} {
+        return $wiring
+    }
+    set nets [dict get $wiring nets]
+    if {[dict exists $nets nbias]} {
+        dict set nets ibias [dict get $nets nbias]
+        dict unset nets nbias
+    }
+    set resistance [dict remove [dict get $wiring resistance] XRREF.vdd]
+    return [dict create nets $nets resistance $resistance]
+}
+
 # Runs the jobs {folder deck} and returns for each {status log}, where a failed run's log is its
 # reason. A failed run fails only its own job, so one candidate's broken deck does not stop the
 # others of its batch.
@@ -664,17 +736,24 @@ proc ::lewtrim::size::evaluate {stage candidates plan soft} {
         }
         lassign [next_evaluation] id folder cell
         set record [dict create id $id stage $stage result $result status ok reason "" figures {} jobs {}]
-        if {[catch {::lewtrim::run::write $cell [netlist $result [dict get $state wiring] $id]} message]} {
+        if {[catch {
+            ::lewtrim::run::write $cell [netlist $result [dict get $state wiring] $id]
+            set scales [::lewtrim::bench::scales $cell]
+            dict set record scales $scales
+        } message]} {
             dict set record status failed
             dict set record reason $message
         } else {
             dict for {bench corners} $plan {
                 foreach corner $corners {
-                    set job_folder [::lewtrim::run::folder [dict get $state group]/$id ${bench}_$corner]
-                    set deck [::lewtrim::bench::deck "$id $bench at $corner" [dict get $state corners $corner] \
-                        $cell [dict get $state bodies $bench]]
-                    lappend jobs [list $job_folder $deck]
-                    dict lappend record jobs [list [llength $jobs] $bench $corner]
+                    foreach scale $scales {
+                        set name ${bench}_$corner[expr {[llength $scales] > 1 ? "_ibias$scale" : ""}]
+                        set job_folder [::lewtrim::run::folder [dict get $state group]/$id $name]
+                        set deck [::lewtrim::bench::deck "$id $bench at $corner, ibias scale $scale" \
+                            [dict get $state corners $corner] $cell [dict get $state bodies $bench] "" $scale]
+                        lappend jobs [list $job_folder $deck]
+                        dict lappend record jobs [list [llength $jobs] $bench $corner $scale]
+                    }
                 }
             }
         }
@@ -685,24 +764,36 @@ proc ::lewtrim::size::evaluate {stage candidates plan soft} {
     set outcomes [expr {[llength $jobs] > 0 ? [simulate $jobs [dict get $state jobs]] : {}}]
     foreach index $fresh {
         set record [lindex $records $index]
+        set by_scale {}
         foreach job [dict get $record jobs] {
-            lassign $job number bench corner
+            lassign $job number bench corner scale
             lassign [lindex $outcomes [expr {$number - 1}]] status log
+            set where "$bench at $corner[expr {[llength [dict get $record scales]] > 1 ? ", ibias scale $scale" : ""}]"
             if {$status ne "ok"} {
                 dict set record status failed
-                dict set record reason "$bench at $corner: $log"
+                dict set record reason "$where: $log"
                 continue
             }
             if {[catch {figures $log [dict get $state rows] $bench} values]} {
                 dict set record status failed
-                dict set record reason "$bench at $corner: $values"
+                dict set record reason "$where: $values"
                 continue
             }
+            if {$bench eq "dc" && [catch {neutralisation [dict get $record result] $corner $values} ratio]} {
+                dict set record status failed
+                dict set record reason "$where: $ratio"
+                continue
+            }
+            if {$bench eq "dc"} {
+                dict set values dc.cn_over_cbc $ratio
+            }
             dict for {name value} $values {
-                dict set record figures $corner $name $value
+                dict set by_scale $corner $scale $name $value
             }
         }
+        dict set record figures [merge_scales [dict get $state rows] $by_scale]
         dict unset record jobs
+        dict unset record scales
         set failed [expr {[dict get $record status] ne "ok"}]
         set hard [expr {[dict exists $state hard] ? [dict get $state hard] : $hard_rows}]
         set held [expr {[dict exists $state held] ? [dict get $state held] : {}}]
@@ -715,14 +806,78 @@ proc ::lewtrim::size::evaluate {stage candidates plan soft} {
     return $records
 }
 
+# Figures of every corner over the ibias scales {corner {scale {figure value}}}: a row's figure is
+# its worst over the scales, any other the one at nominal
+proc ::lewtrim::size::merge_scales {rows by_scale} {
+    set bounds {}
+    foreach row $rows {
+        dict set bounds [dict get $row figure] [lindex [limit $row] 0]
+    }
+    set merged {}
+    dict for {corner scales} $by_scale {
+        dict for {scale values} $scales {
+            dict for {name value} $values {
+                if {![dict exists $merged $corner $name]} {
+                    dict set merged $corner $name $value
+                    continue
+                }
+                set kept [dict get $merged $corner $name]
+                if {[dict exists $bounds $name]} {
+                    if {([dict get $bounds $name] eq "max" && $value > $kept) ||
+                            ([dict get $bounds $name] eq "min" && $value < $kept)} {
+                        dict set merged $corner $name $value
+                    }
+                } elseif {$scale == 1} {
+                    dict set merged $corner $name $value
+                }
+            }
+        }
+    }
+    return $merged
+}
+
+# CN over the collector-base capacitance of Q2's units in one half at a corner, from the dc
+# bench's reading of one unit; 0 without neutralisation
+proc ::lewtrim::size::neutralisation {result corner values} {
+    variable state
+    if {[dict get $result bias] ne "tail" || [dict get $result cn] eq "none"} {
+        return 0.0
+    }
+    if {![dict exists $values dc.cbc_q2_unit_ff]} {
+        error "no cbc_q2_unit_ff in the log"
+    }
+    set cbc [expr {[dict get $values dc.cbc_q2_unit_ff] * 1e-15 * [dict get $result q2 units]}]
+    if {!($cbc > 0)} {
+        error "Q2's collector-base capacitance is not above zero: $cbc"
+    }
+    if {![dict exists $state kits $corner]} {
+        dict set state kits $corner [::lewtrim::model::kit [dict get $state corners $corner]]
+    }
+    return [expr {[::lewtrim::model::cmim [dict get $state kits $corner] [dict get $result cn]] / $cbc}]
+}
+
 # The row figures of one bench's log as {bench.figure value}; a missing or non-finite one is an error
 proc ::lewtrim::size::figures {log rows bench} {
     variable levels
+    variable derived
+    variable probes
     set values [::lewtrim::run::values $log]
     set result {}
-    set names [wanted $rows $bench]
+    set names {}
+    foreach name [wanted $rows $bench] {
+        if {"$bench.$name" ni $derived} {
+            lappend names $name
+        }
+    }
     if {[dict exists $levels $bench]} {
         lappend names {*}[dict get $levels $bench]
+    }
+    if {[dict exists $probes $bench]} {
+        foreach line [dict get $probes $bench] {
+            if {[regexp {^print (\w+)$} $line -> name]} {
+                lappend names $name
+            }
+        }
     }
     foreach name $names {
         if {![dict exists $values $name]} {
@@ -1031,7 +1186,18 @@ proc ::lewtrim::size::stage_choices {result floor plan soft} {
                     if {$diode ne "none"} {
                         set candidate [put $candidate rlb.l [lindex [dict get $variables rlb.l] 1]]
                     }
-                    lappend candidates $candidate
+                    foreach neutralised [choices $variables cn {none}] {
+                        foreach source [choices $variables mp {none}] {
+                            set choice $candidate
+                            if {[dict exists $variables cn]} {
+                                set choice [put $choice cn $neutralised]
+                            }
+                            if {[dict exists $variables mp]} {
+                                set choice [put $choice mp $source]
+                            }
+                            lappend candidates $choice
+                        }
+                    }
                 }
             }
         }
@@ -1039,11 +1205,33 @@ proc ::lewtrim::size::stage_choices {result floor plan soft} {
     return [evaluate d $candidates $plan $soft]
 }
 
-proc ::lewtrim::size::choices {variables name} {
+# Values of a choice; a choice of the tail form that a block spec leaves out has its default
+proc ::lewtrim::size::choices {variables name {default ""}} {
     if {![dict exists $variables $name]} {
+        if {$default ne ""} {
+            return $default
+        }
         error "the block spec has no variable $name"
     }
     return [lindex [dict get $variables $name] 1]
+}
+
+# Continuous variables of the simplex: the block spec's own list or the default, without the
+# fields of an optional device that the start leaves out
+proc ::lewtrim::size::tuned_of {result} {
+    variable state
+    variable tuned
+    set names $tuned
+    if {[dict exists $state tuned]} {
+        set names [dict get $state tuned]
+    }
+    set kept {}
+    foreach name $names {
+        if {[held $result $name]} {
+            lappend kept $name
+        }
+    }
+    return $kept
 }
 
 # Bounded variables go through a logistic of the logarithm, so every simplex point is in range.
@@ -1060,9 +1248,8 @@ proc ::lewtrim::size::outward {unbounded low high} {
 
 proc ::lewtrim::size::objective {args} {
     variable state
-    variable tuned
     set result [dict get $state simplex base]
-    foreach name $tuned value $args {
+    foreach name [dict get $state simplex names] value $args {
         lassign [dict get $state variables $name] kind low high
         set result [put $result $name [outward $value $low $high]]
     }
@@ -1074,8 +1261,8 @@ proc ::lewtrim::size::objective {args} {
 # Stage d: Nelder-Mead on the continuous variables until the budget, less the final run, is spent
 proc ::lewtrim::size::stage_simplex {start_record plan soft} {
     variable state
-    variable tuned
     set result [dict get $start_record result]
+    set tuned [tuned_of $result]
     set point {}
     foreach name $tuned {
         if {![dict exists $state variables $name] || [lindex [dict get $state variables $name] 0] ne "real"} {
@@ -1084,7 +1271,7 @@ proc ::lewtrim::size::stage_simplex {start_record plan soft} {
         lassign [dict get $state variables $name] kind low high
         lappend point [inward [get $result $name] $low $high]
     }
-    dict set state simplex [dict create base $result plan $plan soft $soft best $start_record]
+    dict set state simplex [dict create base $result plan $plan soft $soft best $start_record names $tuned]
     set budget [dict get $state budget]
     dict set state budget [expr {$budget - 1}]
     set scale [lrepeat [llength $tuned] 0.4]
@@ -1102,12 +1289,48 @@ proc ::lewtrim::size::stage_simplex {start_record plan soft} {
 
 # Reads the inputs and sets up the search state; options as lewtrim size takes them, with the
 # evaluation log and the run group beside
+# A bench body with lines added before its last .endc
+proc ::lewtrim::size::before_endc {body extra} {
+    set lines [split $body \n]
+    set close [lindex [lsearch -all -regexp $lines {^\s*\.endc\s*$}] end]
+    if {$close eq ""} {
+        error "a bench body has no .endc"
+    }
+    return [join [concat [lrange $lines 0 [expr {$close - 1}]] $extra [lrange $lines $close end]] \n]
+}
+
+# Our own rows of the block's sign-off configuration that the search holds
+proc ::lewtrim::size::own_rows {path} {
+    variable own_rows
+    set config [::lewtrim::spec::read $path]
+    set rows {}
+    foreach name $own_rows {
+        set found {}
+        if {[dict exists $config spec]} {
+            foreach row [dict get $config spec] {
+                if {[dict get $row name] eq $name} {
+                    set found $row
+                }
+            }
+        }
+        if {$found eq ""} {
+            error "$path has no row $name"
+        }
+        if {![dict exists $found unit]} {
+            dict set found unit ratio
+        }
+        lappend rows $found
+    }
+    return $rows
+}
+
 proc ::lewtrim::size::prepare {options} {
     variable state
     variable benches
     variable levels
     variable rules
     variable hard_rows
+    variable probes
     set root $::lewtrim::run::root
 
     # Inputs
@@ -1115,7 +1338,7 @@ proc ::lewtrim::size::prepare {options} {
     set block_spec [block_spec $spec_path]
     set block [dict get $block_spec block]
     set limits [::lewtrim::spec::read [file join $root [dict get $block_spec limits]]]
-    set rows [concat [binding_rows $limits] $rules]
+    set rows [concat [binding_rows $limits] [own_rows [file join $root signoff $block.toml]] $rules]
     foreach name $hard_rows {
         find_row $rows $name
     }
@@ -1125,7 +1348,7 @@ proc ::lewtrim::size::prepare {options} {
     }
     set start [::lewtrim::result::sizing $start_path]
     dict for {name range} [dict get $block_spec variables] {
-        if {[catch {get $start $name}]} {
+        if {[catch {get $start $name}] && ![optional_none $start $name]} {
             error "variable $name is not in the start sizing $start_path"
         }
     }
@@ -1138,7 +1361,11 @@ proc ::lewtrim::size::prepare {options} {
     check_corners [concat $rows $offset_rows] $corners
     set bodies {}
     foreach bench [concat $benches offset] {
-        dict set bodies $bench [::lewtrim::bench::body [file join $root benches $bench.sp]]
+        set body [::lewtrim::bench::body [file join $root benches $bench.sp]]
+        if {[dict exists $probes $bench]} {
+            set body [before_endc $body [dict get $probes $bench]]
+        }
+        dict set bodies $bench $body
     }
     set columns {}
     foreach row [concat $rows $offset_rows] {
@@ -1165,7 +1392,15 @@ proc ::lewtrim::size::prepare {options} {
         offset_rows $offset_rows start $start wiring $wiring corners $corners bodies $bodies columns $columns jobs $jobs group $group \
         budget [dict get $options budget] count 0 cache {} log $channel began [clock milliseconds] \
         bound [dict get $options budget] ticked [clock milliseconds] stage start \
-        spec_path $spec_path]
+        spec_path $spec_path kits {}]
+    if {[dict exists $block_spec tuned]} {
+        foreach name [dict get $block_spec tuned] {
+            if {![dict exists $block_spec variables $name] || [lindex [dict get $block_spec variables $name] 0] ne "real"} {
+                error "$spec_path: tuned variable $name is no real variable of the spec"
+            }
+        }
+        dict set state tuned [dict get $block_spec tuned]
+    }
     puts $channel "evaluations of lewtrim size $spec_path from $start_path, each figure the worst of its bench at the corner"
     puts $channel [log_header]
     flush $channel
@@ -1182,9 +1417,17 @@ proc ::lewtrim::size::search {options} {
     set root $::lewtrim::run::root
 
     # Budget of the fixed stages
-    set choice_count [expr {[llength $q2_shapes] * 8}]
+    set variables [dict get [block_spec [dict get $options spec]] variables]
+    set choice_count [expr {[llength $q2_shapes] + 1}]
+    foreach name {cb.across re_bypass diode cn mp} {
+        set choice_count [expr {$choice_count * [llength [choices $variables $name {none}]]}]
+    }
+    set simplex_count [llength $tuned]
+    if {[dict exists [block_spec [dict get $options spec]] tuned]} {
+        set simplex_count [llength [dict get [block_spec [dict get $options spec]] tuned]]
+    }
     set fixed [expr {2 + [llength $unit_steps] + [llength $q1_nx] * [llength $sink_factors] + 2 * [llength $rlb_factors] - 1 + $choice_count}]
-    set least [expr {$fixed + 2 * ([llength $tuned] + 1)}]
+    set least [expr {$fixed + 2 * ($simplex_count + 1)}]
     if {[dict get $options budget] < $least} {
         error "a budget of [dict get $options budget] evaluations is under the $least that the stages need"
     }
@@ -1216,7 +1459,7 @@ proc ::lewtrim::size::search {options} {
 proc ::lewtrim::size::run_stages {options start} {
     variable state
     set corner_names [dict keys [dict get $state corners]]
-    set everywhere [dict create sp $corner_names dc $corner_names noise $corner_names]
+    set everywhere [dict create sp $corner_names dc $corner_names noise $corner_names stability $corner_names]
     set rows [dict get $state rows]
     set soft {sdd21_min sdd21_flatness sdd11_max sdd22_max nf_5ghz}
 
@@ -1308,9 +1551,13 @@ proc ::lewtrim::size::write_result {path result spec_path record} {
     set lines [list "# [dict get $result block], sized by lewtrim size from [::lewtrim::write::source_name $spec_path]" \
         "# evaluation [dict get $record id] of [dict get $state count], score [format %.3f [dict get $record score]]"]
     if {![dict get $record drawable]} {
-        lappend lines "# not drawable: the layout draws neither the RE bypass nor the tracking diode"
+        lappend lines "# not drawable: the layout draws only the self-biased form, without the RE bypass and the tracking diode"
     }
-    foreach key {block spec bias q1 q2 mb mref rref re re_bypass rla rlb diode rf1 rf2 cb} {
+    set keys {block spec bias q1 q2 mb mref rref re re_bypass rla rlb diode rf1 rf2 cb}
+    if {[dict get $result bias] eq "tail"} {
+        set keys {block spec bias q1 q2 mb mref mt re re_bypass rla rlb diode rf1 rf2 cb cn mp mpref}
+    }
+    foreach key $keys {
         lappend lines [list $key [dict get $result $key]]
     }
     file mkdir [file dirname $path]

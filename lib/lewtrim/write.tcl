@@ -9,6 +9,10 @@ proc ::lewtrim::write::hv_nmos {name drain gate size} {
     return "$name $drain $gate vss vss sg13_hv_nmos w=[dict get $size w] l=[dict get $size l] ng=[dict get $size ng] m=1"
 }
 
+proc ::lewtrim::write::hv_pmos {name drain gate size} {
+    return "$name $drain $gate vdd vdd sg13_hv_pmos w=[dict get $size w] l=[dict get $size l] ng=[dict get $size ng] m=1"
+}
+
 proc ::lewtrim::write::cmim {name plus minus size} {
     return "$name $plus $minus cap_cmim w=[dict get $size w] l=[dict get $size l] m=1"
 }
@@ -36,6 +40,11 @@ proc ::lewtrim::write::half {result side} {
     set feedback f$side
     set lines [list "* half $side"]
 
+    # In the tail form RE returns to the shared tail node, and the sinks mirror the ibias pin.
+    set tail [expr {[dict get $result bias] eq "tail"}]
+    set return_net [expr {$tail ? "s" : "vss"}]
+    set gate [expr {$tail ? "ibias" : "nbias"}]
+
     for {set unit 1} {$unit <= [dict get $result q1 units]} {incr unit} {
         lappend lines "XQ1${upper}_$unit $tap $input $base2 vss npn13G2 Nx=[dict get $result q1 nx]"
     }
@@ -50,13 +59,16 @@ proc ::lewtrim::write::half {result side} {
         lappend lines "XQ2${upper}_$unit $output $base2 ${emitter2}_$unit vss npn13G2 Nx=[dict get $result q2 nx]"
     }
     for {set unit 1} {$unit <= $units} {incr unit} {
-        lappend lines [rppd XRE${upper}_$unit ${emitter2}_$unit vss $share]
+        lappend lines [rppd XRE${upper}_$unit ${emitter2}_$unit $return_net $share]
         if {[dict get $result re_bypass] ne "none"} {
-            lappend lines [cmim XCE${upper}_$unit ${emitter2}_$unit vss $bypass_share]
+            lappend lines [cmim XCE${upper}_$unit ${emitter2}_$unit $return_net $bypass_share]
         }
     }
-    lappend lines [hv_nmos XMB$upper $base2 nbias [dict get $result mb]]
+    lappend lines [hv_nmos XMB$upper $base2 $gate [dict get $result mb]]
     lappend lines [rppd XRLA$upper vdd $tap [dict get $result rla]]
+    if {$tail && [dict get $result mp] ne "none"} {
+        lappend lines [hv_pmos XMP$upper $tap pbias [dict get $result mp]]
+    }
 
     # The tracking diode sits between RLB and the output, so its drop follows VBE
     if {[dict get $result diode] eq "none"} {
@@ -74,17 +86,38 @@ proc ::lewtrim::write::half {result side} {
     } else {
         lappend lines [cmim XCB$upper $feedback $input [dict get $result cb]]
     }
+
+    # Neutralisation from the other half's output, which carries the opposite signal
+    if {$tail && [dict get $result cn] ne "none"} {
+        set opposite [expr {$side eq "p" ? "outn" : "outp"}]
+        lappend lines [cmim XCN$upper $opposite $base2 [dict get $result cn]]
+    }
     return $lines
 }
 
 proc ::lewtrim::write::spice {result {source ""}} {
     set block [dict get $result block]
     set lines [list "* $block: differential Darlington feedback amplifier, written by lewtrim write" \
-        "* from $source" \
-        ".subckt $block inp inn outp outn vdd vss" "" \
-        "* bias reference, shared by both halves" \
-        [rppd XRREF vdd nbias [dict get $result rref]] \
-        [hv_nmos XMREF nbias nbias [dict get $result mref]] ""]
+        "* from $source"]
+    if {[dict get $result bias] eq "self"} {
+        lappend lines ".subckt $block inp inn outp outn vdd vss" "" \
+            "* bias reference, shared by both halves" \
+            [rppd XRREF vdd nbias [dict get $result rref]] \
+            [hv_nmos XMREF nbias nbias [dict get $result mref]] ""
+    } else {
+        lappend lines ".subckt $block inp inn outp outn vdd vss ibias" "" \
+            "* bias from the ibias pin, tail sink of both halves" \
+            [hv_nmos XMREF ibias ibias [dict get $result mref]]
+        set sink [dict get $result mt]
+        for {set unit 1} {$unit <= [dict get $sink units]} {incr unit} {
+            lappend lines [hv_nmos XMT_$unit s ibias $sink]
+        }
+        if {[dict get $result mp] ne "none"} {
+            lappend lines [hv_nmos XMPN pbias ibias [dict get $result mref]] \
+                [hv_pmos XMPREF pbias pbias [dict get $result mpref]]
+        }
+        lappend lines ""
+    }
     lappend lines {*}[half $result p] ""
     lappend lines {*}[half $result n]
     lappend lines ".ends $block"
@@ -102,6 +135,7 @@ namespace eval ::lewtrim::write {
         rppd         {symbol sg13g2_pr/rppd.sym         extra {body}}
         cap_cmim     {symbol sg13g2_pr/cap_cmim.sym     extra {}}
         sg13_hv_nmos {symbol sg13g2_pr/sg13_hv_nmos.sym extra {}}
+        sg13_hv_pmos {symbol sg13g2_pr/sg13_hv_pmos.sym extra {}}
     }
 
     variable port_roles {
@@ -111,12 +145,13 @@ namespace eval ::lewtrim::write {
         outn {direction out   side right}
         vdd  {direction inout side top}
         vss  {direction inout side bottom}
+        ibias {direction in   side bottom}
     }
 
     # Rows of the schematic, top to bottom, by the instance kind of each half
     variable rows {
-        RLA 0 RLB 0 QD 0 RF1 0 RF2 0 CB 0
-        Q1 1
+        RLA 0 RLB 0 QD 0 RF1 0 RF2 0 CB 0 MP 0
+        Q1 1 CN 1
         Q2 2
         MB 3 RE 3 CE 3
     }
@@ -220,6 +255,15 @@ proc ::lewtrim::write::place {name columns} {
         XMREF {
             return [list 0 [lindex $row_y 1] 0 {}]
         }
+        XMPREF {
+            return [list 0 [lindex $row_y 0] 0 {}]
+        }
+        XMPN {
+            return [list 0 [expr {[lindex $row_y 0] + 150}] 0 {}]
+        }
+    }
+    if {[regexp {^XMT_([0-9]+)$} $name -> unit]} {
+        return [list 0 [expr {[lindex $row_y 2] + ($unit - 1) * 150}] 0 {}]
     }
     if {![regexp {^X([A-Z]+[0-9]?)([PN])(?:_[0-9]+)?$} $name -> kind side] || ![dict exists $rows $kind]} {
         error "no place in the schematic for instance $name"

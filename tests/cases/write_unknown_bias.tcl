@@ -1,7 +1,7 @@
 # darlington_amp result with a bias form that is not built
 block darlington_amp
 spec specs/darlington_amp.tcl
-bias tail
+bias mirror
 q1 {units 2 nx 2}
 q2 {units 3 nx 4}
 mb {w 200u l 1u ng 20}
