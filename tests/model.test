@@ -157,4 +157,319 @@ test model-predict-typical {the reference block at typical prints every figure o
         [dict exists $values nf_5ghz_db] [expr {[dict get $values ic_q1_ma] > 0}]
 } -result {10 10 1 1}
 
+
+test model-predict-stability {the reference block prints mu and Q2's collector-base capacitance} -body {
+    set values [::lewtrim::run::values [exec tclsh [file join $root bin lewtrim] predict]]
+    list [expr {[dict get $values mu_min] > 0}] [expr {[dict get $values cbc_q2_ff] > 0}] [dict exists $values cn_ff]
+} -result {1 1 0}
+
+# Edwards-Sinsky mu by hand. A unilateral two-port has mu = 1 / |S22|, which needs the conjugate
+# of S11 when S11 is not real (without it this case gives 1.2). A matched pad of 0.5 each way
+# gives 1 / 0.25; a matched two-port with S12 S21 = 2 gives 0.5.
+test model-mu-hand {mu of three two-ports whose mu is known} -body {
+    set points {}
+    foreach {s11 s21 s12 s22} {{0 0.5} {3 0} {0 0} {0.5 0}  {0 0} {0.5 0} {0.5 0} {0 0}  {0 0} {4 0} {0.5 0} {0 0}} {
+        lappend points [list 1e9 [::math::complexnumbers::complex {*}$s11] [::math::complexnumbers::complex {*}$s21] \
+            [::math::complexnumbers::complex {*}$s12] [::math::complexnumbers::complex {*}$s22]]
+    }
+    lmap point $points {format %.4f [lindex [::lewtrim::model::stability [list $point]] 0]}
+} -result {2.0000 4.0000 0.5000}
+
+# Neutralisation on ideal devices. CN runs from the other half's output, which carries -v(out),
+# to b2. With CN equal to Q2's Cbc, Cbc draws jw Cbc (v_b2 - v_out) from b2 and CN draws
+# jw CN (v_b2 + v_out), so the v_out terms cancel: b2 sees 2 Cbc to ground, and the output sees
+# 2 Cbc to ground in the same way, with no Miller term left. With ideal devices b2 and e2 follow
+# the input, Q2 draws v_in / RE from the output, and Q1 draws the current of b2's 2 Cbc from the
+# tap. With a source of 1 V behind 50 ohm and 50 ohm at the output:
+#   in:  (v_in - 1) / 50 + (v_in - v_t) / RF = 0
+#   t:   v_t / RLA + (v_t - v_in) / RF + (v_t - v_out) / RLB + jw 2 Cbc v_in = 0
+#   out: v_out (1 / 50 + jw 2 Cbc) + (v_out - v_t) / RLB + v_in / RE = 0
+#   S21 = 2 v_out, S11 = 2 v_in - 1
+# For RLA 140, RLB 60, RF 400, RE 5 ohm and Cbc = CN = 100 fF at 10 GHz this gives
+# S21 = -8.059 + 2.600j (18.56 dB) and S11 = 0.230 + 0.119j. Without CN the model gives 18.77 dB
+# and S11 at -42 degrees, and with CN stamped as a plain capacitor 18.29 dB and S11 at -72 degrees.
+test model-hand-neutralisation {CN equal to Cbc cancels the Miller term, against the hand solution} -body {
+    namespace eval hand {
+        namespace path ::math::complexnumbers
+        lassign {140.0 60.0 400.0 5.0 50.0 100e-15 10e9} rla rlb rf re load cbc frequency
+
+        # Hand solution: v_t and v_out put in terms of v_in through the in and out equations
+        set capacitive [complex 0 [expr {2 * acos(-1) * $frequency * 2 * $cbc}]]
+        set a [complex [expr {1 + $rf / $load}] 0]
+        set b [complex [expr {-$rf / $load}] 0]
+        set output_admittance [+ [complex [expr {1 / $load + 1 / $rlb}] 0] $capacitive]
+        set tap_admittance [complex [expr {1 / $rla + 1 / $rf + 1 / $rlb}] 0]
+        set rlb_complex [complex $rlb 0]
+        set numerator [* $b [- [/ [complex 1 0] [* [* $rlb_complex $rlb_complex] $output_admittance]] $tap_admittance]]
+        set denominator [+ [- [- [* $a $tap_admittance] [complex [expr {1 / $rf}] 0]] \
+            [/ [- [/ $a $rlb_complex] [complex [expr {1 / $re}] 0]] [* $rlb_complex $output_admittance]]] $capacitive]
+        set v_in [/ $numerator $denominator]
+        set v_out [/ [- [/ [+ [* $a $v_in] $b] $rlb_complex] [/ $v_in [complex $re 0]]] $output_admittance]
+        set hand [list [- [* [complex 2 0] $v_in] [complex 1 0]] [* [complex 2 0] $v_out]]
+
+        set values [::ideal_values $rla $rlb $rf $re]
+        dict set values q2 cmu_external $cbc
+        set matches {}
+        foreach cn [list $cbc 0.0] {
+            dict set values cn $cn
+            lassign [lindex [::lewtrim::model::sparameters [::lewtrim::model::half_circuit $values] $frequency] 0] \
+                at s11 s21
+            foreach model [list $s11 $s21] expected $hand {
+                lappend matches [expr {[mod [- $model $expected]] / [mod $expected] < 1e-3}]
+            }
+        }
+        list {*}$matches [format %.3f [real [lindex $hand 1]]] [format %.3f [imag [lindex $hand 1]]]
+    }
+} -cleanup {
+    namespace delete hand
+} -result {1 1 0 0 -8.059 2.600}
+
+# Tail form
+
+set tail_case [file join $cases tail_start.tcl]
+
+proc probe_sum {pattern count} {
+    set terms {}
+    for {set unit 1} {$unit <= $count} {incr unit} {
+        lappend terms [format $pattern $unit]
+    }
+    return [join $terms " + "]
+}
+
+proc tail_corner {result} {
+    global root
+    set spec [::lewtrim::result::load [file join $root [dict get $result spec]]]
+    return [::lewtrim::spec::corner [::lewtrim::spec::read [file join $root [dict get $spec limits]]] typical]
+}
+
+# The tail trial at typical from the model and from ngspice on its written netlist, schematic
+# and without wiring. The dc, sp and noise benches are run as signoff assembles them, with the
+# ibias generator at its nominal current, and with probes added before their last .endc: the
+# device currents, node voltages and Q2's junction capacitances of half p after dc.sp's second
+# op, and Sdd12 and a raw file of the four Sdd curves in sp.sp. Both are worked out once, and a
+# failure fails every test that asks for them.
+proc tail_figures {} {
+    global tail_case tail_outcome
+    if {![info exists tail_outcome]} {
+        set tail_outcome [list [catch {tail_runs $tail_case} figures] $figures]
+    }
+    lassign $tail_outcome code figures
+    if {$code} {
+        error $figures
+    }
+    return $figures
+}
+
+proc tail_runs {path} {
+    global root
+    set result [::lewtrim::result::sizing $path]
+    set corner [tail_corner $result]
+    set folder [file join $root build tests model_tail]
+    file delete -force $folder
+    file mkdir $folder
+    set cell [file join $folder darlington_amp.spice]
+    ::lewtrim::run::write $cell [::lewtrim::write::spice $result $path]
+
+    set q1 [probe_sum {@q.xdut.xq1p_%d.qnpn13g2[ic]} [dict get $result q1 units]]
+    set q2 [probe_sum {@q.xdut.xq2p_%d.qnpn13g2[ic]} [dict get $result q2 units]]
+    set tail [probe_sum {@n.xdut.xmt_%d.nsg13_hv_nmos[ids]} [dict get $result mt units]]
+    set junctions [probe_sum \
+        {@q.xdut.xq2p_%1$d.qnpn13g2[cbc] + @q.xdut.xq2p_%1$d.qnpn13g2[cbcx] + @q.xdut.xq2p_%1$d.qnpn13g2[cbep]} \
+        [dict get $result q2 units]]
+    set probes(dc) [list \
+        "let probe_ic1 = $q1" "let probe_ic2 = $q2" "let probe_tail = $tail" \
+        "let probe_sink = @n.xdut.xmbp.nsg13_hv_nmos\[ids\]" "let probe_source = @n.xdut.xmpp.nsg13_hv_pmos\[ids\]" \
+        "let probe_tap = v(xdut.tp)" "let probe_input = v(inp)" "let probe_base2 = v(xdut.b2p)" \
+        "let probe_tail_node = v(xdut.s)" "let probe_output = v(outp)" "let probe_junctions = $junctions" \
+        "print probe_ic1 probe_ic2 probe_tail probe_sink probe_source probe_tap probe_input probe_base2" \
+        "print probe_tail_node probe_output probe_junctions"]
+    set probes(sp) {
+        "let sdd12 = (s_1_3 - s_1_4 - s_2_3 + s_2_4) / 2"
+        "set filetype=ascii"
+        "write tail_sp.raw sdd11 sdd21 sdd12 sdd22"
+    }
+    set probes(noise) {}
+    set jobs {}
+    foreach bench {dc sp noise} {
+        set run [file join $folder $bench]
+        file mkdir $run
+        file copy [::lewtrim::run::spiceinit] $run
+        lappend jobs [list $run [::lewtrim::bench::deck "tail trial $bench" $corner $cell \
+            [::sizer::body [file join $root benches $bench.sp] $probes($bench)]]]
+    }
+    lassign [::lewtrim::run::batch $jobs 3] dc_log sp_log noise_log
+    set dc [::lewtrim::run::values $dc_log "the dc run"]
+    set noise [::lewtrim::run::values $noise_log "the noise run"]
+    set raw [file join $folder sp tail_sp.raw]
+    set vectors [::lewtrim::run::raw $raw]
+    foreach name {frequency sdd11 sdd21 sdd12 sdd22} {
+        if {![dict exists $vectors $name]} {
+            error "$raw holds no $name"
+        }
+    }
+    set simulated {}
+    foreach frequency [dict get $vectors frequency] s11 [dict get $vectors sdd11] s21 [dict get $vectors sdd21] \
+            s12 [dict get $vectors sdd12] s22 [dict get $vectors sdd22] {
+        lappend simulated [list [lindex $frequency 0] {*}[lmap value [list $s11 $s21 $s12 $s22] {
+            ::math::complexnumbers::complex {*}$value
+        }]]
+    }
+    if {[llength $simulated] != 91} {
+        error "$raw holds [llength $simulated] points, not 91 from 1 to 10 GHz"
+    }
+
+    # Model on the same frequencies
+    set tables [::lewtrim::model::device_table [file join $root char tables npn13g2_[dict get $corner hbt].csv] \
+        [dict get $corner temp]]
+    set kit [::lewtrim::model::kit $corner]
+    set sweeps [::lewtrim::model::sweeps $result $corner tail_test]
+    set values [::lewtrim::model::values $result $corner $kit $tables $sweeps tail_test {}]
+    set elements [::lewtrim::model::half_circuit $values]
+    set predicted [::lewtrim::model::sparameters $elements [lmap point $simulated {lindex $point 0}]]
+
+    set model [dict get $values bias]
+    dict set model junctions [dict get $values cbc_q2]
+    dict set model nf [dict get [::lewtrim::model::noise_figure $elements 5e9] db]
+    dict set model mu [lindex [::lewtrim::model::stability $predicted] 0]
+    set ngspice {}
+    foreach key {ic1 ic2 tail sink source tap input base2 tail_node output junctions} {
+        if {![dict exists $dc probe_$key]} {
+            error "the dc run printed no probe_$key"
+        }
+        dict set ngspice $key [dict get $dc probe_$key]
+    }
+
+    # The card's overlap capacitance cbco is a constant element that ngspice's op does not list
+    set card [::lewtrim::model::npn_card $kit [dict get $result q2 nx]]
+    dict set ngspice junctions [expr {[dict get $ngspice junctions] + [dict get $result q2 units] * [dict get $card cbco]}]
+    if {![dict exists $noise nf_5ghz_db]} {
+        error "the noise run printed no nf_5ghz_db"
+    }
+    dict set ngspice nf [dict get $noise nf_5ghz_db]
+    dict set ngspice mu [lindex [::lewtrim::model::stability $simulated] 0]
+    return [dict create model $model ngspice $ngspice predicted $predicted simulated $simulated]
+}
+
+proc degrees {value} {
+    expr {[::math::complexnumbers::arg $value] * 180 / acos(-1)}
+}
+
+# Angle from one complex value to another, from -180 to 180 degrees
+proc angle_between {value reference} {
+    set difference [expr {[degrees $value] - [degrees $reference]}]
+    expr {$difference - 360 * round($difference / 360)}
+}
+
+proc point_at {points ghz} {
+    foreach point $points {
+        if {abs([lindex $point 0] - $ghz * 1e9) < 1e3} {
+            return $point
+        }
+    }
+    error "no point at $ghz GHz"
+}
+
+# Currents within 1% and voltages within 10 mV. The model agrees to 0.05% and 1 mV, and a
+# current of the pmos source counted with the wrong sign moves the tap by 58 mV and Q2's current
+# by 5%.
+test model-tail-bias {the tail trial's bias point against ngspice's op at typical} -body {
+    set figures [tail_figures]
+    set checks {}
+    foreach key {ic1 ic2 tail sink source} {
+        lappend checks [near [dict get $figures model $key] [dict get $figures ngspice $key] 0.01]
+    }
+    foreach key {tap input base2 tail_node output} {
+        lappend checks [expr {abs([dict get $figures model $key] - [dict get $figures ngspice $key]) <= 0.01}]
+    }
+    set checks
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+# Within 0.3 dB and 5 degrees at 1, 5 and 10 GHz. The model is within 0.11 dB and 1 degree.
+# Dropping CN moves the 10 GHz gain by 0.8 dB, doubling it by 0.8 dB and stamping it as a
+# plain capacitor by 1.9 dB, and a gain of the wrong sign is 180 degrees off.
+test model-tail-sdd21 {the tail trial's Sdd21 against ngspice at typical} -body {
+    set figures [tail_figures]
+    set checks {}
+    foreach ghz {1 5 10} {
+        set model [lindex [point_at [dict get $figures predicted] $ghz] 2]
+        set simulated [lindex [point_at [dict get $figures simulated] $ghz] 2]
+        lappend checks [expr {abs([::lewtrim::model::db $model] - [::lewtrim::model::db $simulated]) <= 0.3}] \
+            [expr {abs([angle_between $model $simulated]) <= 5}]
+    }
+    set checks
+} -result {1 1 1 1 1 1}
+
+# Largest Sdd11 from 1 to 10 GHz within 0.5 dB, and its angle at 1 GHz within 5 degrees. The
+# model is within 0.2 dB and 1 degree.
+test model-tail-sdd11 {the tail trial's largest Sdd11 against ngspice at typical} -body {
+    set figures [tail_figures]
+    set largest {}
+    foreach source {predicted simulated} {
+        dict set largest $source [::tcl::mathfunc::max {*}[lmap point [dict get $figures $source] {
+            ::lewtrim::model::db [lindex $point 1]
+        }]]
+    }
+    set model [lindex [point_at [dict get $figures predicted] 1] 1]
+    set simulated [lindex [point_at [dict get $figures simulated] 1] 1]
+    list [expr {abs([dict get $largest predicted] - [dict get $largest simulated]) <= 0.5}] \
+        [expr {abs([angle_between $model $simulated]) <= 5}]
+} -result {1 1}
+
+# Within 0.6 dB. The model reads 0.4 dB low. Twice or half the noise that the block adds moves
+# the figure by 1.9 or 1.4 dB, which the 1.5 dB of the sizer bench would not always catch.
+test model-tail-nf {the tail trial's noise figure at 5 GHz against ngspice at typical} -body {
+    set figures [tail_figures]
+    expr {abs([dict get $figures model nf] - [dict get $figures ngspice nf]) <= 0.6}
+} -result 1
+
+test model-tail-mu {the tail trial's least mu against ngspice's S-parameters, within 0.05} -body {
+    set figures [tail_figures]
+    expr {abs([dict get $figures model mu] - [dict get $figures ngspice mu]) <= 0.05}
+} -result 1
+
+# Q2's Cbc of half p in ngspice is cbc, cbcx and cbep of every unit at its op, plus the card's
+# overlap cbco of each unit. Within 2%; the model is within 0.2%.
+test model-tail-cbc {Q2's collector-base capacitance of one half against ngspice's op} -body {
+    set figures [tail_figures]
+    near [dict get $figures model junctions] [dict get $figures ngspice junctions] 0.02
+} -result 1
+
+test model-tail-ibias-scale {the tail current follows the ibias generator's scale} -body {
+    set result [::lewtrim::result::sizing $tail_case]
+    set corner [tail_corner $result]
+    set currents {}
+    foreach scale {1 1.03} {
+        set sweep [dict get [::lewtrim::model::sweeps $result $corner tail_scale $scale] mt]
+        lappend currents [::lewtrim::model::sink_current $sweep 1.0]
+    }
+    near [expr {[lindex $currents 1] / [lindex $currents 0]}] 1.03 0.005
+} -result 1
+
+test model-predict-tail {the tail trial at typical prints every figure once} -body {
+    set values [::lewtrim::run::values [exec tclsh [file join $root bin lewtrim] predict $tail_case]]
+    list [llength [dict keys $values sdd21_db_*]] [llength [dict keys $values sdd11_db_*]] \
+        {*}[lmap key {nf_5ghz_db mu_min cbc_q2_ff cn_ff i_tail_ma i_source_ma v_tail_v} {dict exists $values $key}]
+} -result {10 10 1 1 1 1 1 1 1}
+
+test model-self-ibias-scale {an ibias scale for the self-biased form fails} -body {
+    ::lewtrim::predict --ibias-scale 1.03
+} -returnCodes error -match glob -result "--ibias-scale applies to the tail form only; * is biased by self"
+
+test model-tail-bad-ibias-scale {an ibias scale that is no positive number fails} -body {
+    ::lewtrim::predict $tail_case --ibias-scale -1
+} -returnCodes error -result "--ibias-scale needs a number above zero, not '-1'"
+
+foreach {name expected} {
+    missing_mt "* has no mt"
+    garbled_mt "*: mt has no ng"
+    missing_cn "* has no cn"
+    garbled_cn "*: cn must be none or a cap_cmim {w W l L}, not: w 5u"
+    missing_mp "* has no mp"
+    garbled_mp "*: mp ng must be a whole number of at least 1, not four"
+} {
+    test model-tail-$name "a tail result with a [string map {_ { }} $name] entry fails" -body {
+        ::lewtrim::predict [file join $cases tail_$name.tcl]
+    } -returnCodes error -match glob -result $expected
+}
+
 cleanupTests

@@ -291,41 +291,130 @@ proc ::lewtrim::model::unit {table nx collector_current} {
 
 # Bias
 
-# Sink current against its drain voltage, from a dc sweep of the reference and one sink
-proc ::lewtrim::model::sink_sweep {result corner name} {
-    set vdd [dict get $corner vdd]
-    set deck [sink_deck $result $corner [join [list \
-        "Vdrain drain 0 dc 0" \
-        ".control" \
-        "set num_threads=1" \
-        "set filetype=ascii" \
-        "dc vdrain 0 $vdd 0.01" \
-        "let drain_volts = v(drain)" \
-        "let sink_amps = -i(vdrain)" \
-        "write sweep.raw drain_volts sink_amps" \
-        ".endc"] \n]]
-    set folder [::lewtrim::run::folder predict ${name}_sink_sweep]
-    ::lewtrim::run::batch [list [list $folder $deck]] 1
-    set vectors [::lewtrim::run::raw [file join $folder sweep.raw]]
+# Devices of the bias network that are run in ngspice: the Q1 sink MB, and in the tail form one
+# unit of the tail sink and the pmos source into the tap
+proc ::lewtrim::model::bias_devices {result} {
+    if {[dict get $result bias] eq "self"} {
+        return mb
+    }
+    set devices {mb mt}
+    if {[dict get $result mp] ne "none"} {
+        lappend devices mp
+    }
+    return $devices
+}
 
-    # ngspice writes a vector made by let under its type, as v(drain_volts) or i(sink_amps)
-    set columns {}
-    foreach key {drain_volts sink_amps} {
-        foreach name [dict keys $vectors] {
-            if {[regexp "^(\\w\\()?$key\\)?\$" $name]} {
-                dict set columns $key [dict get $vectors $name]
-            }
-        }
-        if {![dict exists $columns $key]} {
-            error "the sink sweep in $folder wrote no $key"
+proc ::lewtrim::model::is_pmos {device} {
+    expr {$device eq "mp"}
+}
+
+# Gate line of a device of the bias network
+proc ::lewtrim::model::gate {result device} {
+    if {[dict get $result bias] eq "self"} {
+        return nbias
+    }
+    return [expr {[is_pmos $device] ? "pbias" : "ibias"}]
+}
+
+proc ::lewtrim::model::mos_size {size} {
+    return "w=[dict get $size w] l=[dict get $size l] ng=[dict get $size ng] m=1"
+}
+
+# The reference and one device of the bias network with its drain on node drain. The self form's
+# reference is RREF from vdd. The tail form's is the ibias generator's current at the corner's
+# temperature and the given scale of its nominal, into XMREF, which XMPFEED mirrors into the pmos
+# reference XMPREF.
+proc ::lewtrim::model::sink_deck {result corner device lines {scale 1}} {
+    set mref [dict get $result mref]
+    set size [dict get $result $device]
+    set gate [gate $result $device]
+    set name X[string toupper $device]
+    set deck [list "* bias reference and $name" \
+        [::lewtrim::spec::models $corner] \
+        ".temp [dict get $corner temp]" \
+        "Vsupply vdd 0 dc [dict get $corner vdd]"]
+    if {[dict get $result bias] eq "self"} {
+        set rref [dict get $result rref]
+        lappend deck "XRREF vdd nbias 0 rppd w=[dict get $rref w] l=[dict get $rref l] b=0 m=1" \
+            "XMREF nbias nbias 0 0 sg13_hv_nmos [mos_size $mref]"
+    } else {
+        set mpref [dict get $result mpref]
+        lappend deck "Iref vdd ibias dc [::lewtrim::bench::ibias_at [dict get $corner temp] $scale]" \
+            "XMREF ibias ibias 0 0 sg13_hv_nmos [mos_size $mref]"
+        if {[is_pmos $device]} {
+            lappend deck "XMPFEED pbias ibias 0 0 sg13_hv_nmos [mos_size $mref]" \
+                "XMPREF pbias pbias vdd vdd sg13_hv_pmos [mos_size $mpref]"
         }
     }
-    return [lmap volts [dict get $columns drain_volts] amps [dict get $columns sink_amps] {list $volts $amps}]
+    if {[is_pmos $device]} {
+        lappend deck "$name drain $gate vdd vdd sg13_hv_pmos [mos_size $size]"
+    } else {
+        lappend deck "$name drain $gate 0 0 sg13_hv_nmos [mos_size $size]"
+    }
+    return [join [concat $deck $lines [list ".end" ""]] \n]
+}
+
+# Drain current of each device of the bias network against its drain voltage, from dc sweeps run
+# side by side: {device {{volts amps} ...}}. An nmos sinks its current from the drain, a pmos
+# sources it into the drain, and both are counted positive. The tail sink's sweep is of one unit.
+proc ::lewtrim::model::sweeps {result corner name {scale 1}} {
+    set vdd [dict get $corner vdd]
+    set devices [bias_devices $result]
+    set jobs {}
+    foreach device $devices {
+        set sign [expr {[is_pmos $device] ? "" : "-"}]
+        set deck [sink_deck $result $corner $device [list \
+            "Vdrain drain 0 dc 0" \
+            ".control" \
+            "set num_threads=1" \
+            "set filetype=ascii" \
+            "dc vdrain 0 $vdd 0.01" \
+            "let drain_volts = v(drain)" \
+            "let drain_amps = ${sign}i(vdrain)" \
+            "write sweep.raw drain_volts drain_amps" \
+            ".endc"] $scale]
+        lappend jobs [list [::lewtrim::run::folder predict ${name}_${device}_sweep] $deck]
+    }
+    ::lewtrim::run::batch $jobs 3
+
+    set result {}
+    foreach device $devices job $jobs {
+        set folder [lindex $job 0]
+        set vectors [::lewtrim::run::raw [file join $folder sweep.raw]]
+
+        # ngspice writes a vector made by let under its type, as v(drain_volts) or i(drain_amps)
+        set columns {}
+        foreach key {drain_volts drain_amps} {
+            foreach vector [dict keys $vectors] {
+                if {[regexp "^(\\w\\()?$key\\)?\$" $vector]} {
+                    dict set columns $key [dict get $vectors $vector]
+                }
+            }
+            if {![dict exists $columns $key]} {
+                error "the $device sweep in $folder wrote no $key"
+            }
+        }
+        dict set result $device [lmap volts [dict get $columns drain_volts] amps [dict get $columns drain_amps] {
+            list $volts $amps
+        }]
+    }
+    return $result
 }
 
 proc ::lewtrim::model::sink_current {sweep volts} {
     if {$volts <= [lindex $sweep 0 0] || $volts >= [lindex $sweep end 0]} {
-        error [format "sink drain at %.3f V is outside its sweep" $volts]
+        error [format "drain at %.3f V is outside its sweep" $volts]
+    }
+    return [along_sweep $sweep $volts]
+}
+
+# Current of a sweep, held at its end values outside it, for the searches of the bias point
+proc ::lewtrim::model::along_sweep {sweep volts} {
+    if {$volts <= [lindex $sweep 0 0]} {
+        return [lindex $sweep 0 1]
+    }
+    if {$volts >= [lindex $sweep end 0]} {
+        return [lindex $sweep end 1]
     }
     foreach point $sweep {
         if {[lindex $point 0] >= $volts} {
@@ -337,15 +426,16 @@ proc ::lewtrim::model::sink_current {sweep volts} {
     return [expr {$low_amps + ($high_amps - $low_amps) * ($volts - $low_volts) / ($high_volts - $low_volts)}]
 }
 
-# Small-signal figures of the sink at its drain voltage. The drain is fed through a noiseless
-# 50 ohm from a source that makes up the drop, and the gate line is held at AC ground, as the
-# differential mode holds it.
-proc ::lewtrim::model::sink_small_signal {result corner name volts amps} {
+# Small-signal figures of a device of the bias network at its drain voltage. The drain is fed
+# through a noiseless 50 ohm from a source that makes up the drop, and the gate line is held at
+# AC ground, as the differential mode holds it.
+proc ::lewtrim::model::sink_small_signal {result corner name volts amps {device mb} {scale 1}} {
     set feed 50.0
-    set deck [sink_deck $result $corner [join [list \
-        "Vfeed feed 0 dc [expr {$volts + $amps * $feed}] ac 1" \
+    set drop [expr {[is_pmos $device] ? -$amps * $feed : $amps * $feed}]
+    set deck [sink_deck $result $corner $device [list \
+        "Vfeed feed 0 dc [expr {$volts + $drop}] ac 1" \
         "Rfeed feed drain $feed noisy=0" \
-        "Cgate nbias 0 1" \
+        "Cgate [gate $result $device] 0 1" \
         ".control" \
         "set num_threads=1" \
         "set numdgt=12" \
@@ -360,13 +450,19 @@ proc ::lewtrim::model::sink_small_signal {result corner name volts amps} {
         "setplot noise1" \
         "let sink_onoise = onoise_spectrum" \
         "print sink_onoise" \
-        ".endc"] \n]]
-    set folder [::lewtrim::run::folder predict ${name}_sink]
+        ".endc"] $scale]
+    set folder [::lewtrim::run::folder predict ${name}_$device]
     set values [::lewtrim::run::values [lindex [::lewtrim::run::batch [list [list $folder $deck]] 1] 0] $folder]
-    foreach key {sink_h_real sink_h_imag sink_onoise} {
+    foreach key {sink_drain_v sink_h_real sink_h_imag sink_onoise} {
         if {![dict exists $values $key]} {
-            error "the sink run in $folder printed no $key"
+            error "the $device run in $folder printed no $key"
         }
+    }
+
+    # A feed that made up the drop with the wrong sign would move the drain by twice the drop
+    if {abs([dict get $values sink_drain_v] - $volts) > 1e-3} {
+        error [format "the %s run in %s put its drain at %.4f V, not at %.4f V" $device $folder \
+            [dict get $values sink_drain_v] $volts]
     }
     set h [complex [dict get $values sink_h_real] [dict get $values sink_h_imag]]
     set node [* [complex $feed 0.0] $h]
@@ -374,19 +470,6 @@ proc ::lewtrim::model::sink_small_signal {result corner name volts amps} {
     set omega [expr {2 * acos(-1) * 5e9}]
     return [dict create siemens [real $admittance] farad [expr {[imag $admittance] / $omega}] \
         psd [expr {[dict get $values sink_onoise] ** 2 / [mod $node] ** 2}]]
-}
-
-proc ::lewtrim::model::sink_deck {result corner lines} {
-    set rref [dict get $result rref]
-    set mref [dict get $result mref]
-    set mb [dict get $result mb]
-    return [join [list "* bias reference and one sink" [::lewtrim::spec::models $corner] \
-        ".temp [dict get $corner temp]" \
-        "Vsupply vdd 0 dc [dict get $corner vdd]" \
-        "XRREF vdd nbias 0 rppd w=[dict get $rref w] l=[dict get $rref l] b=0 m=1" \
-        "XMREF nbias nbias 0 0 sg13_hv_nmos w=[dict get $mref w] l=[dict get $mref l] ng=[dict get $mref ng] m=1" \
-        "XMB drain nbias 0 0 sg13_hv_nmos w=[dict get $mb w] l=[dict get $mb l] ng=[dict get $mb ng] m=1" \
-        $lines ".end" ""] \n]
 }
 
 # Left-over voltage of the loop from the input through both base-emitter junctions and RE, with
@@ -400,6 +483,41 @@ proc ::lewtrim::model::loop_excess {} {
     set input [expr {$tap - $ib1 * $rf}]
     set excess [expr {$input - [dict get $device1 vbe] - [dict get $device2 vbe] - $re * ($ic2 + $ib2)}]
     return $excess
+}
+
+# Left-over current of half the tail sink once Q2 has taken its emitter current. The tail node
+# sits below the input by both base-emitter junctions and RE's drop, so it falls as Q2's current
+# lowers the tap. Working values are taken from and left in the caller.
+proc ::lewtrim::model::tail_excess {} {
+    upvar 1 tables tables nx2 nx2 units2 units2 ic1 ic1 ib1 ib1 ic2 ic2 device1 device1 device2 device2 \
+        ib2 ib2 tap tap input input excess excess vdd vdd rla rla rf rf re re sweeps sweeps \
+        source source tail_units tail_units tail_node tail_node
+    set device2 [unit $tables $nx2 [expr {$ic2 / $units2}]]
+    set ib2 [expr {$ic2 / [dict get $device2 beta]}]
+    set tap [tap_voltage $vdd $rla [expr {$ic1 + $ib1 + $ic2}] $source]
+    set input [expr {$tap - $ib1 * $rf}]
+    set tail_node [expr {$input - [dict get $device1 vbe] - [dict get $device2 vbe] - $re * ($ic2 + $ib2)}]
+    set tail [expr {$tail_units * [along_sweep [dict get $sweeps mt] $tail_node]}]
+    set excess [expr {$tail / 2 - $ic2 - $ib2}]
+    return $excess
+}
+
+# Tap voltage at which RLA carries what the pmos source leaves of the tap's current
+proc ::lewtrim::model::tap_voltage {vdd rla current source} {
+    if {[llength $source] == 0} {
+        return [expr {$vdd - $rla * $current}]
+    }
+    set low [lindex $source 0 0]
+    set high [lindex $source end 0]
+    for {set step 0} {$step < 60} {incr step} {
+        set volts [expr {0.5 * ($low + $high)}]
+        if {$volts - $vdd + $rla * ($current - [along_sweep $source $volts]) > 0} {
+            set high $volts
+        } else {
+            set low $volts
+        }
+    }
+    return $volts
 }
 
 # Smallest and largest total current of a unit of one emitter in the table
@@ -424,11 +542,20 @@ proc ::lewtrim::model::wire_sum {wires args} {
     return $sum
 }
 
-# Operating point of the self-biased half with the ports open. Q1's emitter carries the sink
-# current and Q2's base current; the tap sits at VBE1 + VBE2 + RE IE2 plus the drop of Q1's base
-# current in the feedback resistors; RLA carries both collector currents and that base current.
-# Wire resistances in series with the resistors count in their values.
-proc ::lewtrim::model::bias {result corner kit tables sweep {wires {}}} {
+# Operating point of one half with the ports open. Q1's emitter carries the sink current and Q2's
+# base current, and the input sits above the tap by the drop of Q1's base current in the
+# feedback resistors. In the self form the tap sits at VBE1 + VBE2 + RE IE2 above ground, and RLA
+# carries both collector currents and that base current. In the tail form each Q2 takes half the
+# tail current from the shared node s, RE returns to s, and the pmos source, when there is one,
+# carries part of the tap's current in place of RLA. Wire resistances in series with the
+# resistors count in their values.
+proc ::lewtrim::model::bias {result corner kit tables sweeps {wires {}}} {
+    set tail [expr {[dict get $result bias] eq "tail"}]
+    set sweep [dict get $sweeps mb]
+    set source [expr {[dict exists $sweeps mp] ? [dict get $sweeps mp] : {}}]
+    if {$tail} {
+        set tail_units [dict get $result mt units]
+    }
     set vdd [dict get $corner vdd]
     set rla [expr {[dict get [rppd $kit [dict get $result rla]] ohm] + [wire_sum $wires rla.t rla.0]}]
     set rlb [expr {[dict get [rppd $kit [dict get $result rlb]] ohm] + [wire_sum $wires rlb.t rlb.out]}]
@@ -442,7 +569,13 @@ proc ::lewtrim::model::bias {result corner kit tables sweep {wires {}}} {
 
     lassign [current_range $tables] least most
     set low_bound [expr {$units2 * $nx2 * $least}]
-    set high_bound [expr {min($units2 * $nx2 * $most, $vdd / $rla)}]
+    if {$tail} {
+        set high_bound [expr {$units2 * $nx2 * $most}]
+        set balance tail_excess
+    } else {
+        set high_bound [expr {min($units2 * $nx2 * $most, $vdd / $rla)}]
+        set balance loop_excess
+    }
     set ic1 [sink_current $sweep [expr {$vdd / 4}]]
     for {set outer 0} {$outer < 100} {incr outer} {
         set device1 [unit $tables $nx1 [expr {$ic1 / $units1}]]
@@ -452,14 +585,14 @@ proc ::lewtrim::model::bias {result corner kit tables sweep {wires {}}} {
         set low $low_bound
         set high $high_bound
         foreach {ic2 wanted} [list $low_bound 1 $high_bound -1] {
-            if {[loop_excess] * $wanted < 0} {
+            if {[$balance] * $wanted < 0} {
                 error [format "Q2's current lies outside %.3g to %.3g mA, where the table ends" \
                     [expr {$low_bound * 1e3}] [expr {$high_bound * 1e3}]]
             }
         }
         for {set step 0} {$step < 60} {incr step} {
             set ic2 [expr {sqrt($low * $high)}]
-            if {[loop_excess] > 0} {
+            if {[$balance] > 0} {
                 set low $ic2
             } else {
                 set high $ic2
@@ -476,13 +609,27 @@ proc ::lewtrim::model::bias {result corner kit tables sweep {wires {}}} {
     if {$change >= 1e-7} {
         error "the bias did not settle in $outer steps"
     }
-    if {abs($excess) > 1e-6} {
-        error [format "the bias loop is left %.3g V off" $excess]
-    }
-    return [dict create ic1 $ic1 ib1 $ib1 ic2 $ic2 ib2 $ib2 tap $tap input $input base2 $base2 \
-        emitter2 [expr {$re * ($ic2 + $ib2)}] output [expr {$tap - $rlb * $ic2}] \
-        sink [sink_current $sweep $base2] supply [expr {$ic1 + $ib1 + $ic2}] \
+    set point [dict create ic1 $ic1 ib1 $ib1 ic2 $ic2 ib2 $ib2 tap $tap input $input base2 $base2 \
+        output [expr {$tap - $rlb * $ic2}] sink [sink_current $sweep $base2] supply [expr {$ic1 + $ib1 + $ic2}] \
         device1 $device1 device2 $device2]
+    if {!$tail} {
+        if {abs($excess) > 1e-6} {
+            error [format "the bias loop is left %.3g V off" $excess]
+        }
+        dict set point emitter2 [expr {$re * ($ic2 + $ib2)}]
+        return $point
+    }
+
+    if {abs($excess) > 1e-6 * $ic2} {
+        error [format "the tail current is left %.3g mA off" [expr {$excess * 1e3}]]
+    }
+    set pull [expr {[llength $source] == 0 ? 0.0 : [sink_current $source $tap]}]
+    dict set point emitter2 [expr {$tail_node + $re * ($ic2 + $ib2)}]
+    dict set point tail_node $tail_node
+    dict set point tail [expr {$tail_units * [sink_current [dict get $sweeps mt] $tail_node]}]
+    dict set point source $pull
+    dict set point load [expr {$ic1 + $ib1 + $ic2 - $pull}]
+    return $point
 }
 
 # Small-signal values
@@ -536,9 +683,10 @@ proc ::lewtrim::model::stage {kit units nx collector_current device vce vcb coll
         ib [expr {$collector_current / [dict get $device beta]}] kelvin $kelvin]
 }
 
-# All element values of the half circuit at one corner
-proc ::lewtrim::model::values {result corner kit tables sweep name wiring {wires {}}} {
-    set point [bias $result $corner $kit $tables $sweep $wires]
+# All element values of the half circuit at one corner, with the ibias generator of the tail form
+# at a scale of its nominal current
+proc ::lewtrim::model::values {result corner kit tables sweeps name wiring {wires {}} {scale 1}} {
+    set point [bias $result $corner $kit $tables $sweeps $wires]
     set values [dict create kelvin [expr {[dict get $corner temp] + 273.15}] bias $point wiring $wiring wires $wires]
     foreach key {rla rlb rf1 rf2 re} {
         dict set values resistors $key [rppd $kit [dict get $result $key]]
@@ -561,7 +709,19 @@ proc ::lewtrim::model::values {result corner kit tables sweep name wiring {wires
         [dict get $point device1] $vce1 $vcb1 [dict get $point tap]]
     dict set values q2 [stage $kit [dict get $result q2 units] [dict get $result q2 nx] [dict get $point ic2] \
         [dict get $point device2] $vce2 $vcb2 [dict get $point output]]
-    dict set values sink [sink_small_signal $result $corner $name [dict get $point base2] [dict get $point sink]]
+    dict set values cbc_q2 [expr {[dict get $values q2 cmu_internal] + [dict get $values q2 cmu_external]}]
+    dict set values sink [sink_small_signal $result $corner $name [dict get $point base2] [dict get $point sink] \
+        mb $scale]
+    if {[dict get $result bias] eq "self"} {
+        return $values
+    }
+
+    # Tail form: neutralisation and the pmos source into the tap
+    dict set values cn [expr {[dict get $result cn] eq "none" ? 0.0 : [cmim $kit [dict get $result cn]]}]
+    if {[dict get $result mp] ne "none"} {
+        dict set values source [sink_small_signal $result $corner $name [dict get $point tap] \
+            [dict get $point source] mp $scale]
+    }
     return $values
 }
 
@@ -724,7 +884,9 @@ proc ::lewtrim::model::terminal {values kind node} {
 # Elements of the half circuit in differential mode: Q1 from the input to the tap with its
 # emitter at b2, Q2 from b2 to the output with its emitter at e2, RLA from the tap to AC ground,
 # RLB from the tap to the output, RF1 from the tap to f, RF2 from f to the input, CB across one
-# section, RE (and its bypass) at e2, and the sink at b2. The wire resistances, when given, sit
+# section, RE (and its bypass) at e2, and the sink at b2. The tail form's shared node s is AC
+# ground for the differential signal, so RE returns there as before; its pmos source sits at the
+# tap and CN between the other half's output and b2. The wire resistances, when given, sit
 # between each net and the terminals of the resistors, CB and the sink.
 proc ::lewtrim::model::half_circuit {values} {
     set kelvin [dict get $values kelvin]
@@ -753,6 +915,22 @@ proc ::lewtrim::model::half_circuit {values} {
     set drain [terminal $values mb b2]
     lappend elements [list g $drain 0 [dict get $sink siemens]] [list c $drain 0 [dict get $sink farad]] \
         [list noise $drain 0 [dict get $sink psd] sink]
+    if {[dict exists $values source]} {
+        set source [dict get $values source]
+        set drain [terminal $values mp t]
+        lappend elements [list g $drain 0 [dict get $source siemens]] [list c $drain 0 [dict get $source farad]] \
+            [list noise $drain 0 [dict get $source psd] source]
+    }
+
+    # CN's far end is the other half's output, which carries -v(out), so its entries off the
+    # diagonal take the sign of those on it
+    if {[dict exists $values cn] && [dict get $values cn] > 0} {
+        set base [terminal $values cn b2]
+        set output [terminal $values cn out]
+        foreach {row column} [list $base $base $output $output $base $output $output $base] {
+            lappend elements [list y $row $column [dict get $values cn]]
+        }
+    }
     foreach stamp [dict get $values wiring] {
         lappend elements [list y {*}$stamp]
     }
@@ -949,6 +1127,25 @@ proc ::lewtrim::model::noise_figure {elements frequency} {
     return [dict create db [expr {10 * log10(1 + $added / $source)}] shares $contributions]
 }
 
+# Least Edwards-Sinsky factor mu of the two-port over the points of sparameters, as {mu frequency}
+proc ::lewtrim::model::stability {points} {
+    set least Inf
+    set where ""
+    foreach entry $points {
+        lassign $entry frequency s11 s21 s12 s22
+        set delta [- [* $s11 $s22] [* $s12 $s21]]
+        set mu [expr {(1 - [mod $s11] ** 2) / ([mod [- $s22 [* $delta [conj $s11]]]] + [mod [* $s12 $s21]])}]
+        if {$mu < $least} {
+            set least $mu
+            set where $frequency
+        }
+    }
+    if {$where eq ""} {
+        error "no S-parameters to take mu from"
+    }
+    return [list $least $where]
+}
+
 # Command
 
 proc ::lewtrim::model::db {value} {
@@ -966,12 +1163,14 @@ proc ::lewtrim::predict {args} {
     set netlist ""
     set tables [file join $root char tables]
     set step 1.0
-    set usage "usage: lewtrim predict ?RESULT? ?--corner NAME? ?--parasitics NETLIST? ?--tables DIR? ?--step GHZ?"
+    set scale ""
+    set usage "usage: lewtrim predict ?RESULT? ?--corner NAME? ?--parasitics NETLIST? ?--tables DIR? ?--step GHZ?\
+        ?--ibias-scale S?"
     set positional 0
     while {[llength $args] > 0} {
         set args [lassign $args option]
         switch -- $option {
-            --corner - --parasitics - --tables - --step {
+            --corner - --parasitics - --tables - --step - --ibias-scale {
                 if {[llength $args] == 0} {
                     error "$option needs a value ($usage)"
                 }
@@ -981,6 +1180,7 @@ proc ::lewtrim::predict {args} {
                     --parasitics {set netlist $value}
                     --tables {set tables $value}
                     --step {set step $value}
+                    --ibias-scale {set scale $value}
                 }
             }
             default {
@@ -997,6 +1197,14 @@ proc ::lewtrim::predict {args} {
     }
 
     set result [::lewtrim::result::sizing $path]
+    set tail [expr {[dict get $result bias] eq "tail"}]
+    if {$scale eq ""} {
+        set scale 1
+    } elseif {!$tail} {
+        error "--ibias-scale applies to the tail form only; $path is biased by [dict get $result bias]"
+    } elseif {![string is double -strict $scale] || $scale <= 0} {
+        error "--ibias-scale needs a number above zero, not '$scale'"
+    }
     set block [dict get $result block]
     set spec_path [file join $root [dict get $result spec]]
     set block_spec [::lewtrim::result::load $spec_path]
@@ -1014,8 +1222,8 @@ proc ::lewtrim::predict {args} {
     }
 
     set kit [::lewtrim::model::kit $corner]
-    set sweep [::lewtrim::model::sink_sweep $result $corner $corner_name]
-    set values [::lewtrim::model::values $result $corner $kit $device_tables $sweep $corner_name $wiring $wires]
+    set sweeps [::lewtrim::model::sweeps $result $corner $corner_name $scale]
+    set values [::lewtrim::model::values $result $corner $kit $device_tables $sweeps $corner_name $wiring $wires $scale]
     set elements [::lewtrim::model::half_circuit $values]
 
     set frequencies {}
@@ -1025,10 +1233,15 @@ proc ::lewtrim::predict {args} {
     }
     set points [::lewtrim::model::sparameters $elements [lsort -real -unique $frequencies]]
     set noise [::lewtrim::model::noise_figure $elements 5e9]
+    lassign [::lewtrim::model::stability $points] mu mu_frequency
 
     # Readable summary
     set point [dict get $values bias]
     puts "$block at $corner_name: hbt_[dict get $corner hbt], res_[dict get $corner res], cap_[dict get $corner cap], [dict get $corner temp] C"
+    if {$tail} {
+        puts [format "tail bias, ibias %.1f uA at %.2f times its nominal" \
+            [expr {[::lewtrim::bench::ibias_at [dict get $corner temp] $scale] * 1e6}] $scale]
+    }
     if {$netlist eq ""} {
         puts "sizing $path, no wiring"
     } else {
@@ -1049,6 +1262,7 @@ proc ::lewtrim::predict {args} {
         puts [format "  %8.2f %10.2f %10.2f %10.2f" [expr {$frequency / 1e9}] \
             [::lewtrim::model::db $s21] [::lewtrim::model::db $s11] [::lewtrim::model::db $s22]]
     }
+    puts [format "least mu %.3f at %.2f GHz" $mu [expr {$mu_frequency / 1e9}]]
     puts ""
     puts "noise at 5 GHz, share of the source's output noise:"
     dict for {name share} [dict get $noise shares] {
@@ -1063,6 +1277,13 @@ proc ::lewtrim::predict {args} {
             v_output_v [dict get $point output]] {
         puts [format "%s = %.5g" $name $value]
     }
+    if {$tail} {
+        foreach {name value} [list i_tail_ma [expr {[dict get $point tail] * 1e3}] \
+                i_source_ma [expr {[dict get $point source] * 1e3}] i_rla_ma [expr {[dict get $point load] * 1e3}] \
+                v_tail_v [dict get $point tail_node]] {
+            puts [format "%s = %.5g" $name $value]
+        }
+    }
     foreach entry $points {
         lassign $entry frequency s11 s21 s12 s22
         set suffix [::lewtrim::model::frequency_name [expr {$frequency / 1e9}]]
@@ -1071,4 +1292,9 @@ proc ::lewtrim::predict {args} {
         puts [format "sdd22_db_%s = %.4f" $suffix [::lewtrim::model::db $s22]]
     }
     puts [format "nf_5ghz_db = %.4f" [dict get $noise db]]
+    puts [format "mu_min = %.4f" $mu]
+    puts [format "cbc_q2_ff = %.3f" [expr {[dict get $values cbc_q2] * 1e15}]]
+    if {$tail} {
+        puts [format "cn_ff = %.3f" [expr {[dict get $values cn] * 1e15}]]
+    }
 }
