@@ -336,3 +336,52 @@ test size-wiring-garbled {a garbled capacitor line fails and writes nothing} -bo
 } -result {1 1 0}
 
 cleanupTests
+
+# ibias scales and neutralisation
+
+# A max row keeps the largest over the scales and a min row the least, in either order; a figure
+# of no row keeps its value at nominal ibias.
+test size-merge-scales-high-last {the worst of three scales, the worst one last} -body {
+    set merged [::lewtrim::size::merge_scales $rows {typical {0.97 {dc.idd_ma 29.0 sp.sdd21_min_db 16.2 dc.vcm_in_v 1.9} 1 {dc.idd_ma 29.5 sp.sdd21_min_db 16.0 dc.vcm_in_v 2.0} 1.03 {dc.idd_ma 30.1 sp.sdd21_min_db 15.8 dc.vcm_in_v 2.1}}}]
+    dict get $merged typical
+} -result {dc.idd_ma 30.1 sp.sdd21_min_db 15.8 dc.vcm_in_v 2.0}
+
+test size-merge-scales-high-first {the worst of three scales, the worst one first} -body {
+    set merged [::lewtrim::size::merge_scales $rows {typical {1.03 {dc.idd_ma 30.1 sp.sdd21_min_db 15.8 dc.vcm_in_v 2.1} 1 {dc.idd_ma 29.5 sp.sdd21_min_db 16.0 dc.vcm_in_v 2.0} 0.97 {dc.idd_ma 29.0 sp.sdd21_min_db 16.2 dc.vcm_in_v 1.9}}}]
+    dict get $merged typical
+} -result {dc.idd_ma 30.1 sp.sdd21_min_db 15.8 dc.vcm_in_v 2.0}
+
+test size-merge-supply-past {30.1 mA at +3% ibias misses the supply row that 29.5 mA at nominal meets} -body {
+    set merged [::lewtrim::size::merge_scales $rows {fast_hot {1 {dc.idd_ma 29.5} 1.03 {dc.idd_ma 30.1}}}]
+    dict get [::lewtrim::size::verdict [list [row supply_current]] $merged] pass
+} -result 0
+
+# cap_cmim of 4 um square: 1.5 fF/um2 times 16 plus 40 aF/um times 16 is 24.64 fF at 27 C, so
+# ten Q2 units of 2.464 fF each are exactly matched.
+proc cn_ratio {cbc_ff} {
+    set corner [::lewtrim::spec::corner [::lewtrim::spec::read [file join $::root signoff darlington_amp.limits.toml]] typical]
+    set ::lewtrim::size::state [dict create corners [dict create typical $corner] kits {}]
+    set result [::lewtrim::result::sizing [file join $::cases write_tail.tcl]]
+    set result [dict replace $result cn {w 4u l 4u}]
+    ::lewtrim::size::neutralisation $result typical [dict create dc.cbc_q2_unit_ff $cbc_ff]
+}
+
+test size-neutralisation-under {CN under Q2's collector-base capacitance: 24.64 / 25.0} -body {
+    format %.4f [cn_ratio 2.5]
+} -result 0.9856
+
+test size-neutralisation-over {CN over Q2's collector-base capacitance: 24.64 / 24.0, which the row rejects} -body {
+    set ratio [cn_ratio 2.4]
+    list [format %.4f $ratio] [passes cn_over_cbc typical dc.cn_over_cbc $ratio]
+} -result {1.0267 0}
+
+test size-neutralisation-none {no CN is no neutralisation} -body {
+    set result [::lewtrim::result::sizing [file join $cases write_tail.tcl]]
+    ::lewtrim::size::neutralisation [dict replace $result cn none] typical {}
+} -result 0.0
+
+test size-neutralisation-missing {a dc log without Q2's capacitance fails} -body {
+    set corner [::lewtrim::spec::corner [::lewtrim::spec::read [file join $root signoff darlington_amp.limits.toml]] typical]
+    set ::lewtrim::size::state [dict create corners [dict create typical $corner] kits {}]
+    ::lewtrim::size::neutralisation [::lewtrim::result::sizing [file join $cases write_tail.tcl]] typical {dc.idd_ma 20}
+} -returnCodes error -result "no cbc_q2_unit_ff in the log"

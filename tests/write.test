@@ -279,3 +279,53 @@ test write-usage {a second result path fails} -body {
 } -returnCodes error -result {unexpected argument 'b.tcl' (usage: lewtrim write ?RESULT? ?--out DIR?)}
 
 cleanupTests
+
+# Tail form
+
+test write-tail-devices {RE returns to the tail node, the sinks mirror ibias, CN crosses over and the pmos sources feed the taps} -body {
+    set folder [write_result [file join $cases write_tail.tcl] tail]
+    set netlist [read_text [file join $folder darlington_amp.spice]]
+    set found [list ports [lindex [netlist_view $netlist] 0]]
+    foreach name {XMREF XMT_1 XMT_4 XREP_1 XREN_10 XMBP XMBN XCNP XCNN XMPP XMPN XMPFEED XMPREF} {
+        lappend found $name [instance $netlist $name]
+    }
+    set found
+} -result {ports {inp inn outp outn vdd vss ibias} XMREF {{ibias ibias vss vss} sg13_hv_nmos} XMT_1 {{s ibias vss vss} sg13_hv_nmos} XMT_4 {{s ibias vss vss} sg13_hv_nmos} XREP_1 {{e2p_1 s vss} rppd} XREN_10 {{e2n_10 s vss} rppd} XMBP {{b2p ibias vss vss} sg13_hv_nmos} XMBN {{b2n ibias vss vss} sg13_hv_nmos} XCNP {{outn b2p} cap_cmim} XCNN {{outp b2n} cap_cmim} XMPP {{tp pbias vdd vdd} sg13_hv_pmos} XMPN {{tn pbias vdd vdd} sg13_hv_pmos} XMPFEED {{pbias ibias vss vss} sg13_hv_nmos} XMPREF {{pbias pbias vdd vdd} sg13_hv_pmos}}
+
+test write-tail-schematic {xschem's netlist of the tail form's schematic equals the written netlist} -body {
+    set folder [write_result [file join $cases write_tail.tcl] tail_schematic]
+    set netlist [read_text [file join $folder darlington_amp.spice]]
+    differences $netlist [xschem_netlist [file join $folder darlington_amp.sch]]
+} -result {}
+
+test write-tail-symbol {the tail form's symbol has the ibias pin as its seventh} -body {
+    set folder [write_result [file join $cases write_tail.tcl] tail_symbol]
+    regexp -inline {name=ibias dir=in sim_pinnumber=\d+} [read_text [file join $folder darlington_amp.sym]]
+} -result {{name=ibias dir=in sim_pinnumber=7}}
+
+test write-tail-without-options {without CN and pmos sources the tail form has neither} -body {
+    set result [::lewtrim::result::sizing [file join $cases write_tail.tcl]]
+    set result [dict replace $result cn none mp none mpref none]
+    set netlist [::lewtrim::write::spice $result]
+    list [regexp {XCN|XMP} $netlist] [regexp {pbias} $netlist]
+} -result {0 0}
+
+test write-tail-no-mpref {pmos sources without their reference fail} -body {
+    write_bad write_tail_no_mpref
+} -result {1 {write_tail_no_mpref.tcl: mp and mpref are both none or both devices, because the sources need their reference} darlington_amp.spice {earlier
+}}
+
+test write-tail-garbled-cn {CN without its length fails} -body {
+    write_bad write_tail_garbled_cn
+} -result {1 {write_tail_garbled_cn.tcl: cn must be none or a cap_cmim {w W l L}, not: w 4u} darlington_amp.spice {earlier
+}}
+
+test write-tail-missing-mt {the tail form without its tail sink fails} -body {
+    write_bad write_tail_missing_mt
+} -result {1 {write_tail_missing_mt.tcl has no mt} darlington_amp.spice {earlier
+}}
+
+test write-tail-no-units {a tail sink of no units fails} -body {
+    write_bad write_tail_no_units
+} -result {1 {write_tail_no_units.tcl: mt units must be a whole number of at least 1, not 0} darlington_amp.spice {earlier
+}}

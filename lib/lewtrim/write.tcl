@@ -113,7 +113,7 @@ proc ::lewtrim::write::spice {result {source ""}} {
             lappend lines [hv_nmos XMT_$unit s ibias $sink]
         }
         if {[dict get $result mp] ne "none"} {
-            lappend lines [hv_nmos XMPN pbias ibias [dict get $result mref]] \
+            lappend lines [hv_nmos XMPFEED pbias ibias [dict get $result mref]] \
                 [hv_pmos XMPREF pbias pbias [dict get $result mpref]]
         }
         lappend lines ""
@@ -258,7 +258,7 @@ proc ::lewtrim::write::place {name columns} {
         XMPREF {
             return [list 0 [lindex $row_y 0] 0 {}]
         }
-        XMPN {
+        XMPFEED {
             return [list 0 [expr {[lindex $row_y 0] + 150}] 0 {}]
         }
     }
