@@ -106,3 +106,15 @@ test check-run-missing {a missing sizing result fails} -body {
 } -returnCodes error -match glob -result "missing file: *no_such_sizing.tcl"
 
 cleanupTests
+
+# A source of another block holds the inputs at its own level. The tail form's inputs sit at 1.73
+# to 2.10 V when open, so 1.9 V drives current into or out of them at every corner but typical, and
+# at fast_cold the lower base lifts Q2's VCE past the limit.
+test check-input-level-foreign {the tail form with its inputs held at 1.9 V fails the port and VCE rows} -body {
+    ::lewtrim::check [file join $cases write_tail.tcl] --jobs 4 --input-level 1.9
+} -returnCodes error -match glob -output "*inputs held at 1.9 V*" -result "* readings of VCE above the vce_max limit of 1.4 V, the largest 1.* V on XQ2* at fast_cold, ibias *
+* readings of port DC current above the port_dc_current limit of 10 uA, the largest * uA at *"
+
+test check-input-level-garbled {an input level that is no voltage fails before any run} -body {
+    ::lewtrim::check [file join $cases write_tail.tcl] --input-level high
+} -returnCodes error -result "--input-level needs a voltage of 0 or more, not 'high'"
