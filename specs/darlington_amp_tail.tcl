@@ -26,8 +26,9 @@ variables {
     cb.w        {real 1.14 6}
     cb.across   {choice {rf1 rf2}}
     cn          {choice {none cap}}
-    cn.w        {real 1.14 8}
+    cn.w        {real 1.14 14}
     mp          {choice {none pmos}}
     mp.w        {real 2 100}
 }
 tuned {rla.l rlb.l rf1.l rf2.l cb.w re.l mt.w cn.w mp.w}
+q2_shapes {{8 5} {12 4} {10 4} {6 8} {5 5}}

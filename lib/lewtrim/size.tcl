@@ -1080,9 +1080,15 @@ proc ::lewtrim::size::stage_units {result} {
             break
         }
     }
+    # The offset row is a stretch row, so a sample that ngspice cannot solve holds the counts
+    # where they are and is reported, rather than ending the search.
     set chosen [lindex $records end]
-    if {$chosen eq "" || [dict get $chosen status] ne "ok"} {
+    if {$chosen eq ""} {
         error "stage c: the offset Monte Carlo did not run"
+    }
+    if {[dict get $chosen status] ne "ok"} {
+        progress "stage c: [dict get $chosen id] failed ([dict get $chosen reason]); counts held at $start_q1 and $start_q2"
+        return [dict create q1 $start_q1 q2 $start_q2]
     }
     set sigma [figure_at $chosen offset_untrimmed_sigma offset_rows]
     if {[dict get $chosen score] < 0} {
@@ -1166,7 +1172,8 @@ proc ::lewtrim::size::stage_choices {result floor plan soft} {
     variable q2_shapes
     set variables [dict get $state variables]
     set shapes {}
-    foreach shape [linsert $q2_shapes 0 [list [get $result q2.units] [get $result q2.nx]]] {
+    set listed [expr {[dict exists $state q2_shapes] ? [dict get $state q2_shapes] : $q2_shapes}]
+    foreach shape [linsert $listed 0 [list [get $result q2.units] [get $result q2.nx]]] {
         lassign $shape units nx
         set units [clamp $variables q2.units [expr {max($units, [dict get $floor q2])}]]
         set nx [clamp $variables q2.nx $nx]
@@ -1401,6 +1408,14 @@ proc ::lewtrim::size::prepare {options} {
         }
         dict set state tuned [dict get $block_spec tuned]
     }
+    if {[dict exists $block_spec q2_shapes]} {
+        foreach shape [dict get $block_spec q2_shapes] {
+            if {[llength $shape] != 2 || ![string is integer -strict [lindex $shape 0]] || ![string is integer -strict [lindex $shape 1]]} {
+                error "$spec_path: a Q2 shape is not {units nx}: $shape"
+            }
+        }
+        dict set state q2_shapes [dict get $block_spec q2_shapes]
+    }
     puts $channel "evaluations of lewtrim size $spec_path from $start_path, each figure the worst of its bench at the corner"
     puts $channel [log_header]
     flush $channel
@@ -1418,7 +1433,9 @@ proc ::lewtrim::size::search {options} {
 
     # Budget of the fixed stages
     set variables [dict get [block_spec [dict get $options spec]] variables]
-    set choice_count [expr {[llength $q2_shapes] + 1}]
+    set block_spec [block_spec [dict get $options spec]]
+    set shapes [expr {[dict exists $block_spec q2_shapes] ? [dict get $block_spec q2_shapes] : $q2_shapes}]
+    set choice_count [expr {[llength $shapes] + 1}]
     foreach name {cb.across re_bypass diode cn mp} {
         set choice_count [expr {$choice_count * [llength [choices $variables $name {none}]]}]
     }
@@ -1508,7 +1525,7 @@ proc ::lewtrim::size::run_stages {options start} {
     set floor [stage_units $result]
 
     # Stage d runs each row at its worst corner of the start, and gain and match at slow_hot.
-    set plan [dict create sp slow_hot dc {fast_hot slow_cold typical_cold} noise slow_hot]
+    set plan [dict create sp slow_hot dc {fast_hot slow_cold typical_cold} noise slow_hot stability {}]
     foreach row $rows {
         set bench [lindex [split [dict get $row figure] .] 0]
         set worst [worst $row [dict get $first figures]]

@@ -31,8 +31,8 @@ project, so the tool can be run from any folder.
 | --- | --- |
 | `characterise [--short] [--jobs N]` | full sweep of npn13G2 into `char/tables`, `char/plots` and `char/report.md`; with `--short`, a few points compared with the committed tables (run in CI) |
 | `write [RESULT] [--out DIR]` | SPICE netlist, xschem schematic and symbol of a sizing result |
-| `check [RESULT] [--jobs N]` | operating point at every corner, rejects any VCE above the `vce_max` row (1.4 V) |
-| `predict [RESULT] [--corner NAME] [--parasitics NETLIST] [--tables DIR] [--step GHZ]` | equation model of the block |
+| `check [RESULT] [--jobs N] [--input-level V] [--no-wiring]` | operating point at every corner, rejects any VCE above the `vce_max` row (1.4 V) and any port current above our `port_dc_current` row (10 uA) |
+| `predict [RESULT] [--corner NAME] [--parasitics NETLIST] [--tables DIR] [--step GHZ] [--ibias-scale S]` | equation model of the block |
 | `size [SPEC] [--out RESULT] [--start RESULT] [--budget N] [--jobs N] [--undrawn]` | search of a sizing over the corners, every figure from ngspice |
 | `wiring EXTRACTED_NETLIST [--result RESULT] [--out TABLE]` | wiring table (capacitance and wire resistance) for the next search |
 
@@ -42,6 +42,9 @@ options are:
 | option | commands | meaning | default |
 | --- | --- | --- | --- |
 | `--jobs N` | characterise, check, size | ngspice runs at a time, each on one thread | the core count |
+| `--input-level V` | check | holds both inputs at V through 50 ohm instead of their own open level, as a source of another block would | the open level |
+| `--no-wiring` | check | leaves out the wiring table of the last extraction (`design/darlington_amp/wiring.tcl`) | the table is put in |
+| `--ibias-scale S` | predict | the tail form's ibias as a multiple of the generator's nominal | 1 |
 | `--short` | characterise | the short comparison instead of the full sweep | off |
 | `--out DIR` | write | folder of the three views | `design/darlington_amp` |
 | `--corner NAME` | predict | corner of the limits file | `typical` |
@@ -65,8 +68,17 @@ equal to them. The Magic layout reads the committed netlist
 (`design/darlington_amp/darlington_amp.spice`), not the one in `build/design`.
 
 `predict` prints Sdd21, Sdd11 and Sdd22 from 1 to 10 GHz in steps of `--step`, the noise figure at
-5 GHz with the share of each noise source, and the bias point, each figure also as a
-`name = value` line.
+5 GHz with the share of each noise source, the bias point, the least stability factor mu over its
+grid and Q2's collector-base capacitance, each figure also as a `name = value` line.
+
+A sizing result is in one of two forms. The committed block is `bias self`: each half is
+self-biased and the sinks mirror a reference from RREF. `bias tail` is the gain-closure circuit
+(`doc/darlington_amp.md`): RE of both halves returns to a shared node on a tail sink, the sinks
+mirror the reference current of a seventh pin `ibias`, and the result may add neutralisation
+capacitors (`cn`) and pmos sources into the taps (`mp`, `mpref`). Its block spec is
+`specs/darlington_amp_tail.tcl`. Every command takes both forms. For the tail form, `check`,
+`size` and the tests' bench decks drive `ibias` from `benches/ibias.inc` at the generator's
+nominal current and at both ends of its tolerance, and keep the worst figure of the three.
 
 `lewtrim wiring` takes the netlist that `make signoff` extracts,
 `build/signoff/darlington_amp/netlists/darlington_amp.spice`, and overwrites the committed
@@ -143,7 +155,7 @@ failing item is on the pending list, which is the state while rows are still ope
 | `char/` | device tables, plots and report, made by `lewtrim characterise` |
 | `design/darlington_amp/` | the block's netlist |
 | `layout/` | Magic Tcl floorplan of the block, procedures shared by cell layouts (`cells.tcl`), the npn13G2 emitter counts of the netlist (`emitter_counts.tcl`) and KLayout Python helpers |
-| `benches/` | ngspice testbenches that signoff runs |
+| `benches/` | ngspice testbenches that signoff runs, and the ibias generator of the tail form (`ibias.inc`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest suite, with our own inputs in `cases/` and outside files in `fixtures/` |
 | `specs/` | block specs that the sizer reads |
