@@ -1,0 +1,153 @@
+darlington_amp stability factor, common-mode reflection and differential step
+
+Vsupply vdd 0 {vdd}
+Xdut inp inn outp outn vdd 0 darlington_amp
+
+* ports 1 and 2 drive, 3 and 4 load
+Vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 port2 0 dc 0 ac 1 portnum 2 z0 50
+Vport3 port3 0 dc 0 ac 1 portnum 3 z0 50
+Vport4 port4 0 dc 0 ac 1 portnum 4 z0 50
+
+* 5 mV differential input step, held at 0 V by its dc value in every op
+Vstep1 step1 port1 dc 0 pulse(0 2.5m 100p 10p 10p 1 2)
+Vstep2 step2 port2 dc 0 pulse(0 -2.5m 100p 10p 10p 1 2)
+
+* The feed resistors start at 1 Tohm, so the first op sees open ports, and
+* are then altered to 1 mohm. A port source keeps its own 50 ohm in the op,
+* the sp and the transient, so it is also the step's source and load.
+Rfeed1 step1 inp 1e12
+Rfeed2 step2 inn 1e12
+Rfeed3 port3 outp 1e12
+Rfeed4 port4 outn 1e12
+
+.control
+set num_threads=1
+set numdgt=10
+
+* open-port levels
+op
+let vcm_in_v = (v(inp) + v(inn)) / 2
+let vcm_out_v = (v(outp) + v(outn)) / 2
+print vcm_in_v vcm_out_v
+
+* one level for each port pair
+alter vport1 dc = $&vcm_in_v
+alter vport2 dc = $&vcm_in_v
+alter vport3 dc = $&vcm_out_v
+alter vport4 dc = $&vcm_out_v
+alter rfeed1 = 1e-3
+alter rfeed2 = 1e-3
+alter rfeed3 = 1e-3
+alter rfeed4 = 1e-3
+
+* Levels are carried between plots by plot name, because $& keeps only six digits
+op
+set before_plot = $curplot
+let vod_v = v(outp) - v(outn)
+let i_inp_ua = -i(vport1) * 1e6
+let i_inn_ua = -i(vport2) * 1e6
+let i_outp_ua = -i(vport3) * 1e6
+let i_outn_ua = -i(vport4) * 1e6
+print i_inp_ua i_inn_ua i_outp_ua i_outn_ua
+
+* final level of the step
+alter vstep1 dc = 2.5m
+alter vstep2 dc = -2.5m
+op
+set final_plot = $curplot
+let vod_v = v(outp) - v(outn)
+alter vstep1 dc = 0
+alter vstep2 dc = 0
+
+sp dec 40 100e6 200e9
+let frequency_ghz = real(frequency) / 1e9
+
+* mixed-mode terms
+let sdd11 = (s_1_1 - s_1_2 - s_2_1 + s_2_2) / 2
+let sdd12 = (s_1_3 - s_1_4 - s_2_3 + s_2_4) / 2
+let sdd21 = (s_3_1 - s_3_2 - s_4_1 + s_4_2) / 2
+let sdd22 = (s_3_3 - s_3_4 - s_4_3 + s_4_4) / 2
+let scc11 = (s_1_1 + s_1_2 + s_2_1 + s_2_2) / 2
+let scc22 = (s_3_3 + s_3_4 + s_4_3 + s_4_4) / 2
+
+* Edwards-Sinsky mu of the differential two-port
+let delta = sdd11 * sdd22 - sdd12 * sdd21
+let mu = (1 - mag(sdd11) * mag(sdd11)) / (mag(sdd22 - delta * conj(sdd11)) + mag(sdd12 * sdd21))
+let mu_min = vecmin(mu)
+* Points off the least are pushed past the sweep, so the lowest frequency of a tie is kept
+let at_least = mu le mu_min
+let mu_min_ghz = vecmin(frequency_ghz + 1e6 * (1 - at_least))
+print mu_min mu_min_ghz
+
+* common-mode reflection, input and output pairs
+let cm_in = mag(scc11)
+let cm_out = mag(scc22)
+let cm_worst = cm_in * (cm_in ge cm_out) + cm_out * (cm_in lt cm_out)
+let cm_reflection_in_max_db = db(vecmax(cm_in))
+let cm_reflection_out_max_db = db(vecmax(cm_out))
+let cm_reflection_max_db = db(vecmax(cm_worst))
+let at_worst = cm_worst ge vecmax(cm_worst)
+let cm_reflection_max_ghz = vecmin(frequency_ghz + 1e6 * (1 - at_worst))
+print cm_reflection_in_max_db cm_reflection_out_max_db cm_reflection_max_db cm_reflection_max_ghz
+
+* sweep point nearest 10 GHz, for a check by hand
+let distance = abs(log10(frequency_ghz / 10))
+let at_check = distance le vecmin(distance)
+let check = 0
+let index = 0
+while index < length(frequency_ghz)
+  if at_check[index] > 0.5
+    let check = index
+  end
+  let index = index + 1
+end
+let check_ghz = frequency_ghz[check]
+let check_sdd11_re = real(sdd11[check])
+let check_sdd11_im = imag(sdd11[check])
+let check_sdd12_re = real(sdd12[check])
+let check_sdd12_im = imag(sdd12[check])
+let check_sdd21_re = real(sdd21[check])
+let check_sdd21_im = imag(sdd21[check])
+let check_sdd22_re = real(sdd22[check])
+let check_sdd22_im = imag(sdd22[check])
+let check_mu = mu[check]
+print check_ghz check_sdd11_re check_sdd11_im check_sdd12_re check_sdd12_im
+print check_sdd21_re check_sdd21_im check_sdd22_re check_sdd22_im check_mu
+
+* The edge is at 100 ps. The early window (0.5 to 1.5 ns after it) starts well after the
+* block's own response of some tens of ps, so that it holds only ringing or a slow tail. The
+* late window is the last nanosecond, 3 to 4 ns after the edge, and also gives the residual.
+* Note that the final op holds the HBTs' self-heating at its end value, which the transient
+* reaches only after the thermal time constant (about 5 ns for Nx=2), so that tail counts.
+tran 1p 4.1n 0 1p
+let vod_before_v = {$before_plot}.vod_v
+let vod_final_v = {$final_plot}.vod_v
+let step_dc_mv = (vod_final_v - vod_before_v) * 1e3
+print vod_before_v vod_final_v step_dc_mv
+
+let vod = v(outp) - v(outn)
+let deviation_pct = abs(vod - vod_final_v) / abs(vod_final_v - vod_before_v) * 100
+let early = (time ge 0.6n) and (time le 1.6n)
+let late = time ge 3.1n
+let step_residual_pct = vecmax(deviation_pct * late)
+
+* deviations under 0.1% of the step count as 0.1%
+let early_floor = vector(2)
+let early_floor[0] = vecmax(deviation_pct * early)
+let early_floor[1] = 0.1
+let late_floor = vector(2)
+let late_floor[0] = step_residual_pct
+let late_floor[1] = 0.1
+let step_ring_ratio = vecmax(late_floor) / vecmax(early_floor)
+
+* overshoot in the direction of the step, 0 for a monotonic response
+let response = (vod - vod_before_v) / (vod_final_v - vod_before_v)
+let overshoot = vector(2)
+let overshoot[0] = (vecmax(response) - 1) * 100
+let overshoot[1] = 0
+let step_overshoot_pct = vecmax(overshoot)
+print step_residual_pct step_ring_ratio step_overshoot_pct
+.endc
+
+.end
