@@ -117,10 +117,11 @@ print check_sdd21_re check_sdd21_im check_sdd22_re check_sdd22_im check_mu
 
 * The edge is at 100 ps. The early window (0.5 to 1.5 ns after it) starts well after the
 * block's own response of some tens of ps, so that it holds only ringing or a slow tail. The
-* late window is the last nanosecond, 3 to 4 ns after the edge, and also gives the residual.
-* Note that the final op holds the HBTs' self-heating at its end value, which the transient
-* reaches only after the thermal time constant (about 5 ns for Nx=2), so that tail counts.
-tran 1p 4.1n 0 1p
+* late window is the last nanosecond, 19 to 20 ns after the edge, and also gives the residual.
+* The final op holds the HBTs' self-heating at its end value, which the transient reaches with
+* a time constant of about 5 ns, so the window runs to four of them. The 2 ps step still
+* resolves ringing well above 10 GHz.
+tran 1p 20.1n 0 2p
 let vod_before_v = {$before_plot}.vod_v
 let vod_final_v = {$final_plot}.vod_v
 let step_dc_mv = (vod_final_v - vod_before_v) * 1e3
@@ -129,7 +130,7 @@ print vod_before_v vod_final_v step_dc_mv
 let vod = v(outp) - v(outn)
 let deviation_pct = abs(vod - vod_final_v) / abs(vod_final_v - vod_before_v) * 100
 let early = (time ge 0.6n) and (time le 1.6n)
-let late = time ge 3.1n
+let late = time ge 19.1n
 let step_residual_pct = vecmax(deviation_pct * late)
 
 * deviations under 0.1% of the step count as 0.1%

@@ -385,3 +385,11 @@ test size-neutralisation-missing {a dc log without Q2's capacitance fails} -body
     set ::lewtrim::size::state [dict create corners [dict create typical $corner] kits {}]
     ::lewtrim::size::neutralisation [::lewtrim::result::sizing [file join $cases write_tail.tcl]] typical {dc.idd_ma 20}
 } -returnCodes error -result "no cbc_q2_unit_ff in the log"
+
+test size-wiring-moved-cb {CB moved across RF2 drops its tap entry of the table and keeps its feedback one} -body {
+    set result [::lewtrim::result::sizing [file join $root design darlington_amp sizing.tcl]]
+    dict set result cb across rf2
+    set wiring [::lewtrim::size::wiring [file join $root design darlington_amp wiring.tcl] darlington_amp]
+    set text [::lewtrim::size::netlist $result $wiring test]
+    list [regexp {Rwire_XCBP_tp } $text] [regexp {Rwire_XCBP_fp } $text] [regexp -line {^XCBP fp_w_XCBP inp } $text]
+} -result {0 1 1}

@@ -38,10 +38,10 @@ proc ::stability::from_admittance {y11 y12 y21 y22} {
 }
 
 # The bench's edge starts at 100 ps and rises in 10 ps. Its early window runs 0.5 to 1.5 ns
-# after that start, its late window 3 to 4 ns after it.
+# after that start, its late window 19 to 20 ns after it.
 set rise 10e-12
 set early {0.5e-9 1.5e-9}
-set late {3.0e-9 4.0e-9}
+set late {19.0e-9 20.0e-9}
 
 # A share a of the output lagging through tau after a ramp of the rise time: the lag is
 # a (tau / rise) (exp(rise / tau) - 1) exp(-t / tau) of the step, largest at the late window's start.
@@ -134,18 +134,18 @@ test stability-cm-under {common-mode reflection just under 0 dB, the output pair
         [near_relative [dict get $values cm_reflection_max_ghz] 100.0 1e-6]
 } -result {1 1 1 1}
 
-# The residual's window may start up to one 1 ps step late, 0.1% of a 1 ns lag
-test stability-step-settles {19% lagging through 1 ns leaves just under 1% after 3 ns} -body {
+# The residual's window may start up to one 2 ps step late, 0.04% of a 5 ns lag
+test stability-step-settles {43% lagging through 5 ns leaves just under 1% after 19 ns} -body {
     set values [run_bench stability_step_settles $stability [file join $cases stability_step_settles.spice]]
-    list [near_relative [dict get $values step_residual_pct] [lag_residual_pct 0.19 1e-9] 2e-3] \
+    list [near_relative [dict get $values step_residual_pct] [lag_residual_pct 0.43 5e-9] 2e-3] \
         [expr {[dict get $values step_residual_pct] < 1}] \
-        [near_relative [dict get $values step_ring_ratio] [expr {exp(-2.5)}] 2e-3] \
+        [near_relative [dict get $values step_ring_ratio] [expr {exp(-18.5 / 5.0)}] 2e-3] \
         [near [dict get $values step_overshoot_pct] 0.0 1e-9]
 } -result {1 1 1 1}
 
-test stability-step-slow {21% lagging through 1 ns leaves just over 1% after 3 ns} -body {
+test stability-step-slow {46% lagging through 5 ns leaves just over 1% after 19 ns} -body {
     set values [run_bench stability_step_slow $stability [file join $cases stability_step_slow.spice]]
-    list [near_relative [dict get $values step_residual_pct] [lag_residual_pct 0.21 1e-9] 2e-3] \
+    list [near_relative [dict get $values step_residual_pct] [lag_residual_pct 0.46 5e-9] 2e-3] \
         [expr {[dict get $values step_residual_pct] > 1}]
 } -result {1 1}
 
@@ -156,18 +156,19 @@ test stability-step-flat {an output without dynamics reads a ratio of 1 and no r
         [near [dict get $values step_overshoot_pct] 0.0 1e-9]
 } -result {1 1 1}
 
-test stability-ring-decaying {ringing that decays at 0.02 per ns reads just under 1} -body {
+test stability-ring-decaying {ringing that decays at 0.0025 per ns reads just under 1} -body {
     set values [run_bench stability_ring_decaying $stability [file join $cases stability_ring_decaying.spice]]
-    set ratio [expr {[tank_largest $late 1e-3 1e-9 1e-12 0.04e-3] / [tank_largest $early 1e-3 1e-9 1e-12 0.04e-3]}]
+    set ratio [expr {[tank_largest $late 1e-3 1e-9 1e-12 0.005e-3] / [tank_largest $early 1e-3 1e-9 1e-12 0.005e-3]}]
     list [near_relative [dict get $values step_ring_ratio] $ratio 2e-3] [expr {[dict get $values step_ring_ratio] < 1}]
 } -result {1 1}
 
-test stability-ring-growing {ringing that grows at 0.02 per ns reads just over 1} -body {
+# The growing ringing overshoots most in its last period, so the late window holds its peak
+test stability-ring-growing {ringing that grows at 0.0025 per ns reads just over 1} -body {
     set values [run_bench stability_ring_growing $stability [file join $cases stability_ring_growing.spice]]
-    set ratio [expr {[tank_largest $late 1e-3 1e-9 1e-12 -0.04e-3] / [tank_largest $early 1e-3 1e-9 1e-12 -0.04e-3]}]
+    set ratio [expr {[tank_largest $late 1e-3 1e-9 1e-12 -0.005e-3] / [tank_largest $early 1e-3 1e-9 1e-12 -0.005e-3]}]
     set overshoot 0.0
-    for {set t 0.0} {$t <= 4e-9} {set t [expr {$t + 0.05e-12}]} {
-        set overshoot [expr {max($overshoot, 100.0 * [tank_share $t 1e-3 1e-9 1e-12 -0.04e-3])}]
+    for {set t [lindex $late 0]} {$t <= [lindex $late 1]} {set t [expr {$t + 0.05e-12}]} {
+        set overshoot [expr {max($overshoot, 100.0 * [tank_share $t 1e-3 1e-9 1e-12 -0.005e-3])}]
     }
     list [near_relative [dict get $values step_ring_ratio] $ratio 2e-3] [expr {[dict get $values step_ring_ratio] > 1}] \
         [near_relative [dict get $values step_overshoot_pct] $overshoot 2e-3]

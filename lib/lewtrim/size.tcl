@@ -617,6 +617,15 @@ proc ::lewtrim::size::netlist {result wiring source} {
             dict set own $key $ohm
         }
     }
+    # A terminal of an instance that the candidate has on other nets, such as CB moved across
+    # RF2, has no wiring of its own in the table, so its entry is dropped.
+    set instances [lsort -unique [lmap terminal $terminals {lindex [split $terminal .] 0}]]
+    dict for {key ohm} $own {
+        set instance [lindex [split $key .] 0]
+        if {$instance in $instances && [kind $key] ni [lmap terminal $terminals {kind $terminal}]} {
+            dict unset own $key
+        }
+    }
     set resistance [table_values $own $terminals resistance resistance]
 
     # Split terminals
