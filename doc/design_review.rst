@@ -6,7 +6,11 @@ requirements and the plan alone. Each was shown with a failing case, mostly from
 half-circuit decks at the kit's corner and mismatch sections. The figures in the failing cases are
 those decks' and not the project's. The plan was fixed for every row and no limit was changed.
 Rows S1 and S2 come from a second reading of the plan, in which nothing was simulated. Row S3 comes
-from the first sign-off with wire resistance extracted, and its figures are the project's.
+from the first sign-off with wire resistance extracted, and its figures are the project's. Rows G1
+to G5 come from the second review, of the gain-closure plan (tail sink, neutralisation, a larger Q2
+and the ``ibias`` pin). Their failing cases are the reviewer's decks, with the first layout's
+wiring capacitance. The tail form is built in the tool and studied at schematic level
+(``doc/sizing.md``). It is not yet drawn, so a row whose cover needs the layout says so.
 
 .. list-table::
    :header-rows: 1
@@ -148,3 +152,60 @@ from the first sign-off with wire resistance extracted, and its figures are the 
        every corner) and ``port_dc_current``. The RC sign-off run on commit 80eb216 and the study,
        both in ``doc/darlington_amp.md``, and the hand calculation of the emitter path there
        (0.57 ohm against 0.567 ohm extracted).
+   * - G1
+     - At fast_hot the review's candidate draws 29.09 mA, and 29.85 mA with ibias 3% high. A trim
+       DAC of 5.0 to 10.4 uA a unit (the 2 mV step and the worst untrimmed sample) adds 0.32 to
+       0.66 mA from vdd, 30.1 to 30.4 mA in all, over the supply row.
+     - blocking
+     - The DAC's current is carved out of Q1's sink, so MB plus the DAC's full scale (0.66 mA)
+       is the MB of the sizing and the supply is unchanged at code 32. The sizer runs every bench
+       of a tail-form candidate at 0.97, 1 and 1.03 times the generator's nominal and holds the
+       worst supply current, which is the one at +3%, as a hard row.
+     - ``size-merge-supply-past`` (30.1 mA at +3% fails a row that 29.5 mA at nominal meets), the
+       worst-of-three tests ``size-merge-scales-*``, and ``lewtrim check``, which reports the
+       worst supply of the three scales. The dc bench at codes 0, 32 and 63 comes with the DAC.
+   * - G2
+     - The review's 18.25 dB candidate has mu of -0.03 to 0.41 at every corner. Of 309
+       candidates, the 45 with mu at or above 1 reach at most 17.27 dB, with both match rows
+       missed. Neutralisation above Q2's Cbc is the cause.
+     - blocking
+     - Three stability rows of our own in sign-off, at every corner, that are also hard rows of the
+       search: ``stability_mu`` (mu at or above 1 from 0.1 to 200 GHz), ``cm_reflection``
+       (common-mode reflection below 0 dB over the same range) and ``step_residual`` with
+       ``step_ringing`` (a 5 mV differential step with 50 ohm ports settles, and its ringing does
+       not grow). CN is held at or below Q2's collector-base capacitance by the sizer's hard row
+       ``cn_over_cbc``.
+     - ``benches/stability.sp`` and ``tests/stability.test`` (cases just past each limit, the
+       least at either end of the sweep, a missing and a garbled cell, and mu at 10 GHz recomputed
+       by hand from the printed Sdd terms). ``size-neutralisation-*`` for the CN row. The committed
+       block meets the four rows at every corner after RC extraction (``doc/darlington_amp.md``).
+       The halved-feedback fault's match entry is rechecked when the faults are planted.
+   * - G3
+     - A flat reference current from a bandgap over a resistor misses Sdd11 at slow_hot (-9.49 dB
+       at 224.2 uA) where the candidate's own law meets it, and no flat level meets Sdd11 at
+       slow_hot and Sdd22 at fast_cold together.
+     - serious
+     - ``doc/darlington_amp.md`` states the requirement on the chip's bias generator (value,
+       temperature law, tolerance). ``benches/ibias.inc`` drives exactly that law, and every bench
+       of the tail form runs it at nominal and at both ends of the tolerance.
+     - ``tests/ibias.test`` (the law worked by hand at 125 C and at -40 C, the supply current
+       including ibias, the pin placed in the bench's call, and broken inputs).
+   * - G4
+     - With the ports open the candidate's inputs sit at 2.23 to 2.55 V. Held at 1.9 V at
+       fast_cold, each input gives 1.71 mA and Q2's VCE reaches 1.88 V.
+     - serious
+     - The sizer prints the input common-mode range of its pick, and the block's page states it.
+       The front end of the next release takes a DC level shift. ``lewtrim check --input-level``
+       holds the inputs at a foreign level, as another block's source would.
+     - ``check-input-level-foreign``: the tail form with its inputs held at 1.9 V fails the port
+       and VCE rows.
+   * - G5
+     - A 22-slot Q2 row is about 302 um long, and common-centroid order runs b2 and the output
+       the full length, 12 to 18 fF more on each before stubs and the CN crossover, against a
+       budget of about 20 fF.
+     - serious
+     - Q2 is drawn in two rows that share one b2 and output channel, with CN on the centre line,
+       and the Q2 array, CN and the DAC switches are extracted before the block is re-sized.
+     - Not covered yet. The tail form's layout and its wiring table come with the next issue.
+       The schematic study here uses the self-biased layout's wiring table, in which ``s``, the
+       tail sink, CN and the pmos sources carry no wiring.

@@ -356,24 +356,25 @@ test size-merge-supply-past {30.1 mA at +3% ibias misses the supply row that 29.
     dict get [::lewtrim::size::verdict [list [row supply_current]] $merged] pass
 } -result 0
 
-# cap_cmim of 4 um square: 1.5 fF/um2 times 16 plus 40 aF/um times 16 is 24.64 fF at 27 C, so
-# ten Q2 units of 2.464 fF each are exactly matched.
+# cap_cmim of 8 um square: 1.5 fF/um2 times 64 plus 40 aF/um times 32 is 97.28 fF at 27 C. Each of
+# ten Q2 units adds the card's overlap of 2.95 fF to its junctions, so junctions of 6.778 fF a unit
+# match it exactly.
 proc cn_ratio {cbc_ff} {
     set corner [::lewtrim::spec::corner [::lewtrim::spec::read [file join $::root signoff darlington_amp.limits.toml]] typical]
     set ::lewtrim::size::state [dict create corners [dict create typical $corner] kits {}]
     set result [::lewtrim::result::sizing [file join $::cases write_tail.tcl]]
-    set result [dict replace $result cn {w 4u l 4u}]
+    set result [dict replace $result cn {w 8u l 8u}]
     ::lewtrim::size::neutralisation $result typical [dict create dc.cbc_q2_unit_ff $cbc_ff]
 }
 
-test size-neutralisation-under {CN under Q2's collector-base capacitance: 24.64 / 25.0} -body {
-    format %.4f [cn_ratio 2.5]
-} -result 0.9856
+test size-neutralisation-under {CN under Q2's collector-base capacitance: 97.28 / 99.5} -body {
+    format %.4f [cn_ratio 7.0]
+} -result 0.9777
 
-test size-neutralisation-over {CN over Q2's collector-base capacitance: 24.64 / 24.0, which the row rejects} -body {
-    set ratio [cn_ratio 2.4]
+test size-neutralisation-over {CN over Q2's collector-base capacitance: 97.28 / 94.5, which the row rejects} -body {
+    set ratio [cn_ratio 6.5]
     list [format %.4f $ratio] [passes cn_over_cbc typical dc.cn_over_cbc $ratio]
-} -result {1.0267 0}
+} -result {1.0294 0}
 
 test size-neutralisation-none {no CN is no neutralisation} -body {
     set result [::lewtrim::result::sizing [file join $cases write_tail.tcl]]

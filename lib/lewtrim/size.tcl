@@ -20,11 +20,14 @@ namespace eval ::lewtrim::size {
     variable levels {dc {vcm_in_v vcm_out_v} offset {offset_out_mv}}
 
     # Figures that the search computes from others rather than reads from a log, and the lines it
-    # adds to a bench for them: the collector-base capacitance of Q2's first unit in the p half
+    # adds to a bench for them: the junction capacitances from base to collector of Q2's first unit
+    # in the p half. VBIC's cbep is the extrinsic base-collector junction, which it models as the
+    # parasitic pnp's emitter junction. The constant overlap cbco is not among the op values, so
+    # it is added from the model card.
     variable derived {dc.cn_over_cbc}
     variable probes {
         dc {
-            "let cbc_q2_unit_ff = (@q.xdut.xq2p_1.qnpn13g2[cbc] + @q.xdut.xq2p_1.qnpn13g2[cbcx]) * 1e15"
+            "let cbc_q2_unit_ff = (@q.xdut.xq2p_1.qnpn13g2[cbc] + @q.xdut.xq2p_1.qnpn13g2[cbcx] + @q.xdut.xq2p_1.qnpn13g2[cbep]) * 1e15"
             "print cbc_q2_unit_ff"
         }
     }
@@ -855,12 +858,13 @@ proc ::lewtrim::size::neutralisation {result corner values} {
     if {![dict exists $values dc.cbc_q2_unit_ff]} {
         error "no cbc_q2_unit_ff in the log"
     }
-    set cbc [expr {[dict get $values dc.cbc_q2_unit_ff] * 1e-15 * [dict get $result q2 units]}]
-    if {!($cbc > 0)} {
-        error "Q2's collector-base capacitance is not above zero: $cbc"
-    }
     if {![dict exists $state kits $corner]} {
         dict set state kits $corner [::lewtrim::model::kit [dict get $state corners $corner]]
+    }
+    set overlap [dict get [::lewtrim::model::npn_card [dict get $state kits $corner] [dict get $result q2 nx]] cbco]
+    set cbc [expr {([dict get $values dc.cbc_q2_unit_ff] * 1e-15 + $overlap) * [dict get $result q2 units]}]
+    if {!($cbc > 0)} {
+        error "Q2's collector-base capacitance is not above zero: $cbc"
     }
     return [expr {[::lewtrim::model::cmim [dict get $state kits $corner] [dict get $result cn]] / $cbc}]
 }
