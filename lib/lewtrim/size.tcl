@@ -13,6 +13,11 @@ namespace eval ::lewtrim::size {
     }
     variable hard_rows {supply_current vce_max vcb_q2_min cn_over_cbc stability_mu cm_reflection step_residual step_ringing}
 
+    # Benches that the search runs at nominal ibias only. The stability bench's 20 ns transient
+    # is the slowest run of an evaluation, and a 3% change of the bias moves mu and the step
+    # response far less than the margin that the hard rows keep.
+    variable nominal_only {stability}
+
     # Our own rows of the sign-off configuration that the search also holds
     variable own_rows {stability_mu cm_reflection step_residual step_ringing}
 
@@ -736,6 +741,7 @@ proc ::lewtrim::size::next_evaluation {} {
 proc ::lewtrim::size::evaluate {stage candidates plan soft} {
     variable state
     variable hard_rows
+    variable nominal_only
     dict set state stage $stage
     set records {}
     set jobs {}
@@ -757,8 +763,9 @@ proc ::lewtrim::size::evaluate {stage candidates plan soft} {
             dict set record reason $message
         } else {
             dict for {bench corners} $plan {
+                set bench_scales [expr {$bench in $nominal_only ? 1 : $scales}]
                 foreach corner $corners {
-                    foreach scale $scales {
+                    foreach scale $bench_scales {
                         set name ${bench}_$corner[expr {[llength $scales] > 1 ? "_ibias$scale" : ""}]
                         set job_folder [::lewtrim::run::folder [dict get $state group]/$id $name]
                         set deck [::lewtrim::bench::deck "$id $bench at $corner, ibias scale $scale" \
