@@ -195,6 +195,56 @@ NF at 5 GHz, against 1.5 dB for each row. The Sdd11 difference is largest at 1 G
 has no element for the VBIC card's parasitic base resistance rbp, and the tabulated rb gives about
 30% less base noise than ngspice's rbx and rbi.
 
+## Tail form
+
+The gain row is out of reach by sizing the self-biased halves (`doc/sizing.md`), so the tool now
+writes, models, checks and sizes a second form of the block, `bias tail`, which the next layout
+will draw. The committed block stays in the self-biased form until then.
+
+| device | connection | role |
+| --- | --- | --- |
+| RE | `e2p_k` and `e2n_k` to the shared tail node `s`, one for each Q2 unit | emitter degeneration; `s` is a virtual ground for the differential signal |
+| MT | `s` to vss, repeated sg13_hv_nmos units | tail sink, which sets the sum of both Q2 currents |
+| MREF | `ibias`, diode-connected | reference of every sink |
+| MB | `b2p` and `b2n` to vss, gate on `ibias` | Q1's emitter sink, as before but mirrored from the pin |
+| CN | `outn` to `b2p` and `outp` to `b2n`, cap_cmim | cross-coupled neutralisation of Q2's collector-base capacitance |
+| MP | vdd to `tp` and `tn`, sg13_hv_pmos, gate on `pbias` (optional) | current source into the tap, which lets RLA grow |
+| MPREF, MPFEED | `pbias` diode to vdd, fed from `ibias` by an nmos of MREF's size | reference of the pmos sources |
+
+Q2 may grow to about twice its emitter count, with RE of the half near 0.2 ohm. CN must stay at or
+below Q2's collector-base capacitance, which the sizer holds as a hard row (`cn_over_cbc`). Q2's
+Cbc there is the sum of VBIC's intrinsic and extrinsic base-collector junctions at the operating
+point and the card's constant overlap (2.95 fF per Nx=5 unit). The equation model gives 89.2 fF
+for ten Nx=5 units at typical and ngspice 89.3 fF.
+
+The sinks of the tail form take their reference from a seventh pin, `ibias`, which the chip's bias
+generator drives. That generator must meet the following requirement.
+
+| item | requirement |
+| --- | --- |
+| current into `ibias` at 27 C | 200 uA |
+| temperature law | 200 uA times (T / 300.15 K) to the power 0.35, which is 183.1 uA at -40 C and 220.8 uA at 125 C |
+| tolerance | +/-3% about the law, process and supply included |
+| source | a current into the pin from the 3.3 V supply; the pin sits at MREF's gate-source voltage |
+
+The tilt is a stated requirement of the generator and not a choice of the bench. It is the PTAT part
+that the gain closure study found worth about 0.7 dB, and a flat current could not meet Sdd11 at
+slow_hot and Sdd22 at fast_cold together in the second review. `benches/ibias.inc` is the one
+description of this law. `lewtrim check`, `lewtrim size` and the tests' bench decks include it for
+any cell with an `ibias` pin and run each bench at 0.97, 1 and 1.03 times the law, keeping the
+worst figure of the three for every row (the search runs its stability bench at nominal only). The
+current is drawn from vdd, so the supply current includes it, and the supply row therefore holds
+at +3%. The trim DAC's full scale (0.66 mA) will be carved out of MB, so that MB plus the DAC is
+the sizing's MB and the supply is unchanged at code 32.
+
+The tail form sits higher than the self-biased block, because the Q2 current no longer sets the
+drop across RLA. A source of another block held at a fixed level drives current into or out of the
+inputs. `lewtrim check --input-level 1.9` holds the inputs of a tail-form sizing at 1.9 V, and the
+tail trial of `tests/cases/write_tail.tcl` then fails both the port current row (up to 0.76 mA through
+a port) and the VCE row (1.47 V at fast_cold). The transimpedance front end of the next release
+must therefore shift its output level to the block's own input common mode, which `lewtrim size`
+prints for its pick.
+
 ## Not built yet
 
 The calibration, p1db, scikit-rf and Verilog-A benches do not exist yet, so those rows are not
