@@ -12,8 +12,8 @@ short. It is listed in `signoff/pending` as out of reach by sizing, with its bes
 
 `lewtrim size` sizes the block from `specs/darlington_amp.tcl` in four stages, and every figure
 that decides comes from ngspice. A candidate is written with `lewtrim write`, the wiring of
-`design/darlington_amp/wiring.tcl` is added to it, and the sp, dc and noise benches run at the
-corners each stage needs, one ngspice run per core. The wiring is each net's capacitance to
+`design/darlington_amp/wiring.tcl` is added to it, and the sp, dc, noise and stability benches run
+at the corners each stage needs, one ngspice run per core. The wiring is each net's capacitance to
 ground and each device terminal's series wire resistance from the net's own node, as the RC
 extraction gives them. On the tap, whose resistors share the path along the spine, the shared part
 is one trunk resistor and each resistor keeps the rest of its path (see the block page, Equation
@@ -27,8 +27,13 @@ branches. The ground return of RE is shared by both halves and is left out.
 | c | unit counts of Q1 and Q2 | 40-sample Monte Carlo of the untrimmed offset at every corner |
 | d | Q2's shape, CB's section, then lengths of RLA, RLB, RF1, RF2, RE and CB's width | Nelder-Mead on the score below |
 
-A row that the start sizing meets at every corner is held as a hard row for the rest of the
-search, because a met row that is missed again fails sign-off. Hard rows must also clear their
+The supply, VCE and Q2-VCB rows are always hard rows of the search, and so are our own stability
+rows of sign-off (`stability_mu`, `cm_reflection`, `step_residual` and `step_ringing`) and CN
+against Q2's collector-base capacitance (`cn_over_cbc`, tail form only). A candidate of the tail
+form runs every bench but stability at 0.97, 1 and 1.03 times the ibias law and is judged on the
+worst of the three, so the supply row holds at +3%. The stability bench runs at nominal ibias, to
+save its 20 ns transient. A row that the start sizing meets at every corner is held as a hard row
+for the rest of the search, because a met row that is missed again fails sign-off. Hard rows must also clear their
 limits by a guard band (0.2 dB, 0.2 mA or 20 mV), since the search sees the wiring only through the
 table of the last extraction. A row that the start clears by less than the guard band is held at
 the start's own margin instead, and the start is kept when the search's pick scores no better.
@@ -205,7 +210,7 @@ adds. The calibration part has to win it back.
 
 ## Not built
 
-The search has only the self-biased form. Biasing Q2 from an hv nmos sink at its emitter, which
-the gain study points to, is not built. The layout draws neither the tracking diode nor the RE
+The layout draws only the self-biased form, so a pick of the tail form is reported as not
+drawable and the tail study runs with `--undrawn`. The layout draws neither the tracking diode nor the RE
 bypass, so `lewtrim size` does not pick them unless it is given `--undrawn`, and the equation
 model does not take the diode.
