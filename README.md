@@ -86,8 +86,9 @@ nominal current and at both ends of its tolerance, and keep the worst figure of 
 
 ## Sizing
 
-`lewtrim size` takes about 1.5 to 2.5 min with `--jobs 7` on 8 cores, for 72 to 115 evaluations
-(`doc/sizing.md`). Every stage prints a progress line at least every 5 s of runs, with the
+`lewtrim size` took about 1.5 to 2.5 min with `--jobs 7` on 8 cores, for 72 to 115 evaluations,
+before the stability bench joined the search. With it, a run of the tail form took about 31 min for
+70 evaluations with `--jobs 3` (`doc/sizing.md`), most of it in the stability bench's transient. Every stage prints a progress line at least every 5 s of runs, with the
 evaluations done of the budget. The result and `evaluations.txt` are written under other names
 during the run and renamed together when it has finished. A run that fails leaves the last good
 result and its `evaluations.txt` as they were, says so, and keeps its own evaluations in

@@ -208,6 +208,74 @@ row's 2 mV. The supply leaves 1.36 mA at fast_hot for the level shifters and the
 largest VCE leaves 55 mV at slow_cold, which is less than the review's estimate of what the DAC
 adds. The calibration part has to win it back.
 
+## Tail form at schematic level
+
+The tail form (block page, Tail form) was sized by `lewtrim size` in three variants, each with its
+own block spec in `design/darlington_amp/study/`: t0 with the tail sink alone, t1 with the tail
+sink and CN, and t2 with the pmos sources into the taps as well. Each started from the tail trial
+of `tests/cases/write_tail.tcl` (Q2 of 10 units of Nx=5, RE of 0.2 ohm for the half, 4 tail units
+of 250 um, CN of 5 x 5 um in t1 and t2), with the self-biased layout's wiring table and a budget of
+70 evaluations. The nets that only the tail form has (`s`, the tail sink, CN and the pmos sources)
+carry no wiring in that table. Each run took about 31 min with `--jobs 3` on this machine (8
+cores, with the other two runs beside it), tool as in commit 89f0d72, on 2026-12-23. The results
+and size reports are `t0_result.tcl` to `t2_result.tcl` and `t0_report.txt` to `t2_report.txt`
+there. Every figure below is the worst of the three ibias scales at its corner (stability at
+nominal only).
+
+| run, evaluation | least Sdd21, dB | flatness, +/-dB | Sdd11, dB | Sdd22, dB | NF, dB | supply, mA | mu | CM reflection, dB | CN / Cbc |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| t0, e0070 (pick) | 13.22 slow_hot | 1.67 | -10.79 | -6.89 slow_cold | 4.55 | 25.25 | 1.085 | -0.68 | none |
+| t1, e0001 (pick, the start) | 13.52 slow_hot | 1.77 | -9.17 | -7.65 slow_cold | 4.43 | 24.17 | 1.032 | -0.21 | 0.44 |
+| t1, e0070 | 14.40 slow_hot | 1.27 | -10.39 | -9.46 slow_hot | 4.53 | 26.01 | 1.032 | -0.58 | 0.59 |
+| t2, e0001 (pick, the start) | 13.66 slow_hot | 1.77 | -9.15 | -7.62 slow_cold | 4.42 | 24.87 | 1.033 | -0.19 | 0.44 |
+| t2, e0070 | 14.61 slow_hot | 1.31 | -10.20 | -9.25 slow_hot | 4.47 | 26.84 | 1.032 | -0.47 | 0.59 |
+
+Each figure is the worst over the seven corners, at the corner given where it matters. Per corner,
+the least Sdd21 of t2's e0070 is 16.66 (typical), 17.53 (typical_cold), 15.34 (typical_hot), 16.98
+(slow_cold), 14.61 (slow_hot), 17.95 (fast_cold) and 15.95 dB (fast_hot), and its mu is 1.032 to
+1.037. VCE stays at or under 1.32 V and Q2's VCB above 0.12 V in every row. In t1 and t2 the final
+evaluation e0070 was better than the start in every missed row and met every limit. The search
+still kept the start, because mu at slow_hot fell below the start's own 1.032 by less than 0.001,
+and the start's margin is what a hard row under its guard band is held at. That rule kept the
+committed block from drifting, but here it threw away 0.9 dB. It stands as it is, and is named
+here as a weakness of the rule for starts that sit close to a limit.
+
+No variant meets the match rows at schematic level, and the best least Sdd21, 14.6 dB, is about
+the self-biased block's. This is short of the review's 17.2 dB with neutralisation for two reasons
+that the lever scan below shows. CN stayed at 0.44 to 0.59 of Q2's Cbc, and CN near Cbc lifts the
+common-mode reflection above 0 dB at fast_cold, so the search cannot go there. And the wiring
+table charges b2 with the 90 fF of the self-biased layout, which the review's decks did not have.
+
+### Which levers moved which rows in the tail form
+
+`design/darlington_amp/study/levers.tcl` changes one variable of t1's start at a time and runs the
+sp, dc and stability benches at every corner (tool as in commit 89f0d72). Its output is
+`levers_report.txt`.
+
+| change from t1's start | least Sdd21 at slow_hot, dB | Sdd11, dB | Sdd22, dB | mu | CM reflection, dB |
+| --- | --- | --- | --- | --- | --- |
+| none | 13.52 | -9.17 | -7.65 | 1.032 | -0.21 |
+| CN 5 x 5 um to 11 x 5 um (0.44 to 0.96 of Cbc) | 14.82 | -8.32 | -9.40 | 1.014 | +0.10 |
+| no CN | 12.55 | -9.61 | -5.78 | 1.075 | -0.59 |
+| tail units 250 to 300 um (about 20% more current) | 13.66 | -9.30 | -7.57 | 1.033 | -0.36 |
+| RE of the half 0.2 to 0.1 ohm | 13.60 | -9.25 | -7.62 | 1.033 | -0.16 |
+| Q2 of 10 to 14 units | 11.94 | -8.46 | -5.59 | 1.029 | +0.12 |
+| RLA 6.03 to 7 um long | 13.04 | -8.98 | -7.81 | 1.031 | -0.45 |
+| RF1 and RF2 1.4 times longer | 13.98 | -7.51 | -6.96 | 1.032 | +0.09 |
+| pmos sources of 10 um | 13.59 | -9.17 | -7.63 | 1.033 | -0.20 |
+| CN to 0.96 of Cbc, RE 0.1 ohm and RF 1.4 times | 15.38 | -6.99 | -8.40 | 1.014 | +0.53 |
+
+CN is the strongest lever of the gain and of Sdd22 (1.3 dB and 1.8 dB from 0.44 to 0.96 of Cbc), and it is
+also what takes the common-mode reflection over 0 dB, because a cross-coupled capacitor adds to
+Q2's Cbc for a common-mode signal instead of cancelling it. A larger RF buys 0.5 dB and costs
+1.7 dB of Sdd11 and common-mode margin. More Q2 units cost 1.6 dB through their own capacitance,
+which CN at its present size does not cancel. The tail current, RE and the pmos sources move the
+gain by 0.15 dB or less here. The combination of the three strongest levers reaches 15.4 dB at
+slow_hot with Sdd11 at -7.0 dB and the common-mode reflection at +0.5 dB, so it is no candidate.
+On this circuit, with the self-biased layout's wiring, the gain row stays out of reach, and it
+stays pending with the self-biased block's 14.25 dB after RC extraction. The next issue draws the
+tail form with the b2 and output budget of the review (G5), which is the lever left.
+
 ## Not built
 
 The layout draws only the self-biased form, so a pick of the tail form is reported as not
