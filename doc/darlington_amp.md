@@ -152,6 +152,32 @@ at every corner and worst at slow_hot. `doc/sizing.md` shows why it is out of re
 untrimmed input-referred offset sigma over 40 samples at typical was 3.62 mV, against the stretch
 row's 2 mV.
 
+### Stability
+
+Our own stability rows come from `benches/stability.sp`. The ports are held at the block's own
+levels through 50 ohm. mu is the Edwards-Sinsky factor of the differential two-port and the
+common-mode reflection the larger of |Scc11| and |Scc22|, both over 0.1 to 200 GHz. The step is
+5 mV differential. Its residual is read 19 to 20 ns after the edge against the DC final value, and
+its ringing ratio is that departure over the largest one 0.5 to 1.5 ns after the edge. The
+window is that long because the step response of the block has no ringing but a monotonic tail of
+about 5 ns from the HBTs' self-heating, which a 3 to 4 ns window read as a 2.8% residual. The
+figures below come from `signoff sim -j 2 signoff/darlington_amp.toml stability` on the committed
+layout with the bench of commit 5cb115c, on 2026-12-23, RC-extracted.
+
+| figure | limit | typical | typical_cold | typical_hot | slow_cold | slow_hot | fast_cold | fast_hot |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| least mu, 0.1 to 200 GHz | at least 1 | 1.115 | 1.073 | 1.181 | 1.079 | 1.189 | 1.068 | 1.170 |
+| frequency of least mu, GHz | | 18.8 | 20.0 | 16.8 | 16.8 | 199.5 | 23.7 | 20.0 |
+| largest CM reflection, dB | at most 0 | -1.73 | -1.73 | -1.70 | -1.72 | -1.67 | -1.75 | -1.72 |
+| step residual, % | at most 1 | 0.097 | 0.139 | 0.044 | 0.139 | 0.052 | 0.138 | 0.035 |
+| step ringing ratio | at most 1 | 0.030 | 0.032 | 0.055 | 0.032 | 0.050 | 0.031 | 0.062 |
+
+Every row is met at every corner, with mu closest to its limit at the cold corners near 20 GHz.
+The largest common-mode reflection sits at the top of the sweep at every corner. The block's own
+schematic without wiring reads a least mu of 0.939 at typical near 30 GHz (the stability bench on
+`design/darlington_amp/darlington_amp.spice` at typical, bench of commit af4a147), so the wiring capacitance of the layout is part of this margin. The tail form
+must meet the same rows.
+
 ### What the extraction leaves out
 
 Magic gives no resistance to the wires of an npn13G2 terminal. It ties every such terminal to its
