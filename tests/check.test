@@ -118,3 +118,35 @@ test check-input-level-foreign {the tail form with its inputs held at 1.9 V fail
 test check-input-level-garbled {an input level that is no voltage fails before any run} -body {
     ::lewtrim::check [file join $cases write_tail.tcl] --input-level high
 } -returnCodes error -result "--input-level needs a voltage of 0 or more, not 'high'"
+
+# Port current verdict, against our own port_dc_current row
+
+set port_limit [::lewtrim::check::port_limit [file join $root signoff darlington_amp.toml]]
+
+test check-port-limit {the port limit is our own row of the sign-off configuration} -body {
+    set port_limit
+} -result 10
+
+test check-port-reject {10.01 uA is rejected} -body {
+    dict get [::lewtrim::check::verdict {{ports fast_hot 10.01}} $port_limit "port current"] pass
+} -result 0
+
+test check-port-accept {9.99 uA is accepted} -body {
+    dict get [::lewtrim::check::verdict {{ports fast_hot 9.99}} $port_limit "port current"] pass
+} -result 1
+
+test check-port-largest-first {the larger of two corners, listed first} -body {
+    dict get [::lewtrim::check::verdict {{ports fast_hot 3.0} {ports slow_cold 1.9}} $port_limit "port current"] largest
+} -result {ports fast_hot 3.0}
+
+test check-port-largest-last {the larger of two corners, listed last} -body {
+    dict get [::lewtrim::check::verdict {{ports slow_cold 1.9} {ports fast_hot 3.0}} $port_limit "port current"] largest
+} -result {ports fast_hot 3.0}
+
+test check-port-nan {a port current that is no number is no verdict} -body {
+    ::lewtrim::check::verdict {{ports typical nan}} $port_limit "port current"
+} -returnCodes error -result "port current of ports at typical is no finite number: nan"
+
+test check-port-no-row {a configuration without the port row fails} -body {
+    ::lewtrim::check::port_limit [file join $cases no_corner.toml]
+} -returnCodes error -match glob -result "*no_corner.toml has no port_dc_current row"

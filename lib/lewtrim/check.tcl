@@ -135,7 +135,7 @@ proc ::lewtrim::check {args} {
     }
     puts "DAC codes 0, 32 and 63 not run: the block has no trim DAC yet"
     set verdict [::lewtrim::check::verdict $vce $limit]
-    set port_verdict [::lewtrim::check::verdict $ports $port_limit]
+    set port_verdict [::lewtrim::check::verdict $ports $port_limit "port current"]
     set lines {}
     if {![dict get $verdict pass]} {
         lassign [dict get $verdict largest] device corner value
@@ -325,22 +325,22 @@ proc ::lewtrim::check::readings {log corner devices} {
 }
 
 # Verdict on a list of {device corner vce}: pass, the largest reading and the rejected ones
-proc ::lewtrim::check::verdict {readings limit} {
+proc ::lewtrim::check::verdict {readings limit {what VCE}} {
     if {![string is double -strict $limit] || $limit != $limit} {
-        error "the VCE limit is no number: $limit"
+        error "the $what limit is no number: $limit"
     }
     if {[llength $readings] == 0} {
-        error "no VCE to judge"
+        error "no $what to judge"
     }
     set largest {}
     set rejected {}
     foreach reading $readings {
         if {[llength $reading] != 3} {
-            error "a VCE reading is not {device corner vce}: $reading"
+            error "a $what reading is not {device corner value}: $reading"
         }
         lassign $reading device corner value
         if {![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
-            error "VCE of $device at $corner is no finite number: $value"
+            error "$what of $device at $corner is no finite number: $value"
         }
         if {$largest eq "" || $value > [lindex $largest 2]} {
             set largest $reading
