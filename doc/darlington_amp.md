@@ -240,8 +240,9 @@ will draw. The committed block stays in the self-biased form until then.
 Q2 may grow to about twice its emitter count, with RE of the half near 0.2 ohm. CN must stay at or
 below Q2's collector-base capacitance, which the sizer holds as a hard row (`cn_over_cbc`). Q2's
 Cbc there is the sum of VBIC's intrinsic and extrinsic base-collector junctions at the operating
-point and the card's constant overlap (2.95 fF per Nx=5 unit). The equation model gives 89.2 fF
-for ten Nx=5 units at typical and ngspice 89.3 fF.
+point and the card's constant overlap (2.95 fF per Nx=5 unit). For the ten Nx=5 units of the tail
+trial at typical, the equation model gives 89.2 fF and ngspice's operating point 89.3 fF (test
+`model-tail-cbc`, commit 044298d).
 
 The sinks of the tail form take their reference from a seventh pin, `ibias`, which the chip's bias
 generator drives. That generator must meet the following requirement.
@@ -266,7 +267,7 @@ the sizing's MB and the supply is unchanged at code 32.
 The tail form sits higher than the self-biased block, because the Q2 current no longer sets the
 drop across RLA. A source of another block held at a fixed level drives current into or out of the
 inputs. `lewtrim check --input-level 1.9` holds the inputs of a tail-form sizing at 1.9 V, and the
-tail trial of `tests/cases/write_tail.tcl` then fails both the port current row (up to 0.76 mA through
+tail trial of `tests/cases/write_tail.tcl` then fails (tool as in commit 51a42ad) both the port current row (up to 0.76 mA through
 a port) and the VCE row (1.47 V at fast_cold). The transimpedance front end of the next release
 must therefore shift its output level to the block's own input common mode, which `lewtrim size`
 prints for its pick.
