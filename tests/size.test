@@ -394,3 +394,20 @@ test size-wiring-moved-cb {CB moved across RF2 drops its tap entry of the table 
     set text [::lewtrim::size::netlist $result $wiring test]
     list [regexp {Rwire_XCBP_tp } $text] [regexp {Rwire_XCBP_fp } $text] [regexp -line {^XCBP fp_w_XCBP inp } $text]
 } -result {0 1 1}
+
+# The self-biased layout's wiring for a tail-form candidate
+
+test size-tail-wiring {nbias's capacitance goes to ibias and RREF's supply path is dropped} -body {
+    set result [::lewtrim::result::sizing [file join $cases write_tail.tcl]]
+    set wiring [::lewtrim::size::wiring [file join $root design darlington_amp wiring.tcl] darlington_amp]
+    set text [::lewtrim::size::netlist $result $wiring test]
+    list [regexp -line {^Cwire_ibias ibias vss 100.3f$} $text] [regexp {nbias|XRREF} $text] [regexp -line {^Cwire_s } $text]
+} -result {1 0 0}
+
+test size-own-rows-missing {a configuration without one of our stability rows fails} -body {
+    ::lewtrim::size::own_rows [file join $cases no_corner.toml]
+} -returnCodes error -match glob -result "*no_corner.toml has no row stability_mu"
+
+test size-own-rows {our stability rows come from the sign-off configuration, the unitless ones as ratios} -body {
+    lmap row [::lewtrim::size::own_rows [file join $root signoff darlington_amp.toml]] {list [dict get $row name] [dict get $row unit]}
+} -result {{stability_mu ratio} {cm_reflection dB} {step_residual %} {step_ringing ratio}}
