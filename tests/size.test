@@ -342,17 +342,17 @@ cleanupTests
 # A max row keeps the largest over the scales and a min row the least, in either order; a figure
 # of no row keeps its value at nominal ibias.
 test size-merge-scales-high-last {the worst of three scales, the worst one last} -body {
-    set merged [::lewtrim::size::merge_scales $rows {typical {0.97 {dc.idd_ma 29.0 sp.sdd21_min_db 16.2 dc.vcm_in_v 1.9} 1 {dc.idd_ma 29.5 sp.sdd21_min_db 16.0 dc.vcm_in_v 2.0} 1.03 {dc.idd_ma 30.1 sp.sdd21_min_db 15.8 dc.vcm_in_v 2.1}}}]
+    set merged [::lewtrim::bench::merge_scales $rows {typical {0.97 {dc.idd_ma 29.0 sp.sdd21_min_db 16.2 dc.vcm_in_v 1.9} 1 {dc.idd_ma 29.5 sp.sdd21_min_db 16.0 dc.vcm_in_v 2.0} 1.03 {dc.idd_ma 30.1 sp.sdd21_min_db 15.8 dc.vcm_in_v 2.1}}}]
     dict get $merged typical
 } -result {dc.idd_ma 30.1 sp.sdd21_min_db 15.8 dc.vcm_in_v 2.0}
 
 test size-merge-scales-high-first {the worst of three scales, the worst one first} -body {
-    set merged [::lewtrim::size::merge_scales $rows {typical {1.03 {dc.idd_ma 30.1 sp.sdd21_min_db 15.8 dc.vcm_in_v 2.1} 1 {dc.idd_ma 29.5 sp.sdd21_min_db 16.0 dc.vcm_in_v 2.0} 0.97 {dc.idd_ma 29.0 sp.sdd21_min_db 16.2 dc.vcm_in_v 1.9}}}]
+    set merged [::lewtrim::bench::merge_scales $rows {typical {1.03 {dc.idd_ma 30.1 sp.sdd21_min_db 15.8 dc.vcm_in_v 2.1} 1 {dc.idd_ma 29.5 sp.sdd21_min_db 16.0 dc.vcm_in_v 2.0} 0.97 {dc.idd_ma 29.0 sp.sdd21_min_db 16.2 dc.vcm_in_v 1.9}}}]
     dict get $merged typical
 } -result {dc.idd_ma 30.1 sp.sdd21_min_db 15.8 dc.vcm_in_v 2.0}
 
 test size-merge-supply-past {30.1 mA at +3% ibias misses the supply row that 29.5 mA at nominal meets} -body {
-    set merged [::lewtrim::size::merge_scales $rows {fast_hot {1 {dc.idd_ma 29.5} 1.03 {dc.idd_ma 30.1}}}]
+    set merged [::lewtrim::bench::merge_scales $rows {fast_hot {1 {dc.idd_ma 29.5} 1.03 {dc.idd_ma 30.1}}}]
     dict get [::lewtrim::size::verdict [list [row supply_current]] $merged] pass
 } -result 0
 

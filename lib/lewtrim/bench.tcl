@@ -26,16 +26,32 @@ proc ::lewtrim::bench::deck {title corner cell body {models ""} {scale 1}} {
         }
     }
     lappend lines ".include [file normalize $cell]"
-    set ports [ports $cell]
-    if {"ibias" in $ports} {
-        if {![string is double -strict $scale] || $scale <= 0} {
-            error "the ibias scale must be a number above zero, not '$scale'"
-        }
-        lappend lines ".include [file join $::lewtrim::run::root benches ibias.inc]" ".param ibias_scale=$scale"
-        set body [with_pin $body $ports ibias]
-    }
-    lappend lines $body ".end"
+    lassign [generator $cell $body $scale] generator body
+    lappend lines {*}$generator $body ".end"
     return "[join $lines \n]\n"
+}
+
+# Title, a header of models, temperature and parameters such as signoff writes for a command, the
+# cell netlist and the bench body, with the generator as in deck
+proc ::lewtrim::bench::on_header {title header cell body {scale 1}} {
+    set lines [list "* $title" ".include \"[file normalize $header]\"" ".include \"[file normalize $cell]\""]
+    lassign [generator $cell $body $scale] generator body
+    lappend lines {*}$generator $body ".end"
+    return "[join $lines \n]\n"
+}
+
+# Lines of the ibias generator at a scale, and the body with the pin added to its Xdut line; no
+# lines and the body unchanged for a cell without the pin
+proc ::lewtrim::bench::generator {cell body scale} {
+    set ports [ports $cell]
+    if {"ibias" ni $ports} {
+        return [list {} $body]
+    }
+    if {![string is double -strict $scale] || $scale <= 0} {
+        error "the ibias scale must be a number above zero, not '$scale'"
+    }
+    set lines [list ".include [file join $::lewtrim::run::root benches ibias.inc]" ".param ibias_scale=$scale"]
+    return [list $lines [with_pin $body $ports ibias]]
 }
 
 # Ports of the first subcircuit of a cell netlist
@@ -124,4 +140,73 @@ proc ::lewtrim::bench::capacitors {path block} {
         lappend result [list [::lewtrim::wires::net $first] [::lewtrim::wires::net $second] $farad]
     }
     return $result
+}
+
+# Worst over the ibias scales
+
+# Limits of each figure that rows judge, as {figure {{bound limit spread} ...}}. A row on the
+# sigma of samples judges each sample by its distance from zero, since the block's offsets
+# centre there.
+proc ::lewtrim::bench::limits {rows} {
+    set result {}
+    foreach row $rows {
+        if {![dict exists $row figure]} {
+            continue
+        }
+        set spread [expr {[dict exists $row statistic] && [dict get $row statistic] in {sigma 3sigma}}]
+        foreach bound {min max} {
+            if {[dict exists $row $bound]} {
+                dict lappend result [dict get $row figure] [list $bound [dict get $row $bound] $spread]
+            }
+        }
+    }
+    return $result
+}
+
+# Whether a value is worse than the one kept. Under limits of one sense the two are compared
+# directly, so that values far inside a limit are still told apart; under a window, or limits of
+# both senses, by the least margin to any of them.
+proc ::lewtrim::bench::worse {limits value kept} {
+    set kinds [lsort -unique [lmap limit $limits {list [lindex $limit 0] [lindex $limit 2]}]]
+    if {[llength $kinds] == 1} {
+        lassign [lindex $kinds 0] bound spread
+        if {$spread} {
+            return [expr {abs($value) > abs($kept)}]
+        }
+        return [expr {$bound eq "max" ? $value > $kept : $value < $kept}]
+    }
+    set margins {}
+    foreach number [list $value $kept] {
+        set least Inf
+        foreach limit $limits {
+            lassign $limit bound bar spread
+            set reading [expr {$spread ? abs($number) : $number}]
+            set least [expr {min($least, $bound eq "max" ? $bar - $reading : $reading - $bar)}]
+        }
+        lappend margins $least
+    }
+    return [expr {[lindex $margins 0] < [lindex $margins 1]}]
+}
+
+# Figures of every corner over the ibias scales {corner {scale {figure value}}}: a row's figure is
+# its worst over the scales, any other the one at nominal
+proc ::lewtrim::bench::merge_scales {rows by_scale} {
+    set limits [limits $rows]
+    set merged {}
+    dict for {corner scales} $by_scale {
+        dict for {scale values} $scales {
+            dict for {name value} $values {
+                if {![dict exists $merged $corner $name]} {
+                    dict set merged $corner $name $value
+                } elseif {[dict exists $limits $name]} {
+                    if {[worse [dict get $limits $name] $value [dict get $merged $corner $name]]} {
+                        dict set merged $corner $name $value
+                    }
+                } elseif {$scale == 1} {
+                    dict set merged $corner $name $value
+                }
+            }
+        }
+    }
+    return $merged
 }

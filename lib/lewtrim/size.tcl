@@ -810,7 +810,7 @@ proc ::lewtrim::size::evaluate {stage candidates plan soft} {
                 dict set by_scale $corner $scale $name $value
             }
         }
-        dict set record figures [merge_scales [dict get $state rows] $by_scale]
+        dict set record figures [::lewtrim::bench::merge_scales [dict get $state rows] $by_scale]
         dict unset record jobs
         dict unset record scales
         set failed [expr {[dict get $record status] ne "ok"}]
@@ -823,36 +823,6 @@ proc ::lewtrim::size::evaluate {stage candidates plan soft} {
         lset records $index $record
     }
     return $records
-}
-
-# Figures of every corner over the ibias scales {corner {scale {figure value}}}: a row's figure is
-# its worst over the scales, any other the one at nominal
-proc ::lewtrim::size::merge_scales {rows by_scale} {
-    set bounds {}
-    foreach row $rows {
-        dict set bounds [dict get $row figure] [lindex [limit $row] 0]
-    }
-    set merged {}
-    dict for {corner scales} $by_scale {
-        dict for {scale values} $scales {
-            dict for {name value} $values {
-                if {![dict exists $merged $corner $name]} {
-                    dict set merged $corner $name $value
-                    continue
-                }
-                set kept [dict get $merged $corner $name]
-                if {[dict exists $bounds $name]} {
-                    if {([dict get $bounds $name] eq "max" && $value > $kept) ||
-                            ([dict get $bounds $name] eq "min" && $value < $kept)} {
-                        dict set merged $corner $name $value
-                    }
-                } elseif {$scale == 1} {
-                    dict set merged $corner $name $value
-                }
-            }
-        }
-    }
-    return $merged
 }
 
 # CN over the collector-base capacitance of Q2's units in one half at a corner, from the dc
