@@ -28,13 +28,14 @@ proc ::sizer::body {path extra} {
     return [join [concat [lrange $lines 0 [expr {$close - 1}]] $extra [lrange $lines $close end]] \n]
 }
 
-# One ngspice run of the header, the netlist and a bench body in a folder of its own
-proc ::sizer::simulate {name header netlist body} {
+# One ngspice run of the header, the netlist and a bench body in a folder of its own, with the
+# ibias generator at a scale where the cell has the pin
+proc ::sizer::simulate {name header netlist body {scale 1}} {
     set folder [file join [setting SIGNOFF_DIR] $name]
     file delete -force $folder
     file mkdir $folder
     file copy [::lewtrim::run::spiceinit] $folder
-    set deck [join [list "* sizer: $name" ".include \"$header\"" ".include \"$netlist\"" $body ".end" ""] \n]
+    set deck [::lewtrim::bench::on_header "sizer: $name" $header $netlist $body $scale]
     return [list $folder [lindex [::lewtrim::run::batch [list [list $folder $deck]] 1] 0]]
 }
 
@@ -83,19 +84,22 @@ proc ::sizer::predicted {values figure} {
     return $result
 }
 
-proc ::sizer::main {} {
+# Errors of the model against ngspice at one ibias scale, as {figure error}. The scale is given to
+# lewtrim predict only for a cell with the pin, since predict refuses it for the self-biased form.
+proc ::sizer::errors {header netlist corner scale scaled} {
     variable ::root
-    set header [setting SIGNOFF_HEADER]
-    set netlist [setting SIGNOFF_NETLIST]
-    set corner [setting SIGNOFF_CORNER]
+    set suffix [expr {$scaled ? "_ibias$scale" : ""}]
     set folder [setting SIGNOFF_DIR]
 
     # Model
     set command [list tclsh [file join $root bin lewtrim] predict --corner $corner --parasitics $netlist --step 0.1]
+    if {$scaled} {
+        lappend command --ibias-scale $scale
+    }
     if {[catch {exec {*}$command 2>@1} log]} {
         error "lewtrim predict failed: [lindex [split $log \n] end]"
     }
-    ::lewtrim::run::write [file join $folder predict.log] $log
+    ::lewtrim::run::write [file join $folder predict$suffix.log] $log
     set prediction [::lewtrim::run::values $log "the output of lewtrim predict"]
 
     # S-parameters
@@ -105,34 +109,48 @@ proc ::sizer::main {} {
         "set filetype=ascii"
         "write sizer_sp.raw sizer_sdd21_db sizer_sdd11_db"
     }
-    lassign [simulate sp $header $netlist [body [file join $root benches sp.sp] $extra]] sp_folder
+    lassign [simulate sp$suffix $header $netlist [body [file join $root benches sp.sp] $extra] $scale] sp_folder
     set raw [file join $sp_folder sizer_sp.raw]
     set vectors [::lewtrim::run::raw $raw]
     set frequencies [vector $vectors frequency $raw]
-    foreach figure {sdd21 sdd11} {
+    set result {}
+    foreach figure {sdd21 sdd11} name {gain_error_db sdd11_error_db} {
         set simulated {}
         foreach frequency $frequencies value [vector $vectors sizer_${figure}_db $raw] {
             dict set simulated [expr {round($frequency / 1e8) / 10.0}] $value
         }
-        set error($figure) [largest_error [predicted $prediction $figure] $simulated]
+        dict set result $name [largest_error [predicted $prediction $figure] $simulated]
     }
-    puts [format "gain_error_db = %.4f" $error(sdd21)]
-    puts [format "sdd11_error_db = %.4f" $error(sdd11)]
 
-    # Noise figure, once its bench exists
-    set noise_bench [file join $root benches noise.sp]
-    if {![file exists $noise_bench]} {
-        puts stderr "sizer: benches/noise.sp does not exist yet, so nf_error_db is not computed"
-        return
-    }
-    lassign [simulate noise $header $netlist [body $noise_bench {}]] noise_folder noise_log
+    # Noise figure
+    lassign [simulate noise$suffix $header $netlist [body [file join $root benches noise.sp] {}] $scale] noise_folder noise_log
     set simulated [::lewtrim::run::values $noise_log $noise_folder]
     foreach {name values where} [list nf_5ghz_db $simulated "the noise bench" nf_5ghz_db $prediction "lewtrim predict"] {
         if {![dict exists $values $name]} {
             error "$where printed no $name"
         }
     }
-    puts [format "nf_error_db = %.4f" [expr {abs([dict get $prediction nf_5ghz_db] - [dict get $simulated nf_5ghz_db])}]]
+    dict set result nf_error_db [expr {abs([dict get $prediction nf_5ghz_db] - [dict get $simulated nf_5ghz_db])}]
+    return $result
+}
+
+# Each error is the largest over the cell's ibias scales
+proc ::sizer::main {} {
+    set header [setting SIGNOFF_HEADER]
+    set netlist [setting SIGNOFF_NETLIST]
+    set corner [setting SIGNOFF_CORNER]
+    set scales [::lewtrim::bench::scales $netlist]
+    set largest {}
+    foreach scale $scales {
+        dict for {name value} [errors $header $netlist $corner $scale [expr {[llength $scales] > 1}]] {
+            if {![dict exists $largest $name] || $value > [dict get $largest $name]} {
+                dict set largest $name $value
+            }
+        }
+    }
+    dict for {name value} $largest {
+        puts [format "%s = %.4f" $name $value]
+    }
 }
 
 # The tests source this file for its procedures

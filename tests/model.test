@@ -66,6 +66,23 @@ test model-largest-error-unpredicted {a simulated point without a prediction fai
     ::sizer::largest_error {1.0 12.0} {1.0 11.0 2.0 10.5}
 } -returnCodes error -result "no prediction at 2.0 GHz"
 
+# The stand-in sinks ibias into 1 kohm and draws 10 mA besides, so 3% high at 27 C reads 206 mV
+# on the pin and 10.206 mA from the supply.
+test model-sizer-ibias-pin {the sizer feeds a cell's ibias pin from the generator at the scale asked} -setup {
+    set ::env(SIGNOFF_DIR) [file join $root build tests sizer_pin]
+    file delete -force $::env(SIGNOFF_DIR)
+    file mkdir $::env(SIGNOFF_DIR)
+} -body {
+    set body [::sizer::body [file join $root benches dc.sp] {"let pin_mv = v(ibias) * 1e3" "print pin_mv"}]
+    lassign [::sizer::simulate dc [file join $cases scaled_header.spice] [file join $cases dc_ibias.spice] $body 1.03] folder log
+    set values [::lewtrim::run::values $log]
+    set deck [::lewtrim::run::read_file [file join $folder deck.sp]]
+    list [regexp -line {^Xdut inp inn outp outn vdd 0 ibias darlington_amp$} $deck] \
+        [format %.2f [dict get $values pin_mv]] [format %.4f [dict get $values idd_ma]]
+} -cleanup {
+    unset ::env(SIGNOFF_DIR)
+} -result {1 206.00 10.2060}
+
 test model-rppd {rppd from the kit's expressions: 199.115 ohm, as ngspice's op gives for w=2u l=1.27u} -body {
     set kit [::lewtrim::model::kit {name typical process tt hbt typ res typ cap typ temp 27 vdd 3.3}]
     format %.3f [dict get [::lewtrim::model::rppd $kit {w 2u l 1.27u}] ohm]
