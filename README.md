@@ -77,8 +77,9 @@ self-biased and the sinks mirror a reference from RREF. `bias tail` is the gain-
 mirror the reference current of a seventh pin `ibias`, and the result may add neutralisation
 capacitors (`cn`) and pmos sources into the taps (`mp`, `mpref`). Its block spec is
 `specs/darlington_amp_tail.tcl`. Every command takes both forms. For the tail form, `check`,
-`size` and the tests' bench decks drive `ibias` from `benches/ibias.inc` at the generator's
-nominal current and at both ends of its tolerance, and keep the worst figure of the three.
+`size`, the tests' bench decks and the sign-off benches drive `ibias` from `benches/ibias.inc` at
+the generator's nominal current and at both ends of its tolerance, and keep the worst figure of
+the three.
 
 `lewtrim wiring` takes the netlist that `make signoff` extracts,
 `build/signoff/darlington_amp/netlists/darlington_amp.spice`, and overwrites the committed
@@ -126,7 +127,7 @@ A passing run ends with the listed misses of `signoff/pending` and the totals, a
 
     miss: twoport-ft (...)
     1 listed misses
-    345 passed, 0 failed
+    368 passed, 0 failed
 
 `make setup` installs the Debian packages the tool uses (Tcl 8.6, tcllib, make, rsync, patch,
 python3, gnuplot). Python 3.11 or later is needed, because the limits are read with its `tomllib`,
@@ -148,6 +149,17 @@ failing item is on the pending list, which is the state while rows are still ope
 (`.ci/run`) runs the tests, builds everything from source, runs `signoff run` whole and prints
 `signoff/pending`.
 
+signoff does not run our decks directly. Each bench of `signoff/darlington_amp.toml` is the command
+`tclsh benches/scaled.tcl NAME`, which puts the body of `benches/NAME.sp` on signoff's header and
+cell netlist. For a cell with an `ibias` pin it adds the pin and the generator and runs the deck at
+0.97, 1 and 1.03 times the generator's law; a cell without the pin runs once. It then prints each
+figure once: a figure that a row of the limits or of our configuration judges at its worst scale,
+any other at nominal. A mismatch sample comes from the seed in signoff's header, so its three runs
+share one draw. The command fails when a run fails, when a figure is missing at one scale, or when
+a `name = value` line holds no finite number. Each scale's deck and log are in the run's folder
+under `ibias_SCALE`. `benches/sizer.tcl` compares `lewtrim predict --ibias-scale` with the
+simulation at each scale in the same way and prints the largest error.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -156,7 +168,7 @@ failing item is on the pending list, which is the state while rows are still ope
 | `char/` | device tables, plots and report, made by `lewtrim characterise` |
 | `design/darlington_amp/` | the block's netlist |
 | `layout/` | Magic Tcl floorplan of the block, procedures shared by cell layouts (`cells.tcl`), the npn13G2 emitter counts of the netlist (`emitter_counts.tcl`) and KLayout Python helpers |
-| `benches/` | ngspice testbenches that signoff runs, and the ibias generator of the tail form (`ibias.inc`) |
+| `benches/` | ngspice testbenches, the command through which signoff runs them (`scaled.tcl`), the sizer bench and the ibias generator of the tail form (`ibias.inc`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest suite, with our own inputs in `cases/` and outside files in `fixtures/` |
 | `specs/` | block specs that the sizer reads |

@@ -257,12 +257,13 @@ generator drives. That generator must meet the following requirement.
 The tilt is a stated requirement of the generator and not a choice of the bench. It is the PTAT part
 that the gain closure study found worth about 0.7 dB, and a flat current could not meet Sdd11 at
 slow_hot and Sdd22 at fast_cold together in the second review. `benches/ibias.inc` is the one
-description of this law. `lewtrim check`, `lewtrim size` and the tests' bench decks include it for
-any cell with an `ibias` pin and run each bench at 0.97, 1 and 1.03 times the law, keeping the
-worst figure of the three for every row (the search runs its stability bench at nominal only). The
-current is drawn from vdd, so the supply current includes it, and the supply row therefore holds
-at +3%. The trim DAC's full scale (0.66 mA) will be carved out of MB, so that MB plus the DAC is
-the sizing's MB and the supply is unchanged at code 32.
+description of this law. `lewtrim check`, `lewtrim size`, the tests' bench decks and the sign-off
+benches (`benches/scaled.tcl`) include it for any cell with an `ibias` pin and run each bench at
+0.97, 1 and 1.03 times the law, keeping the worst figure of the three for every row (the search
+runs its stability bench at nominal only). The current is drawn from vdd, so the supply current
+includes it, and the supply row therefore holds at +3%. The trim DAC's full scale (0.66 mA) will
+be carved out of MB, so that MB plus the DAC is the sizing's MB and the supply is unchanged at
+code 32.
 
 The tail form sits higher than the self-biased block, because the Q2 current no longer sets the
 drop across RLA. A source of another block held at a fixed level drives current into or out of the
