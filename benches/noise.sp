@@ -29,7 +29,9 @@ let vcm_in_v = (v(inp) + v(inn)) / 2
 let vcm_out_v = (v(outp) + v(outn)) / 2
 print vcm_in_v vcm_out_v
 
-* one level for each port pair
+* one level for each port pair. The tail form's loaded operating point fails to converge at
+* fast_hot with ibias at +3% under the default gmin of 1e-12 S, and converges under 1e-14 S.
+option gmin=1e-14
 alter vcommon dc = $&vcm_in_v
 alter vload1 dc = $&vcm_out_v
 alter vload2 dc = $&vcm_out_v

@@ -13,6 +13,8 @@ Vport4 port4 0 dc 0 ac 1 portnum 4 z0 50
 Vstep1 step1 port1 dc 0 pulse(0 2.5m 100p 10p 10p 1 2)
 Vstep2 step2 port2 dc 0 pulse(0 -2.5m 100p 10p 10p 1 2)
 
+
+
 * The feed resistors start at 1 Tohm, so the first op sees open ports, and
 * are then altered to 1 mohm. A port source keeps its own 50 ohm in the op,
 * the sp and the transient, so it is also the step's source and load.
@@ -119,9 +121,10 @@ print check_sdd21_re check_sdd21_im check_sdd22_re check_sdd22_im check_mu
 * block's own response of some tens of ps, so that it holds only ringing or a slow tail. The
 * late window is the last nanosecond, 19 to 20 ns after the edge, and also gives the residual.
 * The final op holds the HBTs' self-heating at its end value, which the transient reaches with
-* a time constant of about 5 ns, so the window runs to four of them. The 2 ps step still
-* resolves ringing well above 10 GHz.
-tran 1p 20.1n 0 2p
+* a time constant of about 5 ns, so the window runs to four of them. Steps of up to 10 ps read a
+* ringing peak at 5 GHz up to 1.2% low, which moves the ratio by less than that because both
+* windows are read alike.
+tran 1p 20.1n 0 10p
 let vod_before_v = {$before_plot}.vod_v
 let vod_final_v = {$final_plot}.vod_v
 let step_dc_mv = (vod_final_v - vod_before_v) * 1e3

@@ -206,6 +206,10 @@ wiring capacitance. The tail form is built in the tool and studied at schematic 
      - serious
      - Q2 is drawn in two rows that share one b2 and output channel, with CN on the centre line,
        and the Q2 array, CN and the DAC switches are extracted before the block is re-sized.
-     - Not covered yet. The tail form's layout and its wiring table come with the next issue.
-       The schematic study here uses the self-biased layout's wiring table, in which ``s``, the
-       tail sink, CN and the pmos sources carry no wiring.
+     - ``layout/darlington_amp_tail.tcl`` draws the two rows facing one channel for bases and
+       collectors, CN on the centre line over it. The wiring table of its RC extraction
+       (``design/darlington_amp/study/u2_wiring.tcl``) against the self-biased layout's is in
+       ``doc/sizing.md`` (The tail form drawn and re-sized): b2 within 4.1 fF, the outputs 17.7
+       and 21.5 fF over, with Q2 of 6 Nx=4 units a half. The DAC switches are not drawn yet, so
+       their drains are not in it. ``tests/layout.test`` holds the facing rows' risers and base
+       stubs apart.

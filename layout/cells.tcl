@@ -94,12 +94,13 @@ proc paint_rect {type rect} {
     paint $type
 }
 
-# Magic's orientations: v flips top to bottom, h left to right, 90 and 270 turn clockwise
+# Magic's orientations: v flips top to bottom, h left to right, 90, 180 and 270 turn clockwise
 proc turn_point {orient x y} {
     switch -- $orient {
         0 { return [list $x $y] }
         v { return [list $x [expr {-$y}]] }
         h { return [list [expr {-$x}] $y] }
+        180 { return [list [expr {-$x}] [expr {-$y}]] }
         90 { return [list $y [expr {-$x}]] }
         270 { return [list [expr {-$y}] $x] }
         default { error "orientation $orient is not handled" }
@@ -303,6 +304,74 @@ proc npn_row {name group stage stub {orient 0} {own_emitter 0}} {
     return [lay_row $name $group [with_gap $slots 0]]
 }
 
+# An npn13G2 whose collector reaches the base side on two Metal3 risers on its bar, so that two
+# rows turned towards each other share one channel for base and collector. The emitter leaves
+# the other way, on a strap between the risers. Facing units stand at one x, so the second row
+# sets its risers inset and its base stub to the other side of the middle, to keep the stubs of
+# the two rows apart in the channel.
+set riser_width_c 1.0
+set riser_clearance 0.3
+set riser_inset 1.3
+set base_offset 1.5
+
+proc npn_facing_template {count stub second} {
+    global npn_geometry riser_width_c riser_clearance riser_inset base_offset
+    set template [npn_template $count $stub 1]
+    lassign [dict get $npn_geometry $count c] x1 y1 x2 y2
+    set inset [expr {$second ? $riser_inset : 0.0}]
+    set left [expr {$x1 + $inset}]
+    set right [expr {$x2 - $inset}]
+    set terminals [dict get $template terminals]
+    dict unset terminals c
+    dict set terminals c_left [terminal m3 [list $left $y1 [expr {$left + $riser_width_c}] $y2] bottom 0 {via1 via2}]
+    dict set terminals c_right [terminal m3 [list [expr {$right - $riser_width_c}] $y1 $right $y2] bottom 0 {via1 via2}]
+    lassign [dict get $npn_geometry $count b] bx1 by1 bx2 by2
+    set middle [expr {($bx1 + $bx2) / 2.0 + ($second ? $base_offset : -$base_offset)}]
+    dict set terminals b [terminal m1 [list [expr {$middle - $stub / 2.0}] $by1 [expr {$middle + $stub / 2.0}] $by2] bottom]
+    dict set template terminals $terminals
+    dict set template strap [list [expr {$left + $riser_width_c + $riser_clearance}] [expr {$right - $riser_width_c - $riser_clearance}]]
+    return $template
+}
+
+# Units of one stage in two rows turned towards each other, each in common-centroid order and
+# the second with the halves exchanged, so that every column holds one unit of each half
+proc npn_row_pair {names group stage stub} {
+    global ground
+    set units [dict create P [units_of XQ${stage}P] N [units_of XQ${stage}N]]
+    set count [llength [dict get $units P]]
+    if {$count != [llength [dict get $units N]]} {
+        error "Q$stage has $count units in half p and [llength [dict get $units N]] in half n"
+    }
+    if {$count < 2} { error "Q$stage has $count unit in each half, two rows need two" }
+    set first [expr {($count + 1) / 2}]
+    set shares [list $first [expr {$count - $first}]]
+    set used [dict create P 0 N 0]
+    set rows {}
+    foreach name $names share $shares orient {0 v} second {0 1} {
+        set slots {}
+        set largest 0
+        foreach half [centroid_order $share] {
+            if {$second} { set half [dict get {P N N P} $half] }
+            set index [dict get $used $half]
+            dict incr used $half
+            set instance [lindex [dict get $units $half] $index]
+            check_model $instance npn13g2
+            set emitters [param $instance nx 1]
+            set largest [expr {max($largest, $emitters)}]
+            set collector [node $instance 0]
+            lappend slots [slot $instance [npn_facing_template $emitters $stub $second] $orient \
+                [dict create c_left $collector c_right $collector b [node $instance 1] e [node $instance 2]]]
+        }
+        set dummy [npn_template $largest $stub]
+        set tied [dict create c $ground b $ground e $ground]
+        set ring_sides [dict create c ring b ring e ring]
+        set slots [concat [list [slot DUMMY_${name}_L $dummy $orient $tied $ring_sides]] $slots \
+            [list [slot DUMMY_${name}_R $dummy $orient $tied $ring_sides]]]
+        lappend rows [lay_row $name $group [with_gap $slots 0]]
+    }
+    return $rows
+}
+
 proc rppd_of {instance} {
     return [rppd_template [microns [param $instance w]] [microns [param $instance l]]]
 }
@@ -381,6 +450,7 @@ proc wire {type net rect} {
     global shapes
     set layers [dict create m1 m1 m2 m2 m3 m3 m4 m4 m5 m5 m6 m6 \
         via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5} via5 {m5 m6}]
+    set rect [normal {*}$rect]
     foreach layer [dict get $layers $type] {
         paint_rect $layer $rect
         lappend shapes [list $layer $net {*}[lmap value $rect {on_grid $value}]]

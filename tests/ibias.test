@@ -55,7 +55,7 @@ test ibias-pin-no-call {a bench without an Xdut line fails} -body {
 
 test ibias-deck-self {a cell without the pin gets neither the generator nor a scale} -body {
     set corner [dict create process tt hbt typ res typ cap typ temp 27 vdd 3.3]
-    set deck [::lewtrim::bench::deck test $corner [file join $root design darlington_amp darlington_amp.spice] $body]
+    set deck [::lewtrim::bench::deck test $corner [file join $cases self_block.spice] $body]
     list [regexp {ibias} $deck] [dut_line $deck]
 } -result {0 {Xdut inp inn outp outn vdd 0 darlington_amp}}
 
@@ -82,7 +82,7 @@ test ibias-law {nominal current, law and tolerance from the include} -body {
 
 test ibias-scales {the tolerance's ends and nominal with the pin, nominal alone without} -body {
     list [::lewtrim::bench::scales [file join $cases dc_ibias.spice]] \
-        [::lewtrim::bench::scales [file join $root design darlington_amp darlington_amp.spice]]
+        [::lewtrim::bench::scales [file join $cases self_block.spice]]
 } -result {{0.97 1 1.03} 1}
 
 # 200 uA * 1.03 * (398.15 / 300.15)^0.35 = 227.41 uA

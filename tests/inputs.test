@@ -146,7 +146,8 @@ test input-size-unknown-hbt {the search gives the outcome of each run, with ngsp
 } -result {failed 1 failed 1}
 
 test input-size-unknown-hbt-run {a search whose start fails at a corner names ngspice's error line} -body {
-    ::lewtrim::size [case size_unknown_hbt.tcl] --out [file join [empty_folder size_hbt] sizing.tcl] --jobs 4
+    ::lewtrim::size [case size_unknown_hbt.tcl] --out [file join [empty_folder size_hbt] sizing.tcl] --jobs 4 \
+        --start [case self_block.tcl] --wiring [case self_wiring.tcl]
 } -returnCodes error -match glob -result "the start sizing did not simulate: * at typical: error (ERROR, library file *section definition hbt_nosuch not found)*"
 
 # Limits files

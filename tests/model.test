@@ -469,7 +469,7 @@ test model-predict-tail {the tail trial at typical prints every figure once} -bo
 } -result {10 10 1 1 1 1 1 1 1}
 
 test model-self-ibias-scale {an ibias scale for the self-biased form fails} -body {
-    ::lewtrim::predict --ibias-scale 1.03
+    ::lewtrim::predict [file join $cases self_block.tcl] --ibias-scale 1.03
 } -returnCodes error -match glob -result "--ibias-scale applies to the tail form only; * is biased by self"
 
 test model-tail-bad-ibias-scale {an ibias scale that is no positive number fails} -body {

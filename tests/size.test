@@ -146,6 +146,14 @@ test size-best-never-failed {a failed record is never the best, whatever its sco
     dict get [::lewtrim::size::best $records] id
 } -result e2
 
+test size-drawable-forms {both forms are drawn, but neither with the diode or the bypass, nor the tail form with pmos sources} -body {
+    set self [::lewtrim::result::sizing [file join $cases self_block.tcl]]
+    set tail [dict replace [::lewtrim::result::sizing [file join $cases write_tail.tcl]] mp none mpref none]
+    list [::lewtrim::size::drawable $self] [::lewtrim::size::drawable [dict replace $self diode {nx 2}]] \
+        [::lewtrim::size::drawable [dict replace $self re_bypass {w 20u l 20u}]] [::lewtrim::size::drawable $tail] \
+        [::lewtrim::size::drawable [dict replace $tail mp {w 10u l 0.5u ng 2} mpref {w 10u l 0.5u ng 2}]]
+} -result {1 0 0 1 0}
+
 test size-best-drawable {the best drawable record when asked} -body {
     set records [list {id e1 status ok score 1.0 drawable 0} {id e2 status ok score -3.0 drawable 1}]
     list [dict get [::lewtrim::size::best $records] id] [dict get [::lewtrim::size::best $records 1] id]
@@ -202,7 +210,7 @@ test size-transform-back {a value inside the range maps back to itself} -body {
 # Evaluations through ngspice
 
 set options [dict create spec [file join $root specs darlington_amp.tcl] start [file join $cases check_sizing_first_cut.tcl] \
-    budget 3 jobs 2 log [file join $root build tests size_evaluations.txt] group size-tests]
+    wiring [file join $cases self_wiring.tcl] budget 3 jobs 2 log [file join $root build tests size_evaluations.txt] group size-tests]
 
 test size-evaluation-failed {a run that ngspice fails counts as failed and never as a pass, and its batch neighbour still runs} -body {
     ::lewtrim::size::prepare $options
@@ -242,6 +250,21 @@ test size-progress {a batch prints the runs done of its total and the evaluation
 } -match regexp -output {^ *\d+:\d\d     1 of 3 evaluations  stage test: 1 of 2 runs
  *\d+:\d\d     1 of 3 evaluations  stage test: 2 of 2 runs
 $}
+
+# The fault "both shunt feedback resistors halved" of the specification, as the gain row sees it at
+# slow_hot on the sizer's netlist of the self-biased block. The row is missed without the fault
+# too, so this case fails and stands as a listed miss.
+test halved-feedback-gain {halving RF1 and RF2 turns the gain row from met to missed} -body {
+    ::lewtrim::size::prepare [dict replace $options start [file join $cases self_block.tcl] budget 2]
+    set start [dict get $::lewtrim::size::state start]
+    set halved [::lewtrim::size::put [::lewtrim::size::put $start rf1.w 4] rf2.w 4]
+    try {
+        set records [::lewtrim::size::evaluate test [list $start $halved] {sp slow_hot} sdd21_min]
+    } finally {
+        close [dict get $::lewtrim::size::state log]
+    }
+    lmap record $records {dict get [::lewtrim::size::verdict [list [row sdd21_min]] [dict get $record figures]] pass}
+} -result {1 0}
 
 # Results of a failed search
 
@@ -388,9 +411,9 @@ test size-neutralisation-missing {a dc log without Q2's capacitance fails} -body
 } -returnCodes error -result "no cbc_q2_unit_ff in the log"
 
 test size-wiring-moved-cb {CB moved across RF2 drops its tap entry of the table and keeps its feedback one} -body {
-    set result [::lewtrim::result::sizing [file join $root design darlington_amp sizing.tcl]]
+    set result [::lewtrim::result::sizing [file join $cases self_block.tcl]]
     dict set result cb across rf2
-    set wiring [::lewtrim::size::wiring [file join $root design darlington_amp wiring.tcl] darlington_amp]
+    set wiring [::lewtrim::size::wiring [file join $cases self_wiring.tcl] darlington_amp]
     set text [::lewtrim::size::netlist $result $wiring test]
     list [regexp {Rwire_XCBP_tp } $text] [regexp {Rwire_XCBP_fp } $text] [regexp -line {^XCBP fp_w_XCBP inp } $text]
 } -result {0 1 1}
@@ -399,7 +422,7 @@ test size-wiring-moved-cb {CB moved across RF2 drops its tap entry of the table 
 
 test size-tail-wiring {nbias's capacitance goes to ibias and RREF's supply path is dropped} -body {
     set result [::lewtrim::result::sizing [file join $cases write_tail.tcl]]
-    set wiring [::lewtrim::size::wiring [file join $root design darlington_amp wiring.tcl] darlington_amp]
+    set wiring [::lewtrim::size::wiring [file join $cases self_wiring.tcl] darlington_amp]
     set text [::lewtrim::size::netlist $result $wiring test]
     list [regexp -line {^Cwire_ibias ibias vss 100.3f$} $text] [regexp {nbias|XRREF} $text] [regexp -line {^Cwire_s } $text]
 } -result {1 0 0}

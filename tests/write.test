@@ -208,8 +208,8 @@ proc symbol_caller {folder} {
     return [list $path $pins]
 }
 
-test write-symbol {the symbol's six pins sit on their sides and netlist as a subcircuit call} -body {
-    set folder [write_result [file join $root design darlington_amp sizing.tcl] symbol]
+test write-symbol {the self-biased form's six pins sit on their sides and netlist as a subcircuit call} -body {
+    set folder [write_result [file join $cases self_block.tcl] symbol]
     lassign [symbol_caller $folder] caller pins
     set sides {}
     foreach pin $pins {

@@ -83,14 +83,14 @@ namespace eval ::lewtrim::size {
 
 proc ::lewtrim::size {args} {
     set root $::lewtrim::run::root
-    set usage "usage: lewtrim size ?SPEC? ?--out RESULT? ?--start RESULT? ?--budget N? ?--jobs N? ?--undrawn?"
+    set usage "usage: lewtrim size ?SPEC? ?--out RESULT? ?--start RESULT? ?--wiring TABLE? ?--budget N? ?--jobs N? ?--undrawn?"
     set options [dict create spec [file join $root specs darlington_amp.tcl] \
-        out [file join $root build size sizing.tcl] start "" budget 200 jobs 0 undrawn 0]
+        out [file join $root build size sizing.tcl] start "" wiring "" budget 200 jobs 0 undrawn 0]
     set given 0
     while {[llength $args] > 0} {
         set args [lassign $args option]
         switch -- $option {
-            --out - --start - --budget - --jobs {
+            --out - --start - --wiring - --budget - --jobs {
                 if {[llength $args] == 0} {
                     error "$option needs a value ($usage)"
                 }
@@ -549,9 +549,11 @@ proc ::lewtrim::size::clamp {variables name value} {
     return $value
 }
 
-# The layout draws the self-biased form without the RE bypass and the tracking diode
+# The layouts draw both forms without the RE bypass and the tracking diode, and the tail form
+# without the pmos sources
 proc ::lewtrim::size::drawable {result} {
-    expr {[dict get $result bias] eq "self" && [dict get $result re_bypass] eq "none" && [dict get $result diode] eq "none"}
+    expr {[dict get $result re_bypass] eq "none" && [dict get $result diode] eq "none" &&
+          ([dict get $result bias] eq "self" || [dict get $result mp] eq "none")}
 }
 
 # A field of an optional device of the tail form that the result leaves out
@@ -1349,7 +1351,9 @@ proc ::lewtrim::size::prepare {options} {
             error "variable $name is not in the start sizing $start_path"
         }
     }
-    set wiring [wiring [file join $root design $block wiring.tcl] $block $start]
+    set wiring_path [expr {[dict exists $options wiring] && [dict get $options wiring] ne "" ?
+        [dict get $options wiring] : [file join $root design $block wiring.tcl]}]
+    set wiring [wiring $wiring_path $block $start]
     set corners {}
     foreach corner [::lewtrim::spec::corners $limits] {
         dict set corners [dict get $corner name] $corner
@@ -1558,7 +1562,7 @@ proc ::lewtrim::size::write_result {path result spec_path record} {
     set lines [list "# [dict get $result block], sized by lewtrim size from [::lewtrim::write::source_name $spec_path]" \
         "# evaluation [dict get $record id] of [dict get $state count], score [format %.3f [dict get $record score]]"]
     if {![dict get $record drawable]} {
-        lappend lines "# not drawable: the layout draws only the self-biased form, without the RE bypass and the tracking diode"
+        lappend lines "# not drawable: the layouts draw neither the RE bypass, the tracking diode nor the tail form's pmos sources"
     }
     set keys {block spec bias q1 q2 mb mref rref re re_bypass rla rlb diode rf1 rf2 cb}
     if {[dict get $result bias] eq "tail"} {

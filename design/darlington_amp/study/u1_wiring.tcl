@@ -1,0 +1,87 @@
+# Wiring of darlington_amp, written by lewtrim wiring from the RC extraction of the tail form's first layout (t1's start, Q2 of 10 units of Nx=5) for design/darlington_amp/study/t1_result.tcl, drawn by the tail layout script before its spines kept off other nets' Metal3
+# nets: each net's sum of the capacitors that touch it, in fF
+# resistance: series wire resistance of each terminal in ohm, where it stands for the net exactly,
+# and of RLA and RREF from vdd's label; trunk.NET is the path that a net's terminals share
+block darlington_amp
+nets {
+    b2n 105.3
+    b2p 114.2
+    e2n_1 41.2
+    e2n_10 40.9
+    e2n_2 41.7
+    e2n_3 41.4
+    e2n_4 47.9
+    e2n_5 41.4
+    e2n_6 41.1
+    e2n_7 42.9
+    e2n_8 40.9
+    e2n_9 41.3
+    e2p_1 41.4
+    e2p_10 41.1
+    e2p_2 48.0
+    e2p_3 41.4
+    e2p_4 41.7
+    e2p_5 41.2
+    e2p_6 40.9
+    e2p_7 41.3
+    e2p_8 40.9
+    e2p_9 42.9
+    fn 6.8
+    fp 5.7
+    ibias 214.3
+    inn 28.0
+    inp 32.0
+    outn 96.3
+    outp 95.7
+    s 1237.8
+    tn 38.1
+    tp 39.3
+}
+resistance {
+    trunk.b2n 9.923
+    trunk.b2p 10.35
+    trunk.outn 6.038
+    trunk.outp 6.038
+    trunk.tn 7.213
+    trunk.tp 7.207
+    XCBN.fn 14.67
+    XCBN.tn 4.51
+    XCBP.fp 14.38
+    XCBP.tp 4.494
+    XCNN.b2n 3.709
+    XCNP.b2p 3.279
+    XREN_1.e2n_1 0.2495
+    XREN_2.e2n_2 0.2495
+    XREN_3.e2n_3 0.2495
+    XREN_4.e2n_4 0.2495
+    XREN_5.e2n_5 0.2495
+    XREN_6.e2n_6 0.467
+    XREN_7.e2n_7 0.467
+    XREN_8.e2n_8 0.467
+    XREN_9.e2n_9 0.467
+    XREN_10.e2n_10 0.467
+    XREP_1.e2p_1 0.2495
+    XREP_2.e2p_2 0.2495
+    XREP_3.e2p_3 0.2495
+    XREP_4.e2p_4 0.2495
+    XREP_5.e2p_5 0.2495
+    XREP_6.e2p_6 0.467
+    XREP_7.e2p_7 0.467
+    XREP_8.e2p_8 0.467
+    XREP_9.e2p_9 0.467
+    XREP_10.e2p_10 0.467
+    XRF1N.fn 3.982
+    XRF1N.tn 1.482
+    XRF1P.fp 3.841
+    XRF1P.tp 1.629
+    XRF2N.fn 4.566
+    XRF2N.inn 9.241
+    XRF2P.fp 4.425
+    XRF2P.inp 9.382
+    XRLAN.tn 0.3994
+    XRLAN.vdd 1.592
+    XRLAP.tp 0.3898
+    XRLAP.vdd 1.592
+    XRLBN.outn 6.944
+    XRLBP.outp 6.907
+}

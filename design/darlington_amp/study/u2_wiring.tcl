@@ -1,0 +1,71 @@
+# Wiring of darlington_amp, written by lewtrim wiring from the RC extraction of the tail-form layout of design/darlington_amp/study/u2_result.tcl
+# nets: each net's sum of the capacitors that touch it, in fF
+# resistance: series wire resistance of each terminal in ohm, where it stands for the net exactly,
+# and of RLA and RREF from vdd's label; trunk.NET is the path that a net's terminals share
+block darlington_amp
+nets {
+    b2n 86.2
+    b2p 94.2
+    e2n_1 69.9
+    e2n_2 67.1
+    e2n_3 69.0
+    e2n_4 67.6
+    e2n_5 67.0
+    e2n_6 66.9
+    e2p_1 69.0
+    e2p_2 67.1
+    e2p_3 69.9
+    e2p_4 66.9
+    e2p_5 66.9
+    e2p_6 67.5
+    fn 9.6
+    fp 8.4
+    ibias 238.2
+    inn 32.9
+    inp 36.7
+    outn 70.9
+    outp 70.1
+    s 1300.7
+    tn 35.9
+    tp 37.3
+}
+resistance {
+    trunk.b2n 13.24
+    trunk.b2p 13.66
+    trunk.inn 9.252
+    trunk.inp 9.393
+    trunk.outn 6.083
+    trunk.outp 6.085
+    trunk.tn 7.389
+    trunk.tp 7.383
+    XCBN.fn 6.321
+    XCBN.inn 11.26
+    XCBP.fp 6.299
+    XCBP.inp 10.83
+    XCNN.b2n 0.4353
+    XCNP.b2p 0.01033
+    XREN_1.e2n_1 0.2881
+    XREN_2.e2n_2 0.288
+    XREN_3.e2n_3 0.2881
+    XREN_4.e2n_4 0.3874
+    XREN_5.e2n_5 0.3873
+    XREN_6.e2n_6 0.3874
+    XREP_1.e2p_1 0.2881
+    XREP_2.e2p_2 0.288
+    XREP_3.e2p_3 0.2881
+    XREP_4.e2p_4 0.3874
+    XREP_5.e2p_5 0.3873
+    XREP_6.e2p_6 0.3874
+    XRF1N.fn 4.268
+    XRF1N.tn 1.31
+    XRF1P.fp 4.127
+    XRF1P.tp 1.457
+    XRF2N.fn 4.859
+    XRF2P.fp 4.718
+    XRLAN.tn 0.3982
+    XRLAN.vdd 1.592
+    XRLAP.tp 0.389
+    XRLAP.vdd 1.592
+    XRLBN.outn 9.549
+    XRLBP.outp 9.51
+}

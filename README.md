@@ -11,7 +11,9 @@ The amplifier core is sized by `lewtrim size`, laid out, and goes through DRC, L
 extraction with wire resistance (`parasitics = "rc"`), on which every figure is measured. Every
 binding row that the benches measure is met at every corner except the gain, which
 `doc/sizing.md` shows to be out of reach by sizing on this architecture. The offset trim, the
-remaining benches and views, and the faults of the specification are not built yet.
+remaining benches and views, and three of the four faults of the specification are not built yet.
+The tail form of the gain-closure plan is sized, drawn and RC-extracted as a study
+(`doc/sizing.md`), and is not the committed block yet.
 `signoff/pending` lists every row that is not met or not built, with its reason, and
 `doc/darlington_amp.md` gives the block's figures.
 
@@ -33,7 +35,7 @@ project, so the tool can be run from any folder.
 | `write [RESULT] [--out DIR]` | SPICE netlist, xschem schematic and symbol of a sizing result |
 | `check [RESULT] [--jobs N] [--input-level V] [--no-wiring]` | operating point at every corner, rejects any VCE above the `vce_max` row (1.4 V) and any port current above our `port_dc_current` row (10 uA) |
 | `predict [RESULT] [--corner NAME] [--parasitics NETLIST] [--tables DIR] [--step GHZ] [--ibias-scale S]` | equation model of the block |
-| `size [SPEC] [--out RESULT] [--start RESULT] [--budget N] [--jobs N] [--undrawn]` | search of a sizing over the corners, every figure from ngspice |
+| `size [SPEC] [--out RESULT] [--start RESULT] [--wiring TABLE] [--budget N] [--jobs N] [--undrawn]` | search of a sizing over the corners, every figure from ngspice |
 | `wiring EXTRACTED_NETLIST [--result RESULT] [--out TABLE]` | wiring table (capacitance and wire resistance) for the next search |
 
 RESULT defaults to `design/darlington_amp/sizing.tcl` and SPEC to `specs/darlington_amp.tcl`. The
@@ -53,6 +55,7 @@ options are:
 | `--step GHZ` | predict | frequency step, above 0 and at most 9 GHz | 1 |
 | `--out RESULT` | size | result file, with `evaluations.txt` beside it | `build/size/sizing.tcl` |
 | `--start RESULT` | size | sizing that the search starts from | the committed sizing |
+| `--wiring TABLE` | size | wiring table of the layout that the search sizes for, such as a study layout's | `design/darlington_amp/wiring.tcl` |
 | `--budget N` | size | most evaluations of the search, at least the stages' own need | 200 |
 | `--undrawn` | size | lets the pick use the RE bypass or the tracking diode, which the layout does not draw | off |
 | `--result RESULT` | wiring | sizing whose netlist names the terminals | the committed sizing |
@@ -89,7 +92,9 @@ the three.
 
 `lewtrim size` took about 1.5 to 2.5 min with `--jobs 7` on 8 cores, for 72 to 115 evaluations,
 before the stability bench joined the search. With it, a run of the tail form took about 31 min for
-70 evaluations with `--jobs 3` (`doc/sizing.md`), most of it in the stability bench's transient. Every stage prints a progress line at least every 5 s of runs, with the
+70 evaluations with `--jobs 3` (`doc/sizing.md`), most of it in the stability bench's transient.
+With the transient's step raised to 10 ps, the tail-form runs on the drawn layouts' wiring took
+5 min 40 s to 11 min 42 s for 46 to 70 evaluations with `--jobs 5` and 6. Every stage prints a progress line at least every 5 s of runs, with the
 evaluations done of the budget. The result and `evaluations.txt` are written under other names
 during the run and renamed together when it has finished. A run that fails leaves the last good
 result and its `evaluations.txt` as they were, says so, and keeps its own evaluations in
@@ -126,8 +131,9 @@ Run the tests:
 A passing run ends with the listed misses of `signoff/pending` and the totals, and exits with 0:
 
     miss: twoport-ft (...)
-    1 listed misses
-    368 passed, 0 failed
+    miss: halved-feedback-gain (...)
+    2 listed misses
+    381 passed, 0 failed
 
 `make setup` installs the Debian packages the tool uses (Tcl 8.6, tcllib, make, rsync, patch,
 python3, gnuplot). Python 3.11 or later is needed, because the limits are read with its `tomllib`,
@@ -167,9 +173,9 @@ simulation at each scale in the same way and prints the largest error.
 | `bin/`, `lib/lewtrim/` | the tool and its Tcl package, whose number parser and netlist reader (`spice.tcl`) the layout uses too |
 | `char/` | device tables, plots and report, made by `lewtrim characterise` |
 | `design/darlington_amp/` | the block's netlist |
-| `layout/` | Magic Tcl floorplan of the block, procedures shared by cell layouts (`cells.tcl`), the npn13G2 emitter counts of the netlist (`emitter_counts.tcl`) and KLayout Python helpers |
+| `layout/` | Magic Tcl floorplans of the block's two forms (`darlington_amp.tcl`, `darlington_amp_tail.tcl`, which the Makefile picks by the netlist), procedures shared by cell layouts (`cells.tcl`), the npn13G2 emitter counts of the netlist (`emitter_counts.tcl`) and KLayout Python helpers |
 | `benches/` | ngspice testbenches, the command through which signoff runs them (`scaled.tcl`), the sizer bench and the ibias generator of the tail form (`ibias.inc`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | tcltest suite, with our own inputs in `cases/` and outside files in `fixtures/` |
+| `tests/` | tcltest suite, with our own inputs in `cases/`, outside files in `fixtures/` and the patches of the `[[fault]]` entries in `faults/` |
 | `specs/` | block specs that the sizer reads |
 | `doc/` | block page, sizing study, design review and the KLayout LVS record |

@@ -127,6 +127,34 @@ technology file (88 mohm per square on Metal3, 9 ohm per Via1 or Via2 cut).
 The extraction in the run named below gives 0.567 ohm (`lewtrim wiring`, XREP_1.e2p_1). Against the
 unit's RE of 2.0 ohm the wiring adds 28%, which the sizer and the equation model both carry.
 
+### Tail form
+
+A netlist of the tail form (one with tail sink units `XMT_k`) is drawn by
+`layout/darlington_amp_tail.tcl`, which the Makefile picks by the netlist. It keeps the resistor
+core and the channel and spine scheme of the self-biased layout and changes the HBT and MOS cores.
+
+| group | arrangement |
+| --- | --- |
+| `q1_array` | as in the self-biased layout, its bases and emitters facing a channel of their own |
+| `q2_array` | Q2 in two rows turned towards each other, each row in common-centroid order and the lower one with the halves exchanged, so every column holds one unit of each half; bases and collectors share the channel between the rows |
+| `re_array` | each Q2 unit's RE as a column of segments on the row's outer side, its tail-node bars running onto a 5 um Metal2 tail track beyond the column |
+| `cn_array` | CNP and CNN on the centre line over the shared channel, CNN turned a half turn, so the pair is symmetric through the channel's centre |
+| `mb_array`, `mt_array` | MBP, MREF and MBN in one row, the tail sink units in the row below, inside `bias_core` |
+
+The npn13G2 cell has its collector bar on one side and its base bar on the other, so each Q2
+unit brings its collector to the base side on two Metal3 risers at the ends of the bar, over the
+emitter plate, and its emitter leaves the other way on a strap between them. The units of the two
+rows stand at the same x, so the lower row sets its risers 1.3 um in from the bar's ends and its
+base stub to the other side of the middle, which keeps the stubs of the two rows apart in the
+channel. The channel's tracks run b2p, outn, outp, b2n from top to bottom, so each base track lies
+beside the other half's collector track, where their coupling adds to CN. The tail node `s` rises
+to the tail sinks on 5 um Metal3 risers outside the rings, and `ibias` is labelled on its track
+between the two MOS rows. The Metal4 spines keep off every other net's Metal3 along their whole
+length, because a spine over the emitter straps of an RE column coupled 13 fF to one emitter. The
+tail-form sizing `design/darlington_amp/study/u2_result.tcl` is drawn in 55156 um2, clean in DRC
+and LVS, and its figures after RC extraction are in `doc/sizing.md` (The tail form drawn and
+re-sized). It is not the committed block, for the reason given there.
+
 ## Figures
 
 The figures below come from `signoff run signoff/darlington_amp.toml` (signoff 1.6c) on commit
@@ -223,9 +251,9 @@ has no element for the VBIC card's parasitic base resistance rbp, and the tabula
 
 ## Tail form
 
-The gain row is out of reach by sizing the self-biased halves (`doc/sizing.md`), so the tool now
-writes, models, checks and sizes a second form of the block, `bias tail`, which the next layout
-will draw. The committed block stays in the self-biased form until then.
+The gain row is out of reach by sizing the self-biased halves (`doc/sizing.md`), so the tool also
+writes, models, checks, sizes and lays out a second form of the block, `bias tail`. The committed
+block stays in the self-biased form until the tail block's sign-off fits in CI.
 
 | device | connection | role |
 | --- | --- | --- |
@@ -276,6 +304,12 @@ prints for its pick.
 ## Not built yet
 
 The calibration, p1db, scikit-rf and Verilog-A benches do not exist yet, so those rows are not
-measured. The faults of the specification are not planted. The current density in the wide load
+measured. Of the faults of the specification only "both shunt feedback resistors halved" is
+planted, as two `[[fault]]` entries of `signoff/darlington_amp.toml` with the patch
+`tests/faults/halved_feedback.patch`. With it Sdd22 fails at fast_cold, -8.71 dB after RC extraction
+(`signoff run --only faults` on this commit's working tree, 2026-12-23), which
+`halved_feedback_match` catches. `halved_feedback_gain` catches nothing while
+the gain row is pending (14.42 dB without the fault and 12.52 dB with it at slow_hot), and it is
+listed as pending. The current density in the wide load
 resistors (about 1 mA per um of width in RLA, by hand from the typical current) was not checked
 against the kit's rating, which was not available here in text form.

@@ -276,9 +276,110 @@ On this circuit, with the self-biased layout's wiring, the gain row stays out of
 stays pending with the self-biased block's 14.25 dB after RC extraction. The next issue draws the
 tail form with the b2 and output budget of the review (G5), which is the lever left.
 
+## The tail form drawn and re-sized
+
+The tail form now has a layout of its own (`layout/darlington_amp_tail.tcl`, block page, Layout),
+and three attempts were made on this circuit, each drawn, RC-extracted and measured on its own
+extraction. Their inputs and reports are the `u1_*` and `u2_*` files in
+`design/darlington_amp/study/`. The runs were made on 2026-12-23 on this machine (8 cores), on
+working trees after commit 9dfb4d7 with the tool and layout scripts of the commit that adds those
+files. The block in the repository is still the self-biased one, because the tail block's sign-off
+does not fit in CI yet (last section below).
+
+### Wiring against the budget
+
+Row G5 of the second review allows the b2 and output nets about 20 fF more wiring than the first
+layout, even though Q2 doubles and CN crosses between the halves. The table gives each net's sum
+of extracted capacitors (`lewtrim wiring`), in fF, for the self-biased layout and the two tail-form
+layouts.
+
+| layout | b2p | b2n | outp | outn |
+| --- | --- | --- | --- | --- |
+| self-biased block, one Q2 row of 5 Nx=5 units a half (`tests/cases/self_wiring.tcl`) | 90.1 | 89.7 | 52.4 | 49.4 |
+| tail form, Q2 of 10 Nx=5 units a half in two rows (`u1_wiring.tcl`) | 114.2 | 105.3 | 95.7 | 96.3 |
+| tail form, Q2 of 6 Nx=4 units a half in two rows (`u2_wiring.tcl`) | 94.2 | 86.2 | 70.1 | 70.9 |
+
+The first tail layout was well over the budget on the outputs. About 23 fF of its outp sum is
+coupling to the Q2 emitters (the collector risers run over each unit's emitter plate), 12.7 fF is
+coupling between the two output tracks, which lie side by side in the shared channel, and 10.4 fF
+is coupling to b2n, which works with CN rather than against it. Two faults of the layout script
+were found and fixed on the way. The CN pair joins the halves, so the outputs were first taken for
+shared nets and routed on risers outside the rings, which put 33 fF between outp and outn. And the
+script's own short check compared a wire drawn from its far end as if it were empty, so a collector
+riser ran through a b2 landing pad unseen, which LVS caught (`tests/layout.test` holds both cases
+of the check). The final layout has 6 units a half, and its Metal4 spines keep off other nets'
+Metal3, such as the emitter straps of the RE columns, which had put 13 fF between b2p and one
+emitter. Its b2 nets are within 4.1 fF of the first layout and its outputs 17.7 and 21.5 fF over.
+
+### Attempts
+
+1. **t1's start drawn** (Q2 of 10 Nx=5 units a half, CN 5 x 5 um, RF1 0.61 um and RF2 0.81 um).
+   On the extraction of its first drawing, whose outputs still ran on risers outside the rings,
+   the sp bench at slow_hot read 13.20 dB of least Sdd21, flatness +/-1.86 dB, Sdd11 -8.19 dB and
+   Sdd22 -7.09 dB (`signoff sim ... sp --corner slow_hot`, at nominal ibias).
+2. **`lewtrim size` on that wiring** (`u1_wiring.tcl`, spec `t1_spec.tcl`, start t1's, 70
+   evaluations in 11 min 42 s with `--jobs 5`). The pick `u1_result.tcl` reached 14.22 dB at
+   slow_hot with Q2 of 10 Nx=4 units and a wider CN, but missed Sdd11 (-9.90 dB) and Sdd22
+   (-8.88 dB), because the score traded them against the gain, which is short anyway
+   (`u1_report.txt`). At fast_cold the output sat at 50 ohm differential at every frequency, so
+   the miss there is resistive, and at slow_hot it grows toward 10 GHz, where the output
+   capacitance tells. The lever scan `u2_levers.tcl` (`u2_levers_report.txt`) then showed that
+   shorter feedback resistors mend Sdd11 and fewer Q2 units with CN scaled to their Cbc mend Sdd22:
+   6 units of Nx=4 with RLB at 2.2 um met both at every corner, at 14.56 dB. That sizing is
+   `u2_start.tcl`.
+3. **That sizing drawn and re-sized on its own extraction.** `lewtrim size` from `u2_start.tcl`
+   on the wiring of its layout (`u2_wiring.tcl`, 46 evaluations in 5 min 40 s with `--jobs 6`)
+   kept its start, since every row but the gain was met and held, and no candidate raised the gain
+   inside the held margins of NF (4.976 dB at slow_hot), Q2's VCB (28 mV at fast_hot) and CN
+   against Cbc (0.996). The result is `u2_result.tcl` (`u2_report.txt`). Its layout is 55156 um2
+   and clean in DRC and LVS, and `signoff run` on it (RC extraction, every bench at the three ibias
+   scales) gave the figures below.
+
+| figure | limit | typical | typical_cold | typical_hot | slow_cold | slow_hot | fast_cold | fast_hot |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| least Sdd21, dB | at least 18 | 16.27 | 16.96 | 15.21 | 16.50 | 14.58 | 17.31 | 15.71 |
+| flatness, +/- dB | at most 1.5 | 0.18 | 0.13 | 0.32 | 0.22 | 0.47 | 0.05 | 0.19 |
+| largest Sdd11, dB | at most -10 | -17.57 | -20.35 | -14.23 | -16.45 | -11.55 | -16.39 | -17.52 |
+| largest Sdd22, dB | at most -10 | -17.37 | -15.25 | -17.70 | -17.80 | -14.50 | -12.21 | -16.08 |
+| NF at 5 GHz, dB | at most 5 | 3.65 | 2.95 | 4.63 | 3.23 | 4.89 | 2.69 | 4.38 |
+| supply current, mA | at most 30 | 20.93 | 19.53 | 22.73 | 18.21 | 21.01 | 20.80 | 24.54 |
+| largest VCE, V | at most 1.4 | 1.06 | 1.21 | 0.83 | 1.23 | 0.87 | 1.20 | 0.80 |
+| largest port DC current, uA | at most 10 | 1.65 | 1.59 | 1.72 | 1.36 | 1.47 | 1.78 | 1.98 |
+| least mu | at least 1 | 1.128 | not read | not read | 1.129 | not read | 1.122 | 1.128 |
+| largest CM reflection, dB | at most 0 | -1.54 | not read | not read | -1.37 | not read | -0.95 | -1.64 |
+| step residual, % | at most 1 | 0.094 | not read | not read | 0.130 | not read | 0.142 | 0.042 |
+| step ringing ratio | at most 1 | 0.032 | not read | not read | 0.032 | not read | 0.032 | 0.062 |
+
+Every binding row but the gain is met at every corner, and the least Sdd21 at slow_hot, 14.58 dB,
+is 0.33 dB above the self-biased block's. The stability bench finished at four corners, where its
+rows are met with mu at 1.12 or more. At typical_cold, typical_hot and slow_hot it had not finished
+after signoff's 30 minutes and gave no value, so those rows are not measured there. The untrimmed
+offset sigma over 40 samples at typical was 3.11 mV (stretch row, 2 mV), and the sizer bench's
+Sdd11 difference was 3.59 dB against its 1.5 dB, so the equation model does not yet follow the
+tail form's input match after extraction.
+
+Across the three attempts the least Sdd21 at slow_hot moved between 13.2 and 14.8 dB, about the
+self-biased block's 14.25 dB, and each change of the scan that kept Q2's VCB positive moved it by 0.5 dB or less. Once the match
+rows are held, the rows that bind the best sizing are NF at slow_hot (within 0.03 dB of its
+limit, so the feedback resistors cannot grow), Q2's VCB at fast_hot (so RLB cannot grow) and CN
+at Cbc (so the neutralisation cannot grow). The gain row stays pending with the best figure of
+attempt 3, and the analysis of the self-biased attempts above, which bounds the 10 GHz gain at
+slow_hot by the transit time and the current, stands for the tail form as well.
+
+### Why the tail block is not the committed block yet
+
+The run above took 74 min 40 s on 8 cores and 496 CPU minutes, against about 33 min on 2 cores
+for the whole CI of the self-biased block. The tail block's RC netlist has 5284 resistors, 2990
+capacitors and 527 devices, against 2412, 1185 and 219, most of them on `vss`, the tail node `s`
+and `ibias` (2017, 1693 and 707 resistors), from the 200 fingers of the tail sink and the RE
+columns. On it one stability run took more than 10 CPU minutes, of which about 2 are the sp sweep
+to 200 GHz, and three of seven timed out. A tail sink of 10 fingers a unit in place of 50 cut the
+netlist to 3492 resistors and 367 devices (a trial layout, not signed off). Putting the tail block
+in the repository therefore waits for a cheaper stability run on its netlist and a CI that still
+ends within 60 minutes on 2 cores, and the gain row keeps its pending row with 14.58 dB.
+
 ## Not built
 
-The layout draws only the self-biased form, so a pick of the tail form is reported as not
-drawable and the tail study runs with `--undrawn`. The layout draws neither the tracking diode nor the RE
-bypass, so `lewtrim size` does not pick them unless it is given `--undrawn`, and the equation
-model does not take the diode.
+The layouts draw neither the tracking diode, the RE bypass nor the tail form's pmos sources, so
+`lewtrim size` does not pick them unless it is given `--undrawn`. The equation model does not take
+the diode.
