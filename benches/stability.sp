@@ -13,8 +13,6 @@ Vport4 port4 0 dc 0 ac 1 portnum 4 z0 50
 Vstep1 step1 port1 dc 0 pulse(0 2.5m 100p 10p 10p 1 2)
 Vstep2 step2 port2 dc 0 pulse(0 -2.5m 100p 10p 10p 1 2)
 
-
-
 * The feed resistors start at 1 Tohm, so the first op sees open ports, and
 * are then altered to 1 mohm. A port source keeps its own 50 ohm in the op,
 * the sp and the transient, so it is also the step's source and load.

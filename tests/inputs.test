@@ -150,6 +150,11 @@ test input-size-unknown-hbt-run {a search whose start fails at a corner names ng
         --start [case self_block.tcl] --wiring [case self_wiring.tcl]
 } -returnCodes error -match glob -result "the start sizing did not simulate: * at typical: error (ERROR, library file *section definition hbt_nosuch not found)*"
 
+test input-size-missing-wiring {a wiring table that is not there fails} -body {
+    ::lewtrim::size [case size_unknown_hbt.tcl] --out [file join [empty_folder size_no_wiring] sizing.tcl] \
+        --start [case self_block.tcl] --wiring [case no_such_wiring.tcl]
+} -returnCodes error -match glob -result "*no_such_wiring.tcl*"
+
 # Limits files
 
 test input-truncated-limits {a limits file cut off inside a string gives tomllib's message} -body {

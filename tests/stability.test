@@ -162,9 +162,7 @@ test stability-ring-decaying {ringing that decays at 0.0025 per ns reads just un
     list [near_relative [dict get $values step_ring_ratio] $ratio 2e-3] [expr {[dict get $values step_ring_ratio] < 1}]
 } -result {1 1}
 
-# The growing ringing overshoots most in its last period, so the late window holds its peak. The
-# overshoot, a printed figure of no row, is read at the transient's own steps of up to 10 ps,
-# which can miss a 5 GHz peak by up to 1.2%.
+# The growing ringing overshoots most in its last period, so the late window holds its peak
 test stability-ring-growing {ringing that grows at 0.0025 per ns reads just over 1} -body {
     set values [run_bench stability_ring_growing $stability [file join $cases stability_ring_growing.spice]]
     set ratio [expr {[tank_largest $late 1e-3 1e-9 1e-12 -0.005e-3] / [tank_largest $early 1e-3 1e-9 1e-12 -0.005e-3]}]
@@ -173,7 +171,7 @@ test stability-ring-growing {ringing that grows at 0.0025 per ns reads just over
         set overshoot [expr {max($overshoot, 100.0 * [tank_share $t 1e-3 1e-9 1e-12 -0.005e-3])}]
     }
     list [near_relative [dict get $values step_ring_ratio] $ratio 2e-3] [expr {[dict get $values step_ring_ratio] > 1}] \
-        [near_relative [dict get $values step_overshoot_pct] $overshoot 1.2e-2]
+        [near_relative [dict get $values step_overshoot_pct] $overshoot 2e-3]
 } -result {1 1 1}
 
 # mu at the sweep point nearest 10 GHz, recomputed from the printed S-parameters of the block's

@@ -132,7 +132,8 @@ A passing run ends with the listed misses of `signoff/pending` and the totals, a
 
     miss: twoport-ft (...)
     miss: halved-feedback-gain (...)
-    2 listed misses
+    miss: stability-ring-growing (...)
+    3 listed misses
     381 passed, 0 failed
 
 `make setup` installs the Debian packages the tool uses (Tcl 8.6, tcllib, make, rsync, patch,
