@@ -368,8 +368,8 @@ slow_hot by the transit time and the current, stands for the tail form as well.
 
 ### Why the tail block is not the committed block yet
 
-The run above took 74 min 40 s on 8 cores and 496 CPU minutes, against about 33 min on 2 cores
-for the whole CI of the self-biased block. The tail block's RC netlist has 5284 resistors, 2990
+The run above took 74 min 40 s on 8 cores and 496 CPU minutes, against 10 min on 2 cores
+for the whole CI of the self-biased block (`.ci/run` on commit 3424a98). The tail block's RC netlist has 5284 resistors, 2990
 capacitors and 527 devices, against 2412, 1185 and 219, most of them on `vss`, the tail node `s`
 and `ibias` (2017, 1693 and 707 resistors), from the 200 fingers of the tail sink and the RE
 columns. On it one stability run took more than 10 CPU minutes, of which about 2 are the sp sweep
