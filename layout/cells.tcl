@@ -582,3 +582,71 @@ proc port_label {net layer rect} {
     port make
     select clear
 }
+
+# Floorplan helpers of the block layouts, on their globals (devices, plan, tracks, net_sides, stub_centres)
+
+proc emitter_resistor {instance} {
+    global devices
+    set emitter [node $instance 2]
+    set found {}
+    dict for {name entry} $devices {
+        if {$name eq $instance || $emitter ni [dict get $entry nodes]} continue
+        if {[dict get $entry model] ne "rppd"} { error "$name on the emitter of $instance is a [dict get $entry model], which the layout does not draw there" }
+        lappend found $name
+    }
+    if {[llength $found] != 1} { error "$instance has [llength $found] resistors on its emitter, the layout draws one" }
+    return [lindex $found 0]
+}
+
+proc half_of {instance} {
+    if {[regexp {^X.+([PN])(_\d+)?$} $instance -> half]} { return $half }
+    return S
+}
+
+proc net_side {net} {
+    global net_sides
+    if {[dict exists $net_sides $net]} { return [dict get $net_sides $net] }
+    return S
+}
+
+proc track_of {channel net} {
+    global tracks
+    foreach track $tracks {
+        if {[dict get $track channel] eq $channel && [dict get $track net] eq $net} { return $track }
+    }
+    error "no track of $net in channel $channel"
+}
+
+proc channel_beside {row side} {
+    global plan
+    set index [lsearch -exact $plan [list row $row]]
+    set neighbour [lindex $plan [expr {$side eq "top" ? $index - 1 : $index + 1}]]
+    if {[lindex $neighbour 0] ne "channel"} { error "row $row has no channel on its $side side" }
+    return [lindex $neighbour 1]
+}
+
+proc track_extent {net} {
+    global tracks
+    set low 1e9
+    set high -1e9
+    foreach track $tracks {
+        if {[dict get $track net] ne $net} continue
+        set low [expr {min($low, [dict get $track y1])}]
+        set high [expr {max($high, [dict get $track y2])}]
+    }
+    return [list $low $high]
+}
+
+proc track_label {channel net is_port} {
+    global stub_centres
+    set track [track_of $channel $net]
+    set centres [dict get $stub_centres [list $channel $net]]
+    set x [on_grid [expr {[::tcl::mathop::+ {*}$centres] / [llength $centres]}]]
+    set y [expr {([dict get $track y1] + [dict get $track y2]) / 2.0}]
+    set rect [list [expr {$x - 0.5}] $y [expr {$x + 0.5}] $y]
+    if {$is_port} {
+        port_label $net m2 $rect
+    } else {
+        net_label $net m2 $rect
+    }
+}

@@ -64,19 +64,6 @@ set column_bar_width 1.0
 set column_gap 1.0
 set strap_neck 3.0
 
-proc emitter_resistor {instance} {
-    global devices
-    set emitter [node $instance 2]
-    set found {}
-    dict for {name entry} $devices {
-        if {$name eq $instance || $emitter ni [dict get $entry nodes]} continue
-        if {[dict get $entry model] ne "rppd"} { error "$name on the emitter of $instance is a [dict get $entry model], which the layout does not draw there" }
-        lappend found $name
-    }
-    if {[llength $found] != 1} { error "$instance has [llength $found] resistors on its emitter, the layout draws one" }
-    return [lindex $found 0]
-}
-
 proc emitter_column {instance slot_width} {
     global column_bar_gap column_bar_width column_gap
     set resistor [emitter_resistor $instance]
@@ -140,10 +127,6 @@ set tail_track_width 5.0
 set tail_riser_width 5.0
 
 # Which side of the core each net leaves on: nets of one half on its side, shared nets on both
-proc half_of {instance} {
-    if {[regexp {^X.+([PN])(_\d+)?$} $instance -> half]} { return $half }
-    return S
-}
 
 # The neutralisation capacitors join the two halves by design and leave the sides as they are
 set net_sides [dict create]
@@ -158,13 +141,6 @@ dict for {name entry} $devices {
         }
     }
 }
-
-proc net_side {net} {
-    global net_sides
-    if {[dict exists $net_sides $net]} { return [dict get $net_sides $net] }
-    return S
-}
-
 
 # Channel tracks: nets of the row above first, shared ones next, the row below's last.
 # Metal1 stubs from the two rows then overlap in height only on the shared nets.
@@ -259,22 +235,6 @@ foreach step $plan {
             set y [expr {$origin + [dict get $row bottom]}]
         }
     }
-}
-
-proc track_of {channel net} {
-    global tracks
-    foreach track $tracks {
-        if {[dict get $track channel] eq $channel && [dict get $track net] eq $net} { return $track }
-    }
-    error "no track of $net in channel $channel"
-}
-
-proc channel_beside {row side} {
-    global plan
-    set index [lsearch -exact $plan [list row $row]]
-    set neighbour [lindex $plan [expr {$side eq "top" ? $index - 1 : $index + 1}]]
-    if {[lindex $neighbour 0] ne "channel"} { error "row $row has no channel on its $side side" }
-    return [lindex $neighbour 1]
 }
 
 # Device placement
@@ -738,18 +698,6 @@ foreach track $tracks {
     wire m2 $net [list $x1 $y1 $x2 $y2]
 }
 
-proc track_extent {net} {
-    global tracks
-    set low 1e9
-    set high -1e9
-    foreach track $tracks {
-        if {[dict get $track net] ne $net} continue
-        set low [expr {min($low, [dict get $track y1])}]
-        set high [expr {max($high, [dict get $track y2])}]
-    }
-    return [list $low $high]
-}
-
 dict for {net span} $spines {
     lassign [track_extent $net] low high
     wire m4 $net [list [lindex $span 0] $low [lindex $span 1] $high]
@@ -767,19 +715,6 @@ check_shorts
 # HBT terminals, at the centre of those terminals, so that the tie stands where the devices are
 # and the two halves mirror each other. vdd is labelled on the centre line, between the two RLA,
 # and the tail node on the centre line of the lower tail track.
-proc track_label {channel net is_port} {
-    global stub_centres
-    set track [track_of $channel $net]
-    set centres [dict get $stub_centres [list $channel $net]]
-    set x [on_grid [expr {[::tcl::mathop::+ {*}$centres] / [llength $centres]}]]
-    set y [expr {([dict get $track y1] + [dict get $track y2]) / 2.0}]
-    set rect [list [expr {$x - 0.5}] $y [expr {$x + 0.5}] $y]
-    if {$is_port} {
-        port_label $net m2 $rect
-    } else {
-        net_label $net m2 $rect
-    }
-}
 
 foreach {channel nets is_port} {
     hbt_mid {inp inn} 1
