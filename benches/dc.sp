@@ -17,6 +17,10 @@ Rsource4 source4 outn 1e12
 
 .control
 set num_threads=1
+* Under KLU an operating point of the extracted block fails at a few corners under one gmin and
+* converges under another, in no order that we found. The deck starts at 1e-14 S, and the runner
+* tries 1e-13 and 1e-12 S after a failed operating point, changing only this line.
+option gmin=1e-14
 
 * open-port levels
 op

@@ -22,6 +22,10 @@ Rload2 load2 outn 1e12 noisy=0
 
 .control
 set num_threads=1
+* Under KLU an operating point of the extracted block fails at a few corners under one gmin and
+* converges under another, in no order that we found. The deck starts at 1e-14 S, and the runner
+* tries 1e-13 and 1e-12 S after a failed operating point, changing only this line.
+option gmin=1e-14
 
 * open-port levels
 op
@@ -29,9 +33,7 @@ let vcm_in_v = (v(inp) + v(inn)) / 2
 let vcm_out_v = (v(outp) + v(outn)) / 2
 print vcm_in_v vcm_out_v
 
-* one level for each port pair. The tail form's loaded operating point fails to converge at
-* fast_hot with ibias at +3% under the default gmin of 1e-12 S, and converges under 1e-14 S.
-option gmin=1e-14
+* one level for each port pair
 alter vcommon dc = $&vcm_in_v
 alter vload1 dc = $&vcm_out_v
 alter vload2 dc = $&vcm_out_v
@@ -49,6 +51,7 @@ let i_outn_ua = -i(vload2) * 1e6
 print vsrc_in_diff_v i_inp_ua i_inn_ua i_outp_ua i_outn_ua
 
 * noise of the block referred to the drive, against the source's own at 290 K
+option sparse
 noise v(outp,outn) vdrive lin 1 5e9 5e9
 let added_v2 = inoise_spectrum ^ 2
 let source_v2 = 4 * 1.380649e-23 * 290 * 100

@@ -143,6 +143,9 @@ proc ::scaled::simulate {bench deck header netlist folder} {
             lappend failures "[dict get $outcome reason] in $where"
             continue
         }
+        if {[llength [dict get $outcome failed_gmin]] > 0} {
+            puts stderr "note: $where failed its operating point under gmin [join [dict get $outcome failed_gmin] {, }] and converged under the next"
+        }
         dict set runs $scale [readings [dict get $outcome log] $where]
     }
     if {[llength $failures] > 0} {

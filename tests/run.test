@@ -58,6 +58,44 @@ test run-no-ngspice {a missing ngspice fails before any run} -setup {
     auto_reset
 } -returnCodes error -result "ngspice is not on PATH"
 
+# gmin ladder for operating points that do not converge
+
+proc no_solution_deck {gmin} {
+    set line [expr {$gmin eq "" ? "* no gmin of its own" : "option gmin=$gmin"}]
+    return "no solution\nI1 0 a 1\nB1 a 0 I = -1 - v(a)*v(a)\nR1 a 0 1e9\n.control\nset num_threads=1\n$line\nop\nprint v(a)\n.endc\n.end\n"
+}
+
+test run-gmin-next {a failed op under 1e-14 is tried under 1e-13, with the deck's line changed} -body {
+    lassign [::lewtrim::run::next_gmin [no_solution_deck 1e-14] "Error: Transient op failed, timestep too small"] gmin text
+    list $gmin [::lewtrim::run::current_gmin $text] [regexp -all {option gmin=} $text]
+} -result {1e-13 1e-13 1}
+
+test run-gmin-spent {after 1e-12, the last of the ladder, there is no further try} -body {
+    ::lewtrim::run::next_gmin [no_solution_deck 1e-12] "Error: The operating point could not be simulated successfully."
+} -result {}
+
+test run-gmin-other-failure {a run that fails for another reason is not tried again} -body {
+    ::lewtrim::run::next_gmin [no_solution_deck 1e-14] "Error: unknown subckt: xdut"
+} -result {}
+
+test run-gmin-no-line {a deck without its own gmin line is not tried again} -body {
+    ::lewtrim::run::next_gmin [no_solution_deck ""] "Error: Transient op failed, timestep too small"
+} -result {}
+
+test run-gmin-ladder {a circuit with no operating point fails under every gmin of the ladder, each try logged} -body {
+    set folder [::lewtrim::run::folder tests gmin_ladder]
+    set outcome [lindex [::lewtrim::run::outcomes [list [list $folder [no_solution_deck 1e-14]]] 1] 0]
+    list [dict get $outcome status] [dict get $outcome failed_gmin] \
+        [file exists [file join $folder run_gmin_1e-14.log]] [file exists [file join $folder run_gmin_1e-13.log]] \
+        [::lewtrim::run::current_gmin [::lewtrim::run::read_file [file join $folder deck.sp]]]
+} -result {failed {1e-14 1e-13} 1 1 1e-12}
+
+test run-gmin-ladder-no-line {the same circuit without a gmin line fails once} -body {
+    set folder [::lewtrim::run::folder tests gmin_none]
+    set outcome [lindex [::lewtrim::run::outcomes [list [list $folder [no_solution_deck ""]]] 1] 0]
+    list [dict get $outcome status] [dict get $outcome failed_gmin] [llength [glob -nocomplain [file join $folder run_gmin_*]]]
+} -result {failed {} 0}
+
 test values-garbled {a value that is no number fails} -body {
     ::lewtrim::run::values "current = 1.0e-3\nvoltage = abc\n" test
 } -returnCodes error -result "unparsed value of voltage in test: voltage = abc"

@@ -6,6 +6,10 @@ namespace eval ::lewtrim::run {
     variable logs
     variable done
     variable kits {ihp-sg13g2}
+
+    # gmin of each try of a deck whose operating point does not converge, after its own
+    variable gmin_ladder {1e-14 1e-13 1e-12}
+    variable op_failure {could not be simulated successfully|Transient op failed}
     variable error_pattern {^\s*(error|fatal)\y(?!\s*=)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|^\s*doAnalyses:|Unable to open|could not find a valid modelname|^Undefined parameter|Too (few|many) parameters for subcircuit|is not a valid .* line}
 }
 
@@ -54,6 +58,14 @@ proc ::lewtrim::run::folder {group name} {
     return $path
 }
 
+# A deck with KLU as its solver, named on the line after the title. Sparse 1.3 spends most of a run
+# of an extracted netlist factoring it. ngspice 45 refuses .noise under KLU, so a deck sets
+# "option sparse" itself just before its noise analysis.
+proc ::lewtrim::run::with_solver {text} {
+    set lines [split $text \n]
+    return [join [linsert $lines 1 ".options klu"] \n]
+}
+
 proc ::lewtrim::run::write {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -90,13 +102,16 @@ proc ::lewtrim::run::outcomes {jobs {limit 0} {progress ""}} {
     set running {}
     array unset logs
     set index 0
+    set texts {}
     foreach job $jobs {
         lassign $job path text
-        write [file join $path deck.sp] $text
+        dict set texts $index [with_solver $text]
+        write [file join $path deck.sp] [dict get $texts $index]
         lappend pending [list $index $path]
         incr index
     }
     set reasons {}
+    set tries {}
     while {[llength $pending] > 0 || [llength $running] > 0} {
         while {[llength $pending] > 0 && [llength $running] < $limit} {
             set pending [lassign $pending next]
@@ -105,6 +120,18 @@ proc ::lewtrim::run::outcomes {jobs {limit 0} {progress ""}} {
         vwait ::lewtrim::run::done
         lassign $done finished path reason
         set running [lsearch -all -inline -not -exact $running $finished]
+
+        # An operating point that fails under one gmin is tried again under the next
+        set retry [next_gmin [dict get $texts $finished] $logs($finished)]
+        if {$reason ne "" && $retry ne ""} {
+            lassign $retry gmin text
+            file rename -force [file join $path run.log] [file join $path run_gmin_[current_gmin [dict get $texts $finished]].log]
+            dict lappend tries $finished [current_gmin [dict get $texts $finished]]
+            dict set texts $finished $text
+            write [file join $path deck.sp] $text
+            lappend pending [list $finished $path]
+            continue
+        }
         dict set reasons $finished $reason
         if {$progress ne ""} {
             {*}$progress [dict size $reasons] $index
@@ -114,9 +141,36 @@ proc ::lewtrim::run::outcomes {jobs {limit 0} {progress ""}} {
     for {set i 0} {$i < $index} {incr i} {
         set reason [dict get $reasons $i]
         lappend result [dict create folder [lindex $jobs $i 0] status [expr {$reason eq "" ? "ok" : "failed"}] \
-            reason $reason log $logs($i)]
+            reason $reason log $logs($i) failed_gmin [expr {[dict exists $tries $i] ? [dict get $tries $i] : {}}]]
     }
     return $result
+}
+
+# gmin that a deck sets with its own "option gmin=" line, or ""
+proc ::lewtrim::run::current_gmin {text} {
+    if {[regexp -line {^option gmin=(\S+)\s*$} $text -> gmin]} {
+        return $gmin
+    }
+    return ""
+}
+
+# {gmin text} of the next try of a deck whose log shows a failed operating point: the first gmin
+# of the ladder that it has not run under, in place of its own. "" when the deck sets no gmin,
+# the log shows no such failure, or the ladder is spent.
+proc ::lewtrim::run::next_gmin {text log} {
+    variable gmin_ladder
+    variable op_failure
+    set gmin [current_gmin $text]
+    if {$gmin eq "" || ![regexp $op_failure $log]} {
+        return ""
+    }
+    set position [lsearch -exact $gmin_ladder $gmin]
+    if {$position < 0 || $position + 1 >= [llength $gmin_ladder]} {
+        return ""
+    }
+    set next [lindex $gmin_ladder [expr {$position + 1}]]
+    regsub -line {^option gmin=\S+\s*$} $text "option gmin=$next" text
+    return [list $next $text]
 }
 
 # As outcomes, but returns only the logs; any failed run stops the whole batch with an error

@@ -94,7 +94,7 @@ proc ::lewtrim::twoport::measurements {frequencies} {
         }
 
         # Open-circuit noise voltages
-        lappend lines "alter cprobe = $farad"
+        lappend lines "alter cprobe = $farad" "option sparse"
         foreach {output name} {v(b) noise_1 v(c) noise_2 v(b,sum) noise_sum v(b,quadrature) noise_quadrature} {
             lappend lines \
                 "noise $output i1 $sweep" \
@@ -102,6 +102,7 @@ proc ::lewtrim::twoport::measurements {frequencies} {
                 "setplot \$results" \
                 "let $name\[$i\] = {\$last}.onoise_spectrum"
         }
+        lappend lines "option klu"
         incr i
     }
     lappend lines "write twoport.raw $vectors"
@@ -361,7 +362,10 @@ proc ::lewtrim::twoport::sp_deck {corner temp nx ic vce frequencies} {
     check_frequencies $frequencies
     set lines [list [::lewtrim::device::bias $ic]]
     set count [llength $frequencies]
-    lappend lines "setplot new" "set results = \$curplot"
+
+    # ngspice 45 gives wrong noise correlation from sp with noise under KLU (Rn off by a factor
+    # of about 100 at 5 GHz), so this deck runs on Sparse
+    lappend lines "option sparse" "setplot new" "set results = \$curplot"
     set names {frequency nfmin_sp rn_sp sopt_re sopt_im}
     foreach name $names {
         lappend lines "let $name = vector($count)"
