@@ -23,6 +23,10 @@ Rfeed4 port4 outn 1e12
 
 .control
 set num_threads=1
+* Under KLU an operating point of the extracted block fails at a few corners under one gmin and
+* converges under another, in no order that we found. The deck starts at 1e-14 S, and the runner
+* tries 1e-13 and 1e-12 S after a failed operating point, changing only this line.
+option gmin=1e-14
 set numdgt=10
 
 * open-port levels
@@ -60,8 +64,13 @@ let vod_v = v(outp) - v(outn)
 alter vstep1 dc = 0
 alter vstep2 dc = 0
 
-sp dec 40 100e6 200e9
+* The decade grid has no point at 200 GHz (199.5 GHz, then 211.3 GHz). The sweep runs to the
+* point past it, and the band's edge is read by interpolation in log frequency between the two.
+sp dec 40 100e6 212e9
 let frequency_ghz = real(frequency) / 1e9
+let in_band = frequency_ghz le 200.000001
+let edge = mean(in_band) * length(in_band) - 1
+let edge_weight = (log10(200) - log10(frequency_ghz[edge])) / (log10(frequency_ghz[edge + 1]) - log10(frequency_ghz[edge]))
 
 * mixed-mode terms
 let sdd11 = (s_1_1 - s_1_2 - s_2_1 + s_2_2) / 2
@@ -74,21 +83,41 @@ let scc22 = (s_3_3 + s_3_4 + s_4_3 + s_4_4) / 2
 * Edwards-Sinsky mu of the differential two-port
 let delta = sdd11 * sdd22 - sdd12 * sdd21
 let mu = (1 - mag(sdd11) * mag(sdd11)) / (mag(sdd22 - delta * conj(sdd11)) + mag(sdd12 * sdd21))
-let mu_min = vecmin(mu)
+let mu_edge = mu[edge] + edge_weight * (mu[edge + 1] - mu[edge])
+let mu_in_band = vecmin(mu + 1e6 * (1 - in_band))
+let mu_least = vector(2)
+let mu_least[0] = mu_in_band
+let mu_least[1] = mu_edge
+let mu_min = vecmin(mu_least)
 * Points off the least are pushed past the sweep, so the lowest frequency of a tie is kept
-let at_least = mu le mu_min
+let at_least = (mu le mu_min) and in_band
 let mu_min_ghz = vecmin(frequency_ghz + 1e6 * (1 - at_least))
+let mu_min_ghz = mu_min_ghz * (mu_in_band le mu_edge) + 200 * (mu_in_band gt mu_edge)
 print mu_min mu_min_ghz
 
 * common-mode reflection, input and output pairs
 let cm_in = mag(scc11)
 let cm_out = mag(scc22)
 let cm_worst = cm_in * (cm_in ge cm_out) + cm_out * (cm_in lt cm_out)
-let cm_reflection_in_max_db = db(vecmax(cm_in))
-let cm_reflection_out_max_db = db(vecmax(cm_out))
-let cm_reflection_max_db = db(vecmax(cm_worst))
-let at_worst = cm_worst ge vecmax(cm_worst)
+let cm_in_edge = cm_in[edge] + edge_weight * (cm_in[edge + 1] - cm_in[edge])
+let cm_out_edge = cm_out[edge] + edge_weight * (cm_out[edge + 1] - cm_out[edge])
+let cm_in_largest = vector(2)
+let cm_in_largest[0] = vecmax(cm_in * in_band)
+let cm_in_largest[1] = cm_in_edge
+let cm_out_largest = vector(2)
+let cm_out_largest[0] = vecmax(cm_out * in_band)
+let cm_out_largest[1] = cm_out_edge
+let cm_largest = vector(2)
+let cm_largest[0] = vecmax(cm_in_largest)
+let cm_largest[1] = vecmax(cm_out_largest)
+let cm_reflection_in_max_db = db(vecmax(cm_in_largest))
+let cm_reflection_out_max_db = db(vecmax(cm_out_largest))
+let cm_reflection_max_db = db(vecmax(cm_largest))
+let cm_band_worst = vecmax(cm_worst * in_band)
+let at_worst = (cm_worst ge cm_band_worst) and in_band
 let cm_reflection_max_ghz = vecmin(frequency_ghz + 1e6 * (1 - at_worst))
+let cm_edge_worst = vecmax(cm_largest)
+let cm_reflection_max_ghz = cm_reflection_max_ghz * (cm_band_worst ge cm_edge_worst) + 200 * (cm_band_worst lt cm_edge_worst)
 print cm_reflection_in_max_db cm_reflection_out_max_db cm_reflection_max_db cm_reflection_max_ghz
 
 * sweep point nearest 10 GHz, for a check by hand

@@ -86,6 +86,39 @@ test stability-mu-below-high {mu just below 1, least at 100 GHz} -body {
         [expr {[dict get $values mu_min] < 1}] [near_relative [dict get $values mu_min_ghz] 100.0 1e-6]
 } -result {1 1 1}
 
+# The reverse path's bandpass peaks at 400 GHz, so mu falls to the top of the sweep. The bench
+# reads it at 200 GHz, between its grid points of 199.5 and 211.3 GHz, and leaves out the lower mu
+# at 211.3 GHz. By hand at 200 GHz: H = 1 / (1 + j (f / f0 - f0 / f)), y21 = -10, y12 = 50 x
+# -2.01 mS x H, and the S-parameters follow from the normalised admittances. The interpolation in
+# log frequency is good to about 1e-4 of mu here, and mu at the last grid point below 200 GHz
+# differs from the edge's by 4e-3 of it.
+proc ::stability::at_edge {ghz} {
+    set ratio [expr {$ghz / 400.0}]
+    set bandpass [/ [complex 1 0] [complex 1 [expr {$ratio - 1.0 / $ratio}]]]
+    set one [complex 1 0]
+    set y11 $one
+    set y22 $one
+    set y21 [complex -10 0]
+    set y12 [* [complex [expr {50 * -2.01e-3}] 0] $bandpass]
+    set loop [* $y12 $y21]
+    set denominator [- [* [+ $one $y11] [+ $one $y22]] $loop]
+    set s11 [/ [+ [* [- $one $y11] [+ $one $y22]] $loop] $denominator]
+    set s22 [/ [+ [* [+ $one $y11] [- $one $y22]] $loop] $denominator]
+    set s12 [/ [* [complex -2 0] $y12] $denominator]
+    set s21 [/ [* [complex -2 0] $y21] $denominator]
+    mu $s11 $s12 $s21 $s22
+}
+
+test stability-mu-edge {mu falling to the top of the sweep is read at 200 GHz, not at 211 GHz} -body {
+    set values [run_bench stability_mu_edge $stability [file join $cases stability_mu_edge.spice]]
+    set edge [::stability::at_edge 200.0]
+    set past [::stability::at_edge 211.35]
+    set last_point [::stability::at_edge 199.526]
+    list [near_relative [dict get $values mu_min] $edge 2e-4] [expr {$past < $edge - 0.1}] \
+        [expr {abs($last_point - $edge) > 10 * 2e-4 * $edge}] \
+        [near_relative [dict get $values mu_min_ghz] 200.0 1e-9]
+} -result {1 1 1 1}
+
 # y11 = 2 (25 ohm), y22 = 0.5 (100 ohm), y21 = -10, y12 = -0.05: S11 = -1/4, S12 = 1/40, S21 = 5,
 # S22 = 1/2, so mu = 0.9375 / (0.4375 + 0.125) = 5/3, and with S11 and S22 exchanged 0.75 / 0.25 = 3
 test stability-mu-unequal {mu of a two-port with S11 and S22 unequal, and its S-parameters} -body {
@@ -114,6 +147,27 @@ test stability-cm-input {common-mode reflection just over 0 dB at the input pair
         [near [dict get $values cm_reflection_max_db] $input 1e-5] [expr {[dict get $values cm_reflection_max_db] > 0}] \
         [near_relative [dict get $values cm_reflection_max_ghz] 1.0 1e-6]
 } -result {1 1 1 1 1}
+
+# Each port of a pair sees its 100 ohm arm plus twice the tap's impedance, so
+# Scc = (50 Y + 2) / (150 Y + 2) with Y the tap's admittance. The output tank's resonance at
+# 400 GHz lies past the sweep, so |Scc| of the outputs rises to the top and is read at 200 GHz.
+proc ::stability::cm_edge_db {ghz} {
+    set ratio [expr {$ghz / 400.0}]
+    set admittance [complex -1e-4 [expr {($ratio - 1.0 / $ratio) / 100.0}]]
+    set reflection [/ [+ [* [complex 50 0] $admittance] [complex 2 0]] [+ [* [complex 150 0] $admittance] [complex 2 0]]]
+    expr {20.0 * log10([mod $reflection])}
+}
+
+test stability-cm-edge {common-mode reflection rising to the top of the sweep is read at 200 GHz} -body {
+    set values [run_bench stability_cm_edge $stability [file join $cases stability_cm_edge.spice]]
+    set edge [::stability::cm_edge_db 200.0]
+    list [near [dict get $values cm_reflection_out_max_db] $edge 2e-3] \
+        [expr {[::stability::cm_edge_db 211.35] > $edge + 0.05}] \
+        [expr {abs([::stability::cm_edge_db 199.526] - $edge) > 0.01}] \
+        [near [dict get $values cm_reflection_in_max_db] [db20 0.5] 1e-4] \
+        [near [dict get $values cm_reflection_max_db] $edge 2e-3] \
+        [near_relative [dict get $values cm_reflection_max_ghz] 200.0 1e-9]
+} -result {1 1 1 1 1 1}
 
 test stability-cm-output {common-mode reflection just over 0 dB at the output pair, 100 GHz} -body {
     set values [run_bench stability_cm_output $stability [file join $cases stability_cm_output.spice]]
