@@ -19,8 +19,8 @@ proc near {value expected tolerance} {
 
 # Half circuit with ideal devices: gm of 1 kS, beta of 1e12, no capacitance and an ideal sink
 proc ideal_values {rla rlb rf re} {
-    set device {gm 1e3 rpi 1e9 cpi 0 cmu_internal 0 cmu_external 0 ccs 0 ro 1e12 rb 1e-3 re 1e-3 rc 1e-3
-        ic 0 ib 0 kelvin 300}
+    set device {gm 1e3 rpi 1e9 cpi 0 cmu_internal 0 cmu_external 0 cmu_parasitic 0 ccs 0 ro 1e12 rb 1e-3
+        rbx 0.5e-3 re 1e-3 rc 1e-3 ic 0 ib 0 kelvin 300}
     set values [dict create kelvin 300 wiring {} ce 0 cb {farad 0 across rf1} q1 $device q2 $device \
         sink {siemens 0 farad 0 psd 0}]
     foreach {key ohm} [list rla $rla rlb $rlb rf1 [expr {$rf / 2.0}] rf2 [expr {$rf / 2.0}] re $re] {
@@ -130,6 +130,15 @@ test model-wire-resistances {units in parallel and the mean of the halves} -body
     lmap key [lsort [dict keys $wires]] {list $key [format %.4f [dict get $wires $key]]}
 } -result {{cb.f 3.0000} {cb.t 1.5000} {re.e2 1.5000} {rf1.f 5.0000} {rf1.t 1.0000} {rf2.f 11.5000} {rf2.in 6.0000} {rlb.out 20.0000}}
 
+# wiring_mesh.spice: both taps are meshes. The links are the hand values of its header, the mean
+# of the halves where they differ (RF1 at 5 and 7 ohm), and the series values from tp stay for the
+# operating point: RLB 2 + 3 ohm, CB 2 + 4 ohm, RF1 the mean of 5 and 7 ohm.
+test model-wire-mesh {a tap that is a mesh in both halves gives the links between its terminals} -body {
+    set netlist [::lewtrim::run::read_file [file join $cases wiring_schematic.spice]]
+    set wires [::lewtrim::model::wire_resistances [file join $cases wiring_mesh.spice] darlington_amp $netlist]
+    lmap key [lsort [dict keys $wires *.t*]] {list $key [format %.4f [dict get $wires $key]]}
+} -result {{cb.t 6.0000} {link.t.cb.main 8.6667} {link.t.cb.rlb 13.0000} {link.t.main.rf1 6.0000} {link.t.main.rlb 6.5000} {rf1.t 6.0000} {rlb.t 5.0000}}
+
 test model-wire-resistances-c-only {a C-only extraction has no wire resistance} -body {
     ::lewtrim::model::wire_resistances [file join $cases parasitics_unit.spice] darlington_amp ""
 } -result {}
@@ -145,6 +154,31 @@ test model-wire-in-series {wire resistance at RE, RLB and RF2 acts as that much 
     set bare [low_frequency [ideal_values 140.0 60.0 400.0 5.0]]
     list [expr {[low_frequency $wired] eq [low_frequency [ideal_values 140.0 70.0 420.0 10.0]]}] \
         [expr {[low_frequency $wired] ne $bare}]
+} -result {1 1}
+
+test model-wire-mesh-one-link {a mesh of one link acts as that much series resistance} -body {
+    set linked [ideal_values 140.0 60.0 400.0 5.0]
+    dict set linked wires {link.out.main.rlb 10.0 rlb.out 10.0}
+    set series [ideal_values 140.0 60.0 400.0 5.0]
+    dict set series wires {rlb.out 10.0}
+    expr {[low_frequency $linked] eq [low_frequency $series]}
+} -result 1
+
+# gm of one Nx=4 unit at about 1.5 mA, self-heating off, against ngspice's own op at 27 C. The
+# classic knee (q1 taken as 1) reads it about 1% low at this current, the qb of VBIC within 0.2%.
+test model-stage-gm {gm of the stage against ngspice's VBIC op} -body {
+    set limits [::lewtrim::spec::read [file join $root signoff darlington_amp.limits.toml]]
+    set corner [::lewtrim::spec::corner $limits typical]
+    set deck [join [list "* gm of one npn13G2" [::lewtrim::spec::models $corner] ".temp 27" \
+        "Ibase 0 b dc 2e-6" "Vcollector c 0 dc 1.2" "Xunit c b 0 0 npn13G2 Nx=4 selft=0" \
+        ".control" "op" "let unit_ic = @q.xunit.qnpn13g2\[ic\]" "let unit_gm = @q.xunit.qnpn13g2\[gm\]" \
+        "let unit_vbe = v(b)" "let unit_vbc = v(b) - v(c)" "print unit_ic unit_gm unit_vbe unit_vbc" ".endc" ".end"] \n]
+    set folder [::lewtrim::run::folder tests stage_gm]
+    set values [::lewtrim::run::values [lindex [::lewtrim::run::batch [list [list $folder $deck]] 1] 0] $folder]
+    set kit [::lewtrim::model::kit $corner]
+    set device [dict create vbe [dict get $values unit_vbe] beta 800 ft 2e11 rb 16.0]
+    set stage [::lewtrim::model::stage $kit 1 4 [dict get $values unit_ic] $device 0.0 [expr {-[dict get $values unit_vbc]}] 1.2]
+    list [expr {[dict get $values unit_ic] > 1e-3}] [near [dict get $stage gm] [dict get $values unit_gm] 2e-3]
 } -result {1 1}
 
 test model-missing-table {a missing device table fails} -body {
@@ -175,10 +209,10 @@ test model-predict-typical {the reference block at typical prints every figure o
 } -result {10 10 1 1}
 
 
-test model-predict-stability {the reference block prints mu and Q2's collector-base capacitance} -body {
+test model-predict-stability {the reference block prints mu, Q2's collector-base capacitance and CN} -body {
     set values [::lewtrim::run::values [exec tclsh [file join $root bin lewtrim] predict]]
-    list [expr {[dict get $values mu_min] > 0}] [expr {[dict get $values cbc_q2_ff] > 0}] [dict exists $values cn_ff]
-} -result {1 1 0}
+    list [expr {[dict get $values mu_min] > 0}] [expr {[dict get $values cbc_q2_ff] > 0}] [expr {[dict get $values cn_ff] > 0}]
+} -result {1 1 1}
 
 # Edwards-Sinsky mu by hand. A unilateral two-port has mu = 1 / |S22|, which needs the conjugate
 # of S11 when S11 is not real (without it this case gives 1.2). A matched pad of 0.5 each way

@@ -197,7 +197,7 @@ proc ::lewtrim::model::npn_card {kit nx} {
     dict set scope nx $nx
     dict set scope selft 1
     set result {}
-    foreach name {nf ikf vef cjc pc mc cjep cbco cjcp ps ms re rcx rth} {
+    foreach name {nf ikf vef ver pe me fc cjc pc mc cjep cbco cjcp ps ms re rcx rci rbx rth} {
         dict set result $name [evaluate $name $scope]
     }
     dict set result csub [evaluate [dict get $scope csub_farad] $scope]
@@ -446,6 +446,7 @@ proc ::lewtrim::model::sink_small_signal {result corner name volts amps {device 
         "let sink_h_real = real(v(drain))" \
         "let sink_h_imag = imag(v(drain))" \
         "print sink_h_real sink_h_imag" \
+        "option sparse" \
         "noise v(drain) vfeed lin 1 5e9 5e9" \
         "setplot noise1" \
         "let sink_onoise = onoise_spectrum" \
@@ -634,17 +635,29 @@ proc ::lewtrim::model::bias {result corner kit tables sweeps {wires {}}} {
 
 # Small-signal values
 
+# Normalised depletion charge of a junction at a forward voltage and its slope, with the linear
+# extension past FC times the potential that SPICE uses
+proc ::lewtrim::model::depletion {volts potential grading corner} {
+    set knee [expr {$corner * $potential}]
+    set low [expr {min($volts, $knee)}]
+    set charge [expr {$potential * (1 - (1 - $low / $potential) ** (1 - $grading)) / (1 - $grading)}]
+    set slope [expr {(1 - $low / $potential) ** (-$grading)}]
+    if {$volts > $knee} {
+        set charge [expr {$charge + $slope * ($volts - $knee)}]
+    }
+    return [list $charge $slope]
+}
+
 proc ::lewtrim::model::junction {zero reverse potential grading} {
     return [expr {$zero / (1 + max($reverse, -0.5 * $potential) / $potential) ** $grading}]
 }
 
-# Hybrid-pi values of a stage of repeated units. gm is IC over n VT at the junction temperature,
-# which self-heating raises by rth times the dissipation, times the fall of the transfer current
-# above the knee current ikf (VBIC's qb with nkf of 0.5). The junction capacitances come from the
-# card: cjc at the internal base, cjep (the extrinsic base-collector junction) and the overlap cbco
-# at the external base. C_pi is what is left of gm/(2 pi fT) after C_mu and its delay through the
-# emitter and collector resistances; VBIC's rci is a quasi-saturation model, not a series
-# resistance, so only rcx is counted.
+# Hybrid-pi values of a stage of repeated units, at the junction temperature, which self-heating
+# raises by rth times the dissipation. The junction capacitances come from the card: cjc at the
+# internal base, cjep (the extrinsic base-collector junction) at the node between rbx and rbi, and
+# the overlap cbco at the external base. C_pi is what is left of gm/(2 pi fT) after C_mu and its
+# delay through the emitter and collector resistances. The collector resistance is rcx plus rci,
+# since VBIC's rci is linear in forward operation, away from quasi-saturation.
 proc ::lewtrim::model::stage {kit units nx collector_current device vce vcb collector} {
     variable boltzmann
     variable charge
@@ -653,17 +666,28 @@ proc ::lewtrim::model::stage {kit units nx collector_current device vce vcb coll
 
     set kelvin [expr {[dict get $kit temp] + 273.15 + [dict get $card rth] * $current * $vce}]
     set thermal [expr {$boltzmann * $kelvin / $charge}]
+    # Transconductance from VBIC's normalised base charge qb = (q1 + sqrt(q1^2 + 4 q2)) / 2, where
+    # q1 holds the depletion charges over the Early voltages and q2 = Ifi / IKF. Taking q1 as 1, as
+    # the classic knee does, reads Q2's gm about 1% low, which moved the tail block's Sdd11 at
+    # typical by up to 0.7 dB, where it sits near -28 dB. The table's VBE stands for the internal
+    # one in q1, whose slope is small.
+    lassign [depletion [dict get $device vbe] [dict get $card pe] [dict get $card me] [dict get $card fc]] charge_be slope_be
+    lassign [depletion [expr {-$vcb}] [dict get $card pc] [dict get $card mc] [dict get $card fc]] charge_bc
+    set q1 [expr {1 + $charge_be / [dict get $card ver] + $charge_bc / [dict get $card vef]}]
+    set q1_slope [expr {$slope_be / [dict get $card ver]}]
     set forward $current
-    for {set i 0} {$i < 50} {incr i} {
-        set q2 [expr {$forward / [dict get $card ikf]}]
-        set root [expr {sqrt(1 + 4 * $q2)}]
-        set forward [expr {$current * (1 + $root) / 2}]
+    for {set i 0} {$i < 100} {incr i} {
+        set root [expr {sqrt($q1 * $q1 + 4 * $forward / [dict get $card ikf])}]
+        set forward [expr {$current * ($q1 + $root) / 2}]
     }
-    set knee [expr {1 - 2 * $q2 / ($root * (1 + $root))}]
-    set gm [expr {$current / ([dict get $card nf] * $thermal) * $knee}]
+    set qb [expr {($q1 + $root) / 2}]
+    set forward_slope [expr {$forward / ([dict get $card nf] * $thermal)}]
+    set qb_slope [expr {($q1_slope + ($q1 * $q1_slope + 2 * $forward_slope / [dict get $card ikf]) / $root) / 2}]
+    set gm [expr {$forward_slope / $qb - $forward * $qb_slope / ($qb * $qb)}]
 
     set cmu_internal [junction [dict get $card cjc] $vcb [dict get $card pc] [dict get $card mc]]
-    set cmu_external [expr {[junction [dict get $card cjep] $vcb [dict get $card pc] [dict get $card mc]] + [dict get $card cbco]}]
+    set cmu_parasitic [junction [dict get $card cjep] $vcb [dict get $card pc] [dict get $card mc]]
+    set cmu_external [expr {$cmu_parasitic + [dict get $card cbco]}]
     set cmu [expr {$cmu_internal + $cmu_external}]
     set substrate_junction [junction [dict get $card cjcp] $collector [dict get $card ps] [dict get $card ms]]
     set ccs [expr {1.0 / (1.0 / $substrate_junction + 1.0 / [dict get $card csub])}]
@@ -677,9 +701,11 @@ proc ::lewtrim::model::stage {kit units nx collector_current device vce vcb coll
 
     return [dict create gm [expr {$units * $gm}] rpi [expr {[dict get $device beta] / ($units * $gm)}] \
         cpi [expr {$units * $cpi}] cmu_internal [expr {$units * $cmu_internal}] \
-        cmu_external [expr {$units * $cmu_external}] ccs [expr {$units * $ccs}] ro [expr {$early / $units}] \
-        rb [expr {[dict get $device rb] / $units}] re [expr {[dict get $card re] / $units}] \
-        rc [expr {[dict get $card rcx] / $units}] ic $collector_current \
+        cmu_external [expr {$units * $cmu_external}] cmu_parasitic [expr {$units * $cmu_parasitic}] \
+        ccs [expr {$units * $ccs}] ro [expr {$early / $units}] \
+        rb [expr {[dict get $device rb] / $units}] rbx [expr {min([dict get $card rbx], [dict get $device rb]) / $units}] \
+        re [expr {[dict get $card re] / $units}] rc [expr {([dict get $card rcx] + [dict get $card rci]) / $units}] \
+        ic $collector_current \
         ib [expr {$collector_current / [dict get $device beta]}] kelvin $kelvin]
 }
 
@@ -763,13 +789,18 @@ proc ::lewtrim::model::parasitics {path block} {
     return $stamps
 }
 
-# Series wire resistance of the half circuit's terminals in an extraction of the block's netlist,
-# as KIND.NODE -> ohm (re.e2, rf2.in, rlb.out ...), for each terminal where series resistors
-# stand for the net exactly. The units of a device are in parallel, so a half takes the mean of its
-# units over their count, and the two halves are averaged as the capacitors are. npn13G2
-# terminals sit on the main node of their net by construction of the extraction, so they have
-# none. Supplies and the gate line are AC ground in differential mode, which RLA reaches through
-# its own branch of the vdd wiring (rla.0).
+# Wire resistance of the half circuit's terminals in an extraction of the block's netlist, as
+# KIND.NODE -> ohm (re.e2, rf2.in, rlb.out ...) from the net's main node to each terminal. The
+# units of a device are in parallel, so a half takes the mean of its units over their count, and
+# the two halves are averaged as the capacitors are. npn13G2 terminals sit on the main node of
+# their net by construction of the extraction, so they have none. Supplies and the gate line are
+# AC ground in differential mode, which RLA reaches through its own branch of the vdd wiring
+# (rla.0).
+# Where more than one terminal of a net is off its main node, as on the tap, the terminals share
+# part of their paths, and a series resistor each would misstate the paths between them. Such a
+# net is given as the wiring left between its terminals and the main node once every other piece
+# is eliminated, link.NODE.A.B -> ohm with A and B a kind or main (link.t.main.rf1). Its KIND.NODE
+# values stay for the operating point.
 proc ::lewtrim::model::wire_resistances {path block netlist} {
     variable half_nets
     set extracted [::lewtrim::wires::read $path $block]
@@ -777,7 +808,8 @@ proc ::lewtrim::model::wire_resistances {path block netlist} {
         return {}
     }
     set units {}
-    set shared {}
+    set meshes {}
+    set points {}
     foreach terminal [::lewtrim::wires::terminals $extracted $netlist] {
         # RLA's branch from vdd's label on the centre line is its own, so the differential
         # signal sees it. RE's ground return is shared by both halves and is left out.
@@ -785,32 +817,52 @@ proc ::lewtrim::model::wire_resistances {path block netlist} {
             dict lappend units [string tolower $kind].0 [string tolower $side] [dict get $terminal ohm]
             continue
         }
-        if {[dict get $terminal model] eq "npn13g2" \
-            || ![regexp {^X(\w+?)([PN])(?:_\d+)?$} [dict get $terminal instance] -> kind] \
-            || ![regexp {^(.+)([pn])(?:_\d+)?$} [dict get $terminal net] -> node side] || $node ni $half_nets} {
+        if {![regexp {^(.+)([pn])(?:_\d+)?$} [dict get $terminal net] -> node side] || $node ni $half_nets} {
             continue
         }
         if {![dict get $terminal exact]} {
-            dict lappend shared $node $side [list [string tolower $kind] [dict get $terminal ohm] [dict get $terminal trunk]]
+            dict set meshes $node $side [dict get $terminal mesh]
+        }
+        if {[dict get $terminal model] eq "npn13g2" \
+            || ![regexp {^X(\w+?)([PN])(?:_\d+)?$} [dict get $terminal instance] -> kind]} {
             continue
         }
-        dict lappend units [string tolower $kind].$node $side [dict get $terminal ohm]
+        set kind [string tolower $kind]
+        if {![dict get $terminal exact]} {
+            set label [dict get $terminal label]
+            set held [expr {[dict exists $points $node $side $label] ? [dict get $points $node $side $label] : {}}]
+            dict set points $node $side $label [lsort -unique [concat $held $kind]]
+        }
+        dict lappend units $kind.$node $side [dict get $terminal ohm]
     }
 
-    # A net whose terminals share their way to the main node, such as the tap from Q1's collectors
-    # to the spine and on to RLA, RLB, RF1 and CB, gets the shared path as a trunk and the rest of
-    # each path as that terminal's own arm
-    dict for {node pairs} $shared {
-        set trunks {}
-        foreach {side entry} $pairs {
-            lassign $entry kind ohm trunk
-            dict set trunks $side $trunk
-            dict lappend units $kind.$node $side [expr {max(0.0, $ohm - $trunk)}]
+    # Links between the points of each half's mesh, named by the kinds at each point. A net that is
+    # a mesh in one half only keeps its series values, since the halves could not be averaged.
+    dict for {node sides} $meshes {
+        if {[dict size $sides] < 2} {
+            continue
         }
-        dict for {side trunk} $trunks {
-            dict lappend units trunk.$node $side $trunk
+        dict for {side mesh} $sides {
+            dict for {first others} $mesh {
+                dict for {second siemens} $others {
+                    set names {}
+                    foreach label [list $first $second] {
+                        if {$label eq "main"} {
+                            lappend names main
+                        } elseif {[dict exists $points $node $side $label]} {
+                            lappend names [join [dict get $points $node $side $label] +]
+                        } else {
+                            lappend names [string tolower $label]
+                        }
+                    }
+                    if {[lindex $names 0] < [lindex $names 1]} {
+                        dict lappend units link.$node.[join $names .] $side [expr {1.0 / $siemens}]
+                    }
+                }
+            }
         }
     }
+
     set wires {}
     dict for {key pairs} $units {
         set halves {}
@@ -842,22 +894,26 @@ proc ::lewtrim::model::resistor {name a b ohm kelvin {farad_end 0.0}} {
     return $elements
 }
 
-# Hybrid-pi stage between external base, collector and emitter nodes
+# Hybrid-pi stage between external base, collector and emitter nodes. The base resistance is split
+# as VBIC splits it, with the parasitic base-collector junction at the node between its parts.
 proc ::lewtrim::model::transistor {name base collector emitter device} {
     variable charge
     set bi $name.bi
+    set bx $name.bx
     set ci $name.ci
     set ei $name.ei
     set kelvin [dict get $device kelvin]
     set elements [concat \
-        [resistor $name.rb $base $bi [dict get $device rb] $kelvin] \
+        [resistor $name.rbx $base $bx [dict get $device rbx] $kelvin] \
+        [resistor $name.rbi $bx $bi [expr {max(1e-6, [dict get $device rb] - [dict get $device rbx])}] $kelvin] \
         [resistor $name.re $ei $emitter [dict get $device re] $kelvin] \
         [resistor $name.rc $ci $collector [dict get $device rc] $kelvin]]
     lappend elements \
         [list g $bi $ei [expr {1.0 / [dict get $device rpi]}]] \
         [list c $bi $ei [dict get $device cpi]] \
         [list c $bi $ci [dict get $device cmu_internal]] \
-        [list c $base $ci [dict get $device cmu_external]] \
+        [list c $bx $ci [dict get $device cmu_parasitic]] \
+        [list c $base $ci [expr {[dict get $device cmu_external] - [dict get $device cmu_parasitic]}]] \
         [list c $ci 0 [dict get $device ccs]] \
         [list g $ci $ei [expr {1.0 / [dict get $device ro]}]] \
         [list gm $ci $ei $bi $ei [dict get $device gm]] \
@@ -866,18 +922,28 @@ proc ::lewtrim::model::transistor {name base collector emitter device} {
     return $elements
 }
 
-# Node of a device's terminal: the net's own node, or a node of its own behind the series wire
-# resistance of the extraction (rf2.in behind wire.rf2.in), whose element is added to the caller's
+# Node of a device's terminal: the net's own node, its point in the net's links, or a node of its
+# own behind the series wire resistance of the extraction (rf2.in behind wire.rf2.in), whose
+# element is added to the caller's
 proc ::lewtrim::model::terminal {values kind node} {
     upvar 1 elements elements
-    set key $kind.$node
-    if {[dict exists $values wires] && [dict exists $values wires trunk.$node]} {
-        set node $node.junction
-    }
-    if {![dict exists $values wires $key] || [dict get $values wires $key] <= 0} {
+    set wires [expr {[dict exists $values wires] ? [dict get $values wires] : {}}]
+    set links [dict keys $wires link.$node.*]
+    if {[llength $links] > 0} {
+        foreach key $links {
+            foreach point [lrange [split $key .] 2 3] {
+                if {$kind in [split $point +]} {
+                    return $point.$node
+                }
+            }
+        }
         return $node
     }
-    lappend elements {*}[resistor wire.$key $node $key [dict get $values wires $key] [dict get $values kelvin]]
+    set key $kind.$node
+    if {![dict exists $wires $key] || [dict get $wires $key] <= 0} {
+        return $node
+    }
+    lappend elements {*}[resistor wire.$key $node $key [dict get $wires $key] [dict get $values kelvin]]
     return $key
 }
 
@@ -893,8 +959,9 @@ proc ::lewtrim::model::half_circuit {values} {
     set elements {}
     set wires [expr {[dict exists $values wires] ? [dict get $values wires] : {}}]
     dict for {key ohm} $wires {
-        if {[regexp {^trunk\.(.+)$} $key -> node] && $ohm > 0} {
-            lappend elements {*}[resistor wire.$key $node $node.junction $ohm $kelvin]
+        if {[regexp {^link\.([^.]+)\.([^.]+)\.([^.]+)$} $key -> node first second]} {
+            set ends [lmap point [list $first $second] {expr {$point eq "main" ? $node : "$point.$node"}}]
+            lappend elements {*}[resistor wire.$key {*}$ends $ohm $kelvin]
         }
     }
     foreach {key a b} {rla 0 t rlb t out rf1 t f rf2 f in re e2 0} {

@@ -98,22 +98,35 @@ proc ::lewtrim::wires::merge {graph pieces node} {
     return $graph
 }
 
-# Resistance between two sets of pieces, each shorted together. Pieces cut off from the first
-# set are dropped, and every other piece is eliminated by the star-mesh transform, least
-# connected first. Returns "" when the sets have no path between them.
+# Resistance between two sets of pieces, each shorted together, or "" when they have no path
 proc ::lewtrim::wires::series {graph from to} {
     foreach piece $from {
         if {$piece in $to} {
             return 0.0
         }
     }
+    set left [reduce $graph [dict create from $from to $to]]
+    if {![dict exists $left from to]} {
+        return ""
+    }
+    return [expr {1.0 / [dict get $left from to]}]
+}
 
+# Conductances left between sets of pieces, each set shorted into one node: {label label} ->
+# siemens, in both orders, for each pair still joined. The sets must not share a piece. Pieces cut
+# off from the first set are dropped, and every other piece is eliminated by the star-mesh
+# transform, least connected first, which leaves the network exactly as the sets see it.
+proc ::lewtrim::wires::reduce {graph sets} {
     # Shorted sets, named so that no SPICE node can clash with them
-    set graph [merge [merge $graph $from " from"] $to " to"]
+    set kept {}
+    dict for {label pieces} $sets {
+        set graph [merge $graph $pieces " $label"]
+        lappend kept " $label"
+    }
 
     # Part connected to the first set
-    set reached [dict create " from" 1]
-    set front [list " from"]
+    set reached [dict create [lindex $kept 0] 1]
+    set front [list [lindex $kept 0]]
     while {[llength $front] > 0} {
         set next {}
         foreach node $front {
@@ -126,12 +139,9 @@ proc ::lewtrim::wires::series {graph from to} {
         }
         set front $next
     }
-    if {![dict exists $reached " to"]} {
-        return ""
-    }
 
     # Star-mesh elimination
-    set remaining [dict remove $reached " from" " to"]
+    set remaining [dict remove $reached {*}$kept]
     while {[dict size $remaining] > 0} {
         set least Inf
         foreach node [dict keys $remaining] {
@@ -163,7 +173,19 @@ proc ::lewtrim::wires::series {graph from to} {
             }
         }
     }
-    return [expr {1.0 / [dict get $graph " from" " to"]}]
+
+    set result {}
+    foreach first $kept {
+        if {![dict exists $reached $first]} {
+            continue
+        }
+        foreach second $kept {
+            if {$first ne $second && [dict exists $graph $first $second]} {
+                dict set result [string range $first 1 end] [string range $second 1 end] [dict get $graph $first $second]
+            }
+        }
+    }
+    return $result
 }
 
 # Nodes that carry a device's current: an rppd's third node is its body, whose piece lies
@@ -273,18 +295,52 @@ proc ::lewtrim::wires::terminals {extracted netlist} {
             set exact 1
         }
         set trunk 0.0
+        set labels {}
+        set mesh {}
         if {!$exact} {
             set trunk [trunk [lmap terminal $list {lindex $terminal 1}] $values]
+            lassign [mesh $graph $name [lmap terminal $list {lindex $terminal 2}] \
+                [lmap terminal $list {lindex $terminal 0 0}]] labels mesh
         }
-        foreach terminal $list ohm $values {
+        foreach terminal $list ohm $values label $labels {
             lassign $terminal names model pieces
             foreach instance $names {
                 lappend result [dict create instance $instance model $model net $name \
-                    ohm [expr {$ohm * [llength $names]}] main [expr {$name in $pieces}] exact $exact trunk $trunk]
+                    ohm [expr {$ohm * [llength $names]}] main [expr {$name in $pieces}] exact $exact trunk $trunk \
+                    label $label mesh $mesh]
             }
         }
     }
     return $result
+}
+
+# Wiring of a net between its terminals, each a set of pieces named by the first instance of its
+# group: {labels mesh}, with the label of each terminal in order and the conductances between the
+# labels as reduce gives them. A terminal on the main node, as every npn13G2 is, is labelled main,
+# and terminals that share a piece are one node under the first one's label.
+proc ::lewtrim::wires::mesh {graph name pieces_list names} {
+    set sets [dict create main [list $name]]
+    set labels {}
+    foreach pieces $pieces_list label $names {
+        if {$name in $pieces} {
+            set label main
+        } else {
+            dict for {other held} $sets {
+                foreach piece $pieces {
+                    if {$piece in $held} {
+                        set label $other
+                        break
+                    }
+                }
+                if {$label eq $other} {
+                    break
+                }
+            }
+        }
+        dict set sets $label [lsort -unique [concat [expr {[dict exists $sets $label] ? [dict get $sets $label] : {}}] $pieces]]
+        lappend labels $label
+    }
+    return [list $labels [reduce $graph $sets]]
 }
 
 # Path from the main node that a net's terminals other than the HBTs share, taken as the path of
