@@ -84,7 +84,7 @@ namespace eval ::lewtrim::size {
 proc ::lewtrim::size {args} {
     set root $::lewtrim::run::root
     set usage "usage: lewtrim size ?SPEC? ?--out RESULT? ?--start RESULT? ?--wiring TABLE? ?--budget N? ?--jobs N? ?--undrawn?"
-    set options [dict create spec [file join $root specs darlington_amp.tcl] \
+    set options [dict create spec [file join $root specs darlington_amp_tail.tcl] \
         out [file join $root build size sizing.tcl] start "" wiring "" budget 200 jobs 0 undrawn 0]
     set given 0
     while {[llength $args] > 0} {
@@ -168,9 +168,11 @@ proc ::lewtrim::size::block_spec {path} {
     return $spec
 }
 
-# Wiring table: {nets {NET fF ...} resistance {INSTANCE.NET ohm ... trunk.NET ohm ...}}. A table
-# without the resistance section gives none. When a sizing result is given, a trial netlist of it checks that
-# every entry names a net or terminal of the block.
+# Wiring table: {nets {NET fF ...} resistance {INSTANCE.NET ohm ... link.NET.A.B ohm ...}}, where a
+# link joins two points of a net, each an instance's terminal or main, the net's own node. Older
+# tables give trunk.NET instead of links. A table without the resistance section gives none. When a
+# sizing result is given, a trial netlist of it checks that every entry names a net or terminal of
+# the block.
 proc ::lewtrim::size::wiring {path block {result ""}} {
     set table [::lewtrim::result::load $path]
     if {![dict exists $table block] || [dict get $table block] ne $block} {
@@ -192,7 +194,27 @@ proc ::lewtrim::size::wiring {path block {result ""}} {
             error "$path: resistance is not a list of terminals and ohms"
         }
     }
+    set linked {}
+    set pairs {}
     dict for {key ohm} $resistance {
+        if {[string match link.* $key]} {
+            if {![regexp {^link\.([a-z]\w*)\.(main|X\w+)\.(main|X\w+)$} $key -> net first second] || $first eq $second} {
+                error "$path: resistance key $key is not link.NET.A.B with A and B two of main and the instances"
+            }
+            if {$net in {vdd vss}} {
+                error "$path: resistance of $key is on a supply, where the sizer inserts only the vdd paths of RLA and RREF"
+            }
+            if {![string is double -strict $ohm] || !($ohm > 0 && $ohm < Inf)} {
+                error "$path: resistance of $key is no number of ohms above 0: $ohm"
+            }
+            set pair [lsort [list $first $second]]
+            if {[dict exists $pairs $net $pair]} {
+                error "$path: $key joins the same points as [dict get $pairs $net $pair]"
+            }
+            dict set pairs $net $pair $key
+            dict set linked $net 1
+            continue
+        }
         if {[regexp {^trunk\.([a-z]\w*)$} $key -> net]} {
             if {$net in {vdd vss}} {
                 error "$path: resistance of $key is on a supply, where the sizer inserts only the vdd paths of RLA and RREF"
@@ -203,13 +225,20 @@ proc ::lewtrim::size::wiring {path block {result ""}} {
             continue
         }
         if {![regexp {^X\w+\.([a-z]\w*)$} $key -> net]} {
-            error "$path: resistance key $key is not INSTANCE.NET or trunk.NET"
+            error "$path: resistance key $key is not INSTANCE.NET, link.NET.A.B or trunk.NET"
         }
         if {$net eq "vss" || ($net eq "vdd" && ![regexp {^X(RLA[PN]|RREF)\.} $key])} {
             error "$path: resistance of $key is on a supply, where the sizer inserts only the vdd paths of RLA and RREF"
         }
         if {![string is double -strict $ohm] || !($ohm >= 0 && $ohm < Inf)} {
             error "$path: resistance of $key is no number of ohms: $ohm"
+        }
+    }
+
+    # A net's links stand for all of its wiring, so no other entry may add to it.
+    dict for {key ohm} $resistance {
+        if {[regexp {^(?:trunk|X\w+)\.([a-z]\w*)$} $key -> net] && [dict exists $linked $net]} {
+            error "$path: resistance of $key is on $net, which the links of $net already wire"
         }
     }
     set wiring [dict create nets [dict get $table nets] resistance $resistance]
@@ -600,22 +629,30 @@ proc ::lewtrim::size::changes {result} {
 
 # The block's netlist with the wiring of the last extraction: each net's capacitance to ground,
 # and each terminal's series wire resistance, which moves the terminal onto a node of its own
-# (outp_w_XRLBP behind Rwire_XRLBP_outp). The block's own netlist file never carries these.
+# (outp_w_XRLBP behind Rwire_XRLBP_outp). On a net with links, each terminal that a link names
+# moves onto such a node and one resistor a link joins the points (Rlink_tp_main_XRLBP from tp to
+# tp_w_XRLBP). The block's own netlist file never carries these.
 proc ::lewtrim::size::netlist {result wiring source} {
     set wiring [form_wiring $result $wiring]
     set text [::lewtrim::write::spice $result $source]
     set nets {}
     set terminals {}
+    set models {}
+    set places {}
     foreach instance [::lewtrim::write::instances $text] {
+        set name [dict get $instance name]
+        dict set models $name [dict get $instance model]
         foreach node [lsort -unique [dict get $instance nodes]] {
             dict set nets $node 1
+            dict set places $name $node 1
             if {$node ni {vdd vss} || [dict get $instance model] eq "rppd"} {
-                lappend terminals [dict get $instance name].$node
+                lappend terminals $name.$node
             }
         }
     }
     set capacitance [table_values [dict get $wiring nets] [dict keys $nets] capacitance net]
     set trunks {}
+    set links {}
     set own {}
     dict for {key ohm} [dict get $wiring resistance] {
         if {[regexp {^trunk\.(\w+)$} $key -> net]} {
@@ -623,17 +660,51 @@ proc ::lewtrim::size::netlist {result wiring source} {
                 error "wiring resistance $key is on no net of the block"
             }
             dict set trunks $net $ohm
+        } elseif {[regexp {^link\.(\w+)\.(\w+)\.(\w+)$} $key -> net first second]} {
+            if {![dict exists $nets $net]} {
+                error "wiring resistance $key is on no net of the block"
+            }
+            dict set links $key [list $net $first $second $ohm]
         } else {
             dict set own $key $ohm
         }
     }
+
     # A terminal of an instance that the candidate has on other nets, such as CB moved across
-    # RF2, has no wiring of its own in the table, so its entry is dropped.
+    # RF2, has no wiring of its own in the table, so its entry is dropped, and so is every link
+    # that names it.
     set instances [lsort -unique [lmap terminal $terminals {lindex [split $terminal .] 0}]]
     dict for {key ohm} $own {
         set instance [lindex [split $key .] 0]
         if {$instance in $instances && [kind $key] ni [lmap terminal $terminals {kind $terminal}]} {
             dict unset own $key
+        }
+    }
+    dict for {key link} $links {
+        lassign $link net first second
+        foreach point [list $first $second] {
+            if {$point eq "main"} {
+                continue
+            }
+            if {![dict exists $models $point]} {
+                error "wiring resistance $key names $point, which is no instance of the block"
+            }
+            if {[dict get $models $point] eq "npn13G2"} {
+                error "wiring resistance $key names $point, an npn13G2, whose terminals stay on the main node"
+            }
+            if {![dict exists $places $point $net]} {
+                dict unset links $key
+                break
+            }
+        }
+    }
+    set points {}
+    dict for {key link} $links {
+        lassign $link net first second
+        foreach point [list $first $second] {
+            if {$point ne "main"} {
+                dict set points $net $point 1
+            }
         }
     }
     set resistance [table_values $own $terminals resistance resistance]
@@ -652,6 +723,10 @@ proc ::lewtrim::size::netlist {result wiring source} {
         set count [llength [dict get $instance nodes]]
         set nodes [lrange $words 1 $count]
         foreach net [lsort -unique $nodes] {
+            if {[dict exists $points $net $name]} {
+                set nodes [lmap node $nodes {expr {$node eq $net ? "${net}_w_$name" : $node}}]
+                continue
+            }
             set from $net
             if {[dict exists $trunks $net] && [dict get $instance model] ne "npn13G2"} {
                 set from ${net}_trunk
@@ -672,6 +747,11 @@ proc ::lewtrim::size::netlist {result wiring source} {
 
     dict for {net ohm} $trunks {
         lappend added [format "Rtrunk_%s %s %s_trunk %.4g" $net $net $net [expr {max($ohm, 1e-3)}]]
+    }
+    dict for {key link} $links {
+        lassign $link net first second ohm
+        set ends [lmap point [list $first $second] {expr {$point eq "main" ? $net : "${net}_w_$point"}}]
+        lappend added [format "Rlink_%s_%s_%s %s %s %.4g" $net $first $second {*}$ends $ohm]
     }
     if {[llength $added] > 0} {
         set added [linsert $added 0 "* wiring resistance"]
@@ -1611,8 +1691,84 @@ proc ::lewtrim::size::report {final out log_path} {
     puts [expr {[dict get $verdict pass] ? "every row met" : "rows missed, see above"}]
 }
 
+# Resistance section of a wiring table from an extraction of the block's netlist, with what stays
+# out of it: {resistance {KEY ohm ...} shared {INSTANCE.NET ohm ...} supplies {INSTANCE.NET ohm ...}
+# npn COUNT npn_main COUNT}
+proc ::lewtrim::size::wire_table {extracted netlist} {
+    set resistance {}
+    set shared {}
+    set supplies {}
+    set npn 0
+    set npn_main 0
+    set npn_nets {}
+    set meshes {}
+    set points {}
+    foreach terminal [::lewtrim::wires::terminals $extracted $netlist] {
+        set instance [dict get $terminal instance]
+        set net [dict get $terminal net]
+        set key $instance.$net
+        if {[dict get $terminal model] eq "npn13g2"} {
+            incr npn
+            incr npn_main [dict get $terminal main]
+            dict set npn_nets $net 1
+        }
+        # vdd is labelled on the centre line, so RLA of each half has a branch of its own from
+        # the label, which the differential signal sees. The ground return of RE is shared by
+        # both halves and carries none of it, so it and the other supply terminals are
+        # printed only.
+        if {$net in {vdd vss}} {
+            if {[regexp {^X(RLA[PN]|RREF)$} $instance] && $net eq "vdd" && [dict get $terminal ohm] > 0} {
+                dict set resistance $key [dict get $terminal ohm]
+            } else {
+                dict set supplies $key [dict get $terminal ohm]
+            }
+        } elseif {[dict get $terminal exact]} {
+            if {[dict get $terminal ohm] > 0} {
+                dict set resistance $key [dict get $terminal ohm]
+            }
+        } else {
+            dict set meshes $net [dict get $terminal mesh]
+            dict set points $net [dict get $terminal label] $instance [dict get $terminal model]
+            if {![dict get $terminal main]} {
+                dict set shared $key [dict get $terminal ohm]
+            }
+        }
+    }
+
+    # On a net of HBTs whose terminals share their paths, such as the tap's from Q1's collectors
+    # to RLA, RLB and RF1, the wiring between the points is kept as links. Each point must hold
+    # one instance, because the sizer moves only the named instance onto the point's node.
+    dict for {net mesh} $meshes {
+        if {![dict exists $npn_nets $net]} {
+            continue
+        }
+        dict for {label held} [dict get $points $net] {
+            if {$label eq "main"} {
+                continue
+            }
+            if {[dict size $held] > 1} {
+                error "net $net: [join [dict keys $held] {, }] share one point of the wiring, which no link can name"
+            }
+            if {[lindex [dict values $held] 0] eq "npn13g2"} {
+                error "net $net: the npn13G2 $label is off the main node, where no link can place it"
+            }
+        }
+        dict for {first others} $mesh {
+            dict for {second siemens} $others {
+                if {$first eq "main" || ($second ne "main" && [lindex [lsort -dictionary [list $first $second]] 0] eq $first)} {
+                    dict set resistance link.$net.$first.$second [expr {1.0 / $siemens}]
+                }
+            }
+        }
+        foreach key [dict keys $shared *.$net] {
+            dict unset shared $key
+        }
+    }
+    return [dict create resistance $resistance shared $shared supplies $supplies npn $npn npn_main $npn_main]
+}
+
 # Wiring table from an extracted netlist: each net of the block (supplies aside) with the sum of
-# the capacitors that touch it in fF, and the series wire resistance of each terminal in ohm
+# the capacitors that touch it in fF, and the wire resistance of its terminals in ohm
 proc ::lewtrim::wiring {args} {
     set root $::lewtrim::run::root
     set options [dict create result [file join $root design darlington_amp sizing.tcl] \
@@ -1661,64 +1817,19 @@ proc ::lewtrim::wiring {args} {
 
     # Resistance
     set resistive [::lewtrim::wires::resistive $extracted]
-    set resistance {}
-    set shared {}
-    set supplies {}
-    set npn 0
-    set npn_main 0
-    set npn_nets {}
-    set trunks {}
+    set wires [dict create resistance {} shared {} supplies {} npn 0 npn_main 0]
     if {$resistive} {
-        foreach terminal [::lewtrim::wires::terminals $extracted $netlist] {
-            set key [dict get $terminal instance].[dict get $terminal net]
-            if {[dict get $terminal model] eq "npn13g2"} {
-                incr npn
-                incr npn_main [dict get $terminal main]
-                dict set npn_nets [dict get $terminal net] 1
-            }
-            # vdd is labelled on the centre line, so RLA of each half has a branch of its own from
-            # the label, which the differential signal sees. The ground return of RE is shared by
-            # both halves and carries none of it, so it and the other supply terminals are
-            # printed only.
-            if {[dict get $terminal net] in {vdd vss}} {
-                if {[regexp {^X(RLA[PN]|RREF)$} [dict get $terminal instance]] && [dict get $terminal net] eq "vdd" \
-                    && [dict get $terminal ohm] > 0} {
-                    dict set resistance $key [dict get $terminal ohm]
-                } else {
-                    dict set supplies $key [dict get $terminal ohm]
-                }
-            } elseif {[dict get $terminal exact] && [dict get $terminal ohm] > 0} {
-                dict set resistance $key [dict get $terminal ohm]
-            } elseif {![dict get $terminal exact] && ![dict get $terminal main]} {
-                dict set shared $key [dict get $terminal ohm]
-                dict set trunks [dict get $terminal net] [dict get $terminal trunk]
-            }
-        }
+        set wires [::lewtrim::size::wire_table $extracted $netlist]
     }
-
-    # On a net of HBTs, terminals that share their way to the main node, such as the tap's from
-    # Q1's collectors to the spine and on to RLA, RLB, RF1 and CB, get the shared path as a trunk
-    # and the rest of each path as their own arm. The npn13G2 terminals stay on the main node.
-    dict for {key ohm} $shared {
-        set net [lindex [split $key .] 1]
-        if {![dict exists $npn_nets $net]} {
-            continue
-        }
-        set trunk [dict get $trunks $net]
-        if {$trunk > 0} {
-            dict set resistance trunk.$net $trunk
-        }
-        if {$ohm - $trunk > 0} {
-            dict set resistance $key [expr {$ohm - $trunk}]
-        }
-        dict unset shared $key
-    }
+    dict with wires {}
 
     # Table
-    set lines [list "# Wiring of $block, written by lewtrim wiring from [::lewtrim::write::source_name $path] for [::lewtrim::write::source_name [dict get $options result]]" \
+    set lines [list "# Wiring of $block from the extraction of its layout [::lewtrim::write::source_name $path]," \
+        "# written by lewtrim wiring for [::lewtrim::write::source_name [dict get $options result]]" \
         "# nets: each net's sum of the capacitors that touch it, in fF" \
-        "# resistance: series wire resistance of each terminal in ohm, where it stands for the net exactly," \
-        "# and of RLA and RREF from vdd's label; trunk.NET is the path that a net's terminals share" \
+        "# resistance: series wire resistance in ohm of each terminal that stands for its net exactly, and" \
+        "# of RLA and RREF from vdd's label. link.NET.A.B is the resistance between two points of a net" \
+        "# whose terminals share their paths, each point an instance or main (the net's own node)." \
         "block $block" "nets \{"]
     foreach net [lsort [dict keys $nets]] {
         lappend lines [format "    %s %.1f" $net [dict get $nets $net]]
@@ -1741,9 +1852,9 @@ proc ::lewtrim::wiring {args} {
         puts "$path has no wire resistance, so the table has no resistance section"
         return
     }
-    puts "series wire resistance of the terminals, ohm:"
+    puts "wire resistance of the table, ohm:"
     foreach key [lsort -dictionary [dict keys $resistance]] {
-        puts [format "  %-16s %8.3f" $key [dict get $resistance $key]]
+        puts [format "  %-24s %8.3f" $key [dict get $resistance $key]]
     }
     puts "$npn_main of $npn npn13G2 terminals are on their net's main node, where the extraction ties them, so they have 0 ohm"
     if {[dict size $shared] > 0} {
