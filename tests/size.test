@@ -252,10 +252,11 @@ test size-progress {a batch prints the runs done of its total and the evaluation
 $}
 
 # The fault "both shunt feedback resistors halved" of the specification, as the gain row sees it at
-# slow_hot on the sizer's netlist of the self-biased block. The row is missed without the fault
-# too, so this case fails and stands as a listed miss.
+# slow_hot on the sizer's netlist of the committed block with its own wiring. The row is missed
+# without the fault too, so this case fails and stands as a listed miss.
 test halved-feedback-gain {halving RF1 and RF2 turns the gain row from met to missed} -body {
-    ::lewtrim::size::prepare [dict replace $options start [file join $cases self_block.tcl] budget 2]
+    ::lewtrim::size::prepare [dict replace $options spec [file join $root specs darlington_amp_tail.tcl] \
+        start [file join $root design darlington_amp sizing.tcl] wiring [file join $root design darlington_amp wiring.tcl] budget 2]
     set start [dict get $::lewtrim::size::state start]
     set halved [::lewtrim::size::put [::lewtrim::size::put $start rf1.w 4] rf2.w 4]
     try {
@@ -417,6 +418,16 @@ test size-wiring-moved-cb {CB moved across RF2 drops its tap entry of the table 
     set text [::lewtrim::size::netlist $result $wiring test]
     list [regexp {Rwire_XCBP_tp } $text] [regexp {Rwire_XCBP_fp } $text] [regexp -line {^XCBP fp_w_XCBP inp } $text]
 } -result {0 1 1}
+
+test size-wiring-moved-cb-links {CB moved across RF2 drops the tap's links that name it and keeps the others} -body {
+    set result [::lewtrim::result::sizing [file join $cases self_block.tcl]]
+    dict set result cb across rf2
+    set wiring [::lewtrim::size::wiring [file join $cases wiring_link_moved_cb.tcl] darlington_amp]
+    set text [::lewtrim::size::netlist $result $wiring test]
+    list [regexp -all -line {^Rlink_\S+ } $text] [regexp {Rlink_\S*XCBP|tp_w_XCBP} $text] \
+        [regexp -line {^Rlink_tp_main_XRF1P tp tp_w_XRF1P 5$} $text] [regexp -line {^Rlink_tp_main_XRLBP tp tp_w_XRLBP 6.5$} $text] \
+        [regexp -line {^XCBP fp_w_XCBP inp } $text] [regexp -line {^XRLBP tp_w_XRLBP outp } $text]
+} -result {2 0 1 1 1 1}
 
 # The self-biased layout's wiring for a tail-form candidate
 

@@ -151,10 +151,10 @@ proc instance {netlist name} {
 test write-schematic-reference {xschem's netlist of the written schematic equals the written netlist} -body {
     set folder [write_result [file join $root design darlington_amp sizing.tcl] reference]
     set netlist [read_text [file join $folder darlington_amp.spice]]
-    # RREF and MREF, then per half the Q1 units, the Q2 units each with its RE, and MB, RLA, RLB,
-    # RF1, RF2 and CB
+    # MREF and the tail sink units, then per half the Q1 units, the Q2 units each with its RE, and
+    # MB, RLA, RLB, RF1, RF2, CB and CN
     set result [::lewtrim::result::sizing [file join $root design darlington_amp sizing.tcl]]
-    set expected [expr {2 + 2 * ([dict get $result q1 units] + 2 * [dict get $result q2 units] + 6)}]
+    set expected [expr {1 + [dict get $result mt units] + 2 * ([dict get $result q1 units] + 2 * [dict get $result q2 units] + 7)}]
     list [expr {[llength [lindex [netlist_view $netlist] 1]] == $expected}] [differences $netlist [xschem_netlist [file join $folder darlington_amp.sch]]]
 } -result {1 {}}
 

@@ -1,18 +1,21 @@
-# darlington_amp, sized by lewtrim size from specs/darlington_amp.tcl
-# evaluation e0001 of 115, score -3.576
+# darlington_amp, sized by lewtrim size from design/darlington_amp/study/t1_spec.tcl
+# evaluation e0001 of 46, score -3.229
 block darlington_amp
-spec specs/darlington_amp.tcl
-bias self
+spec design/darlington_amp/study/t1_spec.tcl
+bias tail
 q1 {units 6 nx 2}
-q2 {units 5 nx 5}
-mb {w 180u l 0.5u ng 36}
-mref {w 15u l 0.5u ng 3}
-rref {w 1u l 28.6u}
-re {w 500u l 0.502u}
+q2 {units 6 nx 4}
+mb {w 100u l 0.5u ng 20}
+mref {w 10u l 0.5u ng 2}
+mt {units 4 w 311.95u l 0.5u ng 50}
+re {w 1000u l 0.51u}
 re_bypass none
-rla {w 12u l 6.03u}
-rlb {w 12u l 2u}
+rla {w 12u l 5.93u}
+rlb {w 12u l 2.2u}
 diode none
-rf1 {w 2u l 0.61u}
-rf2 {w 2u l 0.81u}
-cb {w 3u l 3u across rf1}
+rf1 {w 2u l 0.5u}
+rf2 {w 2u l 0.5u}
+cb {w 4.08u l 3u across rf2}
+cn {w 5.5u l 5u}
+mp none
+mpref none

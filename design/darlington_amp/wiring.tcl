@@ -1,63 +1,83 @@
-# Wiring of darlington_amp, written by lewtrim wiring from build/signoff/darlington_amp/netlists/darlington_amp.spice for design/darlington_amp/sizing.tcl
+# Wiring of darlington_amp from the extraction of its layout build/signoff/darlington_amp/netlists/darlington_amp.spice,
+# written by lewtrim wiring for design/darlington_amp/sizing.tcl
 # nets: each net's sum of the capacitors that touch it, in fF
-# resistance: series wire resistance of each terminal in ohm, where it stands for the net exactly,
-# and of RLA and RREF from vdd's label; trunk.NET is the path that a net's terminals share
+# resistance: series wire resistance in ohm of each terminal that stands for its net exactly, and
+# of RLA and RREF from vdd's label. link.NET.A.B is the resistance between two points of a net
+# whose terminals share their paths, each point an instance or main (the net's own node).
 block darlington_amp
 nets {
-    b2n 89.7
-    b2p 90.1
-    e2n_1 41.0
-    e2n_2 41.3
-    e2n_3 48.3
-    e2n_4 41.3
-    e2n_5 40.8
-    e2p_1 40.9
-    e2p_2 41.3
-    e2p_3 48.4
-    e2p_4 41.3
-    e2p_5 41.0
-    fn 7.4
-    fp 6.2
-    inn 23.1
-    inp 28.6
-    nbias 100.3
-    outn 49.4
-    outp 52.4
-    tn 38.9
-    tp 39.8
+    b2n 86.2
+    b2p 94.2
+    e2n_1 69.9
+    e2n_2 67.1
+    e2n_3 69.0
+    e2n_4 67.6
+    e2n_5 67.0
+    e2n_6 66.9
+    e2p_1 69.0
+    e2p_2 67.1
+    e2p_3 69.9
+    e2p_4 66.9
+    e2p_5 66.9
+    e2p_6 67.5
+    fn 9.6
+    fp 8.4
+    ibias 238.2
+    inn 32.9
+    inp 36.7
+    outn 70.9
+    outp 70.1
+    s 1300.7
+    tn 35.9
+    tp 37.3
 }
 resistance {
-    trunk.tn 7.523
-    trunk.tp 7.507
-    XCBN.fn 14.67
-    XCBN.tn 0.2413
-    XCBP.fp 14.38
-    XCBP.tp 0.235
-    XMBN.b2n 7.476
-    XMBP.b2p 7.528
-    XREN_1.e2n_1 0.5673
-    XREN_2.e2n_2 0.5673
-    XREN_3.e2n_3 0.5673
-    XREN_4.e2n_4 0.5673
-    XREN_5.e2n_5 0.5673
-    XREP_1.e2p_1 0.5673
-    XREP_2.e2p_2 0.5673
-    XREP_3.e2p_3 0.5673
-    XREP_4.e2p_4 0.5673
-    XREP_5.e2p_5 0.5673
-    XRF1N.fn 3.982
-    XRF1N.tn 2.705
-    XRF1P.fp 3.841
-    XRF1P.tp 2.862
-    XRF2N.fn 4.566
-    XRF2N.inn 9.065
-    XRF2P.fp 4.425
-    XRF2P.inp 9.206
-    XRLAN.vdd 1.565
-    XRLAP.vdd 1.565
-    XRLBN.outn 9.295
-    XRLBN.tn 1.249
-    XRLBP.outp 9.258
-    XRLBP.tp 1.259
-    XRREF.vdd 15.08
+    link.b2n.main.XCNN 13.81
+    link.b2n.main.XMBN 13.37
+    link.b2n.XCNN.XMBN 1366
+    link.b2p.main.XCNP 13.81
+    link.b2p.main.XMBP 13.8
+    link.b2p.XCNP.XMBP 1410
+    link.inn.main.XCBN 30.17
+    link.inn.main.XRF2N 10.4
+    link.inn.XCBN.XRF2N 53.71
+    link.inp.main.XCBP 29.49
+    link.inp.main.XRF2P 10.59
+    link.inp.XCBP.XRF2P 53.76
+    link.outn.main.XCNP 6.083
+    link.outn.main.XRLBN 15.63
+    link.outp.main.XCNN 6.085
+    link.outp.main.XRLBP 15.6
+    link.tn.main.XRF1N 12.92
+    link.tn.main.XRLAN 18.52
+    link.tn.main.XRLBN 15.16
+    link.tn.XRF1N.XRLAN 40.61
+    link.tn.XRF1N.XRLBN 33.25
+    link.tn.XRLAN.XRLBN 4.832
+    link.tp.main.XRF1P 13.17
+    link.tp.main.XRLAP 18.38
+    link.tp.main.XRLBP 15.1
+    link.tp.XRF1P.XRLAP 41.25
+    link.tp.XRF1P.XRLBP 33.9
+    link.tp.XRLAP.XRLBP 4.799
+    XCBN.fn 6.321
+    XCBP.fp 6.299
+    XREN_1.e2n_1 0.2881
+    XREN_2.e2n_2 0.288
+    XREN_3.e2n_3 0.2881
+    XREN_4.e2n_4 0.3874
+    XREN_5.e2n_5 0.3873
+    XREN_6.e2n_6 0.3874
+    XREP_1.e2p_1 0.2881
+    XREP_2.e2p_2 0.288
+    XREP_3.e2p_3 0.2881
+    XREP_4.e2p_4 0.3874
+    XREP_5.e2p_5 0.3873
+    XREP_6.e2p_6 0.3874
+    XRF1N.fn 4.268
+    XRF1P.fp 4.127
+    XRF2N.fn 4.859
+    XRF2P.fp 4.718
+    XRLAN.vdd 1.592
+    XRLAP.vdd 1.592
 }
