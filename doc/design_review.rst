@@ -6,11 +6,12 @@ requirements and the plan alone. Each was shown with a failing case, mostly from
 half-circuit decks at the kit's corner and mismatch sections. The figures in the failing cases are
 those decks' and not the project's. The plan was fixed for every row and no limit was changed.
 Rows S1 and S2 come from a second reading of the plan, in which nothing was simulated. Row S3 comes
-from the first sign-off with wire resistance extracted, and its figures are the project's. Rows G1
-to G5 come from the second review, of the gain-closure plan (tail sink, neutralisation, a larger Q2
-and the ``ibias`` pin). Their failing cases are the reviewer's decks, with the first layout's
-wiring capacitance. The tail form is built in the tool and studied at schematic level
-(``doc/sizing.md``). It is not yet drawn, so a row whose cover needs the layout says so.
+from the first sign-off with wire resistance extracted, on the self-biased block, and its figures
+are the project's. Rows G1 to G5 come from the second review, of the gain-closure plan (tail sink,
+neutralisation, a larger Q2 and the ``ibias`` pin). Their failing cases are the reviewer's decks,
+with the first layout's wiring capacitance. The tail form has since been drawn, sized on its own
+extraction and made the committed block (*Sizing of darlington_amp*, The tail form drawn and
+re-sized).
 
 .. list-table::
    :header-rows: 1
@@ -143,15 +144,19 @@ wiring capacitance. The tail form is built in the tool and studied at schematic 
        and vdd on the centre line, so the tie point lies where the devices are and mirrors
        between the halves. The nets of each half rise on Metal4 spines beside the centre line.
        ``lewtrim wiring``, the sizer and the equation model carry the extracted wire resistance.
-       The wiring that the extraction leaves out (1.9 to 7.7 ohm for each HBT terminal by hand)
-       moves Sdd21 at slow_hot by -0.23 dB, NF by +0.20 dB and the port current at typical from
-       2.4 to 8.7 uA in a study run, and every row stays met. No pending row is kept for it,
-       because no sign-off item fails, and signoff's rules say that a pending row under which
-       nothing fails must be removed.
+       The tail layout keeps each Q2 unit's own emitter net and RE, the labels and the spines.
+       The wiring that the extraction leaves out (1.9 to 7.7 ohm for each HBT terminal by
+       hand) moved Sdd21 at slow_hot by -0.23 dB, NF by +0.20 dB and the port current at typical
+       from 2.4 to 8.7 uA in a study run on the self-biased block, and every row stayed met. The
+       study has not been repeated on the tail block. No pending row is kept for it, because no
+       sign-off item fails, and signoff's rules say that a pending row under which nothing fails
+       must be removed.
      - Our row ``emitter_difference`` (dc bench, Q2's emitters of the two halves within 3 mV at
-       every corner) and ``port_dc_current``. The RC sign-off run on commit 80eb216 and the study,
-       both in ``doc/darlington_amp.md``, and the hand calculation of the emitter path there
-       (0.57 ohm against 0.567 ohm extracted).
+       every corner) and ``port_dc_current``. The RC sign-off run on commit 80eb216, the study and
+       the hand calculation of the emitter path (0.57 ohm against 0.567 ohm extracted) were made on
+       the self-biased block (*darlington_amp*, Self-biased block). On the committed tail block both
+       rows are met in the ``signoff run`` on the working tree of commit eebb5f7 (2026-12-24, RC
+       extraction), with at most 0.47 mV between the emitters and 1.98 uA into a port.
    * - G1
      - At fast_hot the review's candidate draws 29.09 mA, and 29.85 mA with ibias 3% high. A trim
        DAC of 5.0 to 10.4 uA a unit (the 2 mV step and the worst untrimmed sample) adds 0.32 to
@@ -178,7 +183,10 @@ wiring capacitance. The tail form is built in the tool and studied at schematic 
      - ``benches/stability.sp`` and ``tests/stability.test`` (cases just past each limit, the
        least at either end of the sweep, a missing and a garbled cell, and mu at 10 GHz recomputed
        by hand from the printed Sdd terms). ``size-neutralisation-*`` for the CN row. The committed
-       block meets the four rows at every corner after RC extraction (``doc/darlington_amp.md``).
+       tail block meets the four rows at every corner after RC extraction, with a least mu of 1.122
+       at fast_cold, in ``signoff run signoff/darlington_amp.toml`` on the working tree of commit
+       eebb5f7 (2026-12-24, every bench at the three ibias scales), as *darlington_amp* gives under
+       Stability.
        The halved-feedback fault's match entry is rechecked when the faults are planted.
    * - G3
      - A flat reference current from a bandgap over a resistor misses Sdd11 at slow_hot (-9.49 dB
@@ -207,9 +215,11 @@ wiring capacitance. The tail form is built in the tool and studied at schematic 
      - Q2 is drawn in two rows that share one b2 and output channel, with CN on the centre line,
        and the Q2 array, CN and the DAC switches are extracted before the block is re-sized.
      - ``layout/darlington_amp_tail.tcl`` draws the two rows facing one channel for bases and
-       collectors, CN on the centre line over it. The wiring table of its RC extraction
-       (``design/darlington_amp/study/u2_wiring.tcl``) against the self-biased layout's is in
-       ``doc/sizing.md`` (The tail form drawn and re-sized): b2 within 4.1 fF, the outputs 17.7
-       and 21.5 fF over, with Q2 of 6 Nx=4 units a half. The DAC switches are not drawn yet, so
-       their drains are not in it. ``tests/layout.test`` holds the facing rows' risers and base
-       stubs apart.
+       collectors, CN on the centre line over it. The committed block is now that two-row layout,
+       signed off by ``signoff run signoff/darlington_amp.toml`` on the working tree of commit
+       eebb5f7 (2026-12-24, RC extraction, SIGNOFF OPEN with every failing item pending). The
+       wiring table of its RC extraction (``design/darlington_amp/study/u2_wiring.tcl``) against
+       the self-biased layout's is in *Sizing of darlington_amp* (The tail form drawn and re-sized):
+       b2 within 4.1 fF, the outputs 17.7 and 21.5 fF over, with Q2 of 6 Nx=4 units a half. The
+       DAC switches are not drawn yet, so their drains are not in it. ``tests/layout.test`` holds
+       the facing rows' risers and base stubs apart.

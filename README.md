@@ -8,14 +8,15 @@ fully differential DC-coupled Darlington feedback amplifier with 100 ohm differe
 mismatch of its specification, `signoff/darlington_amp.limits.toml`.
 
 The amplifier core is sized by `lewtrim size`, laid out, and goes through DRC, LVS and
-extraction with wire resistance (`parasitics = "rc"`), on which every figure is measured. Every
-binding row that the benches measure is met at every corner except the gain, which
-`doc/sizing.md` shows to be out of reach by sizing on this architecture. The offset trim, the
+extraction with wire resistance (`parasitics = "rc"`), on which every figure is measured. The
+committed block is the tail form of the gain-closure plan: the output stages of both halves return
+through their emitter resistors to a shared tail sink, and every sink mirrors the current of a
+seventh pin, `ibias`. It replaced the self-biased block that came first. Every binding row that
+the benches measure is met at every corner except the gain, which the sizing page, *Sizing of
+darlington_amp*, shows to be out of reach by sizing on either circuit. The offset trim, the
 remaining benches and views, and three of the four faults of the specification are not built yet.
-The tail form of the gain-closure plan is sized, drawn and RC-extracted as a study
-(`doc/sizing.md`), and is not the committed block yet.
-`signoff/pending` lists every row that is not met or not built, with its reason, and
-`doc/darlington_amp.md` gives the block's figures.
+`signoff/pending` lists every row that is not met or not built, with its reason, and the block
+page, *darlington_amp*, gives the block's figures.
 
 The tool is `bin/lewtrim`. It reads the kit from the environment, and every command refuses to
 start when `PDK` is unset or names a kit that is not installed under `PDK_ROOT`, or any kit other
@@ -38,8 +39,8 @@ project, so the tool can be run from any folder.
 | `size [SPEC] [--out RESULT] [--start RESULT] [--wiring TABLE] [--budget N] [--jobs N] [--undrawn]` | search of a sizing over the corners, every figure from ngspice |
 | `wiring EXTRACTED_NETLIST [--result RESULT] [--out TABLE]` | wiring table (capacitance and wire resistance) for the next search |
 
-RESULT defaults to `design/darlington_amp/sizing.tcl` and SPEC to `specs/darlington_amp.tcl`. The
-options are:
+RESULT defaults to `design/darlington_amp/sizing.tcl` and SPEC to `specs/darlington_amp_tail.tcl`.
+The options are:
 
 | option | commands | meaning | default |
 | --- | --- | --- | --- |
@@ -57,7 +58,7 @@ options are:
 | `--start RESULT` | size | sizing that the search starts from | the committed sizing |
 | `--wiring TABLE` | size | wiring table of the layout that the search sizes for, such as a study layout's | `design/darlington_amp/wiring.tcl` |
 | `--budget N` | size | most evaluations of the search, at least the stages' own need | 200 |
-| `--undrawn` | size | lets the pick use the RE bypass or the tracking diode, which the layout does not draw | off |
+| `--undrawn` | size | lets the pick use the RE bypass, the tracking diode or the tail form's pmos sources, which the layouts do not draw | off |
 | `--result RESULT` | wiring | sizing whose netlist names the terminals | the committed sizing |
 | `--out TABLE` | wiring | table file | `design/darlington_amp/wiring.tcl` |
 
@@ -74,19 +75,23 @@ equal to them. The Magic layout reads the committed netlist
 5 GHz with the share of each noise source, the bias point, the least stability factor mu over its
 grid and Q2's collector-base capacitance, each figure also as a `name = value` line.
 
-A sizing result is in one of two forms. The committed block is `bias self`: each half is
-self-biased and the sinks mirror a reference from RREF. `bias tail` is the gain-closure circuit
-(`doc/darlington_amp.md`): RE of both halves returns to a shared node on a tail sink, the sinks
-mirror the reference current of a seventh pin `ibias`, and the result may add neutralisation
-capacitors (`cn`) and pmos sources into the taps (`mp`, `mpref`). Its block spec is
-`specs/darlington_amp_tail.tcl`. Every command takes both forms. For the tail form, `check`,
-`size`, the tests' bench decks and the sign-off benches drive `ibias` from `benches/ibias.inc` at
-the generator's nominal current and at both ends of its tolerance, and keep the worst figure of
-the three.
+A sizing result is in one of two forms. The committed block is `bias tail`, the gain-closure circuit
+(*darlington_amp*, Circuit and Tail form): RE of both halves returns to a shared node on a tail
+sink, the sinks mirror the reference current of a seventh pin `ibias`, and the result may add
+neutralisation capacitors (`cn`) and pmos sources into the taps (`mp`, `mpref`). The committed
+sizing has CN and no pmos sources. Its block spec is `specs/darlington_amp_tail.tcl`. `bias self` is
+the self-biased form that came first: each half is self-biased and the sinks mirror a reference from
+RREF, with the block spec `specs/darlington_amp.tcl`. Every command takes both forms. For the tail
+form, `check`, `size`, the tests' bench decks and the sign-off benches drive `ibias` from
+`benches/ibias.inc` at the generator's nominal current and at both ends of its tolerance, and keep
+the worst figure of the three.
 
 `lewtrim wiring` takes the netlist that `make signoff` extracts,
 `build/signoff/darlington_amp/netlists/darlington_amp.spice`, and overwrites the committed
-`design/darlington_amp/wiring.tcl` unless `--out` is given.
+`design/darlington_amp/wiring.tcl` unless `--out` is given. A net whose terminals share their paths,
+such as the tap, is written as `link.NET.A.B` entries, the resistances left between its terminals
+and its own node once the rest of its wiring is eliminated, and the sizer inserts them. Tables of
+earlier versions, which gave such a net a `trunk.NET` entry, are still read.
 
 ## Sizing
 
@@ -134,7 +139,7 @@ A passing run ends with the listed misses of `signoff/pending` and the totals, a
     miss: halved-feedback-gain (...)
     miss: stability-ring-growing (...)
     3 listed misses
-    381 passed, 0 failed
+    407 passed, 0 failed
 
 `make setup` installs the Debian packages the tool uses (Tcl 8.6, tcllib, make, rsync, patch,
 python3, gnuplot). Python 3.11 or later is needed, because the limits are read with its `tomllib`,
@@ -166,6 +171,19 @@ share one draw. The command fails when a run fails, when a figure is missing at 
 a `name = value` line holds no finite number. Each scale's deck and log are in the run's folder
 under `ibias_SCALE`. `benches/sizer.tcl` compares `lewtrim predict --ibias-scale` with the
 simulation at each scale in the same way and prints the largest error.
+
+Simulations run on KLU, because Sparse spends most of a run factoring the extracted netlist.
+Sign-off sets `[spice] options = "klu"` in `signoff/darlington_amp.toml`, and the tool's runner
+(`lib/lewtrim/run.tcl`) puts `.options klu` on every deck it starts. ngspice 45 refuses `.noise`
+under KLU, so the noise analyses set `option sparse` first. The two-port deck of `characterise`,
+which runs sp with noise, stays on Sparse as well, because its noise correlation came out wrong
+under KLU (Rn off by about a factor of 100). With KLU the whole `signoff run` of the committed block
+took 4 min 45 s on 8 cores (29 CPU minutes, working tree of commit eebb5f7, 2026-12-24), where its
+first sign-off on Sparse took 74 min 40 s (496 CPU minutes) and the stability bench timed out at
+three corners. Under KLU the operating point of the extracted block fails at a few corners under
+one gmin and converges under another, so each bench deck starts at `option gmin=1e-14`, and after a
+failed operating point the runner tries 1e-13 and then 1e-12 S, changing only that line, keeps each
+failed try's log as `run_gmin_VALUE.log`, and `benches/scaled.tcl` prints a note.
 
 ## Layout of the repository
 

@@ -1,14 +1,15 @@
 # darlington_amp
 
 `darlington_amp` is a fully differential, DC-coupled Darlington feedback amplifier for a 3.3 V
-supply and 100 ohm differential ports. It is made of two identical halves that share only the bias
-reference, so the pair is pseudo-differential. The block in the repository is sized by
-`lewtrim size` (`design/darlington_amp/sizing.tcl`) on the wiring of its own RC extraction. The
-search started from the hand-sized first cut in `design/darlington_amp/first_cut.tcl` and was
-repeated after each change of the layout. `lewtrim write` turns the result into the netlist,
-schematic and symbol, and the layout script reads the netlist. `doc/sizing.md` tells how the
-sizing was reached. Every row of the specification that the block does not meet stands in
-`signoff/pending`.
+supply and 100 ohm differential ports. The output stages of its two halves return through their
+emitter resistors to one shared tail sink, and every current sink mirrors a reference current that
+the chip's bias generator drives into a seventh pin, `ibias`. The block in the repository
+(`design/darlington_amp/sizing.tcl`) is this tail form as `lewtrim size` sized it on the wiring of
+its own RC extraction. It is the result of the third attempt in *Sizing of darlington_amp* (The tail
+form drawn and re-sized), the same as the study file `design/darlington_amp/study/u2_result.tcl`.
+`lewtrim write` turns the sizing into the netlist, schematic and symbol, and the layout script reads
+the netlist. The tail block replaced the self-biased block, which is described near the end of this
+page. Every row of the specification that the block does not meet stands in `signoff/pending`.
 
 ## Circuit
 
@@ -18,32 +19,41 @@ current, so the input settles close to `t` and Q2's collector-emitter voltage is
 VBE1 + VBE2 less the drop across RLB. RLB is sized so that this stays under 1.4 V at slow_cold while
 Q2's collector-base voltage stays positive at fast_hot.
 
+Each Q2 unit returns through its own RE to the tail node `s`, which the tail sink units MT hold.
+For the differential signal `s` is a virtual ground, so each half sees only its own RE. The tail
+sets the sum of the two Q2 currents and MB sets Q1's emitter current. Both are mirrored from MREF
+on `ibias`, so the currents follow the reference instead of the load resistors' corner, as those
+of the self-biased halves did. CN couples each output to the other half's `b2` and cancels part of
+Q2's collector-base capacitance. The sizer holds CN at or below that capacitance as a hard row
+(`cn_over_cbc`), because for a common-mode signal a cross-coupled capacitor adds to Q2's Cbc
+(*Sizing of darlington_amp*, Which levers moved which rows in the tail form).
+
 | device | connection | size | typical value |
 | --- | --- | --- | --- |
-| Q1 | base `inp`, collector `tp`, emitter `b2p` | 6 units of npn13G2 Nx=2 | 3.6 mA |
-| Q2 | base `b2p`, collector `outp`, emitter `e2p_1` to `e2p_5` | 5 units of npn13G2 Nx=5 | 8.4 mA |
-| MB | `b2p` to vss, Q1's emitter sink | sg13_hv_nmos 180/0.5 um, 36 fingers | 3.6 mA, 12 times the reference |
-| RE | `e2p_k` to vss, one for each Q2 unit | 5 x rppd 100 x 0.502 um | 2.0 ohm each, 0.40 ohm for the half |
-| RLA | vdd to `tp` | rppd 12 x 6.03 um | 136 ohm |
-| RLB | `tp` to `outp` | rppd 12 x 2 um | 49 ohm |
-| RF1 | `tp` to `fp` | rppd 2 x 0.61 um | 114 ohm |
-| RF2 | `fp` to `inp` | rppd 2 x 0.81 um | 140 ohm |
-| CB | across RF1 | cap_cmim 3 x 3 um | 14 fF |
-| RREF, MREF | vdd to `nbias`, diode-connected sink | rppd 1 x 28.6 um, sg13_hv_nmos 15/0.5 um, 3 fingers | 7.5 kohm, 0.3 mA |
+| Q1 | base `inp`, collector `tp`, emitter `b2p` | 6 units of npn13G2 Nx=2 | 2.01 mA |
+| Q2 | base `b2p`, collector `outp`, emitter `e2p_1` to `e2p_6` | 6 units of npn13G2 Nx=4 | 8.89 mA |
+| RE | `e2p_k` to `s`, one for each Q2 unit | 6 x rppd 166.665 x 0.51 um | 1.22 ohm each, 0.20 ohm for the half |
+| MB | `b2p` to vss, gate on `ibias` | sg13_hv_nmos 100/0.5 um, 20 fingers | 2.00 mA, ten times the reference |
+| RLA | vdd to `tp` | rppd 12 x 5.93 um | 134 ohm |
+| RLB | `tp` to `outp` | rppd 12 x 2.2 um | 53.5 ohm |
+| RF1 | `tp` to `fp` | rppd 2 x 0.5 um | 99.6 ohm |
+| RF2 | `fp` to `inp` | rppd 2 x 0.5 um | 99.6 ohm |
+| CB | across RF2 | cap_cmim 4.08 x 3 um | 18.9 fF |
+| CN | `outn` to `b2p` | cap_cmim 5.5 x 5 um | 42.1 fF, against 43.0 fF of Q2's Cbc |
+| MREF | `ibias`, diode-connected, shared | sg13_hv_nmos 10/0.5 um, 2 fingers | 200 uA |
+| MT | `s` to vss, gate on `ibias`, shared | 4 units of sg13_hv_nmos 311.95/0.5 um, 50 fingers each | 17.8 mA for both halves, `s` at 0.20 V |
 
-The resistances and capacitances in the table come from the kit's models at the typical corner, as
-the equation model reads them, and the currents are the equation model's
-(`lewtrim predict --corner typical`). The n half is the same with `inn`, `tn`, `b2n`, `e2n_k`, `fn`
-and `outn`. Each half is self-biased: it draws
-(VDD - V(t))/RLA, which grows by about a fifth from typical to fast_hot. Every Q1 and Q2
-unit is its own instance, both in the netlist and in the layout, so a Monte Carlo run draws the same
-mismatch for the schematic as for the layout.
+The typical values are the equation model's at the typical corner on the schematic, without
+wiring (`lewtrim predict` with no options). The currents, the tail node's level and Q2's Cbc are
+those it prints, and the resistances and capacitances are the kit's models as the model reads them.
+The n half is the same with `inn`, `tn`, `b2n`, `e2n_k`, `fn` and `outn`, and its CN runs from
+`outp` to `b2n`. Every Q1 and Q2 unit is its own instance, both in the netlist and in the layout, so
+a Monte Carlo run draws the same mismatch for the schematic as for the layout.
 
-Each Q2 unit has its own emitter net and its own share of RE. The units are in parallel, so this is
-the same circuit as one RE for the half, but no emitter current runs along a shared track. The
-first layout collected the emitters on one Metal2 track of up to 144 um, which put about 14 ohm in
-series with an RE of 1 ohm once wire resistance was extracted, and took the least Sdd21 at slow_hot
-to 5.0 dB.
+Each Q2 unit has its own emitter net and its own share of RE, placed beside the unit in the layout,
+so no emitter current runs along a shared track before its resistor. The first layout of the
+self-biased block collected the emitters on one track and lost most of its gain there (Self-biased
+block, below).
 
 ## Ports
 
@@ -51,229 +61,35 @@ to 5.0 dB.
 | --- | --- | --- |
 | inp, inn | input | differential input, DC level set by the block |
 | outp, outn | output | differential output, DC level set by the block |
+| ibias | input | reference current from the chip's bias generator (Bias generator, below) |
 | vdd | supply | 3.3 V |
 | vss | ground | 0 V, also the substrate |
 
-The open-port levels printed by the dc bench in the run named below are 1.484 V (fast_hot) to
-1.787 V (slow_cold) at the inputs and 0.916 V to 1.359 V at the outputs. The input level moves by
+The open-port levels that the dc bench printed at nominal ibias in the run of record (Figures,
+below) are 1.714 V (slow_hot) to 2.038 V (fast_cold) at the inputs and 1.107 V (typical_hot) to
+1.504 V (fast_cold) at the outputs, with 1.882 V and 1.308 V at typical. The input level moves by
 about 0.3 V over the corners, so a source that drives the block DC-coupled must present the
-block's own level. Both benches therefore run an operating point with
-the ports open first, then hold both inputs at the mean of the open `inp` and `inn` levels and both
-outputs at the mean of `outp` and `outn`. Using one level for each pair matters. A source that
-copied each port's own open level would hold the block's offset as a differential voltage and hide
-it. The benches print the differential source voltages and the port DC currents. Two rows of our
-own hold them in sign-off: `source_differential_dc` (the input source's differential voltage, which
-must be zero) and `port_dc_current` (at most 10 uA into any port).
+block's own level. Every bench therefore runs an operating point with the ports open first, then
+holds both inputs at the mean of the open `inp` and `inn` levels and both outputs at the mean of
+`outp` and `outn`. Using one level for each pair matters. A source that copied each port's own open
+level would hold the block's offset as a differential voltage and hide it. The benches print the
+differential source voltages and the port DC currents. Two rows of our own hold them in sign-off:
+`source_differential_dc` (the input source's differential voltage, which must be zero) and
+`port_dc_current` (at most 10 uA into any port).
 
-## Layout
+The tail form sits higher than the self-biased block, because the Q2 current no longer sets the
+drop across RLA. A source of another block held at a fixed level drives current into or out of the
+inputs. `lewtrim check --input-level 1.9` holds the inputs of a tail-form sizing at 1.9 V, and the
+tail trial of `tests/cases/write_tail.tcl` then fails (tool as in commit 51a42ad) both the port
+current row (up to 0.76 mA through a port) and the VCE row (1.47 V at fast_cold). These figures are
+the trial's, not the committed sizing's. The transimpedance front end of the next release must
+shift its output level to the block's own input common mode, which `lewtrim size` prints for its
+pick.
 
-The layout is drawn by `layout/darlington_amp.tcl`, which reads every size and unit count from the
-netlist at build time. It holds the floorplan. The procedures that any cell's layout needs (netlist
-reading, device templates, rows with dummies, wires and via arrays, guard rings, labels and the
-short check) are in `layout/cells.tcl`. The npn13G2 cells are the kit's KLayout PCells, written by
-`layout/npn13g2_cells.py` and read into Magic as read-only GDS. The other devices come from Magic's
-IHP generators, and `layout/add_extblock.py` adds the EXTBlock layer that Magic leaves out of rppd.
+## Bias generator
 
-| group | arrangement |
-| --- | --- |
-| `q1_array` | Q1 of both halves in one row, P N N P order repeated, a dummy at each end, inside `hbt_core` with its ptap ring |
-| `q2_array` | Q2 likewise, turned over so that its base faces Q1's emitter in one channel |
-| `re_array` | under each Q2 unit, its RE as a column of 10 x 10 um segments, inside `hbt_core` |
-| `rf_array` | RF1P RF2N RF2P RF1N between end dummies, CBP and CBN mirrored at its ends |
-| `rl_array` | RLAP RLBN RLBP RLAN between end dummies |
-| `mb_array` | MBP, MREF, MBN, with MREF on the centre line, inside `bias_core` with its ptap ring |
-
-Rows are joined through channels of Metal2 tracks. The nets of one half that go from one channel to
-another (`inp`, `outp`, `b2p` and `tp`) rise on Metal4 spines a few um left of the centre line, and
-those of half n on the mirrored spines to the right. The script places each spine as near the
-centre line as the Metal3 in its landing channels and the MIM via stacks allow, with at least 1 um
-between spines. The gap matters. With only 0.25 um between the output spine and the input spine,
-Sdd22 at slow_hot was 0.65 dB worse and Sdd21 0.35 dB lower. The shared nets `vdd` and `nbias` use
-Metal3 risers outside the rings. The dummies are tied sideways to their ring, so the HBT channels
-carry no ground track.
-
-Each Q2 emitter leaves its Metal2 plate through a Via2 array onto a Metal3 strap. The strap narrows
-to 3 um where it crosses the output tracks, keeping to the plate's outer edge, and widens again over
-the unit's RE column. The segments of a column face each other in pairs, so every other contact row
-is an emitter row with Via1 and Via2 arrays up to the strap, and the ground rows reach the ring
-through Metal1 bars on both sides of the column. Via1 arrays are kept to three rows, because larger
-arrays need wider spacing (V1.b1).
-
-RC extraction ties every npn13G2 terminal of a net to the net's own node, which lies at its label.
-The ports and the inner nets that join HBTs are therefore labelled on the track that joins the HBT
-terminals, at the centre of those terminals, and `vdd` on the centre line between the two RLA. An
-earlier label on the left riser gave the two halves different supply paths (8.2 and 7.4 ohm to RLA)
-and a 3.6 mV output offset, and the centre label took it to 0.3 mV.
-
-Q2 has an odd count of units per half (5), so its row cannot be exactly common-centroid. The
-script then repeats P N N P, and the centroids of the two halves lie 0.2 unit pitches apart. The
-device layers and the spines are mirror-symmetric about the centre line. The channel tracks are
-not, because each p and n pair runs on two tracks at different heights. The MOS section has a ptap
-ring but no ntap ring. The block covers 26059 um2 in the run named below.
-
-### Emitter path by hand
-
-The emitter path of one Q2 unit, from the label on the emitter plate to the emitter contacts of
-its ten RE segments, is worked out below with the sheet and via values of the kit's Magic
-technology file (88 mohm per square on Metal3, 9 ohm per Via1 or Via2 cut).
-
-| part | size | resistance |
-| --- | --- | --- |
-| plate, label to the neck | 3.4 um of Metal3, 1.36 um wide | 0.22 ohm |
-| neck | 8.1 um of Metal3, 3 um wide | 0.24 ohm |
-| strap over the column and 5 emitter rows | 2 um, then 5.4 um steps of 9.8 um wide Metal3; 72 Via2 and 72 Via1 cuts a row | 0.11 ohm |
-| total | | 0.57 ohm |
-
-The extraction in the run named below gives 0.567 ohm (`lewtrim wiring`, XREP_1.e2p_1). Against the
-unit's RE of 2.0 ohm the wiring adds 28%, which the sizer and the equation model both carry.
-
-### Tail form
-
-A netlist of the tail form (one with tail sink units `XMT_k`) is drawn by
-`layout/darlington_amp_tail.tcl`, which the Makefile picks by the netlist. It keeps the resistor
-core and the channel and spine scheme of the self-biased layout and changes the HBT and MOS cores.
-
-| group | arrangement |
-| --- | --- |
-| `q1_array` | as in the self-biased layout, its bases and emitters facing a channel of their own |
-| `q2_array` | Q2 in two rows turned towards each other, each row in common-centroid order and the lower one with the halves exchanged, so every column holds one unit of each half; bases and collectors share the channel between the rows |
-| `re_array` | each Q2 unit's RE as a column of segments on the row's outer side, its tail-node bars running onto a 5 um Metal2 tail track beyond the column |
-| `cn_array` | CNP and CNN on the centre line over the shared channel, CNN turned a half turn, so the pair is symmetric through the channel's centre |
-| `mb_array`, `mt_array` | MBP, MREF and MBN in one row, the tail sink units in the row below, inside `bias_core` |
-
-The npn13G2 cell has its collector bar on one side and its base bar on the other, so each Q2
-unit brings its collector to the base side on two Metal3 risers at the ends of the bar, over the
-emitter plate, and its emitter leaves the other way on a strap between them. The units of the two
-rows stand at the same x, so the lower row sets its risers 1.3 um in from the bar's ends and its
-base stub to the other side of the middle, which keeps the stubs of the two rows apart in the
-channel. The channel's tracks run b2p, outn, outp, b2n from top to bottom, so each base track lies
-beside the other half's collector track, where their coupling adds to CN. The tail node `s` rises
-to the tail sinks on 5 um Metal3 risers outside the rings, and `ibias` is labelled on its track
-between the two MOS rows. The Metal4 spines keep off every other net's Metal3 along their whole
-length, because a spine over the emitter straps of an RE column coupled 13 fF to one emitter. The
-tail-form sizing `design/darlington_amp/study/u2_result.tcl` is drawn in 55156 um2, clean in DRC
-and LVS, and its figures after RC extraction are in `doc/sizing.md` (The tail form drawn and
-re-sized). It is not the committed block, for the reason given there.
-
-## Figures
-
-The figures below come from `signoff run signoff/darlington_amp.toml` (signoff 1.6c) on commit
-80eb216, on 2026-12-23, on the netlist extracted with wire resistance and capacitance
-(`parasitics = "rc"`). DRC, LVS, extraction, the
-LEF and the rebuilt views passed in that run, and its verdict was SIGNOFF OPEN.
-
-| figure | limit | typical | typical_cold | typical_hot | slow_cold | slow_hot | fast_cold | fast_hot |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| least Sdd21, dB | at least 18 | 15.93 | 16.56 | 15.00 | 15.97 | 14.25 | 17.08 | 15.65 |
-| flatness, +/- dB | at most 1.5 | 0.55 | 0.48 | 0.71 | 0.63 | 0.93 | 0.35 | 0.52 |
-| largest Sdd11, dB | at most -10 | -18.46 | -21.57 | -15.08 | -16.05 | -11.91 | -22.93 | -21.02 |
-| largest Sdd22, dB | at most -10 | -10.95 | -10.79 | -10.83 | -10.44 | -10.20 | -10.58 | -11.19 |
-| NF at 5 GHz, dB | at most 5 | 3.20 | 2.58 | 4.10 | 2.89 | 4.44 | 2.29 | 3.78 |
-| supply current, mA | at most 30 | 23.71 | 22.30 | 25.79 | 20.25 | 23.35 | 24.72 | 28.64 |
-| largest VCE, V | at most 1.4 | 1.17 | 1.33 | 0.92 | 1.35 | 0.95 | 1.31 | 0.90 |
-| phase imbalance at 10 GHz, deg (stretch) | at most 3 | 0.82 | 0.81 | 0.82 | 0.84 | 0.83 | 0.76 | 0.79 |
-| largest port DC current, uA (own row) | at most 10 | 2.44 | 2.32 | 2.59 | 1.92 | 2.15 | 2.82 | 3.02 |
-| Q2 emitter difference, mV (own row) | at most 3 | 0.22 | 0.20 | 0.26 | 0.18 | 0.24 | 0.21 | 0.28 |
-
-Every binding row that the benches measure is met at every corner except the gain, which is short
-at every corner and worst at slow_hot. `doc/sizing.md` shows why it is out of reach by sizing. The
-untrimmed input-referred offset sigma over 40 samples at typical was 3.62 mV, against the stretch
-row's 2 mV.
-
-### Stability
-
-Our own stability rows come from `benches/stability.sp`. The ports are held at the block's own
-levels through 50 ohm. mu is the Edwards-Sinsky factor of the differential two-port and the
-common-mode reflection the larger of |Scc11| and |Scc22|, both over 0.1 to 200 GHz. The step is
-5 mV differential. Its residual is read 19 to 20 ns after the edge against the DC final value, and
-its ringing ratio is that departure over the largest one 0.5 to 1.5 ns after the edge. The
-window is that long because the step response of the block has no ringing but a monotonic tail of
-about 5 ns from the HBTs' self-heating, which a 3 to 4 ns window read as a 2.8% residual. The
-figures below come from `signoff sim -j 2 signoff/darlington_amp.toml stability` on the committed
-layout with the bench of commit 5cb115c, on 2026-12-23, RC-extracted.
-
-| figure | limit | typical | typical_cold | typical_hot | slow_cold | slow_hot | fast_cold | fast_hot |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| least mu, 0.1 to 200 GHz | at least 1 | 1.115 | 1.073 | 1.181 | 1.079 | 1.189 | 1.068 | 1.170 |
-| frequency of least mu, GHz | | 18.8 | 20.0 | 16.8 | 16.8 | 199.5 | 23.7 | 20.0 |
-| largest CM reflection, dB | at most 0 | -1.73 | -1.73 | -1.70 | -1.72 | -1.67 | -1.75 | -1.72 |
-| step residual, % | at most 1 | 0.097 | 0.139 | 0.044 | 0.139 | 0.052 | 0.138 | 0.035 |
-| step ringing ratio | at most 1 | 0.030 | 0.032 | 0.055 | 0.032 | 0.050 | 0.031 | 0.062 |
-
-Every row is met at every corner, with mu closest to its limit at the cold corners near 20 GHz.
-The largest common-mode reflection sits at the top of the sweep at every corner. The block's own
-schematic without wiring reads a least mu of 0.939 at typical near 30 GHz (the stability bench on
-`design/darlington_amp/darlington_amp.spice` at typical, bench of commit af4a147), so the wiring capacitance of the layout is part of this margin. The tail form
-must meet the same rows.
-
-### What the extraction leaves out
-
-Magic gives no resistance to the wires of an npn13G2 terminal. It ties every such terminal to its
-net's labelled node, so the track between the label and each HBT is not in the extracted netlist.
-With the labels at the centre of the HBT terminals the hidden part is a track of up to 60 um on
-each side. By hand, with 88 mohm per square of the 1 um Metal2 track and the stub vias, it comes to
-1.9 to 7.7 ohm for each Q1 or Q2 terminal. A study run outside CI put those values into the
-extracted netlist of the run above, unit by unit, and ran the sp, noise and dc benches again:
-
-| figure | corner | as extracted | with the hidden wiring |
-| --- | --- | --- | --- |
-| least Sdd21, dB | slow_hot | 14.25 | 14.02 |
-| largest Sdd11, dB | slow_hot | -11.91 | -11.52 |
-| largest Sdd22, dB | slow_hot | -10.20 | -10.14 |
-| NF at 5 GHz, dB | slow_hot | 4.44 | 4.64 |
-| largest port DC current, uA | typical | 2.44 | 8.74 |
-
-Every row stays met, but the signed-off figures are optimistic by about these amounts. No pending
-row is kept for it, because no sign-off item fails, and `signoff`'s rules say that a pending row
-under which nothing fails must be removed. The row `emitter_difference` stands in for the failure that the old layout showed,
-an emitter path charged to one half only.
-
-The review estimates that the trim DAC adds about 0.1 V to the largest VCE at an end code, which
-would bring slow_cold to about 1.45 V, and the supply leaves 1.36 mA at fast_hot for the DAC and
-its level shifters. The VCE budget no longer holds the DAC, so the calibration part must recover
-it (RLB shorter, or the DAC's standing current carved out of Q1's sink as in row G1 of the second
-review). The sizer's VCE check at codes 0, 32 and 63 has to hold it once the DAC exists.
-
-## Equation model
-
-`lewtrim predict` computes the block from a hybrid-pi model of the half circuit with the device
-values of `char/tables`, the kit's resistor and capacitor models and the bias found by equations.
-With `--parasitics` it adds the extracted capacitors and the wire resistance in series with each
-device terminal (`lib/lewtrim/wires.tcl`). A net whose terminals share their path, such as the tap
-from Q1's collectors along the spine to RLA, RLB, RF1 and CB, gets a trunk as long as the nearest
-terminal's path and an arm for the rest of each path. The sizer bench of sign-off compares the
-model with ngspice on the extracted netlist at typical. In the `signoff run` named above the
-largest differences were 0.07 dB in Sdd21 and 1.01 dB in Sdd11 over 1 to 10 GHz, and 0.33 dB in
-NF at 5 GHz, against 1.5 dB for each row. The Sdd11 difference is largest at 1 GHz, where Sdd11 is
--28 dB and 1.1 dB stands for about 1 ohm of input resistance. The model reads NF low because it
-has no element for the VBIC card's parasitic base resistance rbp, and the tabulated rb gives about
-30% less base noise than ngspice's rbx and rbi.
-
-## Tail form
-
-The gain row is out of reach by sizing the self-biased halves (`doc/sizing.md`), so the tool also
-writes, models, checks, sizes and lays out a second form of the block, `bias tail`. The committed
-block stays in the self-biased form until the tail block's sign-off fits in CI.
-
-| device | connection | role |
-| --- | --- | --- |
-| RE | `e2p_k` and `e2n_k` to the shared tail node `s`, one for each Q2 unit | emitter degeneration; `s` is a virtual ground for the differential signal |
-| MT | `s` to vss, repeated sg13_hv_nmos units | tail sink, which sets the sum of both Q2 currents |
-| MREF | `ibias`, diode-connected | reference of every sink |
-| MB | `b2p` and `b2n` to vss, gate on `ibias` | Q1's emitter sink, as before but mirrored from the pin |
-| CN | `outn` to `b2p` and `outp` to `b2n`, cap_cmim | cross-coupled neutralisation of Q2's collector-base capacitance |
-| MP | vdd to `tp` and `tn`, sg13_hv_pmos, gate on `pbias` (optional) | current source into the tap, which lets RLA grow |
-| MPREF, MPFEED | `pbias` diode to vdd, fed from `ibias` by an nmos of MREF's size | reference of the pmos sources |
-
-Q2 may grow to about twice its emitter count, with RE of the half near 0.2 ohm. CN must stay at or
-below Q2's collector-base capacitance, which the sizer holds as a hard row (`cn_over_cbc`). Q2's
-Cbc there is the sum of VBIC's intrinsic and extrinsic base-collector junctions at the operating
-point and the card's constant overlap (2.95 fF per Nx=5 unit). For the ten Nx=5 units of the tail
-trial at typical, the equation model gives 89.2 fF and ngspice's operating point 89.3 fF (test
-`model-tail-cbc`, commit 044298d).
-
-The sinks of the tail form take their reference from a seventh pin, `ibias`, which the chip's bias
-generator drives. That generator must meet the following requirement.
+The sinks take their reference from `ibias`, which the chip's bias generator drives. That generator
+must meet the following requirement.
 
 | item | requirement |
 | --- | --- |
@@ -293,23 +109,255 @@ includes it, and the supply row therefore holds at +3%. The trim DAC's full scal
 be carved out of MB, so that MB plus the DAC is the sizing's MB and the supply is unchanged at
 code 32.
 
-The tail form sits higher than the self-biased block, because the Q2 current no longer sets the
-drop across RLA. A source of another block held at a fixed level drives current into or out of the
-inputs. `lewtrim check --input-level 1.9` holds the inputs of a tail-form sizing at 1.9 V, and the
-tail trial of `tests/cases/write_tail.tcl` then fails (tool as in commit 51a42ad) both the port current row (up to 0.76 mA through
-a port) and the VCE row (1.47 V at fast_cold). The transimpedance front end of the next release
-must therefore shift its output level to the block's own input common mode, which `lewtrim size`
-prints for its pick.
+## Layout
+
+The layout is drawn by `layout/darlington_amp_tail.tcl`, which the Makefile picks for a netlist
+with tail sink units (`XMT_k`). It reads every size and unit count from the netlist at build time.
+The procedures that any cell's layout needs (netlist reading, device templates, rows with dummies,
+wires and via arrays, guard rings, labels and the short check) are in `layout/cells.tcl`, which the
+self-biased layout shares. The npn13G2 cells are the kit's KLayout PCells, written by
+`layout/npn13g2_cells.py` and read into Magic as read-only GDS. The other devices come from Magic's
+IHP generators, and `layout/add_extblock.py` adds the EXTBlock layer that Magic leaves out of rppd.
+
+The block is three cores, each in its own guard ring: the resistor core at the top, the HBT core
+in the middle and the bias core at the bottom.
+
+| group | core | arrangement |
+| --- | --- | --- |
+| `rl_array` | resistor | RLAP RLBN RLBP RLAN between end dummies |
+| `rf_array` | resistor | RF1P RF2N RF2P RF1N between end dummies, CBP and CBN mirrored at its ends |
+| `q1_array` | HBT | Q1 of both halves in one row, P N N P order repeated, a dummy at each end, its bases and emitters facing a channel of their own |
+| `q2_array` | HBT | Q2 in two rows turned towards each other, each row in common-centroid order and the lower one with the halves exchanged, so every column holds one unit of each half; bases and collectors share the channel between the rows |
+| `re_array` | HBT | each Q2 unit's RE as a column of segments on the row's outer side, its tail-node bars running onto a 5 um Metal2 tail track beyond the column |
+| `cn_array` | HBT | CNP and CNN on the centre line over the shared channel, CNN turned a half turn, so the pair is symmetric through the channel's centre |
+| `mb_array` | bias | MBP, MREF and MBN in one row |
+| `mt_array` | bias | the four tail sink units in the row below |
+
+Rows are joined through channels of Metal2 tracks. The nets of one half that go from one channel to
+another (`inp`, `outp`, `b2p` and `tp`) rise on Metal4 spines just left of the centre line, and
+those of half n on the mirrored spines to the right, with at least 1 um between spines. The spines
+keep off every other net's Metal3 along their whole length, because a spine over the emitter straps
+of an RE column coupled 13 fF to one emitter. Shared nets that leave their core, such as the tail
+node `s`, use Metal3 risers outside the rings, 5 um wide for `s`. The dummies are tied sideways to
+their ring, so the HBT channels carry no ground track.
+
+The npn13G2 cell has its collector bar on one side and its base bar on the other, so each Q2
+unit brings its collector to the base side on two Metal3 risers at the ends of the bar, over the
+emitter plate, and its emitter leaves the other way on a strap between them. The units of the two
+rows stand at the same x, so the lower row sets its risers 1.3 um in from the bar's ends and its
+base stub to the other side of the middle, which keeps the stubs of the two rows apart in the
+channel. The channel's tracks run b2p, outn, outp, b2n from top to bottom, so each base track lies
+beside the other half's collector track, where their coupling adds to CN.
+
+Each Q2 emitter leaves its plate through a Via2 array onto the Metal3 strap, which runs on over the
+unit's RE column. The segments of a column face each other in pairs, so every other contact row is
+an emitter row with Via1 and Via2 arrays up to the strap, and the tail rows join Metal1 bars down
+both sides of the column, which run onto the tail track. Via1 arrays are kept to three rows,
+because larger arrays need wider spacing (V1.b1). The committed wiring table
+(`design/darlington_amp/wiring.tcl`, written by `lewtrim wiring` from the extraction of this
+layout) gives 0.288 ohm between the label of `e2p_1` and its RE, against the unit's RE of 1.22 ohm.
+
+RC extraction ties every npn13G2 terminal of a net to the net's own node, which lies at its label.
+The ports and the inner nets that join HBTs are therefore labelled on the track that joins the HBT
+terminals, at the centre of those terminals. `vdd` is labelled on the centre line between the two
+RLA, each Q2 emitter net on its emitter plate, `s` on the centre line of the lower tail track and
+`ibias` on its track between the two MOS rows. The block covers 55156 um2 and was clean in DRC and
+LVS in the run of record.
+
+## Figures
+
+The figures below come from `signoff run signoff/darlington_amp.toml` (signoff 1.6c) on the
+working tree of commit eebb5f7, on 2026-12-24, on the netlist extracted with wire resistance and
+capacitance (`parasitics = "rc"`). This page calls it the run of record. Every bench ran at 0.97, 1
+and 1.03 times the ibias law, and each row's figure is the worst of the three. Lock, LEF, the
+rebuilt views, LVS, DRC and extraction passed. The spec check failed only on the pending rows
+`sdd21_min`, `offset_calibrated`, `skrf_agreement` and `model_gain_error`, and the faults check only
+on the pending `halved_feedback_gain`, so the verdict was SIGNOFF OPEN. The run took 4 min 45 s on
+8 cores, 29 CPU minutes, with the simulations on KLU (*lewtrim-sizer*, Sign-off).
+
+| figure | limit | typical | typical_cold | typical_hot | slow_cold | slow_hot | fast_cold | fast_hot |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| least Sdd21, dB | at least 18 | 16.27 | 16.96 | 15.21 | 16.50 | 14.58 | 17.31 | 15.71 |
+| flatness, +/- dB | at most 1.5 | 0.18 | 0.13 | 0.32 | 0.22 | 0.47 | 0.05 | 0.19 |
+| largest Sdd11, dB | at most -10 | -17.57 | -20.35 | -14.23 | -16.45 | -11.55 | -16.39 | -17.52 |
+| largest Sdd22, dB | at most -10 | -17.37 | -15.25 | -17.70 | -17.80 | -14.50 | -12.21 | -16.08 |
+| NF at 5 GHz, dB | at most 5 | 3.65 | 2.95 | 4.63 | 3.23 | 4.89 | 2.69 | 4.38 |
+| supply current, mA | at most 30 | 20.93 | 19.53 | 22.73 | 18.21 | 21.01 | 20.80 | 24.54 |
+| largest VCE, V | at most 1.4 | 1.06 | 1.21 | 0.83 | 1.23 | 0.87 | 1.20 | 0.80 |
+| phase imbalance at 10 GHz, deg (stretch) | at most 3 | 0.26 | 0.21 | 0.33 | 0.26 | 0.39 | 0.16 | 0.28 |
+| largest port DC current, uA (own row) | at most 10 | 1.65 | 1.59 | 1.72 | 1.36 | 1.47 | 1.78 | 1.98 |
+| Q2 emitter difference, mV (own row) | at most 3 | 0.39 | 0.36 | 0.44 | 0.34 | 0.40 | 0.38 | 0.47 |
+
+Every binding row that the benches measure is met at every corner except the gain, which is short
+at every corner and worst at slow_hot. Its 14.58 dB there is 0.33 dB above the self-biased
+block's, and *Sizing of darlington_amp* shows why the row is out of reach by sizing on either
+circuit. The untrimmed input-referred offset sigma over 40 samples at typical was 3.11 mV, against
+the stretch row's 2 mV. The area meets its stretch row.
+
+### Stability
+
+Our own stability rows come from `benches/stability.sp`. The ports are held at the block's own
+levels through 50 ohm. mu is the Edwards-Sinsky factor of the differential two-port and the
+common-mode reflection the larger of |Scc11| and |Scc22|, both over 0.1 to 200 GHz. The sweep's
+decade grid has no point at 200 GHz (199.5 GHz, then 211.3 GHz), so the sweep runs to the point past
+it and both figures at the band's edge are read by interpolation in log frequency between the two.
+Earlier versions of the bench stopped at 199.5 GHz. The step is 5 mV differential. Its residual is
+read 19 to 20 ns after the edge against the DC final value, and its ringing ratio is that departure
+over the largest one 0.5 to 1.5 ns after the edge. The window is that long because the step
+response has a monotonic tail of about 5 ns from the HBTs' self-heating, which a 3 to 4 ns window
+read on the self-biased block as a 2.8% residual. The figures below are from the run of record.
+
+| figure | limit | typical | typical_cold | typical_hot | slow_cold | slow_hot | fast_cold | fast_hot |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| least mu, 0.1 to 200 GHz | at least 1 | 1.128 | 1.125 | 1.130 | 1.129 | 1.133 | 1.122 | 1.128 |
+| largest CM reflection, dB | at most 0 | -1.54 | -1.11 | -1.70 | -1.37 | -1.67 | -0.95 | -1.64 |
+| step residual, % | at most 1 | 0.094 | 0.135 | 0.046 | 0.130 | 0.051 | 0.142 | 0.042 |
+| step ringing ratio | at most 1 | 0.032 | 0.032 | 0.057 | 0.032 | 0.053 | 0.032 | 0.062 |
+
+Every row is met at every corner. mu is least at 200 GHz, the top of the band, at every corner,
+and closest to its limit at fast_cold. At nominal ibias the largest common-mode reflection lies
+between 16.8 and 20.0 GHz at typical and the cold corners, and at 200 GHz at the hot ones. The
+stability run at slow_hot and 1.03 times the ibias law failed its operating point under a gmin of
+1e-14 S and converged under 1e-13 S, the next step of the runner's gmin ladder (*lewtrim-sizer*,
+Sign-off). It was the only run of the sign-off that needed it.
+
+### What the extraction leaves out
+
+Magic gives no resistance to the wires of an npn13G2 terminal, which signoff notes in the
+extraction step of the run of record. It ties every such terminal to its net's labelled node, so
+the track between the label and each HBT is not in the extracted netlist. The study below was run
+outside CI on the self-biased block, on the extraction of the `signoff run` on commit 80eb216, and
+has not been repeated on the tail block. With the labels at the centre of the HBT terminals, the
+hidden part of that layout was a track of up to 60 um on each side. By hand, with 88 mohm per
+square of the 1 um Metal2 track and the stub vias, it came to 1.9 to 7.7 ohm for each Q1 or Q2
+terminal. The study put those values into the extracted netlist, unit by unit, and ran the sp,
+noise and dc benches again:
+
+| figure | corner | as extracted | with the hidden wiring |
+| --- | --- | --- | --- |
+| least Sdd21, dB | slow_hot | 14.25 | 14.02 |
+| largest Sdd11, dB | slow_hot | -11.91 | -11.52 |
+| largest Sdd22, dB | slow_hot | -10.20 | -10.14 |
+| NF at 5 GHz, dB | slow_hot | 4.44 | 4.64 |
+| largest port DC current, uA | typical | 2.44 | 8.74 |
+
+On the self-biased block every row stayed met, and the signed-off figures were optimistic by about
+these amounts. The hidden tracks of the tail layout have not been worked out, so the size of this
+error on the committed block is not known. No pending row is kept for it, because no sign-off item
+fails, and `signoff`'s rules say that a pending row under which nothing fails must be removed. The
+row `emitter_difference` stands in for the failure that the first self-biased layout showed, an
+emitter path charged to one half only.
+
+## Equation model
+
+`lewtrim predict` computes the block from a hybrid-pi model of the half circuit with the device
+values of `char/tables`, the kit's resistor and capacitor models and the bias found by equations.
+Each HBT stage follows the VBIC card in three ways:
+
+- gm comes from VBIC's normalised base charge qb = (q1 + sqrt(q1^2 + 4 q2)) / 2 with q1 included.
+  The classic knee, which takes q1 as 1, read Q2's gm about 1% low.
+- The base resistance is split into rbx and rbi, with the parasitic base-collector junction (cjep)
+  at the node between them.
+- The collector resistance is rcx plus rci.
+
+With `--parasitics` the model adds the extracted capacitors and the wire resistance of each device
+terminal (`lib/lewtrim/wires.tcl`). A net whose terminals share their paths (the tap, the input,
+the output and `b2`) is given as the exact reduction of its wiring to the resistances between its
+terminals and its main node, called links, in place of the trunk and arms of earlier versions. The
+wiring table carries the same links as `link.NET.A.B` entries, which the sizer inserts.
+
+The sizer bench of sign-off compares the model with ngspice on the extracted netlist at typical, at
+each ibias scale. In the run of record the largest differences were 0.32 dB in Sdd21 and 0.89 dB in
+Sdd11 over 1 to 10 GHz, and 0.37 dB in NF at 5 GHz, each against the specification's 1.5 dB. On the
+tail block's first sign-off, before the changes above, the Sdd11 difference was 3.59 dB (*Sizing of
+darlington_amp*, The tail form drawn and re-sized). Sdd11 sits near -28 dB at typical, where 1 dB
+stands for about 0.4 ohm of input resistance, and the remaining difference is largest around 3 GHz.
+The model reads NF low: `lewtrim predict --parasitics` on the extracted netlist of the run of record
+gives 3.26 dB at typical, where the noise bench read 3.63 dB at nominal ibias.
+
+## Tail form
+
+The gain row is out of reach by sizing the self-biased halves (*Sizing of darlington_amp*, Three
+attempts at the gain row), so the tool also writes, models, checks, sizes and lays out a second
+form of the block, `bias tail`. The committed block is of this form. The form also allows pmos
+current sources into the taps, which the committed sizing does not use (`mp none`) and the layout
+does not draw, so `lewtrim size` picks them only with `--undrawn`.
+
+| device | connection | role |
+| --- | --- | --- |
+| MP | vdd to `tp` and `tn`, sg13_hv_pmos, gate on `pbias` | current source into the tap, which lets RLA grow |
+| MPREF, MPFEED | `pbias` diode to vdd, fed from `ibias` by an nmos of MREF's size | reference of the pmos sources |
+
+Q2's Cbc in the model is the sum of VBIC's intrinsic and extrinsic base-collector junctions at the
+operating point and the card's constant overlap. The test `model-tail-cbc` holds it within 2% of
+ngspice's operating point for the tail trial `tests/cases/tail_start.tcl` (ten Nx=5 units of Q2 a
+half). At commit 044298d the two read 89.2 fF and 89.3 fF at typical.
+
+## Self-biased block
+
+The committed block was the self-biased form (`bias self`) until commit eebb5f7. Its sizing is
+kept as the test input `tests/cases/self_block.tcl`, with its spec `specs/darlington_amp.tcl`, and
+its sizing history is in *Sizing of darlington_amp*. Each half drew (VDD - V(t))/RLA through its
+own load, which grows by about a fifth from typical to fast_hot. Q2 had five Nx=5 units with their
+RE to vss, Q1's sink mirrored a reference that RREF set from vdd, and the block had six pins,
+without `ibias`.
+
+Its last sign-off, `signoff run signoff/darlington_amp.toml` on commit 80eb216 on 2026-12-23 with
+RC extraction, met every binding row but the gain. At slow_hot it read 14.25 dB of least Sdd21,
+-11.91 dB of Sdd11 and -10.20 dB of Sdd22, its supply was 28.64 mA at fast_hot, and the untrimmed
+offset sigma was 3.62 mV at typical. The full table is in *Sizing of darlington_amp*, The
+self-biased block as sized. Its stability rows were met at every corner (least mu 1.068 at
+fast_cold) in a run of `signoff sim -j 2 signoff/darlington_amp.toml stability` with the bench of
+commit 5cb115c, which read up to 199.5 GHz.
+
+### Layout of the self-biased block
+
+`layout/darlington_amp.tcl` draws the self-biased form, and the Makefile picks it for a netlist
+without tail sink units. It has one Q2 row, turned over so that its bases face Q1's emitters in one
+channel, with each unit's RE as a column of 10 x 10 um segments under it, and one MOS row of MBP,
+MREF and MBN. Q2 had an odd count of units per half (5), so its row could not be exactly
+common-centroid, and the centroids of the two halves lay 0.2 unit pitches apart. The block covered
+26059 um2 in the run on commit 80eb216. The tail layout keeps three lessons of this one:
+
+- The first layout collected the Q2 emitters on one Metal2 track of up to 144 um. Once wire
+  resistance was extracted, that put about 14 ohm in series with an RE of 1 ohm and took the least
+  Sdd21 at slow_hot to 5.0 dB, so each Q2 unit got its own emitter net and RE.
+- A `vdd` label on the left riser gave the two halves different supply paths (8.2 and 7.4 ohm to
+  RLA) and a 3.6 mV output offset. The label on the centre line took it to 0.3 mV.
+- With only 0.25 um between the output spine and the input spine, Sdd22 at slow_hot was 0.65 dB
+  worse and Sdd21 0.35 dB lower, so spines keep at least 1 um apart.
+
+### Emitter path by hand
+
+The emitter path of one Q2 unit of the self-biased layout, from the label on the emitter plate to
+the emitter contacts of its ten RE segments, is worked out below with the sheet and via values of
+the kit's Magic technology file (88 mohm per square on Metal3, 9 ohm per Via1 or Via2 cut).
+
+| part | size | resistance |
+| --- | --- | --- |
+| plate, label to the neck | 3.4 um of Metal3, 1.36 um wide | 0.22 ohm |
+| neck | 8.1 um of Metal3, 3 um wide | 0.24 ohm |
+| strap over the column and 5 emitter rows | 2 um, then 5.4 um steps of 9.8 um wide Metal3; 72 Via2 and 72 Via1 cuts a row | 0.11 ohm |
+| total | | 0.57 ohm |
+
+The extraction of the run on commit 80eb216 gives 0.567 ohm (`lewtrim wiring`, XREP_1.e2p_1).
+Against that unit's RE of 2.0 ohm the wiring added 28%, which the sizer and the equation model
+both carry. The path has not been worked out by hand for the tail layout.
 
 ## Not built yet
 
 The calibration, p1db, scikit-rf and Verilog-A benches do not exist yet, so those rows are not
 measured. Of the faults of the specification only "both shunt feedback resistors halved" is
 planted, as two `[[fault]]` entries of `signoff/darlington_amp.toml` with the patch
-`tests/faults/halved_feedback.patch`. With it Sdd22 fails at fast_cold, -8.71 dB after RC extraction
-(`signoff run --only faults` on this commit's working tree, 2026-12-23), which
-`halved_feedback_match` catches. `halved_feedback_gain` catches nothing while
-the gain row is pending (14.42 dB without the fault and 12.52 dB with it at slow_hot), and it is
-listed as pending. The current density in the wide load
-resistors (about 1 mA per um of width in RLA, by hand from the typical current) was not checked
-against the kit's rating, which was not available here in text form.
+`tests/faults/halved_feedback.patch`, which halves RF1 and RF2 of each half. In the run of record,
+`halved_feedback_match` caught the fault: Sdd22 failed at two corners, worst at fast_cold with
+-8.07 dB against the clean block's -12.21 dB. `halved_feedback_gain` catches nothing while the gain
+row is pending (the least Sdd21 at slow_hot falls from 14.58 dB to 12.79 dB with the fault), and it
+is listed as pending.
+
+The review estimates that the trim DAC adds about 0.1 V to the largest VCE at an end code. The
+largest VCE of the tail block is 1.23 V at slow_cold, so that estimate stays under the 1.4 V row.
+The sizer's VCE check at codes 0, 32 and 63 has to hold it once the DAC exists.
+
+The current density of the wide resistors (RLA, RLB and the RE columns) has not been checked
+against the kit's rating. It is still open and belongs to the layout repair.

@@ -10,14 +10,17 @@ short. It is listed in `signoff/pending` as out of reach by sizing, with its bes
 
 ## How lewtrim size works
 
-`lewtrim size` sizes the block from `specs/darlington_amp.tcl` in four stages, and every figure
-that decides comes from ngspice. A candidate is written with `lewtrim write`, the wiring of
+`lewtrim size` sizes the block from a block spec (`specs/darlington_amp_tail.tcl` for the
+committed tail form, `specs/darlington_amp.tcl` for the self-biased one) in four stages, and every
+figure that decides comes from ngspice. A candidate is written with `lewtrim write`, the wiring of
 `design/darlington_amp/wiring.tcl` is added to it, and the sp, dc, noise and stability benches run
 at the corners each stage needs, one ngspice run per core. The wiring is each net's capacitance to
 ground and each device terminal's series wire resistance from the net's own node, as the RC
-extraction gives them. On the tap, whose resistors share the path along the spine, the shared part
-is one trunk resistor and each resistor keeps the rest of its path (see the block page, Equation
-model). RLA's branch from the vdd label is inserted too, because the two halves have their own
+extraction gives them. On a net whose terminals share parts of their paths, such as the tap, the
+table gives the resistance left between each pair of terminals and the net's own node once every
+other piece of the wiring is eliminated, and the sizer inserts that mesh (see the block page,
+Equation model). Tables written before this took the shared part as one trunk resistor, which put
+the feedback tap behind the load current's drop. RLA's branch from the vdd label is inserted too, because the two halves have their own
 branches. The ground return of RE is shared by both halves and is left out.
 
 | stage | what it sets | from |
@@ -148,7 +151,7 @@ capacitance on `b2`, the inputs and the outputs.
 Sign-off extracts wire resistance since the RC issue (`parasitics = "rc"`). The block of the
 previous section, drawn as it was, fell to 5.0 dB of least Sdd21 at slow_hot, with Sdd11 at -4.7 dB,
 Sdd22 at -6.4 dB and 741 to 1042 uA into the ports. Q2's emitters reached RE through about 14 ohm
-of track and vias, against an RE of 1 ohm. The layout was re-drawn (block page, Layout), and
+of track and vias, against an RE of 1 ohm. The layout was re-drawn (block page, Layout of the self-biased block), and
 `lewtrim wiring` now gives the sizer and the model the wire resistance as well. Each step below was
 run as `lewtrim write`, `make layout` and `signoff run --only drc,lvs,pex,spec` at every corner,
 on 2026-12-23, on working trees between commits 860efa0 and 80eb216 (the second row on a copy of
@@ -181,9 +184,10 @@ is 14.42 dB, -12.10 dB and -10.08 dB, against 14.25, -11.91 and -10.20 dB from s
 `lewtrim size --start design/darlington_amp/sizing.tcl --jobs 7`, on this machine (8 cores) with
 the tool as in commit 80eb216, took 115 evaluations in 2 min 12 s and kept the start.
 
-## The block as sized
+## The self-biased block as sized
 
-The block in the repository is the output of `lewtrim size`, run from the start named in the table
+The self-biased block, which was the committed block until the tail block of the last section
+replaced it, is the output of `lewtrim size`, run from the start named in the table
 above (RE 500 um, RLB 1.85 um) on the wiring of that layout's RC extraction. The tool changed RLB
 to 2 um in stage b, and a run from its own result on the final layout's wiring keeps it. The
 figures below come from `signoff run signoff/darlington_amp.toml` on commit 80eb216, on
@@ -283,8 +287,7 @@ and three attempts were made on this circuit, each drawn, RC-extracted and measu
 extraction. Their inputs and reports are the `u1_*` and `u2_*` files in
 `design/darlington_amp/study/`. The runs were made on 2026-12-23 on this machine (8 cores), on
 working trees after commit 9dfb4d7 with the tool and layout scripts of the commit that adds those
-files. The block in the repository is still the self-biased one, because the tail block's sign-off
-does not fit in CI yet (last section below).
+files. The sizing of attempt 3 is the committed block (`design/darlington_amp/sizing.tcl`).
 
 ### Wiring against the budget
 
@@ -353,10 +356,10 @@ emitter. Its b2 nets are within 4.1 fF of the first layout and its outputs 17.7 
 Every binding row but the gain is met at every corner, and the least Sdd21 at slow_hot, 14.58 dB,
 is 0.33 dB above the self-biased block's. The stability bench finished at four corners, where its
 rows are met with mu at 1.12 or more. At typical_cold, typical_hot and slow_hot it had not finished
-after signoff's 30 minutes and gave no value, so those rows are not measured there. The untrimmed
-offset sigma over 40 samples at typical was 3.11 mV (stretch row, 2 mV), and the sizer bench's
-Sdd11 difference was 3.59 dB against its 1.5 dB, so the equation model does not yet follow the
-tail form's input match after extraction.
+after signoff's 30 minutes and gave no value in that run. The next section gives them at every
+corner. The untrimmed offset sigma over 40 samples at typical was 3.11 mV (stretch row, 2 mV), and
+the sizer bench's Sdd11 difference was 3.59 dB against its 1.5 dB in that run, which the model's
+changes of the next section brought to 0.89 dB.
 
 Across the three attempts the least Sdd21 at slow_hot moved between 13.2 and 14.8 dB, about the
 self-biased block's 14.25 dB, and each change of the scan that kept Q2's VCB positive moved it by 0.5 dB or less. Once the match
@@ -366,17 +369,37 @@ at Cbc (so the neutralisation cannot grow). The gain row stays pending with the 
 attempt 3, and the analysis of the self-biased attempts above, which bounds the 10 GHz gain at
 slow_hot by the transit time and the current, stands for the tail form as well.
 
-### Why the tail block is not the committed block yet
+### The tail block in the repository
 
-The run above took 74 min 40 s on 8 cores and 496 CPU minutes, against 10 min on 2 cores
-for the whole CI of the self-biased block (`.ci/run` on commit 3424a98). The tail block's RC netlist has 5284 resistors, 2990
-capacitors and 527 devices, against 2412, 1185 and 219, most of them on `vss`, the tail node `s`
-and `ibias` (2017, 1693 and 707 resistors), from the 200 fingers of the tail sink and the RE
-columns. On it one stability run took more than 10 CPU minutes, of which about 2 are the sp sweep
-to 200 GHz, and three of seven timed out. A tail sink of 10 fingers a unit in place of 50 cut the
-netlist to 3492 resistors and 367 devices (a trial layout, not signed off). Putting the tail block
-in the repository therefore waits for a cheaper stability run on its netlist and a CI that still
-ends within 60 minutes on 2 cores, and the gain row keeps its pending row with 14.58 dB.
+The sizing of attempt 3 is the committed block. Its study run above took 74 min 40 s on 8 cores and
+496 CPU minutes, and three stability runs timed out, because every simulation ran on ngspice's
+default Sparse 1.3 solver, which spends most of a run factoring the RC netlist (5284 resistors,
+2990 capacitors and 527 devices). Every run now uses KLU, and the noise analyses switch to Sparse
+just before `noise`, which ngspice 45 refuses under KLU. `signoff run signoff/darlington_amp.toml`
+on the working tree of commit eebb5f7, on 2026-12-24, took 4 min 45 s on 8 cores and 29 CPU
+minutes, with every bench at the three ibias scales. Its sp, noise and dc figures equal those of the
+table above to the digits shown, and it measured the stability rows at every corner.
+
+| figure | limit | typical | typical_cold | typical_hot | slow_cold | slow_hot | fast_cold | fast_hot |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| least mu, 0.1 to 200 GHz | at least 1 | 1.128 | 1.125 | 1.130 | 1.129 | 1.133 | 1.122 | 1.128 |
+| largest CM reflection, dB | at most 0 | -1.55 | -1.11 | -1.70 | -1.37 | -1.67 | -0.95 | -1.64 |
+| step residual, % | at most 1 | 0.094 | 0.135 | 0.046 | 0.130 | 0.051 | 0.142 | 0.042 |
+| step ringing ratio | at most 1 | 0.032 | 0.032 | 0.057 | 0.032 | 0.053 | 0.032 | 0.062 |
+
+mu is least at 200 GHz at every corner, so the stability margin is 0.12 at the top of the band
+(fast_cold). The bench reads that edge by interpolation between its grid points of 199.5 and
+211.3 GHz. Under KLU the operating point of one run (stability at slow_hot, ibias at +3%) failed
+under the deck's gmin of 1e-14 S and converged under 1e-13 S, which the runner tries next.
+
+The sizer bench's Sdd11 difference fell from 3.59 to 0.89 dB in that run, and the gain and NF
+differences are 0.32 and 0.37 dB. Sdd11 sits near -28 dB at 1 GHz at typical, where 1 dB is about
+0.4 ohm of input resistance, so the model had to be made exact in three places. Q2's gm now comes
+from VBIC's normalised base charge with its Early term, which the old knee left out (1% low). The
+base resistance is split as VBIC splits it, with the parasitic base-collector junction between the
+parts, and rci is in series with the collector. A net whose terminals share parts of their paths
+is given as the reduced wiring between them, where the trunk had put RF1 behind the drop of the
+whole load current on the tap. The wiring table of the sizer carries the same links.
 
 ## Not built
 
