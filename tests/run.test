@@ -45,6 +45,16 @@ test run-failed-analysis {a run that stops with an error fails} -body {
     ::lewtrim::run::batch [list [list $folder "no command\nR1 a 0 1\n.control\nnosuchcommand\n.endc\n.end\n"]]
 } -returnCodes error -match glob -result "ngspice failed:*no_command"
 
+test run-stderr-apart {ngspice's stderr (here a warning, which fails nothing) is kept out of the value lines and added after them} -body {
+    set folder [::lewtrim::run::folder tests stderr_apart]
+    set deck "stderr apart\nR1 a 0 1\nV1 a 0 1\n.control\nset num_threads=1\nop\nlet current = -i(v1)\nprint current\nprint nosuchvector\n.endc\n.end\n"
+    set outcome [lindex [::lewtrim::run::outcomes [list [list $folder $deck]] 1] 0]
+    set log [dict get $outcome log]
+    set stderr_text [string trim [::lewtrim::run::read_file [file join $folder stderr.log]]]
+    list [dict get $outcome status] [expr {$stderr_text ne "" && [string first $stderr_text $log] > [string first "current =" $log]}] \
+        [regexp -line {^current = 1\.0+e\+00$} $log]
+} -result {ok 1 1}
+
 test run-no-ngspice {a missing ngspice fails before any run} -setup {
     set saved $::env(PATH)
     set ::env(PATH) [file join $root build tests empty_path]

@@ -195,7 +195,9 @@ proc ::lewtrim::run::launch {index path} {
     variable logs
     set here [pwd]
     cd $path
-    set channel [open "|ngspice -b deck.sp 2>@1" r]
+    # ngspice's warnings on stderr can land inside a value line of stdout when both share one
+    # pipe ("vcm_out_v = Warning: singular matrix ..."), so stderr goes to a file of its own
+    set channel [open "|ngspice -b deck.sp 2>stderr.log" r]
     cd $here
     fconfigure $channel -blocking 0
     set logs($index) ""
@@ -215,6 +217,10 @@ proc ::lewtrim::run::collect {channel index path} {
     set exit ""
     if {[catch {close $channel} message]} {
         set exit "exit status ([string trim [lindex [split $message \n] end]])"
+    }
+    set errors [file join $path stderr.log]
+    if {[file readable $errors]} {
+        append logs($index) \n [read_file $errors]
     }
     write [file join $path run.log] $logs($index)
 
