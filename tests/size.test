@@ -137,6 +137,134 @@ test size-score-held {a hard row held at the start's margin inside the guard ban
         [expr {[::lewtrim::size::score $rows $worse {sdd21_min sdd11_max} {supply_current} 0 {supply_current 0.1}] < -100}]
 } -result {-1.0 1}
 
+# Phase one: the sum of every row's shortfall, a hard row counted from its guard band
+
+proc figures {args} {
+    set result {}
+    foreach {corner figure value} $args {
+        dict set result $corner $figure $value
+    }
+    return $result
+}
+
+test size-settle-sum {two short rows add their normalised shortfalls, met rows add nothing} -body {
+    set candidate [figures slow_hot sp.sdd21_min_db 15.0 fast_hot dc.idd_ma 31.0 slow_hot sp.sdd11_max_db -12.0]
+    format %.3f [::lewtrim::size::settle_score $rows $candidate]
+} -result -4.200
+
+test size-settle-order {unequal shortfalls in either row give the same sum, and the smaller sum wins} -body {
+    set first [figures slow_hot sp.sdd21_min_db 17.0 fast_hot dc.idd_ma 32.0]
+    set second [figures slow_hot sp.sdd21_min_db 16.0 fast_hot dc.idd_ma 30.8]
+    set third [figures slow_hot sp.sdd21_min_db 15.8 fast_hot dc.idd_ma 29.8]
+    lmap record [list $first $second $third] {format %.3f [::lewtrim::size::settle_score $rows $record]}
+} -result {-3.200 -3.000 -2.200}
+
+test size-settle-guard {a hard row inside its guard band still falls short, just clear of it does not} -body {
+    list [format %.3f [::lewtrim::size::settle_score $rows [figures fast_hot dc.idd_ma 29.9]]] \
+        [format %.3f [::lewtrim::size::settle_score $rows [figures fast_hot dc.idd_ma 29.7]]]
+} -result {-0.100 0.000}
+
+test size-settle-kept {a row that the start met weighs ten times its loss, so closing a short row with it is refused} -body {
+    set keeps [figures fast_hot dc.idd_ma 31.0 slow_hot sp.sdd11_max_db -11.0]
+    set trades [figures fast_hot dc.idd_ma 29.7 slow_hot sp.sdd11_max_db -9.8]
+    set kept {sdd11_max 0.0}
+    list [format %.3f [::lewtrim::size::settle_score $rows $keeps 0 $kept]] [format %.3f [::lewtrim::size::settle_score $rows $trades 0 $kept]] \
+        [format %.3f [::lewtrim::size::settle_score $rows $keeps]] [format %.3f [::lewtrim::size::settle_score $rows $trades]]
+} -result {-1.200 -2.000 -1.200 -0.200}
+
+test size-settle-failed {a failed evaluation scores the failed score in phase one too} -body {
+    ::lewtrim::size::settle_score $rows {} 1
+} -result $::lewtrim::size::failed_score
+
+test size-held-row-lost {in phase two a candidate that loses a row the start met scores under the start} -body {
+    set start [figures slow_hot sp.sdd21_min_db 14.5 slow_hot sp.sdd11_max_db -11.0 fast_hot dc.idd_ma 27.0]
+    set lost [figures slow_hot sp.sdd21_min_db 15.5 slow_hot sp.sdd11_max_db -9.8 fast_hot dc.idd_ma 27.0]
+    set hard {supply_current sdd11_max}
+    expr {[::lewtrim::size::score $rows $lost sdd21_min $hard] < [::lewtrim::size::score $rows $start sdd21_min $hard]}
+} -result 1
+
+test size-missed-rows {the rows a record misses at the corners it ran, rows it did not run left out} -body {
+    ::lewtrim::size::missed_rows $rows [figures slow_hot sp.sdd21_min_db 15.0 fast_hot dc.idd_ma 30.5 slow_cold dc.vce_max_v 1.2]
+} -result {sdd21_min supply_current}
+
+# Feasibility verdict on a small table of evaluations. e2 has the best gain, with the supply
+# 0.1 mA inside its guard band and Sdd11 given up, at RLA 5.2 um against the pick's 5.93 um.
+
+set variables {rla.l {real 3 8} rlb.l {real 1 3.5}}
+proc sizing {rla rlb} {
+    dict create rla [dict create w 12u l ${rla}u] rlb [dict create w 12u l ${rlb}u]
+}
+proc record {id rla rlb args} {
+    dict create id $id status ok result [sizing $rla $rlb] figures [figures {*}$args]
+}
+
+foreach order {forward reverse} {
+    test size-feasibility-$order "the best figure of a missed row, the rows that bind it and the lever, records in $order order" -body {
+        set pick [record e0 5.93 2.2 slow_hot sp.sdd21_min_db 14.6 slow_hot sp.sdd11_max_db -11.5 fast_hot dc.idd_ma 24.5]
+        set table [list $pick \
+            [record e1 5.5 2.2 slow_hot sp.sdd21_min_db 14.9 slow_hot sp.sdd11_max_db -10.9 fast_hot dc.idd_ma 26.0] \
+            [record e2 5.2 2.2 slow_hot sp.sdd21_min_db 15.2 slow_hot sp.sdd11_max_db -9.6 fast_hot dc.idd_ma 29.9] \
+            [dict create id e3 status failed result [sizing 4.0 2.2] figures [figures slow_hot sp.sdd21_min_db 19.0]]]
+        if {$order eq "reverse"} {
+            set table [lreverse $table]
+        }
+        set entry [lindex [::lewtrim::size::feasibility $rows $variables $pick $table] 0]
+        list [dict get $entry name] [dict get $entry id] [dict get $entry value] [dict get $entry binding] \
+            [dict get $entry traded] [dict get $entry levers]
+    } -result {sdd21_min e2 15.2 {{supply_current 29.9 fast_hot}} {{sdd11_max -9.6 slow_hot}} {{rla.l 5.93u 5.2u}}}
+}
+
+test size-feasibility-met {a pick that misses no row has no verdict to give} -body {
+    set pick [record e0 5.93 2.2 slow_hot sp.sdd21_min_db 18.5]
+    ::lewtrim::size::feasibility $rows $variables $pick [list $pick]
+} -result {}
+
+# VCE: a pick above the row is never returned; another record measured everywhere that holds it
+# is, and with none the search fails naming the least VCE seen and where
+
+proc vce_record {id score vce {status ok}} {
+    dict create id $id status $status score $score result {} figures [figures slow_cold dc.vce_max_v $vce]
+}
+
+proc vce_state {records} {
+    set cache {}
+    foreach record $records {
+        dict set cache [dict get $record id] $record
+    }
+    set ::lewtrim::size::state [dict create rows $::rows cache $cache count 0 bound 0 began [clock milliseconds]]
+}
+
+test size-vce-pick-kept {a pick that holds VCE is kept} -body {
+    set pick [vce_record e5 1.0 1.39]
+    vce_state [list $pick]
+    dict get [::lewtrim::size::hold_vce $pick [list [vce_record e1 2.0 1.2]]] id
+} -result e5
+
+foreach order {forward reverse} {
+    test size-vce-fallback-$order "a pick above 1.4 V gives way to the best other record that holds it, listed $order" -body {
+        set pick [vce_record e5 3.0 1.45]
+        set others [list [vce_record e1 1.0 1.30] [vce_record e2 2.0 1.39] [vce_record e3 2.5 1.41]]
+        if {$order eq "reverse"} {
+            set others [lreverse $others]
+        }
+        vce_state [concat [list $pick] $others]
+        dict get [::lewtrim::size::hold_vce $pick $others] id
+    } -output {*e5 misses the VCE row*e2 is taken*} -match glob -result e2
+}
+
+foreach order {forward reverse} {
+    test size-vce-none-$order "with no record at or under 1.4 V the search fails and names the least VCE and where, listed $order" -body {
+        set pick [vce_record e5 3.0 1.45]
+        set others [list [vce_record e1 1.0 1.571] [vce_record e2 2.0 1.41 failed]]
+        set cached [concat [list $pick] $others [list [vce_record e9 0.0 1.42] [vce_record e7 0.5 1.48]]]
+        if {$order eq "reverse"} {
+            set cached [lreverse $cached]
+        }
+        vce_state $cached
+        ::lewtrim::size::hold_vce $pick $others
+    } -returnCodes error -result {no sizing measured at every corner holds VCE at or under 1.4 V, so none is written; the least was 1.420 V at slow_cold in e9}
+}
+
 test size-score-failed {a failed evaluation scores the failed score} -body {
     ::lewtrim::size::score $rows $feasible {sdd21_min} {supply_current} 1
 } -result $::lewtrim::size::failed_score

@@ -46,6 +46,17 @@ namespace eval ::lewtrim::size {
     # only through the table of the last extraction, and the new layout will differ from it.
     variable guard 0.2
 
+    # Phase one, when the start misses a hard row: its share of the budget, the first and least
+    # share of a variable's value that its descent moves by, and the weight of a row that the
+    # start met against one it missed
+    variable settle_share 0.34
+    variable settle_steps {0.2 0.02}
+    variable kept_weight 10.0
+
+    # Evaluations that held VCE at their own corners and are measured at every corner when no
+    # sizing measured there holds it
+    variable vce_tries 3
+
     # Stage a: Q1 emitter sizes and sink currents, as factors of the start's sink width
     variable q1_nx {2 3 4 6}
     variable sink_factors {1.0 1.5 2.0}
@@ -508,6 +519,61 @@ proc ::lewtrim::size::score {rows figures soft hard {failed 0} {held {}}} {
     return [expr {[lindex $margins 0] + $shortfall_weight * $others}]
 }
 
+# Score of the first phase, which settles every row that can be met before any is traded: the
+# sum of the normalised shortfalls of every row measured, less, a hard row counting from its guard
+# band. A row that is met adds nothing, so a candidate gains only by closing a row that is short.
+# A row that the start met (kept, name -> margin it must keep) counts its loss many times over,
+# so that it is given up only where no candidate closes the short rows without it.
+proc ::lewtrim::size::settle_score {rows figures {failed 0} {kept {}}} {
+    variable failed_score
+    variable hard_rows
+    variable guard
+    variable kept_weight
+    if {$failed} {
+        return $failed_score
+    }
+    set total 0.0
+    foreach row $rows {
+        set name [dict get $row name]
+        set worst [worst $row $figures]
+        if {$worst eq ""} {
+            continue
+        }
+        set weight 1.0
+        set required [expr {$name in $hard_rows ? $guard : 0.0}]
+        if {[dict exists $kept $name]} {
+            set weight $kept_weight
+            set required [dict get $kept $name]
+        }
+        set total [expr {$total + $weight * max(0.0, $required - [margin $row [lindex $worst 1]])}]
+    }
+    return [expr {0.0 - $total}]
+}
+
+# Score of a record under the scoring of the phase the search is in
+proc ::lewtrim::size::record_score {record soft} {
+    variable state
+    variable hard_rows
+    set failed [expr {[dict get $record status] ne "ok"}]
+    if {[dict exists $state phase] && [dict get $state phase] eq "settle"} {
+        return [settle_score [dict get $state rows] [dict get $record figures] $failed [dict get $state kept]]
+    }
+    set hard [expr {[dict exists $state hard] ? [dict get $state hard] : $hard_rows}]
+    set held [expr {[dict exists $state held] ? [dict get $state held] : {}}]
+    return [score [dict get $state rows] [dict get $record figures] $soft $hard $failed $held]
+}
+
+# Rows that a record misses at the corners it ran, by name
+proc ::lewtrim::size::missed_rows {rows figures} {
+    set missed {}
+    foreach line [dict get [verdict $rows $figures] rows] {
+        if {[dict get $line value] ne "" && ![dict get $line met]} {
+            lappend missed [dict get $line name]
+        }
+    }
+    return $missed
+}
+
 # Candidates
 
 proc ::lewtrim::size::field {name} {
@@ -831,7 +897,9 @@ proc ::lewtrim::size::evaluate {stage candidates plan soft} {
     foreach result $candidates {
         set key [list $result $plan]
         if {[dict exists $state cache $key]} {
-            lappend records [dict get $state cache $key]
+            set record [dict get $state cache $key]
+            dict set record score [record_score $record $soft]
+            lappend records $record
             continue
         }
         lassign [next_evaluation] id folder cell
@@ -895,10 +963,7 @@ proc ::lewtrim::size::evaluate {stage candidates plan soft} {
         dict set record figures [::lewtrim::bench::merge_scales [dict get $state rows] $by_scale]
         dict unset record jobs
         dict unset record scales
-        set failed [expr {[dict get $record status] ne "ok"}]
-        set hard [expr {[dict exists $state hard] ? [dict get $state hard] : $hard_rows}]
-        set held [expr {[dict exists $state held] ? [dict get $state held] : {}}]
-        dict set record score [score [dict get $state rows] [dict get $record figures] $soft $hard $failed $held]
+        dict set record score [record_score $record $soft]
         dict set record drawable [drawable [dict get $record result]]
         dict set state cache [list [dict get $record result] $plan] $record
         log $record
@@ -1332,7 +1397,7 @@ proc ::lewtrim::size::objective {args} {
         lassign [dict get $state variables $name] kind low high
         set result [put $result $name [outward $value $low $high]]
     }
-    set record [lindex [evaluate d [list $result] [dict get $state simplex plan] [dict get $state simplex soft]] 0]
+    set record [lindex [evaluate [dict get $state simplex stage] [list $result] [dict get $state simplex plan] [dict get $state simplex soft]] 0]
     dict set state simplex best [best [list [dict get $state simplex best] $record]]
     return [expr {-[dict get $record score]}]
 }
@@ -1350,7 +1415,8 @@ proc ::lewtrim::size::stage_simplex {start_record plan soft} {
         lassign [dict get $state variables $name] kind low high
         lappend point [inward [get $result $name] $low $high]
     }
-    dict set state simplex [dict create base $result plan $plan soft $soft best $start_record names $tuned]
+    dict set state simplex [dict create base $result plan $plan soft $soft best $start_record names $tuned \
+        stage [dict get $start_record stage]]
     set budget [dict get $state budget]
     dict set state budget [expr {$budget - 1}]
     set scale [lrepeat [llength $tuned] 0.4]
@@ -1533,6 +1599,7 @@ proc ::lewtrim::size::search {options} {
         puts "an earlier run that did not finish left $partial, which this run replaces; [file tail $out] and [file tail $log_path] beside it are from the last run that finished"
     }
     prepare [dict merge $options [dict create log $partial group size]]
+    dict set state phase_two_need $least
     set code [catch {run_stages $options [dict get $state start]} final details]
     close [dict get $state log]
     if {$code} {
@@ -1541,32 +1608,50 @@ proc ::lewtrim::size::search {options} {
     }
 
     # Result and summary
-    write_result $out.new [dict get $final result] [dict get $state spec_path] $final
+    set missed [missed_rows [dict get $state rows] [dict get $final figures]]
+    write_result $out.new [dict get $final result] [dict get $state spec_path] $final $missed
     file rename -force $partial $log_path
     file rename -force $out.new $out
     report $final $out $log_path
+    if {[llength $missed] > 0} {
+        return -code error -errorcode {LEWTRIM SIZE MISSED} "$out is written, but misses [join $missed {, }]"
+    }
 }
 
 proc ::lewtrim::size::run_stages {options start} {
     variable state
+    variable hard_rows
     set corner_names [dict keys [dict get $state corners]]
     set everywhere [dict create sp $corner_names dc $corner_names noise $corner_names stability $corner_names]
     set rows [dict get $state rows]
     set soft {sdd21_min sdd21_flatness sdd11_max sdd22_max nf_5ghz}
 
-    # Start at every corner
-    set first [lindex [evaluate start [list $start] $everywhere $soft] 0]
-    if {[dict get $first status] ne "ok"} {
-        error "the start sizing did not simulate: [dict get $first reason]"
-    }
-    progress [format "start: least sdd21 %s, sdd11 %s, nf %s, supply %s, vce %s" [figure_at $first sdd21_min] \
-        [figure_at $first sdd11_max] [figure_at $first nf_5ghz] [figure_at $first supply_current] [figure_at $first vce_max]]
+    dict set state undrawn [dict get $options undrawn]
 
-    # A row that the start meets at every corner is held as a hard row from here on, because a
-    # met row that is missed again fails sign-off. Only the missed rows are traded in the score.
-    # A hard row that the start clears by less than the guard band is held at the start's own
-    # margin, so that the start stays feasible and no candidate gives that margin away.
-    variable hard_rows
+    # Start at every corner
+    set origin [lindex [evaluate start [list $start] $everywhere $soft] 0]
+    if {[dict get $origin status] ne "ok"} {
+        error "the start sizing did not simulate: [dict get $origin reason]"
+    }
+    dict set state origin $origin
+    progress [format "start: least sdd21 %s, sdd11 %s, nf %s, supply %s, vce %s" [figure_at $origin sdd21_min] \
+        [figure_at $origin sdd11_max] [figure_at $origin nf_5ghz] [figure_at $origin supply_current] [figure_at $origin vce_max]]
+
+    # Phase one. A start that misses a hard row makes every candidate infeasible under the usual
+    # score, so the search first lowers the shortfalls of all rows together and starts again from
+    # the best it found.
+    set first $origin
+    set short [missed_rows $rows [dict get $origin figures]]
+    set short_hard [lmap name $short {expr {$name in $hard_rows ? $name : [continue]}}]
+    if {[llength $short_hard] > 0} {
+        progress "phase one: the start misses [join $short {, }], of them the hard rows [join $short_hard {, }]"
+        set first [settle $origin $everywhere $soft]
+    }
+
+    # Phase two. A row that the start of this phase meets at every corner is held as a hard row,
+    # because a met row that is missed again fails sign-off. Only the missed rows are traded in the
+    # score. A hard row that the start clears by less than the guard band is held at the start's
+    # own margin, so that the start stays feasible and no candidate gives that margin away.
     variable guard
     set hard $hard_rows
     set missed {}
@@ -1584,7 +1669,7 @@ proc ::lewtrim::size::run_stages {options start} {
         set worst [worst [find_row $rows $name] [dict get $first figures]]
         if {$worst ne ""} {
             set start_margin [margin [find_row $rows $name] [lindex $worst 1]]
-            if {$start_margin >= 0 && $start_margin < $guard} {
+            if {$start_margin < $guard} {
                 dict set held $name $start_margin
             }
         }
@@ -1592,21 +1677,14 @@ proc ::lewtrim::size::run_stages {options start} {
     dict set state hard $hard
     dict set state held $held
     set soft $missed
-    progress "held as hard rows: [join $hard {, }]; scored: [join $soft {, }]"
+    dict set first score [record_score $first $soft]
+    progress "phase two: held as hard rows: [join $hard {, }]; scored: [join $soft {, }]"
 
-    set result [stage_noise $start]
+    set result [stage_noise [dict get $first result]]
     set result [stage_window $result]
     set floor [stage_units $result]
 
-    # Stage d runs each row at its worst corner of the start, and gain and match at slow_hot.
-    set plan [dict create sp slow_hot dc {fast_hot slow_cold typical_cold} noise slow_hot stability {}]
-    foreach row $rows {
-        set bench [lindex [split [dict get $row figure] .] 0]
-        set worst [worst $row [dict get $first figures]]
-        if {$worst ne "" && [lindex $worst 0] ni [dict get $plan $bench]} {
-            dict lappend plan $bench [lindex $worst 0]
-        }
-    }
+    set plan [stage_plan $first]
     set records [stage_choices $result $floor $plan $soft]
     set any [best $records]
     set chosen [best $records [expr {![dict get $options undrawn]}]]
@@ -1626,20 +1704,285 @@ proc ::lewtrim::size::run_stages {options start} {
     }
     progress "final: [dict get $final id] at all [llength $corner_names] corners"
 
-    # The start, scored as the search scored its candidates, is kept when the pick is no better
-    set start_score [score $rows [dict get $first figures] $soft $hard 0 $held]
-    if {[dict get $final score] <= $start_score} {
-        dict set first score $start_score
-        progress [format "final: %s scores %.3f, the start %.3f, so the start is kept" [dict get $final id] \
-            [dict get $final score] $start_score]
-        return $first
+    # The start of phase two, scored as the search scored its candidates, is kept when the pick is
+    # no better
+    set pick $final
+    if {[dict get $final score] <= [dict get $first score]} {
+        progress [format "final: %s scores %.3f, the start of phase two %.3f, so that start is kept" \
+            [dict get $final id] [dict get $final score] [dict get $first score]]
+        set pick $first
     }
-    return $final
+    return [hold_vce $pick [list $final $first $origin] $everywhere $soft]
 }
 
-proc ::lewtrim::size::write_result {path result spec_path record} {
+# Plan of stage d: each row at its worst corner of the start, and gain and match at slow_hot
+proc ::lewtrim::size::stage_plan {first} {
     variable state
-    set lines [list "# [dict get $result block], sized by lewtrim size from [::lewtrim::write::source_name $spec_path]" \
+    set plan [dict create sp slow_hot dc {fast_hot slow_cold typical_cold} noise slow_hot stability {}]
+    foreach row [dict get $state rows] {
+        set bench [lindex [split [dict get $row figure] .] 0]
+        set worst [worst $row [dict get $first figures]]
+        if {$worst ne "" && [lindex $worst 0] ni [dict get $plan $bench]} {
+            dict lappend plan $bench [lindex $worst 0]
+        }
+    }
+    return $plan
+}
+
+# Phase one from a start that misses a hard row: a descent lowers the sum of every row's
+# shortfall on at most a third of the budget, leaving the stages of phase two theirs, and its best
+# is measured at every corner. That replaces the start only when its shortfalls there are smaller.
+proc ::lewtrim::size::settle {origin everywhere soft} {
+    variable state
+    variable settle_share
+    variable hard_rows
+    variable guard
+    set rows [dict get $state rows]
+    set plan [stage_plan $origin]
+    set budget [dict get $state budget]
+    set count [dict get $state count]
+    set share [expr {min(int($settle_share * $budget), $budget - [dict get $state phase_two_need] - $count)}]
+    set need [expr {2 * [llength [tuned_of [dict get $origin result]]] + 2}]
+    if {$share < $need} {
+        error "phase one needs $need evaluations besides the [dict get $state phase_two_need] that phase two keeps of the budget of $budget; raise --budget"
+    }
+
+    # Rows the start meets, each to keep its margin up to the guard band of a hard row
+    set kept {}
+    foreach row $rows {
+        set worst [worst $row [dict get $origin figures]]
+        if {$worst ne ""} {
+            set start_margin [margin $row [lindex $worst 1]]
+            if {$start_margin >= 0} {
+                dict set kept [dict get $row name] [expr {[dict get $row name] in $hard_rows ? min($guard, $start_margin) : 0.0}]
+            }
+        }
+    }
+
+    dict set state phase settle
+    dict set state kept $kept
+    dict set state budget [expr {$count + $share}]
+    set code [catch {
+        set begin [lindex [evaluate settle [list [dict get $origin result]] $plan $soft] 0]
+        if {[dict get $begin status] ne "ok"} {
+            error "phase one: the start did not simulate at the stage corners: [dict get $begin reason]"
+        }
+        set best [descend $begin $plan $soft]
+        set settled [lindex [evaluate settle [list [dict get $best result]] $everywhere $soft] 0]
+    } message options]
+    dict set state budget $budget
+    dict unset state phase
+    if {$code} {
+        return -options $options $message
+    }
+
+    set before [settle_score $rows [dict get $origin figures] 0 $kept]
+    if {[dict get $settled status] ne "ok"} {
+        progress "phase one: [dict get $settled id] failed at the corners, so the start stays: [dict get $settled reason]"
+        return $origin
+    }
+    set after [settle_score $rows [dict get $settled figures] 0 $kept]
+    set still [missed_rows $rows [dict get $settled figures]]
+    progress [format "phase one: %s shortfall %.3f against the start's %.3f; missed %s" [dict get $settled id] \
+        [expr {-$after}] [expr {-$before}] [expr {[llength $still] ? [join $still {, }] : "none"}]]
+    if {$after > $before} {
+        return $settled
+    }
+    progress "phase one: no smaller shortfall at every corner, so the start stays"
+    return $origin
+}
+
+# Phase one's search. Each tuned variable is moved up and down by a share of its value, every
+# move of a round in one batch, and the best move that scores better is taken. A round without
+# one halves the share, down to the least of settle_steps or until the budget, less the final
+# run, is spent.
+proc ::lewtrim::size::descend {begin plan soft} {
+    variable state
+    variable settle_steps
+    lassign $settle_steps step least
+    set current $begin
+    set variables [dict get $state variables]
+    set names [tuned_of [dict get $begin result]]
+    while {$step >= $least} {
+        set result [dict get $current result]
+        set candidates {}
+        foreach name $names {
+            foreach sign {1 -1} {
+                set moved [put $result $name [clamp $variables $name [expr {[get $result $name] * (1 + $sign * $step)}]]]
+                if {[get $moved $name] != [get $result $name] && $moved ni $candidates} {
+                    lappend candidates $moved
+                }
+            }
+        }
+        set room [expr {[dict get $state budget] - [dict get $state count] - 1}]
+        if {$room < 1 || [llength $candidates] == 0} {
+            break
+        }
+        set records [evaluate [dict get $begin stage] [lrange $candidates 0 [expr {$room - 1}]] $plan $soft]
+        set better [best [concat [list $current] $records]]
+        if {[dict get $better id] ne [dict get $current id] && [dict get $better score] > [dict get $current score]} {
+            set current $better
+        } else {
+            set step [expr {$step / 2.0}]
+        }
+    }
+    return $current
+}
+
+# The pick, or failing it the best of the other records measured at every corner, whose every
+# npn13G2 holds the VCE row at every corner. Failing those, the evaluations that held it at the
+# corners they ran (drawable ones only, unless --undrawn) are measured at every corner, least
+# shortfall first, up to vce_tries of them and while the budget lasts. A sizing above the row is never written: with none left, the search
+# fails naming the least VCE of every evaluation and where it was.
+proc ::lewtrim::size::hold_vce {pick others {everywhere {}} {soft {}}} {
+    variable state
+    variable vce_tries
+    set row [find_row [dict get $state rows] vce_max]
+    foreach record [concat [list $pick] [lsort -command {apply {{a b} {
+            expr {[dict get $a score] < [dict get $b score] ? 1 : [dict get $a score] > [dict get $b score] ? -1 : 0}}}} $others]] {
+        if {[holds_vce $row $record]} {
+            if {[dict get $record id] ne [dict get $pick id]} {
+                progress "[dict get $pick id] misses the VCE row at [figure_at $pick vce_max], so [dict get $record id] is taken"
+            }
+            return $record
+        }
+    }
+
+    # Evaluations that held the row where they ran, each of the pick's failing corners among them,
+    # measured everywhere
+    if {[dict size $everywhere] > 0} {
+        set kept [expr {[dict exists $state kept] ? [dict get $state kept] : {}}]
+        lassign [limit $row] bound limit
+        set failing {}
+        dict for {corner values} [dict get $pick figures] {
+            if {[dict exists $values [dict get $row figure]] && [dict get $values [dict get $row figure]] > $limit} {
+                lappend failing $corner
+            }
+        }
+        set ranked {}
+        dict for {key record} [dict get $state cache] {
+            set covered 1
+            foreach corner $failing {
+                if {![dict exists $record figures $corner [dict get $row figure]]} {
+                    set covered 0
+                }
+            }
+            set allowed [expr {([dict exists $state undrawn] && [dict get $state undrawn]) || ![dict exists $record drawable] || [dict get $record drawable]}]
+            if {$covered && $allowed && [holds_vce $row $record] && [dict get $record result] ni [lmap item $ranked {dict get [lindex $item 1] result}]} {
+                lappend ranked [list [settle_score [dict get $state rows] [dict get $record figures] 0 $kept] $record]
+            }
+        }
+        foreach item [lrange [lsort -real -decreasing -index 0 $ranked] 0 [expr {$vce_tries - 1}]] {
+            set record [lindex $item 1]
+            if {[catch {lindex [evaluate vce [list [dict get $record result]] $everywhere $soft] 0} measured]} {
+                break
+            }
+            if {[holds_vce $row $measured]} {
+                progress "[dict get $pick id] misses the VCE row at [figure_at $pick vce_max]; [dict get $record id] holds it at every corner as [dict get $measured id] and is taken"
+                return $measured
+            }
+        }
+    }
+
+    set least {}
+    dict for {key record} [dict get $state cache] {
+        if {[dict get $record status] ne "ok"} {
+            continue
+        }
+        set worst [worst $row [dict get $record figures]]
+        if {$worst ne "" && ($least eq "" || [lindex $worst 1] < [lindex $least 2])} {
+            set least [list [dict get $record id] {*}$worst]
+        }
+    }
+    lassign [limit $row] bound limit
+    set where [expr {$least eq "" ? "no evaluation measured it" :
+        [format "the least was %.3f V at %s in %s" [lindex $least 2] [lindex $least 1] [lindex $least 0]]}]
+    error "no sizing measured at every corner holds VCE at or under $limit V, so none is written; $where"
+}
+
+# True when a record ran and its every npn13G2 holds the VCE row at the corners it ran
+proc ::lewtrim::size::holds_vce {row record} {
+    if {[dict get $record status] ne "ok"} {
+        return 0
+    }
+    set worst [worst $row [dict get $record figures]]
+    expr {$worst ne "" && [margin $row [lindex $worst 1]] >= 0}
+}
+
+# Variables whose values differ between two sizings, as {name from to}
+proc ::lewtrim::size::differences {variables first second} {
+    set result {}
+    foreach name [dict keys $variables] {
+        set values {}
+        foreach sizing [list $first $second] {
+            lappend values [expr {[held $sizing $name] ? [dict get $sizing {*}[field $name]] : "none"}]
+        }
+        if {[lindex $values 0] ne [lindex $values 1]} {
+            lappend result [list $name {*}$values]
+        }
+    }
+    return $result
+}
+
+# Feasibility of each row that the pick misses: its best figure over the records that ran, the
+# rows that bind it there (met, but inside their guard band), the rows that record gave up that
+# the pick meets, and the variables that differ from the pick there, the lever between them.
+# A record's figure is its worst over the corners that it ran.
+proc ::lewtrim::size::feasibility {rows variables pick records} {
+    variable guard
+    set result {}
+    foreach name [missed_rows $rows [dict get $pick figures]] {
+        set row [find_row $rows $name]
+        set best {}
+        set best_margin -Inf
+        foreach record $records {
+            if {[dict get $record status] ne "ok"} {
+                continue
+            }
+            set worst [worst $row [dict get $record figures]]
+            if {$worst eq ""} {
+                continue
+            }
+            set here [margin $row [lindex $worst 1]]
+            if {$here > $best_margin} {
+                set best_margin $here
+                set best [list $record {*}$worst]
+            }
+        }
+        if {$best eq ""} {
+            lappend result [dict create name $name id "" corner "" value "" binding {} traded {} levers {}]
+            continue
+        }
+        lassign $best record corner value
+        set binding {}
+        set traded {}
+        set pick_missed [missed_rows $rows [dict get $pick figures]]
+        foreach other $rows {
+            set other_name [dict get $other name]
+            if {$other_name eq $name} {
+                continue
+            }
+            set worst [worst $other [dict get $record figures]]
+            if {$worst eq ""} {
+                continue
+            }
+            set here [margin $other [lindex $worst 1]]
+            if {$here >= 0 && $here < $guard} {
+                lappend binding [list $other_name [lindex $worst 1] [lindex $worst 0]]
+            } elseif {$here < 0 && $other_name ni $pick_missed} {
+                lappend traded [list $other_name [lindex $worst 1] [lindex $worst 0]]
+            }
+        }
+        lappend result [dict create name $name id [dict get $record id] corner $corner value $value \
+            binding $binding traded $traded levers [differences $variables [dict get $pick result] [dict get $record result]]]
+    }
+    return $result
+}
+
+proc ::lewtrim::size::write_result {path result spec_path record {missed {}}} {
+    variable state
+    set verdict [expr {[llength $missed] ? "misses [join $missed {, }]" : "meets every row"}]
+    set lines [list "# [dict get $result block], sized by lewtrim size from [::lewtrim::write::source_name $spec_path]; $verdict" \
         "# evaluation [dict get $record id] of [dict get $state count], score [format %.3f [dict get $record score]]"]
     if {![dict get $record drawable]} {
         lappend lines "# not drawable: the layouts draw neither the RE bypass, the tracking diode nor the tail form's pmos sources"
@@ -1688,6 +2031,41 @@ proc ::lewtrim::size::report {final out log_path} {
             puts [format "%s from %.3f at %s to %.3f at %s" $name {*}[lreverse [lindex $values 0]] {*}[lreverse [lindex $values end]]]
         }
     }
+
+    # Rows that the start met and the search gave up, and what each missed row is bound by
+    set origin [dict get $state origin]
+    set lost {}
+    set start_missed [missed_rows [dict get $state rows] [dict get $origin figures]]
+    foreach name [missed_rows [dict get $state rows] [dict get $final figures]] {
+        if {$name ni $start_missed} {
+            lappend lost $name
+        }
+    }
+    if {[llength $lost] > 0} {
+        set gained [lmap name $start_missed {expr {$name ni [missed_rows [dict get $state rows] [dict get $final figures]] ? $name : [continue]}}]
+        puts "given up: [join $lost {, }], which the start met, for [expr {[llength $gained] ? [join $gained {, }] : "no row"}], which it missed"
+    }
+    set records [dict values [dict get $state cache]]
+    foreach entry [feasibility [dict get $state rows] [dict get $state variables] $final $records] {
+        puts ""
+        if {[dict get $entry id] eq ""} {
+            puts "[dict get $entry name]: no evaluation measured it"
+            continue
+        }
+        puts [format "%s: best %.3f at %s in %s, at the corners that evaluation ran" [dict get $entry name] \
+            [dict get $entry value] [dict get $entry corner] [dict get $entry id]]
+        foreach {key words} {binding "bound by" traded "giving up"} {
+            if {[llength [dict get $entry $key]] > 0} {
+                puts "  $words [join [lmap item [dict get $entry $key] {format "%s (%.3f at %s)" {*}$item}] {, }]"
+            }
+        }
+        if {[llength [dict get $entry levers]] > 0} {
+            puts "  levers from the result: [join [lmap item [dict get $entry levers] {format "%s %s to %s" {*}$item}] {, }]"
+        } else {
+            puts "  no variable differs from the result there"
+        }
+    }
+    puts ""
     puts [expr {[dict get $verdict pass] ? "every row met" : "rows missed, see above"}]
 }
 
