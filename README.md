@@ -106,11 +106,26 @@ result and its `evaluations.txt` as they were, says so, and keeps its own evalua
 `evaluations.txt.partial`. An interrupted run leaves the same `.partial` file, and the next run
 says so.
 
+The search runs in two phases. When the start misses a hard row (supply, VCE, Q2's VCB, CN
+against Cbc or a stability row), phase one first lowers the sum of every row's normalised
+shortfall, a row that the start met weighing ten times its loss, by moving each tuned variable up
+and down in rounds on at most a third of the budget. Phase two then runs the stages from the best
+of phase one, with every row it meets held. The report ends with a verdict on each missed row: its
+best figure over the evaluations, the met rows that sat inside their guard band there, the rows
+that evaluation gave up, and the variables that differ from the result there. A row that the start
+met and the result misses is printed as given up, with the rows it was traded for. A sizing with
+any npn13G2 above the VCE row at any corner is never written. When the pick is above it, the best
+sizing measured at every corner that holds it is taken, and failing that up to three evaluations
+that held it at their own corners are measured at every corner.
+
 | exit code | meaning |
 | --- | --- |
-| 0 | a result is written; its table gives each row as met or missed |
-| 1 | no result is written, for the reason printed (bad input, a failed run, a spent budget) |
+| 0 | a result is written and meets every row |
+| 1 | no result is written, for the reason printed (bad input, a failed run, a spent budget, or no evaluated sizing that holds the VCE row, with the least VCE found and where) |
 | 2 | unknown command |
+| 3 | a result is written but misses rows, which its first line names and the report's verdict explains |
+
+Two `lewtrim size` runs must not share one work tree at a time, because both use `build/runs/size`.
 
 A result is adopted by copying it over the committed sizing, writing the views from it and
 checking it, then laying it out and signing it off:
@@ -139,7 +154,7 @@ A passing run ends with the listed misses of `signoff/pending` and the totals, a
     miss: halved-feedback-gain (...)
     miss: stability-ring-growing (...)
     3 listed misses
-    407 passed, 0 failed
+    423 passed, 0 failed
 
 `make setup` installs the Debian packages the tool uses (Tcl 8.6, tcllib, make, rsync, patch,
 python3, gnuplot). Python 3.11 or later is needed, because the limits are read with its `tomllib`,

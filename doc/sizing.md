@@ -401,6 +401,52 @@ parts, and rci is in series with the collector. A net whose terminals share part
 is given as the reduced wiring between them, where the trunk had put RF1 behind the drop of the
 whole load current on the tap. The wiring table of the sizer carries the same links.
 
+## When a limit moves
+
+A designer re-sizes the block whenever a row of the specification moves, so the search must first
+find what can be met. When the start misses a hard row (supply, VCE, Q2's VCB, CN against Cbc or a
+stability row), the usual score rates every candidate as infeasible, and the search used to
+return whatever was least inside its guard bands. It now runs in two phases. Phase one lowers the
+sum of the normalised shortfalls of every row, a hard row counted from its guard band and a row
+that the start met weighted ten times, so that a met row is given up only where nothing else
+closes the short rows. It moves each tuned variable up and down by 20% of its value in rounds of one
+batch, halving the step after a round without a better move down to 2%, on at most a third of the
+budget, and its best is measured at every corner. Phase two is the search described above, from
+that point, with every row it meets held. The report ends with a verdict on each missed row: its
+best figure over all evaluations, the met rows that sat inside their guard band there, the rows that
+evaluation gave up, and the variables that differ from the result. A result that misses rows says
+so in its first line and the command exits with 3. A sizing above the VCE row is never written.
+When no sizing measured at every corner holds it, up to three evaluations that held it at their
+own corners (drawable ones, unless `--undrawn`), least shortfall first, are measured at every
+corner, and with none left the command exits with 1 and names the least VCE found and where.
+
+Five moved specifications were sized with the tool as committed with this page, each from a copy of
+the locked limits with one row moved (inputs, results and reports in
+`design/darlington_amp/study/moves/`). Each ran with `--jobs 4` (m2 with 7) and the default budget of 200 on
+this machine (8 cores, two runs at a time), on 2026-12-24. The first is the case that showed the
+fault: the self-biased block (`tests/cases/self_block.tcl` on `tests/cases/self_wiring.tcl`) with
+the supply row at 28 mA. The others start from the committed tail block on its own wiring table.
+
+| run | moved row | evaluations, time | outcome |
+| --- | --- | --- | --- |
+| m1 | supply 30 to 28 mA (self-biased start at 29.18 mA) | 195, 5 min 21 s | phase one reached 24.73 mA with Sdd11 at -10.75 dB and Sdd22 at -10.21 dB kept, at the cost of 0.62 dB of gain (13.80 dB); exit 3, gain missed |
+| m2 | VCE 1.4 to 1.2 V (start 1.209 V) | 174, 4 min 21 s with `--jobs 7` | phase one lowered the shortfall but left VCE at 1.209 V, and no sizing measured at every corner held it; of the evaluations that held it at their corners, e0155 held it everywhere (1.198 V) with every other row met and the gain at 15.23 dB; exit 3 for the gain |
+| m3 | NF 5 to 4.5 dB (start 4.95 dB) | 86, 3 min 14 s | start kept; NF best 3.92 dB in e0045, which gave up flatness and Sdd22 with Q1 of Nx=4 and 12 Q2 units; exit 3 |
+| m4 | Sdd11 -10 to -11.5 dB (start -11.85 dB) | 82, 2 min 42 s | start kept, every moved row met; exit 3 for the gain |
+| m5 | gain 18 to 15.3 dB (start 14.83 dB) | 82, 2 min 41 s | start kept, gain short by 0.47 dB, bound by NF, mu and CN at their guard bands; exit 3 |
+
+The committed tail block sits inside the guard band of four held rows at once (NF 0.05 dB, mu
+0.06, CN at 0.996 of Cbc and Q2's VCB at 26 mV), so no phase-two candidate of m3 to m5 scored as
+feasible and each run kept its start. The verdicts name those rows as what binds the gain. In m1
+the descent's first step of 20% on RLA left the supply 3 mA under its row, and a finer first step
+was not tried. In m2 the rows that the start met weighed so much that phase one kept VCE at
+1.209 V. The sizing taken at the end holds every row, so the weighting held back more than the
+conflict required there. An earlier run of m2, before the search measured such evaluations at
+every corner, wrote no result and named 1.207 V at slow_cold as the least VCE. The reports of m1,
+m3, m4 and m5 were printed before one line of the verdict was reworded ("that evaluation is the
+result itself at fewer corners", now "no variable differs from the result there") and before the
+VCE fallback above was added, which none of those runs needed.
+
 ## Not built
 
 The layouts draw neither the tracking diode, the RE bypass nor the tail form's pmos sources, so
