@@ -27,20 +27,6 @@ proc terminals {name} {
     return $result
 }
 
-# Trunk and arms of the tap, whichever order the extraction lists the wiring in
-
-foreach order {first last} {
-    test wiring-trunk-$order "the tap's trunk is its nearest resistor's path, listed $order" -body {
-        set found [terminals wiring_trunk_$order.spice]
-        set result {}
-        foreach key {XCBP.tp XRLBP.tp XRF1P.tp XCBN.tn XRLBN.tn XRF1N.tn} {
-            set terminal [dict get $found $key]
-            lappend result $key [format %.3f [dict get $terminal ohm]] [format %.3f [dict get $terminal trunk]]
-        }
-        set result
-    } -result {XCBP.tp 4.000 4.000 XRLBP.tp 6.000 4.000 XRF1P.tp 7.000 4.000 XCBN.tn 6.500 6.500 XRLBN.tn 8.000 6.500 XRF1N.tn 7.000 6.500}
-}
-
 # Reader
 
 test wiring-net-of-piece {a piece NET__something belongs to NET, the main node to itself} -body {

@@ -208,12 +208,14 @@ proc ::lewtrim::wires::resistive {extracted} {
 }
 
 # Series wire resistance of every terminal of the block's instances, one record a net of each
-# instance: {instance model net ohm main exact}, with main 1 when the terminal is the main node.
+# instance: {instance model net ohm main exact label mesh}, with main 1 when the terminal is the main node.
 # The value is from the main node, which is exact when at most one terminal of the net is off
 # it. A net of exactly three terminals with no port and no npn13G2 is a star of three arms
 # whatever its wiring, so there each terminal gets its arm and is exact too. On other nets the
 # paths between the terminals off the main node do not pass it, so series resistors from the
-# main node would misstate them, and exact is 0.
+# main node would misstate them, and exact is 0. Such a net's records carry its mesh: each
+# terminal's label (main, or the first instance of its group) and the conductances between the
+# labels once the rest of the net is eliminated.
 # Extracted devices are matched to instances by model and nets, so the segments of one resistor
 # are one terminal. Instances alike in model and nets are in parallel and matched as one group,
 # whose resistance times the group's size is given to each of them.
@@ -294,11 +296,9 @@ proc ::lewtrim::wires::terminals {extracted netlist} {
             set values [arms $graph [lmap terminal $list {lindex $terminal 2}]]
             set exact 1
         }
-        set trunk 0.0
         set labels {}
         set mesh {}
         if {!$exact} {
-            set trunk [trunk [lmap terminal $list {lindex $terminal 1}] $values]
             lassign [mesh $graph $name [lmap terminal $list {lindex $terminal 2}] \
                 [lmap terminal $list {lindex $terminal 0 0}]] labels mesh
         }
@@ -306,7 +306,7 @@ proc ::lewtrim::wires::terminals {extracted netlist} {
             lassign $terminal names model pieces
             foreach instance $names {
                 lappend result [dict create instance $instance model $model net $name \
-                    ohm [expr {$ohm * [llength $names]}] main [expr {$name in $pieces}] exact $exact trunk $trunk \
+                    ohm [expr {$ohm * [llength $names]}] main [expr {$name in $pieces}] exact $exact \
                     label $label mesh $mesh]
             }
         }
@@ -341,23 +341,6 @@ proc ::lewtrim::wires::mesh {graph name pieces_list names} {
         lappend labels $label
     }
     return [list $labels [reduce $graph $sets]]
-}
-
-# Path from the main node that a net's terminals other than the HBTs share, taken as the path of
-# the nearest one: the others hang off the point where it joins. That holds where the nearest
-# terminal sits at the branch point, as RLA does on the tap, and is 0 when one sits on the main
-# node.
-proc ::lewtrim::wires::trunk {models values} {
-    set paths {}
-    foreach model $models ohm $values {
-        if {$model ne "npn13g2"} {
-            lappend paths $ohm
-        }
-    }
-    if {[llength $paths] == 0} {
-        return 0.0
-    }
-    return [::tcl::mathfunc::min {*}$paths]
 }
 
 # Arms of the star equal to the wiring between three terminals, from the resistance between
