@@ -187,6 +187,13 @@ test size-missed-rows {the rows a record misses at the corners it ran, rows it d
     ::lewtrim::size::missed_rows $rows [figures slow_hot sp.sdd21_min_db 15.0 fast_hot dc.idd_ma 30.5 slow_cold dc.vce_max_v 1.2]
 } -result {sdd21_min supply_current}
 
+test size-settle-budget-short {phase one refuses to start when the budget leaves it too few evaluations} -body {
+    set ::lewtrim::size::state [dict create rows $rows budget 100 count 1 phase_two_need 90 \
+        variables {} began [clock milliseconds] bound 100]
+    set origin [dict create id e0001 status ok figures {} result [::lewtrim::result::sizing [file join $root design darlington_amp sizing.tcl]]]
+    ::lewtrim::size::settle $origin {} {}
+} -returnCodes error -result {phase one needs 14 evaluations besides the 90 that phase two keeps of the budget of 100; raise --budget}
+
 # Feasibility verdict on a small table of evaluations. e2 has the best gain, with the supply
 # 0.1 mA inside its guard band and Sdd11 given up, at RLA 5.2 um against the pick's 5.93 um.
 

@@ -154,7 +154,7 @@ A passing run ends with the listed misses of `signoff/pending` and the totals, a
     miss: halved-feedback-gain (...)
     miss: stability-ring-growing (...)
     3 listed misses
-    421 passed, 0 failed
+    422 passed, 0 failed
 
 `make setup` installs the Debian packages the tool uses (Tcl 8.6, tcllib, make, rsync, patch,
 python3, gnuplot). Python 3.11 or later is needed, because the limits are read with its `tomllib`,
