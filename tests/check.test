@@ -70,10 +70,11 @@ test check-no-device {a netlist without npn13G2 fails} -body {
     ::lewtrim::check::devices [read_case attenuator_6db.spice]
 } -returnCodes error -result "the netlist holds no npn13G2"
 
-test check-op-complete {a complete log gives every VCE, Q2's VCB and the levels} -body {
+test check-op-complete {a complete log gives every VCE, Q2's VCB, the collector currents and the levels} -body {
     set reading [::lewtrim::check::readings [read_case check_op_complete.log] slow_cold $devices]
-    list [dict get $reading vce] [dict get $reading levels vcb] [dict get $reading levels vcm_in_v] [dict get $reading levels idd_ma]
-} -result {{{XQ1P_1 slow_cold 8.829000e-01} {XQ2P_1 slow_cold 1.274300e+00} {XQDP slow_cold 8.900000e-01}} {XQ2P_1 3.565000e-01} 1.811200e+00 1.976560e+01}
+    list [dict get $reading vce] [dict get $reading levels vcb] [dict get $reading levels ic] \
+        [dict get $reading levels vcm_in_v] [dict get $reading levels idd_ma]
+} -result {{{XQ1P_1 slow_cold 8.829000e-01} {XQ2P_1 slow_cold 1.274300e+00} {XQDP slow_cold 8.900000e-01}} {XQ2P_1 3.565000e-01} {XQ1P_1 4.461000e-01 XQ2P_1 1.984000e+00 XQDP 1.984000e+00} 1.811200e+00 1.976560e+01}
 
 test check-op-garbled {a garbled value fails} -body {
     ::lewtrim::check::readings [read_case check_op_garbled.log] slow_cold $devices
@@ -94,6 +95,7 @@ test check-run-pass {the hand-sized first cut passes, its largest VCE on Q2 when
 } -match glob -output "*input common mode * V at fast_hot to * V at slow_cold
 *DAC codes 0, 32 and 63 not run*
 pass: largest VCE 1.2* V on XQ2P_1 at slow_cold, limit 1.4 V; largest port current * uA at *, limit 10 uA
+least currents: supply * mA at * (least 5 mA); q1 * mA on XQ1* at * (least 0.05 mA); q2 * mA on XQ2* at * (least 0.2 mA)
 "
 
 test check-run-reject {a short RLB lifts Q2 above the limit, and the check names it} -body {
@@ -117,7 +119,7 @@ test check-input-level-foreign {the tail form with its inputs held at 1.9 V fail
 
 test check-input-level-garbled {an input level that is no voltage fails before any run} -body {
     ::lewtrim::check [file join $cases write_tail.tcl] --input-level high
-} -returnCodes error -result "--input-level needs a voltage of 0 or more, not 'high'"
+} -returnCodes error -result "--input-level needs a voltage from 0 to the supply, not 'high'"
 
 # Port current verdict, against our own port_dc_current row
 

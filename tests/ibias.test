@@ -62,7 +62,7 @@ test ibias-deck-self {a cell without the pin gets neither the generator nor a sc
 test ibias-deck-scale {a cell with the pin gets the generator at the given scale} -body {
     set corner [dict create process tt hbt typ res typ cap typ temp 27 vdd 3.3]
     set deck [::lewtrim::bench::deck test $corner [file join $cases dc_ibias.spice] $body "" 1.03]
-    list [regexp -line {^\.include .*/benches/ibias\.inc$} $deck] [regexp -line {^\.param ibias_scale=1\.03$} $deck] [dut_line $deck]
+    list [regexp -line {^\.include ".*/benches/ibias\.inc"$} $deck] [regexp -line {^\.param ibias_scale=1\.03$} $deck] [dut_line $deck]
 } -result {1 1 {Xdut inp inn outp outn vdd 0 ibias darlington_amp}}
 
 test ibias-deck-bad-scale {a scale that is no number above zero fails} -body {

@@ -456,11 +456,11 @@ test size-spec-garbled {a garbled block spec fails} -body {
 
 test size-spec-range {a range whose least is above its most fails} -body {
     ::lewtrim::size [file join $cases size_bad_range.tcl]
-} -returnCodes error -result "[file join $cases size_bad_range.tcl]: rla.l has no positive range from least to most: {real 40 0.5}"
+} -returnCodes error -result "[file join $cases size_bad_range.tcl]: rla.l has no positive range from least to most: {real 40u 0.5u}"
 
 test size-spec-value {a range that is no number fails} -body {
     ::lewtrim::size [file join $cases size_bad_value.tcl]
-} -returnCodes error -result "[file join $cases size_bad_value.tcl]: rla.l has no positive range from least to most: {real 0.5 4O}"
+} -returnCodes error -result "[file join $cases size_bad_value.tcl]: rla.l has no positive range from least to most: {real 0.5u 4O}"
 
 test size-spec-limits {a garbled limits file fails} -body {
     ::lewtrim::size [file join $cases size_garbled_limits.tcl]

@@ -334,6 +334,7 @@ test wiring-command {the table keeps the exact terminals and the taps' links, an
     dict for {piece wire} $wires {
         lappend lines "Rw[incr count] [lindex $wire 0] $piece [lindex $wire 1]"
     }
+    lappend lines "C1 tp 0 1f"
     lappend lines ".ends darlington_amp"
     file mkdir [file join $::root build tests]
     set extracted [file join $::root build tests wiring_first_cut_rc.spice]

@@ -276,7 +276,7 @@ test write-garbled-diode {a diode without nx fails} -body {
 
 test write-usage {a second result path fails} -body {
     ::lewtrim::write a.tcl b.tcl
-} -returnCodes error -result {unexpected argument 'b.tcl' (usage: lewtrim write ?RESULT? ?--out DIR?)}
+} -returnCodes error -result {unexpected argument 'b.tcl' (usage: lewtrim write [RESULT] [--out DIR])}
 
 cleanupTests
 

@@ -25,7 +25,7 @@ proc ::lewtrim::bench::deck {title corner cell body {models ""} {scale 1}} {
             lappend lines ".param $name=$value"
         }
     }
-    lappend lines ".include [file normalize $cell]"
+    lappend lines ".include \"[file normalize $cell]\""
     lassign [generator $cell $body $scale] generator body
     lappend lines {*}$generator $body ".end"
     return "[join $lines \n]\n"
@@ -50,7 +50,7 @@ proc ::lewtrim::bench::generator {cell body scale} {
     if {![string is double -strict $scale] || $scale <= 0} {
         error "the ibias scale must be a number above zero, not '$scale'"
     }
-    set lines [list ".include [file join $::lewtrim::run::root benches ibias.inc]" ".param ibias_scale=$scale"]
+    set lines [list ".include \"[file join $::lewtrim::run::root benches ibias.inc]\"" ".param ibias_scale=$scale"]
     return [list $lines [with_pin $body $ports ibias]]
 }
 

@@ -49,7 +49,7 @@ namespace eval ::lewtrim::characterisation {
 
 proc ::lewtrim::characterise {args} {
     set short 0
-    set jobs 0
+    set jobs cores
     while {[llength $args] > 0} {
         set args [lassign $args option]
         switch -- $option {
@@ -58,12 +58,10 @@ proc ::lewtrim::characterise {args} {
             }
             --jobs {
                 set args [lassign $args jobs]
-                if {![string is integer -strict $jobs] || $jobs < 1} {
-                    error "--jobs needs a count of at least 1, not '$jobs'"
-                }
+                ::lewtrim::usage::jobs $jobs
             }
             default {
-                error "unknown option '$option' (usage: lewtrim characterise ?--short? ?--jobs N?)"
+                error "unknown option '$option' ([::lewtrim::usage::line characterise])"
             }
         }
     }
@@ -71,7 +69,7 @@ proc ::lewtrim::characterise {args} {
     # The core count is taken before the first batch, because the batch sets OMP_NUM_THREADS to 1
     # and nproc honours it, so a later count would say one core.
     set cores [::lewtrim::run::cores]
-    if {$jobs == 0} {
+    if {$jobs eq "cores"} {
         set jobs $cores
     }
     set ::lewtrim::characterisation::cores $cores

@@ -5,7 +5,7 @@ namespace eval ::lewtrim::check {
 
 proc ::lewtrim::check {args} {
     set path [file join $::lewtrim::run::root design darlington_amp sizing.tcl]
-    set usage "usage: lewtrim check ?RESULT? ?--jobs N? ?--input-level V? ?--no-wiring?"
+    set usage [::lewtrim::usage::line check]
     set jobs 0
     set wired 1
     set level ""
@@ -15,17 +15,15 @@ proc ::lewtrim::check {args} {
         switch -glob -- $option {
             --jobs {
                 set args [lassign $args jobs]
-                if {![string is integer -strict $jobs] || $jobs < 1} {
-                    error "--jobs needs a count of at least 1, not '$jobs'"
-                }
+                ::lewtrim::usage::jobs $jobs
             }
             --no-wiring {
                 set wired 0
             }
             --input-level {
                 set args [lassign $args level]
-                if {![string is double -strict $level] || $level < 0} {
-                    error "--input-level needs a voltage of 0 or more, not '$level'"
+                if {![string is double -strict $level] || !($level >= 0 && $level < Inf)} {
+                    error "--input-level needs a voltage from 0 to the supply, not '$level'"
                 }
             }
             -* {
@@ -43,12 +41,19 @@ proc ::lewtrim::check {args} {
 
     # Result, netlist and limits
     set result [::lewtrim::result::sizing $path]
+    set least [::lewtrim::check::least_currents $result $path]
     set block [dict get $result block]
     set limits [file join $::lewtrim::run::root signoff $block.limits.toml]
     set spec [::lewtrim::spec::read $limits]
     set limit [::lewtrim::check::limit $spec]
     set port_limit [::lewtrim::check::port_limit [file join $::lewtrim::run::root signoff $block.toml]]
     set corners [::lewtrim::spec::corners $spec]
+    if {$level ne ""} {
+        set supply [tcl::mathfunc::min {*}[lmap corner $corners {dict get $corner vdd}]]
+        if {$level > $supply} {
+            error "--input-level needs a voltage from 0 to the supply of $supply V, not '$level'"
+        }
+    }
 
     # The block's wiring table of its last extraction goes in as the sizer puts it in
     if {$wired} {
@@ -82,10 +87,15 @@ proc ::lewtrim::check {args} {
     set vce {}
     set ports {}
     set levels {}
+    set currents {}
     foreach entry $labels log $logs {
         lassign $entry name label
         set reading [::lewtrim::check::readings $log $label $devices]
         lappend vce {*}[dict get $reading vce]
+        lappend currents [list supply $label [dict get $reading levels idd_ma]]
+        dict for {device value} [dict get $reading levels ic] {
+            lappend currents [list $device $label $value]
+        }
         set here [dict get $reading levels]
         set port 0.0
         foreach key {i_inp_ua i_inn_ua i_outp_ua i_outn_ua} {
@@ -103,6 +113,11 @@ proc ::lewtrim::check {args} {
         dict for {device value} [dict get $here vcb] {
             if {$value < [dict get $kept vcb $device]} {
                 dict set kept vcb $device $value
+            }
+        }
+        dict for {device value} [dict get $here ic] {
+            if {$value < [dict get $kept ic $device]} {
+                dict set kept ic $device $value
             }
         }
         if {[::lewtrim::check::nominal $label]} {
@@ -136,7 +151,18 @@ proc ::lewtrim::check {args} {
     puts "DAC codes 0, 32 and 63 not run: the block has no trim DAC yet"
     set verdict [::lewtrim::check::verdict $vce $limit]
     set port_verdict [::lewtrim::check::verdict $ports $port_limit "port current"]
+    set alive [::lewtrim::check::alive $currents $least]
     set lines {}
+    set below {}
+    foreach reading [dict get $alive rejected] {
+        dict incr below [::lewtrim::check::stage [lindex $reading 0]]
+    }
+    dict for {stage count} $below {
+        lassign [dict get $alive least $stage] device corner value
+        set what [expr {$stage eq "supply" ? "supply current" : "collector current of $stage"}]
+        lappend lines [format "the block does not amplify: %d readings of %s below the least %g mA of the block spec's least_current, the least %.4g mA%s at %s" \
+            $count $what [dict get $least $stage] $value [expr {$stage eq "supply" ? "" : " on $device"}] $corner]
+    }
     if {![dict get $verdict pass]} {
         lassign [dict get $verdict largest] device corner value
         lappend lines [format "%d readings of VCE above the vce_max limit of %s V, the largest %.4f V on %s at %s:" \
@@ -156,8 +182,92 @@ proc ::lewtrim::check {args} {
     }
     lassign [dict get $verdict largest] device corner value
     lassign [dict get $port_verdict largest] - port_corner port_value
+    set floors {}
+    dict for {stage reading} [dict get $alive least] {
+        lassign $reading device where current
+        lappend floors [format "%s %.4g mA%s at %s (least %g mA)" $stage $current \
+            [expr {$stage eq "supply" ? "" : " on $device"}] $where [dict get $least $stage]]
+    }
     puts [format "pass: largest VCE %.4f V on %s at %s, limit %s V; largest port current %.3f uA at %s, limit %s uA" \
         $value $device $corner $limit $port_value $port_corner $port_limit]
+    puts "least currents: [join $floors {; }]"
+}
+
+# Least currents of a working block, from the block spec that the result names: the supply and
+# the collector current of each npn13G2 of a stage, in mA
+proc ::lewtrim::check::least_currents {result path} {
+    if {![dict exists $result spec]} {
+        error "$path names no block spec, whose least_current the check needs"
+    }
+    set spec_path [dict get $result spec]
+    if {[file pathtype $spec_path] ne "absolute"} {
+        set spec_path [file join $::lewtrim::run::root $spec_path]
+    }
+    set spec [::lewtrim::result::load $spec_path]
+    if {![dict exists $spec least_current]} {
+        error "$spec_path has no least_current {supply I q1 I q2 I qd I}"
+    }
+    set given [dict get $spec least_current]
+    if {[catch {dict size $given}]} {
+        error "$spec_path: least_current is not a list of names and currents"
+    }
+    set least {}
+    foreach stage {supply q1 q2 qd} {
+        if {![dict exists $given $stage]} {
+            error "$spec_path: least_current has no $stage"
+        }
+        if {[catch {::lewtrim::spice::size "least_current $stage" [dict get $given $stage]} current]} {
+            error "$spec_path: $current"
+        }
+        dict set least $stage [expr {$current * 1e3}]
+    }
+    foreach stage [dict keys $given] {
+        if {![dict exists $least $stage]} {
+            error "$spec_path: least_current names no stage $stage (supply, q1, q2 or qd)"
+        }
+    }
+    return $least
+}
+
+# Stage of an npn13G2 instance, or supply
+proc ::lewtrim::check::stage {device} {
+    if {$device eq "supply"} {
+        return supply
+    }
+    if {![regexp -nocase {^X(Q1|Q2|QD)} $device -> stage]} {
+        error "$device is of no stage of the block (Q1, Q2 or the diode QD)"
+    }
+    return [string tolower $stage]
+}
+
+# Verdict on a list of {device corner mA}, where device is an npn13G2 or supply, against the least
+# current of its stage: the least reading of each stage and those below
+proc ::lewtrim::check::alive {readings least} {
+    if {[llength $readings] == 0} {
+        error "no current to judge"
+    }
+    set lowest {}
+    set rejected {}
+    foreach reading $readings {
+        if {[llength $reading] != 3} {
+            error "a current reading is not {device corner value}: $reading"
+        }
+        lassign $reading device corner value
+        if {![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
+            error "current of $device at $corner is no finite number: $value"
+        }
+        set stage [stage $device]
+        if {![dict exists $least $stage]} {
+            error "no least current of stage $stage"
+        }
+        if {![dict exists $lowest $stage] || $value < [lindex [dict get $lowest $stage] 2]} {
+            dict set lowest $stage $reading
+        }
+        if {$value < [dict get $least $stage]} {
+            lappend rejected $reading
+        }
+    }
+    return [dict create pass [expr {[llength $rejected] == 0}] least $lowest rejected $rejected]
 }
 
 # A run's name: the corner, with the ibias scale when the block has the pin
@@ -245,10 +355,10 @@ proc ::lewtrim::check::deck {block corner netlist_path devices {scale 1} {level 
         [::lewtrim::spec::models $corner] \
         ".temp [dict get $corner temp]" \
         ".param vdd=[dict get $corner vdd]" \
-        ".include $netlist_path"]
+        ".include \"$netlist_path\""]
     set dut "Xdut inp inn outp outn vdd 0 $block"
     if {"ibias" in [::lewtrim::bench::ports $netlist_path]} {
-        lappend lines ".include [file join $::lewtrim::run::root benches ibias.inc]" ".param ibias_scale=$scale"
+        lappend lines ".include \"[file join $::lewtrim::run::root benches ibias.inc]\"" ".param ibias_scale=$scale"
         set dut [::lewtrim::bench::with_pin $dut [::lewtrim::bench::ports $netlist_path] ibias]
     }
     lappend lines "" "Vsupply vdd 0 {vdd}" $dut ""
@@ -288,6 +398,8 @@ proc ::lewtrim::check::deck {block corner netlist_path devices {scale 1} {level 
         if {[output_stage $name]} {
             lappend lines "print [vector vcb $name]"
         }
+        lappend lines "let [vector ic $name] = @q.xdut.[string tolower $name].qnpn13g2\[ic\] * 1e3" \
+            "print [vector ic $name]"
     }
     lappend lines ".endc" "" ".end"
     return "[join $lines \n]\n"
@@ -309,18 +421,21 @@ proc ::lewtrim::check::readings {log corner devices} {
     set values [::lewtrim::run::values $log "the operating point at $corner"]
     set vce {}
     set vcb {}
+    set collector {}
     foreach device $devices {
         set name [lindex $device 0]
         lappend vce [list $name $corner [number $values [vector vce $name] $corner]]
         if {[output_stage $name]} {
             dict set vcb $name [number $values [vector vcb $name] $corner]
         }
+        dict set collector $name [number $values [vector ic $name] $corner]
     }
     set levels {}
     foreach name {vcm_in_v vcm_out_v idd_ma i_inp_ua i_inn_ua i_outp_ua i_outn_ua} {
         dict set levels $name [number $values $name $corner]
     }
     dict set levels vcb $vcb
+    dict set levels ic $collector
     return [dict create vce $vce levels $levels]
 }
 
@@ -390,6 +505,16 @@ proc ::lewtrim::check::report {path corners devices vce levels {held ""}} {
         set line [format %-14s $name]
         foreach corner $names {
             append line [format %14.4f [dict get $levels $corner vcb $name]]
+        }
+        lappend lines $line
+    }
+
+    lappend lines "" "collector current of every npn13G2, least over the runs (mA)" $header
+    foreach device $devices {
+        set name [lindex $device 0]
+        set line [format %-14s $name]
+        foreach corner $names {
+            append line [format %14.4f [dict get $levels $corner ic $name]]
         }
         lappend lines $line
     }

@@ -1231,8 +1231,7 @@ proc ::lewtrim::predict {args} {
     set tables [file join $root char tables]
     set step 1.0
     set scale ""
-    set usage "usage: lewtrim predict ?RESULT? ?--corner NAME? ?--parasitics NETLIST? ?--tables DIR? ?--step GHZ?\
-        ?--ibias-scale S?"
+    set usage [::lewtrim::usage::line predict]
     set positional 0
     while {[llength $args] > 0} {
         set args [lassign $args option]
@@ -1259,8 +1258,12 @@ proc ::lewtrim::predict {args} {
             }
         }
     }
-    if {![string is double -strict $step] || $step <= 0 || $step > 9} {
-        error "--step needs a number of GHz from above 0 to 9, not '$step'"
+    set least $::lewtrim::usage::least_step
+    if {![string is double -strict $step] || !($step >= $least && $step <= 9)} {
+        error "--step needs a number of GHz from $least to 9, not '$step'"
+    }
+    if {$netlist ne "" && [file isdirectory $netlist]} {
+        error "$netlist is a folder, not a file"
     }
 
     set result [::lewtrim::result::sizing $path]

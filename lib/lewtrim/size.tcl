@@ -94,9 +94,9 @@ namespace eval ::lewtrim::size {
 
 proc ::lewtrim::size {args} {
     set root $::lewtrim::run::root
-    set usage "usage: lewtrim size ?SPEC? ?--out RESULT? ?--start RESULT? ?--wiring TABLE? ?--budget N? ?--jobs N? ?--undrawn?"
+    set usage [::lewtrim::usage::line size]
     set options [dict create spec [file join $root specs darlington_amp_tail.tcl] \
-        out [file join $root build size sizing.tcl] start "" wiring "" budget 200 jobs 0 undrawn 0]
+        out [file join $root build size sizing.tcl] start "" wiring "" budget 200 jobs cores undrawn 0]
     set given 0
     while {[llength $args] > 0} {
         set args [lassign $args option]
@@ -120,10 +120,17 @@ proc ::lewtrim::size {args} {
             }
         }
     }
-    foreach {name least} {budget 1 jobs 0} {
-        set value [dict get $options $name]
-        if {![string is integer -strict $value] || $value < $least} {
-            error "--$name needs a whole number of at least $least, not '$value'"
+    set budget [dict get $options budget]
+    if {![string is integer -strict $budget] || $budget < 1} {
+        error "--budget needs a whole number of at least 1, not '$budget'"
+    }
+    if {[dict get $options jobs] ne "cores"} {
+        ::lewtrim::usage::jobs [dict get $options jobs]
+    }
+    ::lewtrim::usage::out_file --out [dict get $options out]
+    foreach name {spec start wiring} {
+        if {[dict get $options $name] ne ""} {
+            ::lewtrim::usage::in_file [dict get $options $name]
         }
     }
     ::lewtrim::size::search $options
@@ -131,10 +138,11 @@ proc ::lewtrim::size {args} {
 
 # Block spec
 
-# The block spec's structure and variables, each variable checked for its kind and range
+# The block spec's structure and variables, each variable checked for its kind and range. The
+# range of a device's w or l is written with units and given back in um, as the search works.
 proc ::lewtrim::size::block_spec {path} {
     variable count_ranges
-    set spec [::lewtrim::result::load $path]
+    set spec [::lewtrim::result::load $path {variables variable}]
     foreach key {block limits variables} {
         if {![dict exists $spec $key]} {
             error "$path has no $key"
@@ -149,6 +157,13 @@ proc ::lewtrim::size::block_spec {path} {
             integer - real {
                 if {[llength $range] != 3} {
                     error "$path: $name needs {$kind LEAST MOST}, not {$range}"
+                }
+                if {[regexp {\.(w|l)$} $name]} {
+                    if {[catch {::lewtrim::result::size_range $name $range} microns]} {
+                        error "$path: $microns"
+                    }
+                    dict set spec variables $name $microns
+                    continue
                 }
                 lassign $range kind low high
                 set test [expr {$kind eq "integer" ? "integer" : "double"}]
@@ -192,10 +207,15 @@ proc ::lewtrim::size::wiring {path block {result ""}} {
     if {![dict exists $table nets] || [catch {dict size [dict get $table nets]}]} {
         error "$path has no nets"
     }
+    set total 0.0
     dict for {net femto} [dict get $table nets] {
         if {![string is double -strict $femto] || !($femto >= 0 && $femto < Inf)} {
             error "$path: capacitance of $net is no number of fF: $femto"
         }
+        set total [expr {$total + $femto}]
+    }
+    if {$total == 0} {
+        error "$path: every net reads 0 fF, as a table of a netlist without extraction would"
     }
 
     set resistance {}
@@ -861,6 +881,26 @@ proc ::lewtrim::size::simulate {jobs limit} {
     return $outcomes
 }
 
+# A row's figure must be one that its bench prints or that the search derives, so that a row that
+# names another is refused before any run
+proc ::lewtrim::size::printed_figure {row bodies} {
+    variable derived
+    set figure [dict get $row figure]
+    if {$figure in $derived} {
+        return
+    }
+    regexp {^(\w+)\.(\w+)$} $figure -> bench name
+    if {![dict exists $bodies $bench]} {
+        error "row [dict get $row name]: no bench of the search is named $bench"
+    }
+    foreach line [split [dict get $bodies $bench] \n] {
+        if {[regexp {^\s*print\s+(.*)$} $line -> words] && $name in $words} {
+            return
+        }
+    }
+    error "row [dict get $row name]: benches/$bench.sp prints no $name"
+}
+
 # Figures that each bench must print for the rows
 proc ::lewtrim::size::wanted {rows bench} {
     set names {}
@@ -1249,7 +1289,7 @@ proc ::lewtrim::size::evaluate_offset {result row} {
     set samples [dict get $row samples]
     set jobs {}
     dict for {name corner} [dict get $state corners] {
-        set models [regsub -all -line {^(\.lib\s+\S+\s+\S+)$} [::lewtrim::spec::models $corner] {\1_mismatch}]
+        set models [regsub -all -line {^(\.lib\s+(?:"[^"]*"|\S+)\s+\S+)$} [::lewtrim::spec::models $corner] {\1_mismatch}]
         for {set seed 1} {$seed <= $samples} {incr seed} {
             set deck [::lewtrim::bench::deck "$id offset at $name, sample $seed" $corner $cell \
                 [dict get $state bodies offset] "$models\n.option seed=$seed\n.param mm_ok=1"]
@@ -1514,6 +1554,9 @@ proc ::lewtrim::size::prepare {options} {
         }
         dict set bodies $bench $body
     }
+    foreach row [concat $rows $offset_rows] {
+        printed_figure $row $bodies
+    }
     set columns {}
     foreach row [concat $rows $offset_rows] {
         if {[dict get $row figure] ni $columns} {
@@ -1532,7 +1575,7 @@ proc ::lewtrim::size::prepare {options} {
     file mkdir [file dirname [dict get $options log]]
     set channel [open [dict get $options log] w]
     set jobs [dict get $options jobs]
-    if {$jobs < 1} {
+    if {$jobs eq "cores"} {
         set jobs [::lewtrim::run::cores]
     }
     set state [dict create root $root block $block rows $rows variables [dict get $block_spec variables] \
@@ -2150,31 +2193,38 @@ proc ::lewtrim::size::wire_table {extracted netlist} {
 proc ::lewtrim::wiring {args} {
     set root $::lewtrim::run::root
     set options [dict create result [file join $root design darlington_amp sizing.tcl] \
-        out [file join $root design darlington_amp wiring.tcl]]
+        out [file join $root build wiring wiring.tcl]]
     set positional {}
     while {[llength $args] > 0} {
         set args [lassign $args word]
         switch -- $word {
             --result - --out {
                 if {[llength $args] == 0} {
-                    error "$word needs a value"
+                    error "$word needs a value ([::lewtrim::usage::line wiring])"
                 }
                 set args [lassign $args value]
                 dict set options [string range $word 2 end] $value
             }
             default {
+                if {[string match -* $word]} {
+                    error "unknown option '$word' ([::lewtrim::usage::line wiring])"
+                }
                 lappend positional $word
             }
         }
     }
     if {[llength $positional] != 1} {
-        error "usage: lewtrim wiring EXTRACTED_NETLIST ?--result RESULT? ?--out TABLE?"
+        error [::lewtrim::usage::line wiring]
     }
-    set path [lindex $positional 0]
+    set path [::lewtrim::usage::in_file [lindex $positional 0]]
+    ::lewtrim::usage::out_file --out [dict get $options out]
     set result [::lewtrim::result::sizing [dict get $options result]]
     set block [dict get $result block]
     set netlist [::lewtrim::write::spice $result]
     set extracted [::lewtrim::wires::read $path $block]
+    if {[llength [dict get $extracted capacitors]] + [llength [dict get $extracted resistors]] == 0} {
+        error "$path holds no extracted parasitics (no capacitor or wire resistor), so it is no extraction of $block"
+    }
 
     # Capacitance
     set nets {}
@@ -2220,7 +2270,11 @@ proc ::lewtrim::wiring {args} {
         }
         lappend lines "\}"
     }
+    if {[::tcl::mathop::+ 0.0 {*}[dict values $nets]] == 0} {
+        error "every net of $path reads 0 fF, so no table is written"
+    }
     set out [dict get $options out]
+    file mkdir [file dirname $out]
     ::lewtrim::run::write $out.new "[join $lines \n]\n"
     file rename -force $out.new $out
     puts "wrote $out"

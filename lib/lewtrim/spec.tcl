@@ -1,9 +1,14 @@
 # Limits and corners from the locked TOML file, read through Python's tomllib
 package require json
 
-namespace eval ::lewtrim::spec {}
+namespace eval ::lewtrim::spec {
+    variable reader [file join [file dirname [info script]] read_toml.py]
+}
 
 proc ::lewtrim::spec::read {path} {
+    if {[file isdirectory $path]} {
+        error "$path is a folder, not a specification file"
+    }
     if {![file readable $path]} {
         error "missing specification file: $path"
     }
@@ -11,20 +16,9 @@ proc ::lewtrim::spec::read {path} {
         error "python3 is not on PATH"
     }
 
-    # Python's own message goes to stdout with exit status 3, so that it reaches the error
-    # whole instead of behind a traceback.
-    set script [join {
-        "import json, sys"
-        "try:"
-        "    import tomllib"
-        "except ImportError:"
-        "    print('python3 3.11 or later is needed for tomllib'); sys.exit(3)"
-        "try:"
-        "    print(json.dumps(tomllib.load(open(sys.argv[1], 'rb'))))"
-        "except (OSError, tomllib.TOMLDecodeError) as error:"
-        "    print(error); sys.exit(3)"
-    } \n]
-    if {[catch {exec python3 -c $script $path 2>@1} text]} {
+    # The reader prints its own message with exit status 3, so that it reaches the error whole
+    # instead of behind a traceback.
+    if {[catch {exec python3 $::lewtrim::spec::reader $path 2>@1} text]} {
         set lines [split [string trim [regsub {child process exited abnormally\s*$} $text ""]] \n]
         error "cannot read $path: [lindex $lines end]"
     }
@@ -77,7 +71,7 @@ proc ::lewtrim::spec::models {corner} {
     set lines {}
     foreach {file section} [list MOSlv mos_$process MOShv mos_$process RES res_[dict get $corner res] \
             CAP cap_[dict get $corner cap] HBT hbt_[dict get $corner hbt]] {
-        lappend lines ".lib $folder/corner$file.lib $section"
+        lappend lines ".lib \"$folder/corner$file.lib\" $section"
     }
     return [join $lines \n]
 }

@@ -20,7 +20,9 @@ proc ::lewtrim::spice::number {text} {
     return $value
 }
 
-# A device size, which must be a number above zero; the key names it in the error
+# A device size in m, which must be a number above zero with a suffix or an exponent. The key
+# names it in the error. A bare 12 is refused because ngspice reads it as 12 m, where 12u was
+# meant.
 proc ::lewtrim::spice::size {key text} {
     if {[catch {number $text} value]} {
         error "$key is not a number: $text"
@@ -28,7 +30,15 @@ proc ::lewtrim::spice::size {key text} {
     if {$value <= 0} {
         error "$key must be above zero, not $text"
     }
+    if {![scaled $text]} {
+        error "$key has no unit: $text"
+    }
     return $value
+}
+
+# A number written with an SI suffix or an exponent
+proc ::lewtrim::spice::scaled {text} {
+    regexp -nocase {(?:[0-9.]e[-+]?[0-9]+|[0-9.](?:meg|[fpnumkgt]))$} $text
 }
 
 # A count of fingers, units or emitters, from least to most

@@ -432,7 +432,7 @@ proc ::lewtrim::write {args} {
             }
             set args [lassign $args out]
         } elseif {[string match -* $word] || $given} {
-            error "unexpected argument '$word' (usage: lewtrim write ?RESULT? ?--out DIR?)"
+            error "unexpected argument '$word' ([::lewtrim::usage::line write])"
         } else {
             set path $word
             set given 1
@@ -444,6 +444,9 @@ proc ::lewtrim::write {args} {
     set block [dict get $result block]
     if {$out eq ""} {
         set out [file join $root design $block]
+    }
+    if {[file exists $out] && ![file isdirectory $out]} {
+        error "--out names the file $out, where a folder is needed"
     }
 
     # Every text is made before any file is touched, and each file goes to a temporary name

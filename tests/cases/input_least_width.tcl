@@ -1,4 +1,4 @@
-# darlington_amp result with the least rf1 width above zero
+# darlington_amp result with the least rf1 width that Rppd.a allows
 block darlington_amp
 spec specs/darlington_amp.tcl
 bias self
@@ -12,6 +12,6 @@ re_bypass none
 rla {w 12u l 6.03u}
 rlb {w 12u l 2u}
 diode none
-rf1 {w 1e-15 l 0.61u}
+rf1 {w 0.5u l 0.61u}
 rf2 {w 2u l 0.81u}
 cb {w 3u l 3u across rf1}

@@ -3,5 +3,5 @@ block darlington_amp
 limits signoff/darlington_amp.limits.toml
 variables {
     q1.units    {integer 2 16}
-    rla.l       {real 40 0.5}
+    rla.l       {real 40u 0.5u}
 }

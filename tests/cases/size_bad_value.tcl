@@ -2,5 +2,5 @@
 block darlington_amp
 limits signoff/darlington_amp.limits.toml
 variables {
-    rla.l       {real 0.5 4O}
+    rla.l       {real 0.5u 4O}
 }

@@ -12,23 +12,30 @@ variables {
     q1.nx       {integer 1 10}
     q2.units    {integer 2 20}
     q2.nx       {integer 1 10}
-    mb.w        {real 10 400}
+    mb.w        {real 10u 400u}
     mb.ng       {integer 1 40}
-    mt.w        {real 20 400}
-    re.w        {real 1 2000}
-    re.l        {real 0.5 1}
+    mt.w        {real 20u 400u}
+    re.w        {real 1u 2000u}
+    re.l        {real 0.5u 1u}
     re_bypass   {choice {none}}
-    rla.l       {real 3 8}
-    rlb.l       {real 1 3.5}
+    rla.l       {real 3u 8u}
+    rlb.l       {real 1u 3.5u}
     diode       {choice {none}}
-    rf1.l       {real 0.5 3}
-    rf2.l       {real 0.5 3}
-    cb.w        {real 1.14 6}
+    rf1.l       {real 0.5u 3u}
+    rf2.l       {real 0.5u 3u}
+    cb.w        {real 1.14u 6u}
     cb.across   {choice {rf1 rf2}}
     cn          {choice {none}}
-    cn.w        {real 1.14 14}
+    cn.w        {real 1.14u 14u}
     mp          {choice {none}}
-    mp.w        {real 2 100}
+    mp.w        {real 2u 100u}
 }
 tuned {rla.l rlb.l rf1.l rf2.l cb.w re.l mt.w cn.w mp.w}
 q2_shapes {{8 5} {12 4} {10 4} {6 8} {5 5}}
+
+# Least currents of a block that amplifies, which lewtrim check holds at every corner and ibias
+# scale: the supply, and the collector current of each unit of Q1, Q2 and the tracking diode QD.
+# At 50 and 200 uA an npn13G2 of one emitter reaches an fT of 55 and 155 GHz at 27 C
+# (char/tables/npn13g2_typ.csv). The committed sizing draws at least 18.5 mA, 0.30 mA in each Q1
+# and 1.23 mA in each Q2.
+least_current {supply 5m q1 50u q2 200u qd 200u}

@@ -25,27 +25,62 @@ unset and stops on any other kit, and the tests run on `ihp-sg13g2` whatever the
 
     export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2
 
+## Set-up on a fresh machine
+
+Build the reference block (netlist and layout), as root on a chip machine:
+
+    make setup all
+
+Run the tests:
+
+    make setup test
+
+A passing run ends with the listed misses of `signoff/pending` and the totals, and exits with 0:
+
+    miss: twoport-ft (...)
+    miss: halved-feedback-gain (...)
+    miss: stability-ring-growing (...)
+    3 listed misses
+    498 passed, 0 failed
+
+The run prints some lines that are no fault. tcltest writes `env array elements created:
+OMP_NUM_THREADS` after each file that starts ngspice, because every batch sets it to 1. It names
+the files of the listed misses under `Files with failing tests`, and under `Warning: files left
+behind` the run folders and outputs that the tests keep in `build/tests` to be looked at. On
+stderr, the layout tests print the overlaps that `layout/cells.tcl` finds in their planted cases,
+such as `m3: outp 0.0 0.0 1.0 10.0 against b2p -1.0 4.0 2.0 5.0`.
+
+`make setup` installs the Debian packages the tool uses (Tcl 8.6, tcllib, make, rsync, patch,
+python3, gnuplot). Python 3.11 or later is needed, because the limits are read with its `tomllib`,
+and `make setup` stops with a message on an older one. The EDA tools (ngspice, Magic, KLayout,
+Netgen, xschem) and the kit under `$PDK_ROOT` come with the machine image, and `make setup` stops
+with a message if one is missing. Every package named in the
+requirements is served here, so no substitute is used.
+
 ## Commands
 
 Paths given on the command line are taken from the current folder. Every default path is in the
 project, so the tool can be run from any folder.
 
+The two tables below are printed by `bin/lewtrim help --markdown`, and a test holds the README
+equal to them. `bin/lewtrim help COMMAND` and `bin/lewtrim COMMAND --help` print one command's
+synopsis and options from the same table. RESULT defaults to `design/darlington_amp/sizing.tcl`
+and SPEC to `specs/darlington_amp_tail.tcl`.
+
 | command | what it does |
 | --- | --- |
 | `characterise [--short] [--jobs N]` | full sweep of npn13G2 into `char/tables`, `char/plots` and `char/report.md`; with `--short`, a few points compared with the committed tables (run in CI) |
 | `write [RESULT] [--out DIR]` | SPICE netlist, xschem schematic and symbol of a sizing result |
-| `check [RESULT] [--jobs N] [--input-level V] [--no-wiring]` | operating point at every corner, rejects any VCE above the `vce_max` row (1.4 V) and any port current above our `port_dc_current` row (10 uA) |
+| `check [RESULT] [--jobs N] [--input-level V] [--no-wiring]` | operating point at every corner, rejects any VCE above the `vce_max` row (1.4 V), any port current above our `port_dc_current` row (10 uA) and a block whose supply or collector currents fall below the block spec's `least_current` |
 | `predict [RESULT] [--corner NAME] [--parasitics NETLIST] [--tables DIR] [--step GHZ] [--ibias-scale S]` | equation model of the block |
 | `size [SPEC] [--out RESULT] [--start RESULT] [--wiring TABLE] [--budget N] [--jobs N] [--undrawn]` | search of a sizing over the corners, every figure from ngspice |
-| `wiring EXTRACTED_NETLIST [--result RESULT] [--out TABLE]` | wiring table (capacitance and wire resistance) for the next search |
-
-RESULT defaults to `design/darlington_amp/sizing.tcl` and SPEC to `specs/darlington_amp_tail.tcl`.
-The options are:
+| `wiring EXTRACTED_NETLIST [--result RESULT] [--out TABLE]` | wiring table (capacitance and wire resistance) of an extracted netlist for the next search |
+| `help [COMMAND]` | this text, or one command's synopsis and options; `--help` after any command does the same |
 
 | option | commands | meaning | default |
 | --- | --- | --- | --- |
-| `--jobs N` | characterise, check, size | ngspice runs at a time, each on one thread | the core count |
-| `--input-level V` | check | holds both inputs at V through 50 ohm instead of their own open level, as a source of another block would | the open level |
+| `--jobs N` | characterise, check, size | ngspice runs at a time, each on one thread, at least 1 | the core count |
+| `--input-level V` | check | holds both inputs at V, from 0 to the supply, through 50 ohm instead of their own open level, as a source of another block would | the open level |
 | `--no-wiring` | check | leaves out the wiring table of the last extraction (`design/darlington_amp/wiring.tcl`) | the table is put in |
 | `--ibias-scale S` | predict | the tail form's ibias as a multiple of the generator's nominal | 1 |
 | `--short` | characterise | the short comparison instead of the full sweep | off |
@@ -53,14 +88,14 @@ The options are:
 | `--corner NAME` | predict | corner of the limits file | `typical` |
 | `--parasitics NETLIST` | predict | extracted netlist whose capacitance and wire resistance are added | none |
 | `--tables DIR` | predict | device tables of `characterise` | `char/tables` |
-| `--step GHZ` | predict | frequency step, above 0 and at most 9 GHz | 1 |
-| `--out RESULT` | size | result file, with `evaluations.txt` beside it | `build/size/sizing.tcl` |
+| `--step GHZ` | predict | frequency step, from 0.01 to 9 GHz, so at most 901 frequencies from 1 to 10 GHz | 1 |
+| `--out RESULT` | size | result file, not a folder, with `evaluations.txt` beside it | `build/size/sizing.tcl` |
 | `--start RESULT` | size | sizing that the search starts from | the committed sizing |
 | `--wiring TABLE` | size | wiring table of the layout that the search sizes for, such as a study layout's | `design/darlington_amp/wiring.tcl` |
 | `--budget N` | size | most evaluations of the search, at least the stages' own need | 200 |
 | `--undrawn` | size | lets the pick use the RE bypass, the tracking diode or the tail form's pmos sources, which the layouts do not draw | off |
 | `--result RESULT` | wiring | sizing whose netlist names the terminals | the committed sizing |
-| `--out TABLE` | wiring | table file | `design/darlington_amp/wiring.tcl` |
+| `--out TABLE` | wiring | table file, not a folder; the committed table is replaced only when named here | `build/wiring/wiring.tcl` |
 
 The corners are those of `signoff/darlington_amp.limits.toml`: `typical`, `typical_cold`,
 `typical_hot`, `slow_cold`, `slow_hot`, `fast_cold` and `fast_hot`. The cold corners are at -40 C
@@ -86,21 +121,40 @@ form, `check`, `size`, the tests' bench decks and the sign-off benches drive `ib
 `benches/ibias.inc` at the generator's nominal current and at both ends of its tolerance, and keep
 the worst figure of the three.
 
+Every width and length of a sizing result, and of a range in a block spec, carries a unit or an
+exponent (`12u` or `12e-6`), because ngspice reads a bare 12 as 12 m. Each size is held to the
+kit's layout rules for its device and to the project's largest size of 2000 um:
+
+| device | keys | least size |
+| --- | --- | --- |
+| rppd | `re`, `rla`, `rlb`, `rf1`, `rf2`, `rref` | 0.5 um wide (Rppd.a) and long (Rppd.e) |
+| cap_cmim | `cb`, `cn`, `re_bypass` | 1.14 um a side (MIM.a), 1.3 to 5625 um2 (MIM.f, MIM.g) |
+| sg13_hv_nmos | `mb`, `mref`, `mt` | 0.45 um long (Gat.a3), 0.15 um a finger (Act.a) |
+| sg13_hv_pmos | `mp`, `mpref` | 0.4 um long (Gat.a4), 0.15 um a finger (Act.a) |
+
+Nx of an npn13G2 runs from 1 to 10. A key, a device's field or a spec variable given twice is
+refused with both line numbers, and so is a row or corner of a limits file given twice. A row with
+its min above its max is refused, as is a row whose figure its bench does not print, before any
+run. A block spec also gives `least_current`, the least supply current and the least collector
+current of each unit of Q1, Q2 and the tracking diode. `check` holds them at every corner and ibias
+scale, so that a block that does not amplify fails even when its VCE and port currents pass.
+
 `lewtrim wiring` takes the netlist that `make signoff` extracts,
-`build/signoff/darlington_amp/netlists/darlington_amp.spice`, and overwrites the committed
-`design/darlington_amp/wiring.tcl` unless `--out` is given. A net whose terminals share their paths,
+`build/signoff/darlington_amp/netlists/darlington_amp.spice`, and writes `build/wiring/wiring.tcl`.
+The committed `design/darlington_amp/wiring.tcl` is replaced only when `--out` names it. A netlist
+that holds no extracted capacitor, such as the schematic netlist, is refused, and so is an
+extraction whose nets all read 0 fF. A net whose terminals share their paths,
 such as the tap, is written as `link.NET.A.B` entries, the resistances left between its terminals
 and its own node once the rest of its wiring is eliminated, and the sizer inserts them. Tables of
 earlier versions, which gave such a net a `trunk.NET` entry, are still read.
 
 ## Sizing
 
-`lewtrim size` took about 1.5 to 2.5 min with `--jobs 7` on 8 cores, for 72 to 115 evaluations,
-before the stability bench joined the search. With it, a run of the tail form took about 31 min for
-70 evaluations with `--jobs 3` (`doc/sizing.md`), most of it in the stability bench's transient.
-With the transient's step raised to 10 ps, the tail-form runs on the drawn layouts' wiring took
-5 min 40 s to 11 min 42 s for 46 to 70 evaluations with `--jobs 5` and 6. Every stage prints a progress line at least every 5 s of runs, with the
-evaluations done of the budget. The result and `evaluations.txt` are written under other names
+The default `bin/lewtrim size` (the tail spec from the committed sizing and wiring, a budget of
+200) took 5 min 42 s on 2 cores for 82 evaluations and exited with 3, the gain row missed at
+14.83 dB. That run was pinned to two cores with `taskset`, so `--jobs` took 2, on the working tree
+of 2026-12-24 that added the units of sizes and the refusals of bad input. Every stage prints a
+progress line at least every 5 s of runs, with the evaluations done of the budget. The result and `evaluations.txt` are written under other names
 during the run and renamed together when it has finished. A run that fails leaves the last good
 result and its `evaluations.txt` as they were, says so, and keeps its own evaluations in
 `evaluations.txt.partial`. An interrupted run leaves the same `.partial` file, and the next run
@@ -134,34 +188,9 @@ checking it, then laying it out and signing it off:
     bin/lewtrim write
     bin/lewtrim check
     make signoff
-    bin/lewtrim wiring build/signoff/darlington_amp/netlists/darlington_amp.spice
+    bin/lewtrim wiring build/signoff/darlington_amp/netlists/darlington_amp.spice --out design/darlington_amp/wiring.tcl
 
 The new wiring table is then the input of the next search.
-
-## Set-up on a fresh machine
-
-Build the reference block (netlist and layout), as root on a chip machine:
-
-    make setup all
-
-Run the tests:
-
-    make setup test
-
-A passing run ends with the listed misses of `signoff/pending` and the totals, and exits with 0:
-
-    miss: twoport-ft (...)
-    miss: halved-feedback-gain (...)
-    miss: stability-ring-growing (...)
-    3 listed misses
-    422 passed, 0 failed
-
-`make setup` installs the Debian packages the tool uses (Tcl 8.6, tcllib, make, rsync, patch,
-python3, gnuplot). Python 3.11 or later is needed, because the limits are read with its `tomllib`,
-and `make setup` stops with a message on an older one. The EDA tools (ngspice, Magic, KLayout,
-Netgen, xschem) and the kit under `$PDK_ROOT` come with the machine image, and `make setup` stops
-with a message if one is missing. Every package named in the
-requirements is served here, so no substitute is used.
 
 ## Sign-off
 

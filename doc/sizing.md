@@ -107,6 +107,10 @@ The o candidates came from a local search on the equation model outside the tool
 run like the others. With both tracking-diode candidates, Q2's collector-base junction is forward
 biased at fast_hot (VCB about -0.10 V).
 
+Four of these files, s09_nocb, o21_nomatch, o22_m95 and o33_m9, give CB as 1.14 by 1.14 um. That
+is 1.2996 um2, just under the kit's least MIM area of 1.3 um2 (MIM.f), so `lewtrim` now refuses
+them. They stay as the record of those runs, and none of them was carried further.
+
 ## Which levers move which rows
 
 - Q2's emitter resistance sets most of the gain. The wcs card gives about 36 ohm per emitter, 3 ohm
