@@ -493,8 +493,8 @@ test input-wiring-folder {a folder given as the extracted netlist is refused} -b
 test input-check-dead {a block whose RLA is 2 mm long does not amplify: check names the supply and both stages} -body {
     ::lewtrim::check [case input_dead_amp.tcl] --jobs 4
 } -returnCodes error -match glob -output * -result "the block does not amplify: 21 readings of supply current below the least 5 mA of the block spec's least_current, the least 0.* mA at *
-the block does not amplify: * readings of collector current of q1 below the least 0.05 mA of the block spec's least_current, the least * mA on XQ1* at *
-the block does not amplify: * readings of collector current of q2 below the least 0.2 mA of the block spec's least_current, the least * mA on XQ2* at *"
+the block does not amplify: * readings of collector current of a Q1 unit below the least 0.05 mA of the block spec's least_current, the least * mA on XQ1* at *
+the block does not amplify: * readings of collector current of a Q2 unit below the least 0.2 mA of the block spec's least_current, the least * mA on XQ2* at *"
 
 test input-check-one-meg {the 1Meg RLA is refused by its range before any run} -setup {
     file delete -force [file join $root build runs check]

@@ -159,7 +159,7 @@ proc ::lewtrim::check {args} {
     }
     dict for {stage count} $below {
         lassign [dict get $alive least $stage] device corner value
-        set what [expr {$stage eq "supply" ? "supply current" : "collector current of $stage"}]
+        set what [expr {$stage eq "supply" ? "supply current" : "collector current of a [string toupper $stage] unit"}]
         lappend lines [format "the block does not amplify: %d readings of %s below the least %g mA of the block spec's least_current, the least %.4g mA%s at %s" \
             $count $what [dict get $least $stage] $value [expr {$stage eq "supply" ? "" : " on $device"}] $corner]
     }
