@@ -11,7 +11,7 @@ endif
 BLOCK := darlington_amp
 BUILD := build
 
-.PHONY: all setup netlist test signoff clean
+.PHONY: all setup netlist test density signoff clean
 
 all: netlist layout
 
@@ -25,6 +25,10 @@ include layout/Makefile.inc
 
 test:
 	tclsh tests/all.tcl
+
+# Current of every DC path of the layout against the kit's limits
+density: layout
+	bin/lewtrim density --paths $(BUILD)/layout/darlington_amp.paths
 
 signoff: all
 	signoff run signoff/$(BLOCK).toml

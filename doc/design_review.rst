@@ -11,7 +11,8 @@ are the project's. Rows G1 to G5 come from the second review, of the gain-closur
 neutralisation, a larger Q2 and the ``ibias`` pin). Their failing cases are the reviewer's decks,
 with the first layout's wiring capacitance. The tail form has since been drawn, sized on its own
 extraction and made the committed block (*Sizing of darlington_amp*, The tail form drawn and
-re-sized).
+re-sized). Row H3 comes from the third review, of the plan that takes the whole current budget, and
+its first figure is the reviewer's. The other rows of that review belong to parts not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -223,3 +224,20 @@ re-sized).
        b2 within 4.1 fF, the outputs 17.7 and 21.5 fF over, with Q2 of 6 Nx=4 units a half. The
        DAC switches are not drawn yet, so their drains are not in it. ``tests/layout.test`` holds
        the facing rows' risers and base stubs apart.
+   * - H3
+     - RLA carries Q1's, Q2's and any output pair's current, about 14.7 mA a half at fast_hot in
+       the second review's best candidate, 1.23 mA/um at 12 um against rppd's 1.2 mA/um. The first
+       layouts ran Q2's 8.4 to 10.3 mA on a 1 um Metal2 output track, about five times Metal2's
+       limit.
+     - serious
+     - The limit is the kit's table as given (SG13G2 Process Specification, section 2.15 and
+       IMRPPD of section 2.8, 11 years at 105 C), applied at the largest current of any corner
+       and ibias scale. The sizer holds the rppd bodies' current density as the hard row
+       ``rppd_density`` with the RLA and RLB widths as tuned variables. ``lewtrim density`` judges
+       every rppd body and every track, via array and contact array that the layout lists on a DC
+       path.
+     - ``make density`` in CI on the committed block, the fault ``narrow_output_track`` (a 1 um
+       output track, caught by ``make density``), the cases of ``tests/density.test`` (a track
+       just past and just inside its limit, a via array one cut short, the ground current against
+       the supply current of the same run) and ``size-rppd-past`` (RLA just past and just under
+       14.4 mA at 12 um).

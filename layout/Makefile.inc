@@ -27,9 +27,10 @@ $(LAYOUT_BUILD)/npn13g2_cells.tcl: layout/npn13g2_cells.py $(LAYOUT_BUILD)/npn13
 	mkdir -p "$(LAYOUT_TMP)"
 	TMPDIR="$(LAYOUT_TMP)" KLAYOUT_PATH="$(KLAYOUT_TECH)" klayout -zz -rd counts=$(LAYOUT_BUILD)/npn13g2_counts.txt -rd outdir=$(LAYOUT_BUILD) -r layout/npn13g2_cells.py
 
-# Magic exits with 0 even when the script stops, so the GDS is removed first and looked for after
+# Magic exits with 0 even when the script stops, so the GDS is removed first and looked for after.
+# The path file of the density check goes too, so that a failed build leaves none from before.
 $(LAYOUT_BUILD)/darlington_amp.gds: $(LAYOUT_SCRIPT) layout/cells.tcl lib/lewtrim/spice.tcl layout/add_extblock.py $(LAYOUT_BUILD)/npn13g2_cells.tcl $(LAYOUT_NETLIST)
-	rm -f $@
+	rm -f $@ $(LAYOUT_BUILD)/darlington_amp.paths
 	cd $(LAYOUT_BUILD) && magic -dnull -noconsole -rcfile "$(MAGIC_RC)" "$(CURDIR)/$(LAYOUT_SCRIPT)" > magic.log 2>&1 < /dev/null
 	@test -s $@ || { grep -iA8 "error" $(LAYOUT_BUILD)/magic.log; echo "Magic wrote no $@; see $(LAYOUT_BUILD)/magic.log"; exit 1; }
 	mkdir -p "$(LAYOUT_TMP)"

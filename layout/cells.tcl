@@ -158,21 +158,41 @@ proc npn_template {count stub {own_emitter 0}} {
     return [dict create cell [dict get $entry cell] outline [dict get $entry outline] plate $plate terminals $terminals]
 }
 
-proc rppd_template {width length} {
-    set name "rppd_w[name_part $width]_l[name_part $length]"
-    generate rppd $name [dict create w $width l $length bar 0 guard 0 doports 0]
+# A head carries one contact row only, 0.2 um from the SalBlock (Rppd.c), which at 12 um width is
+# 35 contacts. On a heavy resistor the generator's single Via1 row (29 at 12 um) gives way to two
+# rows of our own over Metal1 reaching 0.8 um out from the contacts, and the terminal leaves on
+# Metal2.
+set heavy_head_reach 0.8
+
+proc rppd_template {width length {heavy 0}} {
+    global heavy_head_reach
     set half_width [expr {$width / 2.0}]
     set half_length [expr {$length / 2.0}]
-    # Contact rows sit 0.095 to 0.385 um beyond the body on Metal1
     set pad_x [expr {$half_width - 0.02}]
+    # Contact rows sit 0.095 to 0.385 um beyond the body on Metal1
     set near [expr {$half_length + 0.095}]
-    set far [expr {$half_length + 0.385}]
-    set stub [expr {max(0.3, min(2.0 * $pad_x - 0.4, 6.0))}]
+    if {$heavy} {
+        set name "rppd_w[name_part $width]_l[name_part $length]_heavy"
+        generate rppd $name [dict create w $width l $length bar 0 guard 0 vias 0 doports 0]
+        set far [expr {$near + $heavy_head_reach}]
+        set reach [expr {max($half_length + 0.61, $far)}]
+        set stub [expr {2.0 * $pad_x - 0.4}]
+        set layer m2
+        set landing via1
+    } else {
+        set name "rppd_w[name_part $width]_l[name_part $length]"
+        generate rppd $name [dict create w $width l $length bar 0 guard 0 doports 0]
+        set far [expr {$half_length + 0.385}]
+        set reach [expr {$half_length + 0.61}]
+        set stub [expr {max(0.3, min(2.0 * $pad_x - 0.4, 6.0))}]
+        set layer m1
+        set landing ""
+    }
     return [dict create cell $name \
-        outline [list [expr {-$half_width - 0.18}] [expr {-$half_length - 0.61}] [expr {$half_width + 0.18}] [expr {$half_length + 0.61}]] \
+        outline [list [expr {-$half_width - 0.18}] [expr {-$reach}] [expr {$half_width + 0.18}] $reach] \
         terminals [dict create \
-            1 [terminal m1 [list [expr {-$pad_x}] $near $pad_x $far] top $stub] \
-            2 [terminal m1 [list [expr {-$pad_x}] [expr {-$far}] $pad_x [expr {-$near}]] bottom $stub]]]
+            1 [terminal $layer [list [expr {-$pad_x}] $near $pad_x $far] top $stub $landing] \
+            2 [terminal $layer [list [expr {-$pad_x}] [expr {-$far}] $pad_x [expr {-$near}]] bottom $stub $landing]]]
 }
 
 proc nmos_template {width length fingers} {
@@ -309,9 +329,9 @@ proc npn_row {name group stage stub {orient 0} {own_emitter 0}} {
 # the other way, on a strap between the risers. Facing units stand at one x, so the second row
 # sets its risers inset and its base stub to the other side of the middle, to keep the stubs of
 # the two rows apart in the channel.
-set riser_width_c 1.0
+set riser_width_c 1.2
 set riser_clearance 0.3
-set riser_inset 1.3
+set riser_inset 1.5
 set base_offset 1.5
 
 proc npn_facing_template {count stub second} {
@@ -372,8 +392,8 @@ proc npn_row_pair {names group stage stub} {
     return $rows
 }
 
-proc rppd_of {instance} {
-    return [rppd_template [microns [param $instance w]] [microns [param $instance l]]]
+proc rppd_of {instance {heavy 0}} {
+    return [rppd_template [microns [param $instance w]] [microns [param $instance l]] $heavy]
 }
 
 proc check_model {instance model} {
@@ -383,15 +403,17 @@ proc check_model {instance model} {
     if {$model eq "rppd" && [param $instance b 0] != 0} { error "$instance is bent (b=[param $instance b]), the layout draws straight resistors" }
 }
 
-proc resistor_slot {instance top_node {orient 0}} {
+proc resistor_slot {instance top_node {orient 0} {heavy 0}} {
     check_model $instance rppd
     set nets [dict create 1 [node $instance $top_node] 2 [node $instance [expr {1 - $top_node}]]]
-    return [slot $instance [rppd_of $instance] $orient $nets]
+    return [slot $instance [rppd_of $instance $heavy] $orient $nets]
 }
 
-proc dummy_resistor {name like} {
+# With sides given as ring, the dummy is tied sideways to the guard ring
+proc dummy_resistor {name like {heavy 0} {sides {}}} {
     global ground
-    return [slot $name [rppd_of $like] 0 [dict create 1 $ground 2 $ground]]
+    set tied [expr {$sides eq "" ? {} : [dict create 1 $sides 2 $sides]}]
+    return [slot $name [rppd_of $like $heavy] 0 [dict create 1 $ground 2 $ground] $tied]
 }
 
 # Resistor drawn as equal parallel segments, turned so that they stand side by side
@@ -444,12 +466,68 @@ proc row_terminals {row} {
 # Wiring: every shape is kept with its net for the short check before writing
 set shapes {}
 
+# Cut arrays as Magic's GDS output draws them: border, cut and space in um, and the larger
+# space of arrays whose both sides pass the threshold
+set cut_rules {
+    contact {border 0.0 cut 0.16 space 0.18 large 1.51 large_space 0.2}
+    via1 {border 0.005 cut 0.19 space 0.22 large 1.42 large_space 0.29}
+    via2 {border 0.005 cut 0.19 space 0.22 large 1.42 large_space 0.29}
+    via3 {border 0.005 cut 0.19 space 0.22 large 1.42 large_space 0.29}
+    via4 {border 0.005 cut 0.19 space 0.22 large 1.42 large_space 0.29}
+    via5 {border 0.1 cut 0.42 space 0.42 large Inf large_space 0.42}
+    via6 {border 0.5 cut 0.9 space 1.06 large Inf large_space 1.06}
+}
+
+# Cuts in one painted rectangle, which Magic centres in it
+proc cut_count {type rect} {
+    global cut_rules
+    set rule [dict get $cut_rules $type]
+    lassign [normal {*}$rect] x1 y1 x2 y2
+    set width [expr {$x2 - $x1}]
+    set height [expr {$y2 - $y1}]
+    set space [dict get $rule space]
+    if {$width > [dict get $rule large] && $height > [dict get $rule large]} { set space [dict get $rule large_space] }
+    set counts {}
+    foreach side [list $width $height] {
+        set usable [expr {$side - 2.0 * [dict get $rule border]}]
+        lappend counts [expr {max(0, int(floor(($usable + $space) / ([dict get $rule cut] + $space) + 1e-6)))}]
+    }
+    return [expr {[lindex $counts 0] * [lindex $counts 1]}]
+}
+
+# Tracks, via and contact arrays on DC paths, for the current density check. Each element
+# carries its net's whole current, or only one instance's terminal current on the net.
+set path_elements {}
+
+proc on_path {kind net layer size carries where} {
+    global path_elements
+    if {$kind eq "track"} { set size [format %.3f $size] }
+    lappend path_elements [list $kind $net $layer $size $carries $where]
+}
+
+proc track_on_path {net layer rect carries where {across x}} {
+    lassign [normal {*}$rect] x1 y1 x2 y2
+    set width [expr {$across eq "x" ? $x2 - $x1 : $y2 - $y1}]
+    on_path track $net $layer $width $carries $where
+}
+
+proc write_paths {path header} {
+    global path_elements
+    set handle [open $path w]
+    puts $handle $header
+    foreach element $path_elements {
+        lassign $element kind net layer size carries where
+        puts $handle [format "%-8s %-7s %-7s %8s %-8s %s" $kind $net $layer $size $carries $where]
+    }
+    close $handle
+}
+
 # Magic places via cuts 5 nm inside the painted via, so each via is painted inset
 # in metal that covers the whole rectangle, for the kit's endcap enclosures.
 proc wire {type net rect} {
     global shapes
-    set layers [dict create m1 m1 m2 m2 m3 m3 m4 m4 m5 m5 m6 m6 \
-        via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5} via5 {m5 m6}]
+    set layers [dict create m1 m1 m2 m2 m3 m3 m4 m4 m5 m5 m6 m6 m7 m7 \
+        via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5} via5 {m5 m6} via6 {m6 m7}]
     set rect [normal {*}$rect]
     foreach layer [dict get $layers $type] {
         paint_rect $layer $rect
@@ -459,21 +537,37 @@ proc wire {type net rect} {
         lassign $rect x1 y1 x2 y2
         set inset_x [expr {min(0.06, max(0.0, ($x2 - $x1 - 0.3) / 2.0))}]
         set inset_y [expr {min(0.06, max(0.0, ($y2 - $y1 - 0.3) / 2.0))}]
-        paint_rect $type [list [expr {$x1 + $inset_x}] [expr {$y1 + $inset_y}] [expr {$x2 - $inset_x}] [expr {$y2 - $inset_y}]]
+        # TopVia1 needs 0.42 um of TopMetal1 round it, of which Magic's border gives 0.1
+        if {$type eq "via5"} {
+            set inset_x [expr {min(0.32, max(0.0, ($x2 - $x1 - 0.62) / 2.0))}]
+            set inset_y [expr {min(0.32, max(0.0, ($y2 - $y1 - 0.62) / 2.0))}]
+        }
+        set cuts [list [expr {$x1 + $inset_x}] [expr {$y1 + $inset_y}] [expr {$x2 - $inset_x}] [expr {$y2 - $inset_y}]]
+        paint_rect $type $cuts
+        return [cut_count $type [lmap value $cuts {on_grid $value}]]
     }
+    return 0
 }
 
-# Down from a stub's layer to the Metal2 track
-proc via_stack {layer net x1 x2 track} {
+# A via array drawn and listed on the net's DC path
+proc via_on_path {type net rect carries where} {
+    set count [wire $type $net $rect]
+    on_path vias $net $type $count $carries $where
+    return $count
+}
+
+# Down from a stub's layer to the Metal2 track. With carries given, the arrays are listed on
+# the DC path as carrying that instance's current, or the net's.
+proc via_stack {layer net x1 x2 track {carries ""} {where ""}} {
     set y1 [dict get $track y1]
     set y2 [dict get $track y2]
+    set arrays {}
     switch -- $layer {
-        m1 { wire via1 $net [list $x1 $y1 $x2 $y2] }
-        m3 { wire via2 $net [list $x1 $y1 $x2 $y2] }
+        m1 { lappend arrays via1 [list $x1 $y1 $x2 $y2] }
+        m2 {}
+        m3 { lappend arrays via2 [list $x1 $y1 $x2 $y2] }
         m5 {
-            wire via2 $net [list $x1 $y1 $x2 $y2]
-            wire via3 $net [list $x1 $y1 $x2 $y2]
-            wire via4 $net [list $x1 $y1 $x2 $y2]
+            foreach type {via2 via3 via4} { lappend arrays $type [list $x1 $y1 $x2 $y2] }
         }
         m6 {
             # One TopVia1 in the middle of a 1.64 um pad: Magic's own cut array misses
@@ -483,12 +577,33 @@ proc via_stack {layer net x1 x2 track} {
             set pad [list $x1 [expr {$middle - 0.82}] $x2 [expr {$middle + 0.82}]]
             set inner [list [expr {$x1 + 0.2}] [expr {$middle - 0.62}] [expr {$x2 - 0.2}] [expr {$middle + 0.62}]]
             foreach layer {m3 m4 m5 m6} { wire $layer $net $pad }
-            wire via2 $net [list $x1 $y1 $x2 $y2]
-            wire via3 $net $inner
-            wire via4 $net $inner
-            wire via5 $net [list [expr {$centre - 0.37}] [expr {$middle - 0.37}] [expr {$centre + 0.37}] [expr {$middle + 0.37}]]
+            lappend arrays via2 [list $x1 $y1 $x2 $y2] via3 $inner via4 $inner \
+                via5 [list [expr {$centre - 0.37}] [expr {$middle - 0.37}] [expr {$centre + 0.37}] [expr {$middle + 0.37}]]
         }
     }
+    foreach {type rect} $arrays {
+        if {$carries eq ""} {
+            wire $type $net $rect
+        } else {
+            via_on_path $type $net $rect $carries $where
+        }
+    }
+}
+
+# Vias from one metal up to another over one rectangle, with pads on the metals between. With
+# carries given, each array is listed on the DC path. Gives each via layer with its cut count.
+proc stack_up {net rect low high {carries ""} {where ""}} {
+    set metals {m1 m2 m3 m4 m5 m6 m7}
+    set arrays {}
+    for {set i [lsearch $metals $low]} {$i < [lsearch $metals $high]} {incr i} {
+        set type via[expr {$i + 1}]
+        if {$carries eq ""} {
+            lappend arrays $type [wire $type $net $rect]
+        } else {
+            lappend arrays $type [via_on_path $type $net $rect $carries $where]
+        }
+    }
+    return $arrays
 }
 
 # Device placement, into one group cell per row
@@ -637,7 +752,7 @@ proc track_extent {net} {
     return [list $low $high]
 }
 
-proc track_label {channel net is_port} {
+proc track_label {channel net is_port {layer m2}} {
     global stub_centres
     set track [track_of $channel $net]
     set centres [dict get $stub_centres [list $channel $net]]
@@ -645,8 +760,8 @@ proc track_label {channel net is_port} {
     set y [expr {([dict get $track y1] + [dict get $track y2]) / 2.0}]
     set rect [list [expr {$x - 0.5}] $y [expr {$x + 0.5}] $y]
     if {$is_port} {
-        port_label $net m2 $rect
+        port_label $net $layer $rect
     } else {
-        net_label $net m2 $rect
+        net_label $net $layer $rect
     }
 }

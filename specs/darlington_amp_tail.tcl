@@ -18,7 +18,9 @@ variables {
     re.w        {real 1u 2000u}
     re.l        {real 0.5u 1u}
     re_bypass   {choice {none}}
+    rla.w       {real 8u 24u}
     rla.l       {real 3u 8u}
+    rlb.w       {real 8u 24u}
     rlb.l       {real 1u 3.5u}
     diode       {choice {none}}
     rf1.l       {real 0.5u 3u}
@@ -30,7 +32,7 @@ variables {
     mp          {choice {none pmos}}
     mp.w        {real 2u 100u}
 }
-tuned {rla.l rlb.l rf1.l rf2.l cb.w re.l mt.w cn.w mp.w}
+tuned {rla.w rla.l rlb.w rlb.l rf1.l rf2.l cb.w re.l mt.w cn.w mp.w}
 q2_shapes {{8 5} {12 4} {10 4} {6 8} {5 5}}
 
 # Least currents of a block that amplifies, which lewtrim check holds at every corner and ibias

@@ -195,11 +195,12 @@ test input-kit-every-command {every command refuses PDK=nokit before it starts} 
     set folder [empty_folder nokit]
     set lines {}
     foreach arguments [list {characterise --short} [list write --out $folder] check predict \
-            [list size --out [file join $folder sizing.tcl] --budget 1] [list wiring [file join $folder none.spice] --out [file join $folder wiring.tcl]]] {
+            [list size --out [file join $folder sizing.tcl] --budget 1] [list wiring [file join $folder none.spice] --out [file join $folder wiring.tcl]] \
+            [list density --paths [file join $folder none.paths]]] {
         lappend lines [lewtrim $folder {PDK nokit} {*}$arguments]
     }
     list [join $lines \n] [glob -nocomplain -directory $folder *]
-} -result [list [join [lmap command {characterise write check predict size wiring} {
+} -result [list [join [lmap command {characterise write check predict size wiring density} {
     list 1 "lewtrim $command: kit nokit is not installed: no folder [file join $::env(PDK_ROOT) nokit]"
 }] \n] {}]
 
@@ -660,12 +661,12 @@ test input-help {lewtrim help and --help print every command and exit 0} -body {
 test input-help-command {COMMAND --help prints its synopsis and options and exits 0, needing no kit} -body {
     set folder [empty_folder help_command]
     set found {}
-    foreach command {characterise write check predict size wiring} {
+    foreach command {characterise write check predict size wiring density} {
         lassign [lewtrim $folder {PDK nokit} $command --help] code text
         lappend found $code [string equal [lindex [split $text \n] 0] "usage: [::lewtrim::usage::synopsis $command]"]
     }
     list $found [glob -nocomplain -directory $folder *]
-} -result {{0 1 0 1 0 1 0 1 0 1 0 1} {}}
+} -result {{0 1 0 1 0 1 0 1 0 1 0 1 0 1} {}}
 
 test input-help-wiring {wiring --help is help, not a file name} -body {
     lassign [lewtrim [empty_folder help_wiring] {} wiring --help] code text
@@ -674,7 +675,7 @@ test input-help-wiring {wiring --help is help, not a file name} -body {
 
 test input-help-unknown {help of an unknown command fails} -body {
     lewtrim [empty_folder help_unknown] {} help nosuch
-} -result {2 {unknown command 'nosuch'; the commands are characterise, write, check, predict, size, wiring, help}}
+} -result {2 {unknown command 'nosuch'; the commands are characterise, write, check, predict, size, wiring, density, help}}
 
 test input-help-readme {the README shows the tool's own tables of commands and options} -body {
     set readme [digest [file join $root README.md]]

@@ -80,8 +80,8 @@ test run-gmin-next {a failed op under 1e-14 is tried under 1e-13, with the deck'
     list $gmin [::lewtrim::run::current_gmin $text] [regexp -all {option gmin=} $text]
 } -result {1e-13 1e-13 1}
 
-test run-gmin-spent {after 1e-12, the last of the ladder, there is no further try} -body {
-    ::lewtrim::run::next_gmin [no_solution_deck 1e-12] "Error: The operating point could not be simulated successfully."
+test run-gmin-spent {after 1e-10, the last of the ladder, there is no further try} -body {
+    ::lewtrim::run::next_gmin [no_solution_deck 1e-10] "Error: The operating point could not be simulated successfully."
 } -result {}
 
 test run-gmin-other-failure {a run that fails for another reason is not tried again} -body {
@@ -98,7 +98,7 @@ test run-gmin-ladder {a circuit with no operating point fails under every gmin o
     list [dict get $outcome status] [dict get $outcome failed_gmin] \
         [file exists [file join $folder run_gmin_1e-14.log]] [file exists [file join $folder run_gmin_1e-13.log]] \
         [::lewtrim::run::current_gmin [::lewtrim::run::read_file [file join $folder deck.sp]]]
-} -result {failed {1e-14 1e-13} 1 1 1e-12}
+} -result {failed {1e-14 1e-13 1e-12 1e-11} 1 1 1e-10}
 
 test run-gmin-ladder-no-line {the same circuit without a gmin line fails once} -body {
     set folder [::lewtrim::run::folder tests gmin_none]

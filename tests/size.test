@@ -32,7 +32,7 @@ proc passes {name corner figure value} {
 
 test size-rows {the binding rows of the benches come from the locked limits, stretch rows left out} -body {
     lmap row $rows {dict get $row name}
-} -result {sdd21_min sdd21_flatness sdd11_max sdd22_max nf_5ghz supply_current vce_max vcb_q2_min cn_over_cbc}
+} -result {sdd21_min sdd21_flatness sdd11_max sdd22_max nf_5ghz supply_current vce_max vcb_q2_min cn_over_cbc rppd_density}
 
 test size-limits-read {each limit is the locked file's own} -body {
     list [dict get [row supply_current] max] [dict get [row vce_max] max] [dict get [row sdd11_max] max] [dict get [row sdd21_min] min]
@@ -494,8 +494,6 @@ test size-wiring-garbled {a garbled capacitor line fails and writes nothing} -bo
         [string match "*unparsed capacitor*" $message] [file exists $out]
 } -result {1 1 0}
 
-cleanupTests
-
 # ibias scales and neutralisation
 
 # A max row keeps the largest over the scales and a min row the least, in either order; a figure
@@ -540,6 +538,39 @@ test size-neutralisation-none {no CN is no neutralisation} -body {
     ::lewtrim::size::neutralisation [dict replace $result cn none] typical {}
 } -result 0.0
 
+# rppd current density from the first units of Q1 and Q2, against hand values on the committed
+# tail case (Q1 6 units, Q2 10 units, RLA and RLB 12 um wide, RE 1000 um over 10 units). At 12 um
+# each head holds 35 contacts, 10.5 mA, under the body's 14.4 mA.
+proc rppd_values {ic_q2} {
+    dict create dc.ic_q1_unit_ma 0.45 dc.ib_q1_unit_ma 0.0006 dc.ic_q2_unit_ma $ic_q2 dc.ie_q2_unit_ma [expr {$ic_q2 * 1.01}]
+}
+
+test size-rppd-use {RLA carries 10 x 0.72 + 6 x (0.45 + 0.0006) mA = 9.9036 mA over its heads' 35 x 0.3 mA} -body {
+    set result [::lewtrim::result::sizing [file join $cases write_tail.tcl]]
+    format %.5f [::lewtrim::size::rppd_use $result [rppd_values 0.72]]
+} -result [format %.5f [expr {(10 * 0.72 + 6 * 0.4506) / 10.5}]]
+
+test size-rppd-past {RLA just past its heads' 10.5 mA is refused by the hard row, just under it is taken} -body {
+    set result [::lewtrim::result::sizing [file join $cases write_tail.tcl]]
+    set past [::lewtrim::size::rppd_use $result [rppd_values [expr {(10.5 * 1.001 - 6 * 0.4506) / 10}]]]
+    set under [::lewtrim::size::rppd_use $result [rppd_values [expr {(10.5 * 0.999 - 6 * 0.4506) / 10}]]]
+    list [passes rppd_density fast_hot dc.rppd_use $past] [passes rppd_density fast_hot dc.rppd_use $under]
+} -result {0 1}
+
+test size-rppd-heads {one rppd head holds 1 contact at 0.5 um, 35 at 12 um and 47 at 16 um} -body {
+    list [::lewtrim::density::head_cuts 0.5] [::lewtrim::density::head_cuts 12] [::lewtrim::density::head_cuts 16]
+} -result {1 35 47}
+
+test size-put-load-width {widening RLA from 12 to 16 um takes its length from 5.93 to 7.91 um, so l/w holds} -body {
+    set result [::lewtrim::result::sizing [file join $root design darlington_amp sizing.tcl]]
+    dict get [::lewtrim::size::put $result rla.w 16] rla
+} -result {w 16u l 7.91u}
+
+test size-rppd-missing {a dc log without a unit's current fails} -body {
+    set result [::lewtrim::result::sizing [file join $cases write_tail.tcl]]
+    ::lewtrim::size::rppd_use $result [dict remove [rppd_values 1.72] dc.ib_q1_unit_ma]
+} -returnCodes error -result "no ib_q1_unit_ma in the log"
+
 test size-neutralisation-missing {a dc log without Q2's capacitance fails} -body {
     set corner [::lewtrim::spec::corner [::lewtrim::spec::read [file join $root signoff darlington_amp.limits.toml]] typical]
     set ::lewtrim::size::state [dict create corners [dict create typical $corner] kits {}]
@@ -580,3 +611,5 @@ test size-own-rows-missing {a configuration without one of our stability rows fa
 test size-own-rows {our stability rows come from the sign-off configuration, the unitless ones as ratios} -body {
     lmap row [::lewtrim::size::own_rows [file join $root signoff darlington_amp.toml]] {list [dict get $row name] [dict get $row unit]}
 } -result {{stability_mu ratio} {cm_reflection dB} {step_residual %} {step_ringing ratio}}
+
+cleanupTests

@@ -29,8 +29,8 @@ XREP_4 e2p_4 s vss rppd w=166.665u l=0.51u b=0 m=1
 XREP_5 e2p_5 s vss rppd w=166.665u l=0.51u b=0 m=1
 XREP_6 e2p_6 s vss rppd w=166.665u l=0.51u b=0 m=1
 XMBP b2p ibias vss vss sg13_hv_nmos w=100u l=0.5u ng=20 m=1
-XRLAP vdd tp vss rppd w=12u l=5.93u b=0 m=1
-XRLBP tp outp vss rppd w=12u l=2.2u b=0 m=1
+XRLAP vdd tp vss rppd w=16u l=7.91u b=0 m=1
+XRLBP tp outp vss rppd w=14u l=2.57u b=0 m=1
 XRF1P tp fp vss rppd w=2u l=0.5u b=0 m=1
 XRF2P fp inp vss rppd w=2u l=0.5u b=0 m=1
 XCBP fp inp cap_cmim w=4.08u l=3u m=1
@@ -56,8 +56,8 @@ XREN_4 e2n_4 s vss rppd w=166.665u l=0.51u b=0 m=1
 XREN_5 e2n_5 s vss rppd w=166.665u l=0.51u b=0 m=1
 XREN_6 e2n_6 s vss rppd w=166.665u l=0.51u b=0 m=1
 XMBN b2n ibias vss vss sg13_hv_nmos w=100u l=0.5u ng=20 m=1
-XRLAN vdd tn vss rppd w=12u l=5.93u b=0 m=1
-XRLBN tn outn vss rppd w=12u l=2.2u b=0 m=1
+XRLAN vdd tn vss rppd w=16u l=7.91u b=0 m=1
+XRLBN tn outn vss rppd w=14u l=2.57u b=0 m=1
 XRF1N tn fn vss rppd w=2u l=0.5u b=0 m=1
 XRF2N fn inn vss rppd w=2u l=0.5u b=0 m=1
 XCBN fn inn cap_cmim w=4.08u l=3u m=1

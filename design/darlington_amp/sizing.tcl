@@ -1,5 +1,6 @@
 # darlington_amp, sized by lewtrim size from design/darlington_amp/study/t1_spec.tcl
-# evaluation e0001 of 46, score -3.229
+# evaluation e0001 of 46, score -3.229, then RLA and RLB widened to 16 and 14 um with l/w held,
+# so that the single contact row of each head carries their current (doc/sizing.md)
 block darlington_amp
 spec design/darlington_amp/study/t1_spec.tcl
 bias tail
@@ -10,8 +11,8 @@ mref {w 10u l 0.5u ng 2}
 mt {units 4 w 311.95u l 0.5u ng 50}
 re {w 1000u l 0.51u}
 re_bypass none
-rla {w 12u l 5.93u}
-rlb {w 12u l 2.2u}
+rla {w 16u l 7.91u}
+rlb {w 14u l 2.57u}
 diode none
 rf1 {w 2u l 0.5u}
 rf2 {w 2u l 0.5u}

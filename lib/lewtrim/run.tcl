@@ -8,7 +8,7 @@ namespace eval ::lewtrim::run {
     variable kits {ihp-sg13g2}
 
     # gmin of each try of a deck whose operating point does not converge, after its own
-    variable gmin_ladder {1e-14 1e-13 1e-12}
+    variable gmin_ladder {1e-14 1e-13 1e-12 1e-11 1e-10}
     variable op_failure {could not be simulated successfully|Transient op failed}
     variable error_pattern {^\s*(error|fatal)\y(?!\s*=)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|^\s*doAnalyses:|Unable to open|could not find a valid modelname|^Undefined parameter|Too (few|many) parameters for subcircuit|is not a valid .* line}
 }

@@ -10,8 +10,9 @@ namespace eval ::lewtrim::size {
     variable rules {
         {name vcb_q2_min figure dc.vcb_q2_min_v min 0 unit V corners fast_hot}
         {name cn_over_cbc figure dc.cn_over_cbc max 1 unit ratio}
+        {name rppd_density figure dc.rppd_use max 1 unit ratio}
     }
-    variable hard_rows {supply_current vce_max vcb_q2_min cn_over_cbc stability_mu cm_reflection step_residual step_ringing}
+    variable hard_rows {supply_current vce_max vcb_q2_min cn_over_cbc rppd_density stability_mu cm_reflection step_residual step_ringing}
 
     # Benches that the search runs at nominal ibias only. The stability bench's 20 ns transient
     # is the slowest run of an evaluation, and a 3% change of the bias moves mu and the step
@@ -29,13 +30,25 @@ namespace eval ::lewtrim::size {
     # in the p half. VBIC's cbep is the extrinsic base-collector junction, which it models as the
     # parasitic pnp's emitter junction. The constant overlap cbco is not among the op values, so
     # it is added from the model card.
-    variable derived {dc.cn_over_cbc}
+    variable derived {dc.cn_over_cbc dc.rppd_use}
     variable probes {
         dc {
             "let cbc_q2_unit_ff = (@q.xdut.xq2p_1.qnpn13g2[cbc] + @q.xdut.xq2p_1.qnpn13g2[cbcx] + @q.xdut.xq2p_1.qnpn13g2[cbep]) * 1e15"
             "print cbc_q2_unit_ff"
+            "let ic_q1_unit_ma = @q.xdut.xq1p_1.qnpn13g2[ic] * 1e3"
+            "print ic_q1_unit_ma"
+            "let ib_q1_unit_ma = @q.xdut.xq1p_1.qnpn13g2[ib] * 1e3"
+            "print ib_q1_unit_ma"
+            "let ic_q2_unit_ma = @q.xdut.xq2p_1.qnpn13g2[ic] * 1e3"
+            "print ic_q2_unit_ma"
+            "let ie_q2_unit_ma = abs(@q.xdut.xq2p_1.qnpn13g2[ie]) * 1e3"
+            "print ie_q2_unit_ma"
         }
     }
+
+    # Current of one um of rppd width in mA (IMRPPD of the SG13G2 Process Specification, section
+    # 2.8, for 11 years at 105 C)
+    variable rppd_ma_per_um 1.2
 
     # One normalised unit of margin: a dB, a mA or 100 mV
     variable scales {dB 1.0 mA 1.0 V 0.1 mV 1.0 uA 1.0 % 1.0 ratio 1.0}
@@ -650,6 +663,15 @@ proc ::lewtrim::size::put {result name value} {
     if {[regexp {\.(w|l)$} $name]} {
         set value [format %gu [expr {round($value / $grid_um) * $grid_um}]]
     }
+
+    # A load resistor's width is its current-density lever, so its length follows in proportion
+    # and the resistance stays where the length variable set it
+    if {$name in {rla.w rlb.w}} {
+        lassign [field $name] key
+        set before [get $result $key.w]
+        set length [expr {[get $result $key.l] * [::lewtrim::spice::number $value] * 1e6 / $before}]
+        dict set result $key l [format %gu [expr {round($length / $grid_um) * $grid_um}]]
+    }
     dict set result {*}[field $name] $value
     return $result
 }
@@ -993,8 +1015,14 @@ proc ::lewtrim::size::evaluate {stage candidates plan soft} {
                 dict set record reason "$where: $ratio"
                 continue
             }
+            if {$bench eq "dc" && [catch {rppd_use [dict get $record result] $values} use]} {
+                dict set record status failed
+                dict set record reason "$where: $use"
+                continue
+            }
             if {$bench eq "dc"} {
                 dict set values dc.cn_over_cbc $ratio
+                dict set values dc.rppd_use $use
             }
             dict for {name value} $values {
                 dict set by_scale $corner $scale $name $value
@@ -1031,6 +1059,40 @@ proc ::lewtrim::size::neutralisation {result corner values} {
         error "Q2's collector-base capacitance is not above zero: $cbc"
     }
     return [expr {[::lewtrim::model::cmim [dict get $state kits $corner] [dict get $result cn]] / $cbc}]
+}
+
+# Largest current of an rppd over its limit, from the dc bench's reading of the first unit of Q1
+# and Q2 in the p half, the units taken as equal. RLB carries Q2's collectors, RLA adds Q1's
+# collectors and the base current that RF1 and RF2 take to the inputs, and RE is one segment a Q2
+# unit. The limit is the lesser of the body's and of the single contact row of each head, which
+# binds first (0.3 mA a cut at 0.34 um pitch against 1.2 mA a um). The self-biased form's RREF is
+# not judged here.
+proc ::lewtrim::size::rppd_use {result values} {
+    variable rppd_ma_per_um
+    foreach name {ic_q1_unit_ma ib_q1_unit_ma ic_q2_unit_ma ie_q2_unit_ma} {
+        if {![dict exists $values dc.$name]} {
+            error "no $name in the log"
+        }
+    }
+    set q1 [dict get $result q1 units]
+    set q2 [dict get $result q2 units]
+    set feedback [expr {$q1 * [dict get $values dc.ib_q1_unit_ma]}]
+    set output [expr {$q2 * [dict get $values dc.ic_q2_unit_ma]}]
+    set currents [dict create \
+        rlb $output \
+        rla [expr {$output + $q1 * [dict get $values dc.ic_q1_unit_ma] + $feedback}] \
+        re [dict get $values dc.ie_q2_unit_ma] \
+        rf1 $feedback rf2 $feedback]
+    set largest 0.0
+    dict for {key current} $currents {
+        set width [expr {[::lewtrim::spice::number [dict get $result $key w]] * 1e6}]
+        if {$key eq "re"} {
+            set width [expr {$width / $q2}]
+        }
+        set limit [expr {min($rppd_ma_per_um * $width, [::lewtrim::density::limit contact [::lewtrim::density::head_cuts $width]])}]
+        set largest [expr {max($largest, abs($current) / $limit)}]
+    }
+    return $largest
 }
 
 # The row figures of one bench's log as {bench.figure value}; a missing or non-finite one is an error

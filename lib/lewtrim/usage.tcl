@@ -25,6 +25,10 @@ namespace eval ::lewtrim::usage {
             synopsis "wiring EXTRACTED_NETLIST \[--result RESULT\] \[--out TABLE\]"
             about "wiring table (capacitance and wire resistance) of an extracted netlist for the next search"
         }
+        density {
+            synopsis "density \[RESULT\] \[--paths FILE\] \[--jobs N\]"
+            about "current of every rppd body and of every track, via and contact array that the layout lists on a DC path, the largest of any corner and ibias scale, against the kit's limits"
+        }
         help {
             synopsis "help \[COMMAND\]"
             about "this text, or one command's synopsis and options; `--help` after any command does the same"
@@ -33,7 +37,7 @@ namespace eval ::lewtrim::usage {
 
     # option, commands, meaning, default
     variable options {
-        {--jobs N} {characterise check size} "ngspice runs at a time, each on one thread, at least 1" "the core count"
+        {--jobs N} {characterise check size density} "ngspice runs at a time, each on one thread, at least 1" "the core count"
         {--input-level V} {check} "holds both inputs at V, from 0 to the supply, through 50 ohm instead of their own open level, as a source of another block would" "the open level"
         {--no-wiring} {check} "leaves out the wiring table of the last extraction (`design/darlington_amp/wiring.tcl`)" "the table is put in"
         {--ibias-scale S} {predict} "the tail form's ibias as a multiple of the generator's nominal" "1"
@@ -48,6 +52,7 @@ namespace eval ::lewtrim::usage {
         {--wiring TABLE} {size} "wiring table of the layout that the search sizes for, such as a study layout's" "`design/darlington_amp/wiring.tcl`"
         {--budget N} {size} "most evaluations of the search, at least the stages' own need" "200"
         {--undrawn} {size} "lets the pick use the RE bypass, the tracking diode or the tail form's pmos sources, which the layouts do not draw" "off"
+        {--paths FILE} {density} "the layout's list of the tracks, via and contact arrays on DC paths, written by `make layout`" "`build/layout/darlington_amp.paths`"
         {--result RESULT} {wiring} "sizing whose netlist names the terminals" "the committed sizing"
         {--out TABLE} {wiring} "table file, not a folder; the committed table is replaced only when named here" "`build/wiring/wiring.tcl`"
     }

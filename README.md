@@ -41,7 +41,7 @@ A passing run ends with the listed misses of `signoff/pending` and the totals, a
     miss: halved-feedback-gain (...)
     miss: stability-ring-growing (...)
     3 listed misses
-    498 passed, 0 failed
+    529 passed, 0 failed
 
 The run prints some lines that are no fault. tcltest writes `env array elements created:
 OMP_NUM_THREADS` after each file that starts ngspice, because every batch sets it to 1. It names
@@ -75,11 +75,12 @@ and SPEC to `specs/darlington_amp_tail.tcl`.
 | `predict [RESULT] [--corner NAME] [--parasitics NETLIST] [--tables DIR] [--step GHZ] [--ibias-scale S]` | equation model of the block |
 | `size [SPEC] [--out RESULT] [--start RESULT] [--wiring TABLE] [--budget N] [--jobs N] [--undrawn]` | search of a sizing over the corners, every figure from ngspice |
 | `wiring EXTRACTED_NETLIST [--result RESULT] [--out TABLE]` | wiring table (capacitance and wire resistance) of an extracted netlist for the next search |
+| `density [RESULT] [--paths FILE] [--jobs N]` | current of every rppd body and of every track, via and contact array that the layout lists on a DC path, the largest of any corner and ibias scale, against the kit's limits |
 | `help [COMMAND]` | this text, or one command's synopsis and options; `--help` after any command does the same |
 
 | option | commands | meaning | default |
 | --- | --- | --- | --- |
-| `--jobs N` | characterise, check, size | ngspice runs at a time, each on one thread, at least 1 | the core count |
+| `--jobs N` | characterise, check, size, density | ngspice runs at a time, each on one thread, at least 1 | the core count |
 | `--input-level V` | check | holds both inputs at V, from 0 to the supply, through 50 ohm instead of their own open level, as a source of another block would | the open level |
 | `--no-wiring` | check | leaves out the wiring table of the last extraction (`design/darlington_amp/wiring.tcl`) | the table is put in |
 | `--ibias-scale S` | predict | the tail form's ibias as a multiple of the generator's nominal | 1 |
@@ -94,6 +95,7 @@ and SPEC to `specs/darlington_amp_tail.tcl`.
 | `--wiring TABLE` | size | wiring table of the layout that the search sizes for, such as a study layout's | `design/darlington_amp/wiring.tcl` |
 | `--budget N` | size | most evaluations of the search, at least the stages' own need | 200 |
 | `--undrawn` | size | lets the pick use the RE bypass, the tracking diode or the tail form's pmos sources, which the layouts do not draw | off |
+| `--paths FILE` | density | the layout's list of the tracks, via and contact arrays on DC paths, written by `make layout` | `build/layout/darlington_amp.paths` |
 | `--result RESULT` | wiring | sizing whose netlist names the terminals | the committed sizing |
 | `--out TABLE` | wiring | table file, not a folder; the committed table is replaced only when named here | `build/wiring/wiring.tcl` |
 
@@ -151,9 +153,9 @@ earlier versions, which gave such a net a `trunk.NET` entry, are still read.
 ## Sizing
 
 The default `bin/lewtrim size` (the tail spec from the committed sizing and wiring, a budget of
-200) took 5 min 42 s on 2 cores for 82 evaluations and exited with 3, the gain row missed at
+200) took 6 min 59 s on 2 cores for 95 evaluations and exited with 3, the gain row missed at
 14.83 dB. That run was pinned to two cores with `taskset`, so `--jobs` took 2, on the working tree
-of 2026-12-24 that added the units of sizes and the refusals of bad input. Every stage prints a
+of 2026-12-24 that added the `rppd_density` row and the RLA and RLB widths to the tail spec. Every stage prints a
 progress line at least every 5 s of runs, with the evaluations done of the budget. The result and `evaluations.txt` are written under other names
 during the run and renamed together when it has finished. A run that fails leaves the last good
 result and its `evaluations.txt` as they were, says so, and keeps its own evaluations in
@@ -226,8 +228,40 @@ took 4 min 45 s on 8 cores (29 CPU minutes, working tree of commit eebb5f7, 2026
 first sign-off on Sparse took 74 min 40 s (496 CPU minutes) and the stability bench timed out at
 three corners. Under KLU the operating point of the extracted block fails at a few corners under
 one gmin and converges under another, so each bench deck starts at `option gmin=1e-14`, and after a
-failed operating point the runner tries 1e-13 and then 1e-12 S, changing only that line, keeps each
-failed try's log as `run_gmin_VALUE.log`, and `benches/scaled.tcl` prints a note.
+failed operating point the runner tries 1e-13, 1e-12, 1e-11 and then 1e-10 S, changing only that
+line, keeps each failed try's log as `run_gmin_VALUE.log`, and `benches/scaled.tcl` prints a note.
+The last two steps came with the redrawn block, whose noise deck at typical_cold and 0.97 times
+the ibias law failed its operating point under 1e-14 to 1e-11 S and converged under 1e-10 S.
+
+## Current density
+
+`make density` runs `lewtrim density` on the committed block and fails naming every path past the
+kit's limit. It takes the operating point at every corner and ibias scale with a 0 V source in
+series with every terminal of every device, so each terminal's current is read directly. A net
+carries at most the larger of the current its devices draw from it and the current they push into
+it, which bounds every piece of its wiring and counts a supply's pin. The layout script lists each
+track, via array and contact array that it draws on a DC path in
+`build/layout/darlington_amp.paths`, one a line with its net, layer, width in um or cut count,
+and whether it carries the net's current or only one instance's terminal. Contacts inside the
+kit's npn13G2 cell are the kit's device design and are not listed. Every rppd body of the netlist
+is judged by its width. The limits are the kit's (SG13G2 Process Specification, section 2.15
+Maximum Current Densities, and IMRPPD of section 2.8), which hold for 11 years at 105 C, and the
+check applies them at the hot corners' 125 C as they stand.
+
+| layer | limit |
+| --- | --- |
+| Metal1 | 1 mA/um (0.36 mA up to 0.36 um wide) |
+| Metal2 to Metal5 | 2 mA/um (0.6 mA up to 0.3 um wide) |
+| TopMetal1, TopMetal2 | 15 and 16 mA/um |
+| Contact | 0.3 mA a cut |
+| Via1 to Via4 | 0.4 mA a cut |
+| TopVia1, TopVia2 | 1.4 and 10 mA a cut |
+| rppd | 1.2 mA/um of width |
+
+The search holds the rppd bodies too, as the hard row `rppd_density`: RLB carries Q2's collector
+current, RLA adds Q1's collectors and the base current that RF1 and RF2 carry, and RE carries one
+Q2 unit's emitter current, each from the dc bench's first units. The tail spec gives the widths of
+RLA and RLB as tuned variables.
 
 ## Layout of the repository
 

@@ -65,9 +65,24 @@ block, below).
 | vdd | supply | 3.3 V |
 | vss | ground | 0 V, also the substrate |
 
+The block is a macro of 224.36 by 311.95 um with a prBoundary around it, and every pin sits on its
+edge (x from the centre line, y from the top edge, in um, from `lef/darlington_amp.lef`):
+
+| pin | edge | layer | place |
+| --- | --- | --- | --- |
+| inp, inn | top | Metal4 | x -34.25 to -32.25 and 32.25 to 34.25, 2.06 deep |
+| outp, outn | bottom | TopMetal2 | x -36.6 to -34.1 and 34.1 to 36.6, the lead from y -179.46 down to the edge |
+| vdd | top | TopMetal1 | strap across the whole edge, 6 um |
+| vss | bottom | TopMetal1 | strap across the whole edge, 6 um |
+| ibias | right | Metal4 | y -269.3 to -267.3 |
+
+Each pair is mirrored about the centre line. The left edge is kept free for the trim pins
+(`trim[5:0]` and `vdd_lv`), with Metal4 and Metal5 free within 16.5 um of it. The LEF puts no
+obstruction over a pin on its own layer, so each pin is reached on its layer from outside.
+
 The open-port levels that the dc bench printed at nominal ibias in the run of record (Figures,
-below) are 1.714 V (slow_hot) to 2.038 V (fast_cold) at the inputs and 1.107 V (typical_hot) to
-1.504 V (fast_cold) at the outputs, with 1.882 V and 1.308 V at typical. The input level moves by
+below) are 1.685 V (slow_hot) to 1.991 V (fast_cold) at the inputs and 1.160 V (slow_hot) to
+1.534 V (fast_cold) at the outputs, with 1.847 V and 1.355 V at typical. The input level moves by
 about 0.3 V over the corners, so a source that drives the block DC-coupled must present the
 block's own level. Every bench therefore runs an operating point with the ports open first, then
 holds both inputs at the mean of the open `inp` and `inn` levels and both outputs at the mean of
@@ -124,21 +139,23 @@ in the middle and the bias core at the bottom.
 
 | group | core | arrangement |
 | --- | --- | --- |
-| `rl_array` | resistor | RLAP RLBN RLBP RLAN between end dummies |
+| `rl_array` | resistor | RLAP RLBP RLBN RLAN between end dummies, each RLB beside its own RLA so the tap between them stays short |
 | `rf_array` | resistor | RF1P RF2N RF2P RF1N between end dummies, CBP and CBN mirrored at its ends |
 | `q1_array` | HBT | Q1 of both halves in one row, P N N P order repeated, a dummy at each end, its bases and emitters facing a channel of their own |
 | `q2_array` | HBT | Q2 in two rows turned towards each other, each row in common-centroid order and the lower one with the halves exchanged, so every column holds one unit of each half; bases and collectors share the channel between the rows |
-| `re_array` | HBT | each Q2 unit's RE as a column of segments on the row's outer side, its tail-node bars running onto a 5 um Metal2 tail track beyond the column |
-| `cn_array` | HBT | CNP and CNN on the centre line over the shared channel, CNN turned a half turn, so the pair is symmetric through the channel's centre |
+| `re_array` | HBT | each Q2 unit's RE as a column of segments on the row's outer side, its tail-node bars running onto an 11 um Metal2 tail track beyond the column |
+| `cn_array` | HBT | CNP over the upper Q2 row and CNN under the lower one beside the shared channel, a half turn apart, so the pair is symmetric through the channel's centre |
 | `mb_array` | bias | MBP, MREF and MBN in one row |
 | `mt_array` | bias | the four tail sink units in the row below |
 
 Rows are joined through channels of Metal2 tracks. The nets of one half that go from one channel to
-another (`inp`, `outp`, `b2p` and `tp`) rise on Metal4 spines just left of the centre line, and
-those of half n on the mirrored spines to the right, with at least 1 um between spines. The spines
+another (`inp`, `outp`, `b2p` and `tp`) rise on spines just left of the centre line, and those of
+half n on the mirrored spines to the right, with at least 1 um between spines. The output and tap
+spines and their tracks in the resistor channels and between the Q2 rows run on TopMetal1, the
+others on Metal4. The spines
 keep off every other net's Metal3 along their whole length, because a spine over the emitter straps
 of an RE column coupled 13 fF to one emitter. Shared nets that leave their core, such as the tail
-node `s`, use Metal3 risers outside the rings, 5 um wide for `s`. The dummies are tied sideways to
+node `s`, use Metal3 risers outside the rings, 11 um wide for `s`. The dummies are tied sideways to
 their ring, so the HBT channels carry no ground track.
 
 The npn13G2 cell has its collector bar on one side and its base bar on the other, so each Q2
@@ -155,44 +172,74 @@ an emitter row with Via1 and Via2 arrays up to the strap, and the tail rows join
 both sides of the column, which run onto the tail track. Via1 arrays are kept to three rows,
 because larger arrays need wider spacing (V1.b1). The committed wiring table
 (`design/darlington_amp/wiring.tcl`, written by `lewtrim wiring` from the extraction of this
-layout) gives 0.288 ohm between the label of `e2p_1` and its RE, against the unit's RE of 1.22 ohm.
+layout) gives 0.296 ohm between the label of `e2p_1` and its RE, against the unit's RE of 1.22 ohm.
 
 RC extraction ties every npn13G2 terminal of a net to the net's own node, which lies at its label.
 The ports and the inner nets that join HBTs are therefore labelled on the track that joins the HBT
 terminals, at the centre of those terminals. `vdd` is labelled on the centre line between the two
 RLA, each Q2 emitter net on its emitter plate, `s` on the centre line of the lower tail track and
-`ibias` on its track between the two MOS rows. The block covers 55156 um2 and was clean in DRC and
+`ibias` on its track between the two MOS rows. The block covers 69989 um2 and was clean in DRC and
 LVS in the run of record.
+
+### Current density
+
+Every track, via array and contact array on a DC path is drawn for the largest current of any
+corner and ibias scale, and `make density` holds the layout to the kit's limits (*lewtrim-sizer*,
+Current density). The kit qualifies those limits for 11 years at 105 C. The check applies them at
+the hot corners' 125 C as they stand, and the lifetime at a continuous 125 C is left to the
+product's mission profile. The supply enters on a 6 um TopMetal1 strap along the top edge, and
+each RLA rises to it on a Metal2 strap of its own with a via stack. The ground return leaves on a
+6 um TopMetal1 strap along the bottom edge, and every transistor's vss track is a piece of its own
+with a via stack up to TopMetal1 rails that join that strap, so no piece carries another
+transistor's current. The outputs and the taps run on TopMetal1, which carries 15 mA/um far
+above the substrate, and the tail node on 11 um of Metal2 and Metal3. The rppd heads bind first.
+The kit's generator draws one contact row a head, because Rppd.c fixes the contacts 0.2 um from
+the SalBlock, and at 12 um that row holds 35 cuts, 10.5 mA, against RLA's 12.6 mA. RLA and RLB
+are therefore 16 and 14 um wide, their lengths scaled to keep each resistance, and RLB's heads get
+two rows of Via1 of our own.
+
+The path file lists 609 elements, and `lewtrim density` adds the 20 rppd bodies. Where alike
+elements share one instance's current, such as the two collector risers of a Q2 unit or the
+segments of an RE column, the file lists one of them at its size divided by its share, which its
+description names. Every largest current is at fast_hot and +3% ibias. The three smallest margins
+(`make density` on the committed block and its wiring table, 2026-12-24) are the tap track in the
+Q1 channel (Metal2, 6.6 um, 12.85 of 13.2 mA, 97%), the tail tracks and risers (Metal2 and Metal3,
+11 um, 21.17 of 22 mA, 96%) and the b2 tracks (Metal2, 1.2 um, 2.28 of 2.4 mA, 95%). The RLA heads
+carry 12.85 of 14.1 mA (91%). The Q1-channel tap track carries only Q1's current in fact, about
+2.7 mA, but the file can name only the net or one instance, so it is drawn for the net's whole
+current.
 
 ## Figures
 
 The figures below come from `signoff run signoff/darlington_amp.toml` (signoff 1.6c) on the
-working tree of commit eebb5f7, on 2026-12-24, on the netlist extracted with wire resistance and
-capacitance (`parasitics = "rc"`). This page calls it the run of record. Every bench ran at 0.97, 1
-and 1.03 times the ibias law, and each row's figure is the worst of the three. Lock, LEF, the
-rebuilt views, LVS, DRC and extraction passed. The spec check failed only on the pending rows
-`sdd21_min`, `offset_calibrated`, `skrf_agreement` and `model_gain_error`, and the faults check only
-on the pending `halved_feedback_gain`, so the verdict was SIGNOFF OPEN. The run took 4 min 45 s on
-8 cores, 29 CPU minutes, with the simulations on KLU (*lewtrim-sizer*, Sign-off).
+working tree that redrew the block for current density, on 2026-12-24, on the netlist extracted
+with wire resistance and capacitance (`parasitics = "rc"`). This page calls it the run of record.
+Every bench ran at 0.97, 1 and 1.03 times the ibias law, and each row's figure is the worst of the
+three. Lock, LEF, the rebuilt views, LVS, DRC and extraction passed. The spec check failed only on
+the pending rows `sdd21_min`, `offset_calibrated`, `skrf_agreement` and `model_gain_error`, and the
+faults check only on the pending `halved_feedback_gain`, so the verdict was SIGNOFF OPEN.
 
 | figure | limit | typical | typical_cold | typical_hot | slow_cold | slow_hot | fast_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| least Sdd21, dB | at least 18 | 16.27 | 16.96 | 15.21 | 16.50 | 14.58 | 17.31 | 15.71 |
-| flatness, +/- dB | at most 1.5 | 0.18 | 0.13 | 0.32 | 0.22 | 0.47 | 0.05 | 0.19 |
-| largest Sdd11, dB | at most -10 | -17.57 | -20.35 | -14.23 | -16.45 | -11.55 | -16.39 | -17.52 |
-| largest Sdd22, dB | at most -10 | -17.37 | -15.25 | -17.70 | -17.80 | -14.50 | -12.21 | -16.08 |
-| NF at 5 GHz, dB | at most 5 | 3.65 | 2.95 | 4.63 | 3.23 | 4.89 | 2.69 | 4.38 |
-| supply current, mA | at most 30 | 20.93 | 19.53 | 22.73 | 18.21 | 21.01 | 20.80 | 24.54 |
-| largest VCE, V | at most 1.4 | 1.06 | 1.21 | 0.83 | 1.23 | 0.87 | 1.20 | 0.80 |
-| phase imbalance at 10 GHz, deg (stretch) | at most 3 | 0.26 | 0.21 | 0.33 | 0.26 | 0.39 | 0.16 | 0.28 |
-| largest port DC current, uA (own row) | at most 10 | 1.65 | 1.59 | 1.72 | 1.36 | 1.47 | 1.78 | 1.98 |
-| Q2 emitter difference, mV (own row) | at most 3 | 0.39 | 0.36 | 0.44 | 0.34 | 0.40 | 0.38 | 0.47 |
+| least Sdd21, dB | at least 18 | 15.83 | 16.49 | 14.81 | 16.02 | 14.19 | 16.86 | 15.31 |
+| flatness, +/- dB | at most 1.5 | 0.30 | 0.25 | 0.43 | 0.36 | 0.60 | 0.15 | 0.29 |
+| largest Sdd11, dB | at most -10 | -17.48 | -18.96 | -14.29 | -16.76 | -11.68 | -14.44 | -17.04 |
+| largest Sdd22, dB | at most -10 | -13.49 | -12.60 | -13.69 | -13.17 | -12.37 | -10.45 | -13.46 |
+| NF at 5 GHz, dB | at most 5 | 3.62 | 2.92 | 4.59 | 3.20 | 4.86 | 2.66 | 4.34 |
+| supply current, mA | at most 30 | 21.97 | 20.58 | 23.77 | 19.06 | 21.87 | 22.15 | 25.83 |
+| largest VCE, V | at most 1.4 | 1.14 | 1.29 | 0.92 | 1.31 | 0.96 | 1.28 | 0.90 |
+| phase imbalance at 10 GHz, deg (stretch) | at most 3 | 0.19 | 0.25 | 0.11 | 0.18 | 0.03 | 0.31 | 0.18 |
+| largest port DC current, uA (own row) | at most 10 | 0.47 | 0.47 | 0.50 | 0.40 | 0.48 | 0.55 | 0.58 |
+| Q2 emitter difference, mV (own row) | at most 3 | 0.24 | 0.22 | 0.27 | 0.21 | 0.25 | 0.24 | 0.29 |
 
 Every binding row that the benches measure is met at every corner except the gain, which is short
-at every corner and worst at slow_hot. Its 14.58 dB there is 0.33 dB above the self-biased
-block's, and *Sizing of darlington_amp* shows why the row is out of reach by sizing on either
-circuit. The untrimmed input-referred offset sigma over 40 samples at typical was 3.11 mV, against
-the stretch row's 2 mV. The area meets its stretch row.
+at every corner and worst at slow_hot. The redraw for current density cost 0.39 dB there (14.19 dB
+against 14.58 dB before it) and brought Sdd22 at fast_cold from -12.21 to -10.45 dB.
+*Sizing of darlington_amp* shows why the row is out of reach by sizing on either circuit, and what
+the redrawn layout's wiring allows. The untrimmed input-referred offset sigma over 40 samples at
+typical was 3.34 mV, against the stretch row's 2 mV. The area, 69989 um2, meets its
+stretch row. The sizer bench's differences are 0.27 dB (gain), 1.00 dB (Sdd11) and
+0.40 dB (NF).
 
 ### Stability
 
@@ -201,25 +248,24 @@ levels through 50 ohm. mu is the Edwards-Sinsky factor of the differential two-p
 common-mode reflection the larger of |Scc11| and |Scc22|, both over 0.1 to 200 GHz. The sweep's
 decade grid has no point at 200 GHz (199.5 GHz, then 211.3 GHz), so the sweep runs to the point past
 it and both figures at the band's edge are read by interpolation in log frequency between the two.
-Earlier versions of the bench stopped at 199.5 GHz. The step is 5 mV differential. Its residual is
-read 19 to 20 ns after the edge against the DC final value, and its ringing ratio is that departure
-over the largest one 0.5 to 1.5 ns after the edge. The window is that long because the step
-response has a monotonic tail of about 5 ns from the HBTs' self-heating, which a 3 to 4 ns window
-read on the self-biased block as a 2.8% residual. The figures below are from the run of record.
+The step is 5 mV differential. Its residual is read 19 to 20 ns after the edge against the DC final
+value, and its ringing ratio is that departure over the largest one 0.5 to 1.5 ns after the edge.
+The window is that long because the step response has a monotonic tail of about 5 ns from the
+HBTs' self-heating, which a 3 to 4 ns window read on the self-biased block as a 2.8% residual. The
+figures below are from the run of record.
 
 | figure | limit | typical | typical_cold | typical_hot | slow_cold | slow_hot | fast_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| least mu, 0.1 to 200 GHz | at least 1 | 1.128 | 1.125 | 1.130 | 1.129 | 1.133 | 1.122 | 1.128 |
-| largest CM reflection, dB | at most 0 | -1.54 | -1.11 | -1.70 | -1.37 | -1.67 | -0.95 | -1.64 |
-| step residual, % | at most 1 | 0.094 | 0.135 | 0.046 | 0.130 | 0.051 | 0.142 | 0.042 |
-| step ringing ratio | at most 1 | 0.032 | 0.032 | 0.057 | 0.032 | 0.053 | 0.032 | 0.062 |
+| least mu, 0.1 to 200 GHz | at least 1 | 1.046 | 1.045 | 1.047 | 1.047 | 1.049 | 1.044 | 1.046 |
+| largest CM reflection, dB | at most 0 | -0.96 | -0.99 | -0.90 | -0.97 | -0.87 | -1.01 | -0.93 |
+| step residual, % | at most 1 | 0.104 | 0.144 | 0.056 | 0.139 | 0.059 | 0.151 | 0.053 |
+| step ringing ratio | at most 1 | 0.030 | 0.032 | 0.048 | 0.032 | 0.046 | 0.032 | 0.050 |
 
-Every row is met at every corner. mu is least at 200 GHz, the top of the band, at every corner,
-and closest to its limit at fast_cold. At nominal ibias the largest common-mode reflection lies
-between 16.8 and 20.0 GHz at typical and the cold corners, and at 200 GHz at the hot ones. The
-stability run at slow_hot and 1.03 times the ibias law failed its operating point under a gmin of
-1e-14 S and converged under 1e-13 S, the next step of the runner's gmin ladder (*lewtrim-sizer*,
-Sign-off). It was the only run of the sign-off that needed it.
+Every row is met at every corner. mu is closest to its limit at fast_cold, 0.044 above it, where the
+layout before the redraw had 0.122. Two noise runs needed the runner's gmin ladder (*lewtrim-sizer*,
+Sign-off): at typical_cold and 0.97 times the ibias law the operating point failed under a gmin of
+1e-14 to 1e-11 S and converged under 1e-10 S, the last step, and at fast_cold and nominal ibias it
+converged under 1e-12 S.
 
 ### What the extraction leaves out
 
@@ -267,13 +313,13 @@ terminals and its main node, called links, in place of the trunk and arms of ear
 wiring table carries the same links as `link.NET.A.B` entries, which the sizer inserts.
 
 The sizer bench of sign-off compares the model with ngspice on the extracted netlist at typical, at
-each ibias scale. In the run of record the largest differences were 0.32 dB in Sdd21 and 0.89 dB in
-Sdd11 over 1 to 10 GHz, and 0.37 dB in NF at 5 GHz, each against the specification's 1.5 dB. On the
+each ibias scale. In the run of record the largest differences were 0.27 dB in Sdd21 and 1.00 dB in
+Sdd11 over 1 to 10 GHz, and 0.40 dB in NF at 5 GHz, each against the specification's 1.5 dB. On the
 tail block's first sign-off, before the changes above, the Sdd11 difference was 3.59 dB (*Sizing of
 darlington_amp*, The tail form drawn and re-sized). Sdd11 sits near -28 dB at typical, where 1 dB
 stands for about 0.4 ohm of input resistance, and the remaining difference is largest around 3 GHz.
-The model reads NF low: `lewtrim predict --parasitics` on the extracted netlist of the run of record
-gives 3.26 dB at typical, where the noise bench read 3.63 dB at nominal ibias.
+The model reads NF low: `lewtrim predict --parasitics` on the extracted netlist of the sign-off
+before the redraw gave 3.26 dB at typical, where the noise bench read 3.63 dB at nominal ibias.
 
 ## Tail form
 
@@ -348,16 +394,17 @@ both carry. The path has not been worked out by hand for the tail layout.
 
 The calibration, p1db, scikit-rf and Verilog-A benches do not exist yet, so those rows are not
 measured. Of the faults of the specification only "both shunt feedback resistors halved" is
-planted, as two `[[fault]]` entries of `signoff/darlington_amp.toml` with the patch
+planted from the specification, as two `[[fault]]` entries of `signoff/darlington_amp.toml` with the patch
 `tests/faults/halved_feedback.patch`, which halves RF1 and RF2 of each half. In the run of record,
-`halved_feedback_match` caught the fault: Sdd22 failed at two corners, worst at fast_cold with
--8.07 dB against the clean block's -12.21 dB. `halved_feedback_gain` catches nothing while the gain
-row is pending (the least Sdd21 at slow_hot falls from 14.58 dB to 12.79 dB with the fault), and it
-is listed as pending.
+`halved_feedback_match` caught the fault: Sdd22 failed at four corners, worst at fast_cold with
+-6.93 dB against the clean block's -10.45 dB. `halved_feedback_gain` catches nothing while the gain
+row is pending (the least Sdd21 at slow_hot falls from 14.19 dB to 12.45 dB with the fault), and it
+is listed as pending. A third entry of our own, `narrow_output_track`, draws the output tracks
+between the Q2 rows on 1 um of Metal2 (`tests/faults/narrow_output_track.patch`), and `make density`
+caught it in the run of record.
 
 The review estimates that the trim DAC adds about 0.1 V to the largest VCE at an end code. The
-largest VCE of the tail block is 1.23 V at slow_cold, so that estimate stays under the 1.4 V row.
+largest VCE of the tail block is 1.31 V at slow_cold, so that estimate stays under the 1.4 V row,
+by less than before the redraw (1.23 V).
 The sizer's VCE check at codes 0, 32 and 63 has to hold it once the DAC exists.
 
-The current density of the wide resistors (RLA, RLB and the RE columns) has not been checked
-against the kit's rating. It is still open and belongs to the layout repair.

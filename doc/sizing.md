@@ -405,6 +405,39 @@ parts, and rci is in series with the collector. A net whose terminals share part
 is given as the reduced wiring between them, where the trunk had put RF1 behind the drop of the
 whole load current on the tap. The wiring table of the sizer carries the same links.
 
+## Drawn for current density
+
+The layout was redrawn so that every DC path carries at most the kit's current density
+(*darlington_amp*, Current density). Outputs, taps and supplies moved to TopMetal1, the tail to
+11 um of Metal2 and Metal3, and the pins to the block's edges. The rppd heads then bound first.
+The kit's generator draws one contact row a head, and at 12 um that row holds 35 cuts, 10.5 mA,
+against RLA's 12.6 mA at fast_hot and +3% ibias. The search holds this as the hard row
+`rppd_density`, the lesser of the body's and the heads' limit, and the tail spec makes the RLA and
+RLB widths tuned variables, whose lengths follow them in proportion so that a width moves the
+density and the capacitance but not the resistance.
+
+Three searches ran on the wiring of the redrawn layout, each with the default budget of 200 on
+2026-12-24, with `--jobs 6` or 7 on this machine.
+
+| run | start | sizer's figures of the result | outcome |
+| --- | --- | --- | --- |
+| v1 | the sizing before, RLA and RLB 12 um | 15.64 dB at slow_hot, 28.87 mA, rppd_density 1.116 | phase one did not reach rppd_density, because a wider RLA at its old length drew more current; the lengths did not follow the widths yet |
+| v2 | the same, with the lengths following the widths | 15.72 dB, 29.70 mA, rppd_density 1.151 | phase one reached 0.882 in e0167, but phase two traded it for current, since a row the start misses is not held |
+| v3 | RLA 16 um and RLB 14 um, lengths scaled | 15.67 dB, 29.05 mA, every other row met (Sdd22 -10.40 dB, Sdd11 -10.48 dB, mu 1.036) | draws more current than the drawn tracks carry: `lewtrim density` finds the b2 tracks at 151% and the Q1-channel tap track at 109%, because the layout's Metal2 widths are constants set for the committed currents; with Q2 at Nx=5 the layout also has ten Metal1 spacing errors (M1.b) at the Q2 rows |
+
+A full `signoff run` of v3 on that layout, outside the repository, gave 15.36 dB at slow_hot after
+RC extraction (16.75 dB at typical) with 29.19 mA at fast_hot, Sdd22 at -10.01 dB (slow_hot), mu at
+1.043 and the sizer's Sdd11 difference at 3.69 dB, past its 1.5 dB row, besides the DRC errors.
+
+The committed block is therefore the sizing before with only RLA and RLB widened to 16 and 14 um,
+their lengths scaled to keep each resistance (7.91 and 2.57 um), which is the start of v3. The
+sign-off of that block on the redrawn layout (working tree of 2026-12-24, the run of record of
+*darlington_amp*) met every binding row but the gain. The redraw cost 0.39 dB of gain at slow_hot
+(14.19 dB against 14.58 dB) and brought Sdd22 to -10.45 dB at fast_cold and mu to 1.044. v3 shows
+about a dB more in the sizer's figures at the full current budget, which needs the layout's track
+widths taken from the currents of the sizing instead of constants. That is left for the next step
+with the output pair.
+
 ## When a limit moves
 
 A designer re-sizes the block whenever a row of the specification moves, so the search must first
