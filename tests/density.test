@@ -95,6 +95,14 @@ test density-ammeters {each terminal of each device gets a 0 V source, the wired
     list [lrange [split $text \n] 1 4] [lmap terminal $terminals {list [dict get $terminal source] [dict get $terminal net]}]
 } -result {{{vam_xr1_0 a_w_XR1 am_xr1_0 0} {vam_xr1_1 b am_xr1_1 0} {vam_xr1_2 vss am_xr1_2 0} {XR1 am_xr1_0 am_xr1_1 am_xr1_2 rppd w=2u l=1u}} {{vam_xr1_0 a} {vam_xr1_1 b} {vam_xr1_2 vss} {vam_xq1_0 b} {vam_xq1_1 a} {vam_xq1_2 vss} {vam_xq1_3 vss}}}
 
+test density-ammeters-continued {a device line continued on the next fails} -body {
+    ::lewtrim::density::ammeters ".subckt blk a b vss\nXR1 a b vss rppd\n+ w=2u l=1u\n.ends blk" blk
+} -returnCodes error -result "continued device lines are not read: + w=2u l=1u"
+
+test density-ammeters-empty {a netlist without the cell's devices fails} -body {
+    ::lewtrim::density::ammeters ".subckt other a b\nR1 a b 1k\n.ends other" blk
+} -returnCodes error -result "the netlist holds no device of blk"
+
 set terminals [lindex [::lewtrim::density::ammeters $netlist blk] 1]
 proc run_of {values} {
     set currents {}
@@ -163,9 +171,26 @@ test density-verdict-order {the most used element comes first and only those pas
     list [lmap row [dict get $verdict rows] {dict get $row where}] [lmap row [dict get $verdict failing] {dict get $row where}] [dict get $verdict pass]
 } -result {{narrow wide} narrow 0}
 
+# The sizer's count of an rppd head's contacts against the layout's own, from the cut rules that
+# layout/cells.tcl draws with
+test density-head-cuts {the sizer counts a head's contacts as the layout draws them, 0.5 to 24 um} -body {
+    set layout [interp create]
+    $layout eval [list set layout_dir [file join $root layout]]
+    $layout eval [list source [file join $root layout cells.tcl]]
+    set differ {}
+    foreach width {0.5 0.84 2 12 14 16 22.67 24} {
+        set drawn [$layout eval [list cut_count contact [list [expr {-$width / 2.0 + 0.07}] 0 [expr {$width / 2.0 - 0.07}] 0.16]]]
+        if {$drawn != [::lewtrim::density::head_cuts $width]} {
+            lappend differ $width $drawn [::lewtrim::density::head_cuts $width]
+        }
+    }
+    interp delete $layout
+    set differ
+} -result {}
+
 # The block
 
-test density-supply {the ground net's current from the terminals equals the supply current that the deck prints} -body {
+test density-supply {the ground net's current from the terminals equals the supply current, and Q2's collector ammeter the model's ic} -body {
     set result [::lewtrim::result::sizing [file join $root design darlington_amp sizing.tcl]]
     set wired [::lewtrim::size::netlist $result [::lewtrim::size::wiring [file join $root design darlington_amp wiring.tcl] darlington_amp] ""]
     lassign [::lewtrim::density::ammeters $wired darlington_amp] measured block_terminals
@@ -178,8 +203,15 @@ test density-supply {the ground net's current from the terminals equals the supp
         [::lewtrim::size::before_endc $deck [::lewtrim::density::prints $block_terminals]]]] 1] 0]
     set currents [::lewtrim::density::readings $log fast_hot $block_terminals]
     set ground [lindex [dict get [::lewtrim::density::largest [list fast_hot $currents] $block_terminals] nets vss] 0]
-    set supply [dict get [::lewtrim::run::values $log] idd_ma]
-    list [expr {abs($ground - $supply) < 1e-3 * $supply}] [format %.2f $ground] [format %.2f $supply]
-} -match glob -result {1 2*.* 2*.*}
+    set values [::lewtrim::run::values $log]
+    set supply [dict get $values idd_ma]
+
+    # The collector current that lewtrim check reads from the model against the ammeter in series
+    # with the collector of the same unit
+    set model [dict get $values ic_xq2p_1]
+    set ammeter [dict get $currents vam_xq2p_1_0]
+    list [expr {abs($ground - $supply) < 1e-3 * $supply}] [format %.2f $ground] [format %.2f $supply] \
+        [expr {abs($model - $ammeter) < 1e-3 * $ammeter}] [format %.3f $ammeter]
+} -match glob -result {1 2*.* 2*.* 1 1.*}
 
 cleanupTests

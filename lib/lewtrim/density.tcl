@@ -70,12 +70,12 @@ proc ::lewtrim::density::ammeters {netlist cell} {
         } elseif {$head eq ".ends"} {
             set inside 0
         }
+        if {$inside && [string index $head 0] eq "+"} {
+            error "continued device lines are not read: $line"
+        }
         if {!$inside || [string index $head 0] ne "x"} {
             lappend lines $line
             continue
-        }
-        if {[string first + $line] == 0 || [regexp {^\s*\+} $line]} {
-            error "continued device lines are not read: $line"
         }
         set plain {}
         set rest {}

@@ -11,7 +11,9 @@ The amplifier core is sized by `lewtrim size`, laid out, and goes through DRC, L
 extraction with wire resistance (`parasitics = "rc"`), on which every figure is measured. The
 committed block is the tail form of the gain-closure plan: the output stages of both halves return
 through their emitter resistors to a shared tail sink, and every sink mirrors the current of a
-seventh pin, `ibias`. It replaced the self-biased block that came first. Every binding row that
+seventh pin, `ibias`. It replaced the self-biased block that came first. Its layout is a macro with
+its pins on the edges, and every DC path is drawn within the kit's current density, which
+`make density` checks. Every binding row that
 the benches measure is met at every corner except the gain, which the sizing page, *Sizing of
 darlington_amp*, shows to be out of reach by sizing on either circuit. The offset trim, the
 remaining benches and views, and three of the four faults of the specification are not built yet.
@@ -41,7 +43,7 @@ A passing run ends with the listed misses of `signoff/pending` and the totals, a
     miss: halved-feedback-gain (...)
     miss: stability-ring-growing (...)
     3 listed misses
-    529 passed, 0 failed
+    532 passed, 0 failed
 
 The run prints some lines that are no fault. tcltest writes `env array elements created:
 OMP_NUM_THREADS` after each file that starts ngspice, because every batch sets it to 1. It names
