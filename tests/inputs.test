@@ -539,7 +539,16 @@ test input-alive-empty {no currents is no verdict} -body {
 
 test input-alive-unknown-stage {a device of no stage is no verdict} -body {
     ::lewtrim::check::alive {{XQ9P_1 typical 1.0}} $floors
-} -returnCodes error -result "XQ9P_1 is of no stage of the block (Q1, Q2 or the diode QD)"
+} -returnCodes error -result "XQ9P_1 is of no stage of the block (Q1, Q2, the diode QD or the output pair QX)"
+
+test input-alive-pair {each device of the output pair is held at the pair's own least, just past and just inside} -body {
+    set verdict [::lewtrim::check::alive {{XQXP typical 0.049} {XQXN typical 0.051}} [dict merge $floors {qx 0.05}]]
+    list [dict get $verdict pass] [dict get $verdict rejected]
+} -result {0 {{XQXP typical 0.049}}}
+
+test input-alive-pair-unlisted {a pair whose spec gives it no least current is no verdict} -body {
+    ::lewtrim::check::alive {{XQXP typical 1.0}} $floors
+} -returnCodes error -result "no least current of stage qx"
 
 test input-least-current-missing {a block spec without least_current fails the check before any run} -body {
     set folder [empty_folder least_missing]

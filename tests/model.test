@@ -299,12 +299,15 @@ proc tail_corner {result} {
 # device currents, node voltages and Q2's junction capacitances of half p after dc.sp's second
 # op, and Sdd12 and a raw file of the four Sdd curves in sp.sp. Both are worked out once, and a
 # failure fails every test that asks for them.
-proc tail_figures {} {
+proc tail_figures {{path ""}} {
     global tail_case tail_outcome
-    if {![info exists tail_outcome]} {
-        set tail_outcome [list [catch {tail_runs $tail_case} figures] $figures]
+    if {$path eq ""} {
+        set path $tail_case
     }
-    lassign $tail_outcome code figures
+    if {![info exists tail_outcome($path)]} {
+        set tail_outcome($path) [list [catch {tail_runs $path} figures] $figures]
+    }
+    lassign $tail_outcome($path) code figures
     if {$code} {
         error $figures
     }
@@ -315,7 +318,7 @@ proc tail_runs {path} {
     global root
     set result [::lewtrim::result::sizing $path]
     set corner [tail_corner $result]
-    set folder [file join $root build tests model_tail]
+    set folder [file join $root build tests model_[file rootname [file tail $path]]]
     file delete -force $folder
     file mkdir $folder
     set cell [file join $folder darlington_amp.spice]
@@ -327,13 +330,18 @@ proc tail_runs {path} {
     set junctions [probe_sum \
         {@q.xdut.xq2p_%1$d.qnpn13g2[cbc] + @q.xdut.xq2p_%1$d.qnpn13g2[cbcx] + @q.xdut.xq2p_%1$d.qnpn13g2[cbep]} \
         [dict get $result q2 units]]
+    set source [expr {[dict get $result mp] eq "none" ? 0 : "@n.xdut.xmpp.nsg13_hv_pmos\[ids\]"}]
     set probes(dc) [list \
         "let probe_ic1 = $q1" "let probe_ic2 = $q2" "let probe_tail = $tail" \
-        "let probe_sink = @n.xdut.xmbp.nsg13_hv_nmos\[ids\]" "let probe_source = @n.xdut.xmpp.nsg13_hv_pmos\[ids\]" \
+        "let probe_sink = @n.xdut.xmbp.nsg13_hv_nmos\[ids\]" "let probe_source = $source" \
         "let probe_tap = v(xdut.tp)" "let probe_input = v(inp)" "let probe_base2 = v(xdut.b2p)" \
         "let probe_tail_node = v(xdut.s)" "let probe_output = v(outp)" "let probe_junctions = $junctions" \
         "print probe_ic1 probe_ic2 probe_tail probe_sink probe_source probe_tap probe_input probe_base2" \
         "print probe_tail_node probe_output probe_junctions"]
+    if {[dict get $result pair] ne "none"} {
+        lappend probes(dc) "let probe_pair = @n.xdut.xmpair.nsg13_hv_nmos\[ids\]" "let probe_pair_node = v(xdut.pair)" \
+            "print probe_pair probe_pair_node"
+    }
     set probes(sp) {
         "let sdd12 = (s_1_3 - s_1_4 - s_2_3 + s_2_4) / 2"
         "set filetype=ascii"
@@ -383,7 +391,12 @@ proc tail_runs {path} {
     dict set model nf [dict get [::lewtrim::model::noise_figure $elements 5e9] db]
     dict set model mu [lindex [::lewtrim::model::stability $predicted] 0]
     set ngspice {}
-    foreach key {ic1 ic2 tail sink source tap input base2 tail_node output junctions} {
+    set keys {ic1 ic2 tail sink source tap input base2 tail_node output junctions}
+    if {[dict get $result pair] ne "none"} {
+        lappend keys pair pair_node
+        dict set model pair [expr {2 * [dict get $model pair_half]}]
+    }
+    foreach key $keys {
         if {![dict exists $dc probe_$key]} {
             error "the dc run printed no probe_$key"
         }
@@ -398,7 +411,8 @@ proc tail_runs {path} {
     }
     dict set ngspice nf [dict get $noise nf_5ghz_db]
     dict set ngspice mu [lindex [::lewtrim::model::stability $simulated] 0]
-    return [dict create model $model ngspice $ngspice predicted $predicted simulated $simulated]
+    return [dict create model $model ngspice $ngspice predicted $predicted simulated $simulated \
+        values $values corner $corner folder $folder cell $cell]
 }
 
 proc degrees {value} {
@@ -501,6 +515,93 @@ test model-predict-tail {the tail trial at typical prints every figure once} -bo
     list [llength [dict keys $values sdd21_db_*]] [llength [dict keys $values sdd11_db_*]] \
         {*}[lmap key {nf_5ghz_db mu_min cbc_q2_ff cn_ff i_tail_ma i_source_ma v_tail_v} {dict exists $values $key}]
 } -result {10 10 1 1 1 1 1 1 1}
+
+# The output pair on the committed block at typical against ngspice on the written netlist,
+# schematic and without wiring. Its current and node within 2% and 10 mV. Sdd21 within 0.3 dB and
+# 5 degrees at 1, 5 and 10 GHz, as for the tail trial. Sdd22 sits near -15 dB with the pair, where
+# a small error reads large in dB, so it is held within 1 dB and 8 degrees. The model is within
+# 0.04 dB and 0.6 degrees on Sdd21 and 0.72 dB and 5.3 degrees on Sdd22 (at 10 GHz). Without the
+# pair the block reads 0.99 dB less Sdd21 and 4.5 dB more Sdd22 at 1 GHz.
+set pair_case [file join $cases pair_start.tcl]
+
+test model-pair-bias {the pair's current and emitter node against ngspice's op at typical} -body {
+    set figures [tail_figures $pair_case]
+    list [near [dict get $figures model pair] [dict get $figures ngspice pair] 0.02] \
+        [expr {abs([dict get $figures model pair_node] - [dict get $figures ngspice pair_node]) <= 0.01}] \
+        [expr {abs([dict get $figures model output] - [dict get $figures ngspice output]) <= 0.01}] \
+        [near [dict get $figures model ic2] [dict get $figures ngspice ic2] 0.01]
+} -result {1 1 1 1}
+
+test model-pair-sparameters {the block with the pair: Sdd21 and Sdd22 against ngspice at typical} -body {
+    set figures [tail_figures $pair_case]
+    set checks {}
+    foreach ghz {1 5 10} {
+        foreach position {2 4} {
+            set model [lindex [point_at [dict get $figures predicted] $ghz] $position]
+            set simulated [lindex [point_at [dict get $figures simulated] $ghz] $position]
+            lassign [expr {$position == 2 ? {0.3 5} : {1.0 8}}] decibels degrees
+            lappend checks [expr {abs([::lewtrim::model::db $model] - [::lewtrim::model::db $simulated]) <= $decibels}] \
+                [expr {abs([angle_between $model $simulated]) <= $degrees}]
+        }
+    }
+    set checks
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+# The pair alone, its outputs driven in opposite phase at the block's output level: the admittance
+# that one output sees, against the model's stamp with the base on the mirror node. Its real part
+# at 1 GHz (about -gm of one device) within 10% and its capacitance at 10 GHz within 15%. The model
+# gives -5.868 mS and 17.7 fF, ngspice -5.866 mS and 16.9 fF. A stamp with the base on the output
+# itself reads a positive conductance.
+test model-pair-admittance {the pair's differential admittance against ngspice at typical} -body {
+    set figures [tail_figures $pair_case]
+    set values [dict get $figures values]
+    set corner [dict get $figures corner]
+    set result [::lewtrim::result::sizing $pair_case]
+    set level [dict get $values bias output]
+    set folder [file join [dict get $figures folder] pair_alone]
+    file mkdir $folder
+    file copy -force [::lewtrim::run::spiceinit] $folder
+    set mref [dict get $result mref]
+    set sink [dict get $result mpair]
+    set nx [dict get $result pair nx]
+    set deck [join [list "* output pair alone" [::lewtrim::spec::models $corner] ".temp [dict get $corner temp]" \
+        "Iref 0 ibias dc [::lewtrim::bench::ibias_at [dict get $corner temp] 1]" \
+        "XMREF ibias ibias 0 0 sg13_hv_nmos [::lewtrim::model::mos_size $mref]" \
+        "XMPAIR pair ibias 0 0 sg13_hv_nmos [::lewtrim::model::mos_size $sink]" \
+        "XQXP outp outn pair 0 npn13G2 Nx=$nx" "XQXN outn outp pair 0 npn13G2 Nx=$nx" \
+        "Vp outp 0 dc $level ac 1" "Vn outn 0 dc $level ac 1 180" \
+        ".control" "set num_threads=1" "option klu" "ac lin 10 1e9 10e9" \
+        "let pair_y_real = real(-i(vp)\[0\])" "let pair_y_imag = imag(-i(vp)\[9\])" \
+        "print pair_y_real pair_y_imag" ".endc" ".end" ""] \n]
+    set log [lindex [::lewtrim::run::batch [list [list $folder $deck]] 1] 0]
+    set simulated [::lewtrim::run::values $log "the pair run"]
+
+    set elements [concat [::lewtrim::model::transistor pair -out out 0 [dict get $values pair]] {{g in 0 1.0}}]
+    set index [::lewtrim::model::nodes $elements]
+    set predicted {}
+    foreach frequency {1e9 10e9} {
+        set y [::lewtrim::model::admittance $elements $index $frequency]
+        set response [::lewtrim::model::solve $y [::lewtrim::model::unit_vector [dict size $index] [dict get $index out] 1.0]]
+        set z [lindex $response [dict get $index out]]
+        lappend predicted [::math::complexnumbers::- [::math::complexnumbers::/ [::math::complexnumbers::complex 1.0 0.0] $z] \
+            [::math::complexnumbers::complex [expr {1.0 / 50}] 0.0]]
+    }
+    set omega [expr {2 * acos(-1) * 10e9}]
+    set conductance [::math::complexnumbers::real [lindex $predicted 0]]
+    set capacitance [expr {[::math::complexnumbers::imag [lindex $predicted 1]] / $omega}]
+    list [near $conductance [dict get $simulated pair_y_real] 0.10] \
+        [near $capacitance [expr {[dict get $simulated pair_y_imag] / $omega}] 0.15] \
+        [expr {[dict get $simulated pair_y_real] < 0}]
+} -result {1 1 1}
+
+foreach {name expected} {
+    pair_garbled "*: pair must be none or an npn13G2 pair {nx N} with N from 1 to 10, not: nx 0"
+    pair_alone "* has no mpair"
+} {
+    test model-$name "a tail result with a [string map {_ { }} $name] entry fails" -body {
+        ::lewtrim::predict [file join $cases $name.tcl]
+    } -returnCodes error -match glob -result $expected
+}
 
 test model-self-ibias-scale {an ibias scale for the self-biased form fails} -body {
     ::lewtrim::predict [file join $cases self_block.tcl] --ibias-scale 1.03

@@ -72,9 +72,69 @@ test size-gain-inside {18.01 dB is accepted} -body {
     passes sdd21_min slow_hot sp.sdd21_min_db 18.01
 } -result 1
 
-test size-vcb-only-fast-hot {Q2's VCB is held at fast_hot only} -body {
-    list [passes vcb_q2_min fast_hot dc.vcb_q2_min_v -0.01] [passes vcb_q2_min slow_cold dc.vcb_q2_min_v -0.01]
-} -result {0 0}
+test size-vcb-every-corner {Q2's VCB is held at every corner, just past and just inside} -body {
+    list [passes vcb_q2_min fast_hot dc.vcb_q2_min_v -0.001] [passes vcb_q2_min slow_cold dc.vcb_q2_min_v -0.001] \
+        [passes vcb_q2_min typical dc.vcb_q2_min_v 0.001]
+} -result {0 0 1}
+
+# Limits that the search holds tighter than the rows (review rows H4 and H5)
+
+proc searched {name} {
+    set config [file join $::root signoff darlington_amp.toml]
+    set all [concat $::rows [::lewtrim::size::own_rows $config]]
+    ::lewtrim::size::searched [::lewtrim::size::find_row $all $name]
+}
+
+proc holds {row corner figure value} {
+    dict get [::lewtrim::size::verdict [list $row] [dict create $corner [dict create $figure $value]]] pass
+}
+
+test size-supply-reserve {the search holds the supply 0.3 mA under the row, for the comparator's preamplifier} -body {
+    set row [searched supply_current]
+    list [dict get $row max] [dict get $row locked] [holds $row fast_hot dc.idd_ma 29.71] [holds $row fast_hot dc.idd_ma 29.69]
+} -result {29.7 30 0 1}
+
+test size-supply-reserve-guard {the guard band counts from the reserve: 29.51 mA scores as infeasible, 29.49 mA does not} -body {
+    set judged [list [searched supply_current] [row sdd21_min]]
+    list [expr {[::lewtrim::size::score $judged {fast_hot {dc.idd_ma 29.51 sp.sdd21_min_db 16}} {sdd21_min} {supply_current}] < -100}] \
+        [expr {[::lewtrim::size::score $judged {fast_hot {dc.idd_ma 29.49 sp.sdd21_min_db 16}} {sdd21_min} {supply_current}] > -100}]
+} -result {1 1}
+
+test size-mu-floor {the search holds mu at 1.05, just past and just inside} -body {
+    set row [searched stability_mu]
+    list [dict get $row min] [dict get $row locked] [holds $row fast_cold stability.mu_min 1.049] \
+        [holds $row fast_cold stability.mu_min 1.051]
+} -result {1.05 1 0 1}
+
+test size-mu-floor-score {mu just under 1.05 scores as infeasible, just over it does not} -body {
+    set judged [list [searched stability_mu] [row sdd21_min]]
+    list [expr {[::lewtrim::size::score $judged {fast_cold {stability.mu_min 1.049 sp.sdd21_min_db 16}} {sdd21_min} {stability_mu}] < -100}] \
+        [expr {[::lewtrim::size::score $judged {fast_cold {stability.mu_min 1.051 sp.sdd21_min_db 16}} {sdd21_min} {stability_mu}] > -100}]
+} -result {1 1}
+
+test size-mu-floor-worst-scale {mu is judged at its least over the ibias scales, in either order} -body {
+    set row [searched stability_mu]
+    set scales {}
+    foreach order {{0.97 1.12 1 1.08 1.03 1.049} {1.03 1.049 1 1.08 0.97 1.12}} {
+        set by_scale {}
+        foreach {scale mu} $order {
+            dict set by_scale fast_cold $scale stability.mu_min $mu
+        }
+        lappend scales [dict get [::lewtrim::bench::merge_scales [list $row] $by_scale] fast_cold stability.mu_min]
+    }
+    set scales
+} -result {1.049 1.049}
+
+test size-floor-under-a-tighter-row {a row tighter than the floor keeps its own limit} -body {
+    set row [dict replace [searched stability_mu] min 1.1]
+    dict unset row locked
+    set held [::lewtrim::size::searched $row]
+    list [dict get $held min] [dict exists $held locked]
+} -result {1.1 0}
+
+test size-stability-every-scale {the search runs every bench, stability too, at each ibias scale} -body {
+    set ::lewtrim::size::nominal_only
+} -result {}
 
 test size-row-not-run {a row that no corner measured is not met} -body {
     set verdict [::lewtrim::size::verdict [list [row nf_5ghz]] {slow_hot {sp.sdd21_min_db 14.0}}]
@@ -288,6 +348,24 @@ test size-drawable-forms {both forms are drawn, but neither with the diode or th
         [::lewtrim::size::drawable [dict replace $self re_bypass {w 20u l 20u}]] [::lewtrim::size::drawable $tail] \
         [::lewtrim::size::drawable [dict replace $tail mp {w 10u l 0.5u ng 2} mpref {w 10u l 0.5u ng 2}]]
 } -result {1 0 0 1 0}
+
+test size-drawable-pair {the tail form with the output pair is not drawn yet} -body {
+    set tail [::lewtrim::result::sizing [file join $cases pair_start.tcl]]
+    list [::lewtrim::size::drawable $tail] [::lewtrim::size::drawable [dict replace $tail pair none mpair none]]
+} -result {0 1}
+
+test size-put-pair {choosing the pair adds it with its first sink, and none takes both away} -body {
+    set result [::lewtrim::result::sizing [file join $root design darlington_amp sizing.tcl]]
+    set paired [::lewtrim::size::put $result pair npn]
+    set dropped [::lewtrim::size::put $paired pair none]
+    list [::lewtrim::size::get $result pair] [dict get $paired pair] [dict get $paired mpair] \
+        [::lewtrim::size::get $paired pair] [dict get $dropped pair] [dict get $dropped mpair]
+} -result {none {nx 1} {w 10u l 0.5u ng 2} npn none none}
+
+test size-put-pair-sink {the pair's sink keeps its finger width: 10 um of 2 fingers to 20 um takes 4} -body {
+    set paired [::lewtrim::size::put [::lewtrim::result::sizing [file join $root design darlington_amp sizing.tcl]] pair npn]
+    dict get [::lewtrim::size::put $paired mpair.w 20] mpair
+} -result {w 20u l 0.5u ng 4}
 
 test size-best-drawable {the best drawable record when asked} -body {
     set records [list {id e1 status ok score 1.0 drawable 0} {id e2 status ok score -3.0 drawable 1}]

@@ -221,9 +221,17 @@ proc ::lewtrim::check::least_currents {result path} {
         }
         dict set least $stage [expr {$current * 1e3}]
     }
+
+    # The output pair's own least, which a spec that offers the pair gives
+    if {[dict exists $given qx]} {
+        if {[catch {::lewtrim::spice::size "least_current qx" [dict get $given qx]} current]} {
+            error "$spec_path: $current"
+        }
+        dict set least qx [expr {$current * 1e3}]
+    }
     foreach stage [dict keys $given] {
         if {![dict exists $least $stage]} {
-            error "$spec_path: least_current names no stage $stage (supply, q1, q2 or qd)"
+            error "$spec_path: least_current names no stage $stage (supply, q1, q2, qd or qx)"
         }
     }
     return $least
@@ -234,8 +242,8 @@ proc ::lewtrim::check::stage {device} {
     if {$device eq "supply"} {
         return supply
     }
-    if {![regexp -nocase {^X(Q1|Q2|QD)} $device -> stage]} {
-        error "$device is of no stage of the block (Q1, Q2 or the diode QD)"
+    if {![regexp -nocase {^X(Q1|Q2|QD|QX)} $device -> stage]} {
+        error "$device is of no stage of the block (Q1, Q2, the diode QD or the output pair QX)"
     }
     return [string tolower $stage]
 }

@@ -292,7 +292,7 @@ proc ::lewtrim::model::unit {table nx collector_current} {
 # Bias
 
 # Devices of the bias network that are run in ngspice: the Q1 sink MB, and in the tail form one
-# unit of the tail sink and the pmos source into the tap
+# unit of the tail sink, the pmos source into the tap and the sink of the output pair
 proc ::lewtrim::model::bias_devices {result} {
     if {[dict get $result bias] eq "self"} {
         return mb
@@ -300,6 +300,9 @@ proc ::lewtrim::model::bias_devices {result} {
     set devices {mb mt}
     if {[dict get $result mp] ne "none"} {
         lappend devices mp
+    }
+    if {[dict exists $result pair] && [dict get $result pair] ne "none"} {
+        lappend devices mpair
     }
     return $devices
 }
@@ -492,10 +495,10 @@ proc ::lewtrim::model::loop_excess {} {
 proc ::lewtrim::model::tail_excess {} {
     upvar 1 tables tables nx2 nx2 units2 units2 ic1 ic1 ib1 ib1 ic2 ic2 device1 device1 device2 device2 \
         ib2 ib2 tap tap input input excess excess vdd vdd rla rla rf rf re re sweeps sweeps \
-        source source tail_units tail_units tail_node tail_node
+        source source tail_units tail_units tail_node tail_node pair_half pair_half
     set device2 [unit $tables $nx2 [expr {$ic2 / $units2}]]
     set ib2 [expr {$ic2 / [dict get $device2 beta]}]
-    set tap [tap_voltage $vdd $rla [expr {$ic1 + $ib1 + $ic2}] $source]
+    set tap [tap_voltage $vdd $rla [expr {$ic1 + $ib1 + $ic2 + $pair_half}] $source]
     set input [expr {$tap - $ib1 * $rf}]
     set tail_node [expr {$input - [dict get $device1 vbe] - [dict get $device2 vbe] - $re * ($ic2 + $ib2)}]
     set tail [expr {$tail_units * [along_sweep [dict get $sweeps mt] $tail_node]}]
@@ -548,8 +551,9 @@ proc ::lewtrim::model::wire_sum {wires args} {
 # feedback resistors. In the self form the tap sits at VBE1 + VBE2 + RE IE2 above ground, and RLA
 # carries both collector currents and that base current. In the tail form each Q2 takes half the
 # tail current from the shared node s, RE returns to s, and the pmos source, when there is one,
-# carries part of the tap's current in place of RLA. Wire resistances in series with the
-# resistors count in their values.
+# carries part of the tap's current in place of RLA. The output pair, when there is one, takes half
+# its sink's current from each output, one device's collector current and the other's base current.
+# Wire resistances in series with the resistors count in their values.
 proc ::lewtrim::model::bias {result corner kit tables sweeps {wires {}}} {
     set tail [expr {[dict get $result bias] eq "tail"}]
     set sweep [dict get $sweeps mb]
@@ -577,6 +581,14 @@ proc ::lewtrim::model::bias {result corner kit tables sweeps {wires {}}} {
         set high_bound [expr {min($units2 * $nx2 * $most, $vdd / $rla)}]
         set balance loop_excess
     }
+    set pair_sweep [expr {[dict exists $sweeps mpair] ? [dict get $sweeps mpair] : {}}]
+    set pair_half 0.0
+    set pair_change 0.0
+    if {[llength $pair_sweep] > 0} {
+        set nx_pair [dict get $result pair nx]
+        set pair_half [expr {[along_sweep $pair_sweep [expr {$vdd / 2}]] / 2}]
+        set beta_pair 100.0
+    }
     set ic1 [sink_current $sweep [expr {$vdd / 4}]]
     for {set outer 0} {$outer < 100} {incr outer} {
         set device1 [unit $tables $nx1 [expr {$ic1 / $units1}]]
@@ -603,16 +615,30 @@ proc ::lewtrim::model::bias {result corner kit tables sweeps {wires {}}} {
         set next [expr {([sink_current $sweep $base2] + $ib2) / (1 + 1.0 / [dict get $device1 beta])}]
         set change [expr {abs($next / $ic1 - 1)}]
         set ic1 $next
-        if {$change < 1e-7} {
+
+        # The pair's emitters sit a VBE below the outputs, on its sink's drain
+        if {[llength $pair_sweep] > 0} {
+            set device_pair [unit $tables $nx_pair [expr {$pair_half / (1 + 1.0 / $beta_pair)}]]
+            set beta_pair [dict get $device_pair beta]
+            set pair_node [expr {$tap - $rlb * ($ic2 + $pair_half) - [dict get $device_pair vbe]}]
+            set next [expr {[sink_current $pair_sweep $pair_node] / 2}]
+            set pair_change [expr {abs($next / $pair_half - 1)}]
+            set pair_half $next
+        }
+        if {max($change, $pair_change) < 1e-7} {
             break
         }
     }
-    if {$change >= 1e-7} {
+    if {max($change, $pair_change) >= 1e-7} {
         error "the bias did not settle in $outer steps"
     }
     set point [dict create ic1 $ic1 ib1 $ib1 ic2 $ic2 ib2 $ib2 tap $tap input $input base2 $base2 \
-        output [expr {$tap - $rlb * $ic2}] sink [sink_current $sweep $base2] supply [expr {$ic1 + $ib1 + $ic2}] \
-        device1 $device1 device2 $device2]
+        output [expr {$tap - $rlb * ($ic2 + $pair_half)}] sink [sink_current $sweep $base2] \
+        supply [expr {$ic1 + $ib1 + $ic2 + $pair_half}] device1 $device1 device2 $device2 pair_half $pair_half]
+    if {[llength $pair_sweep] > 0} {
+        dict set point pair_node $pair_node
+        dict set point device_pair $device_pair
+    }
     if {!$tail} {
         if {abs($excess) > 1e-6} {
             error [format "the bias loop is left %.3g V off" $excess]
@@ -629,7 +655,7 @@ proc ::lewtrim::model::bias {result corner kit tables sweeps {wires {}}} {
     dict set point tail_node $tail_node
     dict set point tail [expr {$tail_units * [sink_current [dict get $sweeps mt] $tail_node]}]
     dict set point source $pull
-    dict set point load [expr {$ic1 + $ib1 + $ic2 - $pull}]
+    dict set point load [expr {$ic1 + $ib1 + $ic2 + $pair_half - $pull}]
     return $point
 }
 
@@ -747,6 +773,15 @@ proc ::lewtrim::model::values {result corner kit tables sweeps name wiring {wire
     if {[dict get $result mp] ne "none"} {
         dict set values source [sink_small_signal $result $corner $name [dict get $point tap] \
             [dict get $point source] mp $scale]
+    }
+
+    # Output pair: both outputs sit at one level, so its collector-base voltage is 0
+    if {[dict exists $point device_pair]} {
+        set device [dict get $point device_pair]
+        set collector [expr {[dict get $point pair_half] / (1 + 1.0 / [dict get $device beta])}]
+        set vce [expr {[dict get $point output] - [dict get $point pair_node]}]
+        dict set values pair [stage $kit 1 [dict get $result pair nx] $collector $device $vce 0.0 \
+            [dict get $point output]]
     }
     return $values
 }
@@ -989,6 +1024,13 @@ proc ::lewtrim::model::half_circuit {values} {
             [list noise $drain 0 [dict get $source psd] source]
     }
 
+    # The pair's device in this half has its collector on the output and its base on the other
+    # half's output (-out); its emitters are AC ground for the differential signal. The other
+    # device's base current reaches this output through the mirror node.
+    if {[dict exists $values pair]} {
+        lappend elements {*}[transistor pair -out out 0 [dict get $values pair]]
+    }
+
     # CN's far end is the other half's output, which carries -v(out), so its entries off the
     # diagonal take the sign of those on it
     if {[dict exists $values cn] && [dict get $values cn] > 0} {
@@ -1006,18 +1048,23 @@ proc ::lewtrim::model::half_circuit {values} {
 
 # Network solution
 
+# A name -NODE is the other half's copy of NODE, which carries -v(NODE) in differential mode, so
+# it takes NODE's row and column with the opposite sign.
 proc ::lewtrim::model::nodes {elements} {
     set index {}
+    set mirrored {}
     foreach element $elements {
         set kind [lindex $element 0]
         set names [expr {$kind eq "gm" ? [lrange $element 1 4] : [lrange $element 1 2]}]
         foreach name $names {
-            if {$name ne "0" && ![dict exists $index $name]} {
+            if {[string index $name 0] eq "-"} {
+                lappend mirrored [string range $name 1 end]
+            } elseif {$name ne "0" && ![dict exists $index $name]} {
                 dict set index $name [dict size $index]
             }
         }
     }
-    foreach name {in out} {
+    foreach name [concat {in out} $mirrored] {
         if {![dict exists $index $name]} {
             error "the circuit has no node $name"
         }
@@ -1025,12 +1072,28 @@ proc ::lewtrim::model::nodes {elements} {
     return $index
 }
 
+# Row of a node and its sign: {} for ground
+proc ::lewtrim::model::place {index name} {
+    if {$name eq "0"} {
+        return {}
+    }
+    if {[string index $name 0] eq "-"} {
+        return [list [dict get $index [string range $name 1 end]] -1]
+    }
+    return [list [dict get $index $name] 1]
+}
+
 proc ::lewtrim::model::add {matrix row column value} {
     upvar 1 $matrix y
     if {$row eq "" || $column eq ""} {
         return
     }
-    lset y $row $column [+ [lindex $y $row $column] $value]
+    lassign $row row_id row_sign
+    lassign $column column_id column_sign
+    if {$row_sign * $column_sign < 0} {
+        set value [- [complex 0.0 0.0] $value]
+    }
+    lset y $row_id $column_id [+ [lindex $y $row_id $column_id] $value]
 }
 
 # Nodal admittance matrix at one frequency, with 50 ohm at the input and the output
@@ -1044,7 +1107,7 @@ proc ::lewtrim::model::admittance {elements index frequency} {
         set kind [lindex $element 0]
         set ids {}
         foreach name [lrange $element 1 [expr {$kind eq "gm" ? 4 : 2}]] {
-            lappend ids [expr {$name eq "0" ? "" : [dict get $index $name]}]
+            lappend ids [place $index $name]
         }
         switch -- $kind {
             g - c {
@@ -1077,8 +1140,8 @@ proc ::lewtrim::model::admittance {elements index frequency} {
         }
     }
     set port [complex [expr {1.0 / $port_ohm}] 0.0]
-    add y [dict get $index in] [dict get $index in] $port
-    add y [dict get $index out] [dict get $index out] $port
+    add y [place $index in] [place $index in] $port
+    add y [place $index out] [place $index out] $port
     return $y
 }
 
@@ -1181,11 +1244,12 @@ proc ::lewtrim::model::noise_figure {elements frequency} {
         }
         lassign $element kind a b psd name
         set gain [complex 0.0 0.0]
-        if {$a ne "0"} {
-            set gain [+ $gain [lindex $transfer [dict get $index $a]]]
-        }
-        if {$b ne "0"} {
-            set gain [- $gain [lindex $transfer [dict get $index $b]]]
+        foreach node [list $a $b] weight {1.0 -1.0} {
+            set row [place $index $node]
+            if {$row ne ""} {
+                lassign $row id sign
+                set gain [+ $gain [* [complex [expr {$weight * $sign}] 0.0] [lindex $transfer $id]]]
+            }
         }
         set power [expr {$psd * [mod $gain] ** 2}]
         set added [expr {$added + $power}]
@@ -1351,6 +1415,15 @@ proc ::lewtrim::predict {args} {
         foreach {name value} [list i_tail_ma [expr {[dict get $point tail] * 1e3}] \
                 i_source_ma [expr {[dict get $point source] * 1e3}] i_rla_ma [expr {[dict get $point load] * 1e3}] \
                 v_tail_v [dict get $point tail_node]] {
+            puts [format "%s = %.5g" $name $value]
+        }
+    }
+    if {[dict exists $values pair]} {
+        set pair [dict get $values pair]
+        foreach {name value} [list i_pair_ma [expr {2 * [dict get $point pair_half] * 1e3}] \
+                v_pair_v [dict get $point pair_node] gm_pair_ms [expr {[dict get $pair gm] * 1e3}] \
+                cbc_pair_ff [expr {([dict get $pair cmu_internal] + [dict get $pair cmu_external]) * 1e15}] \
+                cbe_pair_ff [expr {[dict get $pair cpi] * 1e15}]] {
             puts [format "%s = %.5g" $name $value]
         }
     }

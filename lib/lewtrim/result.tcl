@@ -9,7 +9,7 @@ namespace eval ::lewtrim::result {
         re rppd rla rppd rlb rppd rf1 rppd rf2 rppd rref rppd
         cb cap_cmim cn cap_cmim re_bypass cap_cmim
         mb sg13_hv_nmos mref sg13_hv_nmos mt sg13_hv_nmos
-        mp sg13_hv_pmos mpref sg13_hv_pmos
+        mp sg13_hv_pmos mpref sg13_hv_pmos mpair sg13_hv_nmos
     }
 
     # Least w and l in um of each kind and the kit's layout rule that sets it. Rppd.a is the
@@ -150,10 +150,12 @@ proc ::lewtrim::result::repeated {path label words} {
 
 # A sizing result, checked against the keys every writer and model needs. The self-biased form
 # takes its sink reference from RREF; the tail form takes it from the ibias pin and adds the tail
-# sink, the neutralisation capacitors and the optional pmos sources into the taps.
+# sink, the neutralisation capacitors, the optional pmos sources into the taps and the optional
+# cross-coupled pair at the outputs with its sink. A tail result written before the pair was built
+# has neither pair key, which reads as no pair.
 proc ::lewtrim::result::sizing {path} {
     set devices {}
-    foreach key {q1 q2 mb mref mt re re_bypass rla rlb diode rf1 rf2 cb rref cn mp mpref} {
+    foreach key {q1 q2 mb mref mt re re_bypass rla rlb diode rf1 rf2 cb rref cn mp mpref pair mpair} {
         dict set devices $key "$key field"
     }
     set result [load $path $devices]
@@ -169,7 +171,11 @@ proc ::lewtrim::result::sizing {path} {
             set required [dict merge $common {rref {w l}}]
         }
         tail {
-            set required [dict merge $common {mt {units w l ng} cn {} mp {} mpref {}}]
+            set required [dict merge $common {mt {units w l ng} cn {} mp {} mpref {} pair {} mpair {}}]
+            if {![dict exists $result pair] && ![dict exists $result mpair]} {
+                dict set result pair none
+                dict set result mpair none
+            }
         }
         default {
             error "$path: bias form [dict get $result bias] is not built, only self and tail"
@@ -335,6 +341,17 @@ proc ::lewtrim::result::options {result path} {
         option_device $result $path mpref {w l ng} "an sg13_hv_pmos {w W l L ng N}"
         if {([dict get $result mp] eq "none") != ([dict get $result mpref] eq "none")} {
             error "$path: mp and mpref are both none or both devices, because the sources need their reference"
+        }
+        set pair [dict get $result pair]
+        if {$pair ne "none"} {
+            if {[catch {dict size $pair} fields] || $fields != 1 || ![dict exists $pair nx] ||
+                    ![string is integer -strict [set nx [dict get $pair nx]]] || $nx < 1 || $nx > 10} {
+                error "$path: pair must be none or an npn13G2 pair {nx N} with N from 1 to 10, not: $pair"
+            }
+        }
+        option_device $result $path mpair {w l ng} "an sg13_hv_nmos {w W l L ng N}"
+        if {($pair eq "none") != ([dict get $result mpair] eq "none")} {
+            error "$path: pair and mpair are both none or both devices, because the pair needs its sink"
         }
     }
     set diode [dict get $result diode]

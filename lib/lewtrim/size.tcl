@@ -4,20 +4,29 @@ package require math::optimize
 namespace eval ::lewtrim::size {
     variable benches {sp dc noise stability}
 
-    # Q2's collector must not sit below its base when hot and fast, where VCE is least. The
-    # neutralisation must not exceed Q2's collector-base capacitance, or the pair is
+    # Q2's collector must not sit below its base at any corner; it comes nearest when hot and fast.
+    # The neutralisation must not exceed Q2's collector-base capacitance, or the pair is
     # over-neutralised and its stability goes.
     variable rules {
-        {name vcb_q2_min figure dc.vcb_q2_min_v min 0 unit V corners fast_hot}
+        {name vcb_q2_min figure dc.vcb_q2_min_v min 0 unit V}
         {name cn_over_cbc figure dc.cn_over_cbc max 1 unit ratio}
         {name rppd_density figure dc.rppd_use max 1 unit ratio}
     }
     variable hard_rows {supply_current vce_max vcb_q2_min cn_over_cbc rppd_density stability_mu cm_reflection step_residual step_ringing}
 
-    # Benches that the search runs at nominal ibias only. The stability bench's 20 ns transient
-    # is the slowest run of an evaluation, and a 3% change of the bias moves mu and the step
-    # response far less than the margin that the hard rows keep.
-    variable nominal_only {stability}
+    # Benches that the search runs at nominal ibias only. None since the output pair, whose
+    # negative conductance grows with its current, so mu is judged at every scale.
+    variable nominal_only {}
+
+    # Limits that the search holds tighter than the rows. The supply row holds while the block
+    # calibrates, when the comparator's preamplifier draws up to 0.3 mA more at fast_hot and +3%
+    # ibias, so the search leaves that much below the row (review row H4). mu is held at 1.05 or
+    # more at every corner and ibias scale, because the pair's negative conductance grows when cold
+    # and at +3% ibias and the next layout's wiring moves mu as well (row H5). That bound is its
+    # guard band, so mu takes none of its own.
+    variable reserves {supply_current 0.3}
+    variable floors {stability_mu 1.05}
+    variable guards {stability_mu 0.0}
 
     # Our own rows of the sign-off configuration that the search also holds
     variable own_rows {stability_mu cm_reflection step_residual step_ringing}
@@ -88,7 +97,7 @@ namespace eval ::lewtrim::size {
     variable bypass {w 20u l 20u}
 
     # Devices that a choice adds, at their first size
-    variable added {cn {w 4u l 4u} mp {w 10u l 0.5u ng 2} mpref {w 10u l 0.5u ng 2}}
+    variable added {cn {w 4u l 4u} mp {w 10u l 0.5u ng 2} mpref {w 10u l 0.5u ng 2} pair {nx 1} mpair {w 10u l 0.5u ng 2}}
     variable grid_um 0.01
 
     # Corners that the stages' plans name
@@ -446,6 +455,33 @@ proc ::lewtrim::size::find_row {rows name} {
 
 # Decision rules
 
+# Guard band of a hard row, in units of its scale
+proc ::lewtrim::size::guard_of {name} {
+    variable guard
+    variable guards
+    return [expr {[dict exists $guards $name] ? [dict get $guards $name] : $guard}]
+}
+
+# A row as the search holds it: a reserve taken off its limit, or a floor under it
+proc ::lewtrim::size::searched {row} {
+    variable reserves
+    variable floors
+    set name [dict get $row name]
+    lassign [limit $row] bound value
+    if {[dict exists $reserves $name]} {
+        set value [expr {$bound eq "max" ? $value - [dict get $reserves $name] : $value + [dict get $reserves $name]}]
+    }
+    if {[dict exists $floors $name]} {
+        set floor [dict get $floors $name]
+        set value [expr {$bound eq "max" ? min($value, $floor) : max($value, $floor)}]
+    }
+    if {$value != [lindex [limit $row] 1]} {
+        dict set row locked [lindex [limit $row] 1]
+        dict set row $bound $value
+    }
+    return $row
+}
+
 proc ::lewtrim::size::limit {row} {
     if {[dict exists $row max]} {
         return [list max [dict get $row max]]
@@ -525,7 +561,7 @@ proc ::lewtrim::size::score {rows figures soft hard {failed 0} {held {}}} {
     foreach name $hard {
         set row [find_row $rows $name]
         set worst [worst $row $figures]
-        set required [expr {[dict exists $held $name] ? [dict get $held $name] : $guard}]
+        set required [expr {[dict exists $held $name] ? [dict get $held $name] : [guard_of $name]}]
         if {$worst ne ""} {
             set excess [expr {$excess + max(0.0, $required - [margin $row [lindex $worst 1]])}]
         }
@@ -573,7 +609,7 @@ proc ::lewtrim::size::settle_score {rows figures {failed 0} {kept {}}} {
             continue
         }
         set weight 1.0
-        set required [expr {$name in $hard_rows ? $guard : 0.0}]
+        set required [expr {$name in $hard_rows ? [guard_of $name] : 0.0}]
         if {[dict exists $kept $name]} {
             set weight $kept_weight
             set required [dict get $kept $name]
@@ -619,8 +655,8 @@ proc ::lewtrim::size::field {name} {
 # A variable's value in a sizing result; lengths in um
 proc ::lewtrim::size::get {result name} {
     set value [dict get $result {*}[field $name]]
-    if {$name in {re_bypass diode cn mp}} {
-        return [expr {$value eq "none" ? "none" : [dict get {re_bypass cap diode npn cn cap mp pmos} $name]}]
+    if {$name in {re_bypass diode cn mp pair}} {
+        return [expr {$value eq "none" ? "none" : [dict get {re_bypass cap diode npn cn cap mp pmos pair npn} $name]}]
     }
     if {[regexp {\.(w|l)$} $name]} {
         return [expr {[::lewtrim::spice::number $value] * 1e6}]
@@ -653,6 +689,21 @@ proc ::lewtrim::size::put {result name value} {
                 return [dict replace $result mp [dict get $added mp] mpref [dict get $added mpref]]
             }
             return $result
+        }
+        pair {
+            if {$value eq "none"} {
+                return [dict replace $result pair none mpair none]
+            }
+            if {[dict get $result pair] eq "none"} {
+                return [dict replace $result pair [dict get $added pair] mpair [dict get $added mpair]]
+            }
+            return $result
+        }
+        mpair.w {
+            # The pair's sink keeps its finger width, so its current follows its total width
+            set finger [expr {[get $result mpair.w] / [get $result mpair.ng]}]
+            set fingers [expr {max(1, int(round($value / $finger)))}]
+            dict set result mpair ng $fingers
         }
         diode {
             # One diode carries all of Q2's current, so it is given Q2's whole emitter count.
@@ -687,16 +738,16 @@ proc ::lewtrim::size::clamp {variables name value} {
 }
 
 # The layouts draw both forms without the RE bypass and the tracking diode, and the tail form
-# without the pmos sources
+# without the pmos sources and the output pair
 proc ::lewtrim::size::drawable {result} {
     expr {[dict get $result re_bypass] eq "none" && [dict get $result diode] eq "none" &&
-          ([dict get $result bias] eq "self" || [dict get $result mp] eq "none")}
+          ([dict get $result bias] eq "self" || ([dict get $result mp] eq "none" && [dict get $result pair] eq "none"))}
 }
 
 # A field of an optional device of the tail form that the result leaves out
 proc ::lewtrim::size::optional_none {result name} {
     lassign [field $name] device part
-    expr {$device in {cn mp mpref} && [dict exists $result $device] && [dict get $result $device] eq "none"}
+    expr {$device in {cn mp mpref pair mpair} && [dict exists $result $device] && [dict get $result $device] eq "none"}
 }
 
 # A variable that the result holds: a field of an optional device that is none is not held
@@ -1434,14 +1485,15 @@ proc ::lewtrim::size::stage_choices {result floor plan soft} {
                     }
                     foreach neutralised [choices $variables cn {none}] {
                         foreach source [choices $variables mp {none}] {
-                            set choice $candidate
-                            if {[dict exists $variables cn]} {
-                                set choice [put $choice cn $neutralised]
+                            foreach pair [choices $variables pair {none}] {
+                                set choice $candidate
+                                foreach {name value} [list cn $neutralised mp $source pair $pair] {
+                                    if {[dict exists $variables $name]} {
+                                        set choice [put $choice $name $value]
+                                    }
+                                }
+                                lappend candidates $choice
                             }
-                            if {[dict exists $variables mp]} {
-                                set choice [put $choice mp $source]
-                            }
-                            lappend candidates $choice
                         }
                     }
                 }
@@ -1585,7 +1637,9 @@ proc ::lewtrim::size::prepare {options} {
     set block_spec [block_spec $spec_path]
     set block [dict get $block_spec block]
     set limits [::lewtrim::spec::read [file join $root [dict get $block_spec limits]]]
-    set rows [concat [binding_rows $limits] [own_rows [file join $root signoff $block.toml]] $rules]
+    set rows [lmap row [concat [binding_rows $limits] [own_rows [file join $root signoff $block.toml]] $rules] {
+        searched $row
+    }]
     foreach name $hard_rows {
         find_row $rows $name
     }
@@ -1681,7 +1735,7 @@ proc ::lewtrim::size::search {options} {
     set block_spec [block_spec [dict get $options spec]]
     set shapes [expr {[dict exists $block_spec q2_shapes] ? [dict get $block_spec q2_shapes] : $q2_shapes}]
     set choice_count [expr {[llength $shapes] + 1}]
-    foreach name {cb.across re_bypass diode cn mp} {
+    foreach name {cb.across re_bypass diode cn mp pair} {
         set choice_count [expr {$choice_count * [llength [choices $variables $name {none}]]}]
     }
     set simplex_count [llength $tuned]
@@ -1774,7 +1828,7 @@ proc ::lewtrim::size::run_stages {options start} {
         set worst [worst [find_row $rows $name] [dict get $first figures]]
         if {$worst ne ""} {
             set start_margin [margin [find_row $rows $name] [lindex $worst 1]]
-            if {$start_margin < $guard} {
+            if {$start_margin < [guard_of $name]} {
                 dict set held $name $start_margin
             }
         }
@@ -1859,7 +1913,7 @@ proc ::lewtrim::size::settle {origin everywhere soft} {
         if {$worst ne ""} {
             set start_margin [margin $row [lindex $worst 1]]
             if {$start_margin >= 0} {
-                dict set kept [dict get $row name] [expr {[dict get $row name] in $hard_rows ? min($guard, $start_margin) : 0.0}]
+                dict set kept [dict get $row name] [expr {[dict get $row name] in $hard_rows ? min([guard_of [dict get $row name]], $start_margin) : 0.0}]
             }
         }
     }
@@ -2090,11 +2144,11 @@ proc ::lewtrim::size::write_result {path result spec_path record {missed {}}} {
     set lines [list "# [dict get $result block], sized by lewtrim size from [::lewtrim::write::source_name $spec_path]; $verdict" \
         "# evaluation [dict get $record id] of [dict get $state count], score [format %.3f [dict get $record score]]"]
     if {![dict get $record drawable]} {
-        lappend lines "# not drawable: the layouts draw neither the RE bypass, the tracking diode nor the tail form's pmos sources"
+        lappend lines "# not drawable: the layouts draw neither the RE bypass, the tracking diode, the tail form's pmos sources nor its output pair"
     }
     set keys {block spec bias q1 q2 mb mref rref re re_bypass rla rlb diode rf1 rf2 cb}
     if {[dict get $result bias] eq "tail"} {
-        set keys {block spec bias q1 q2 mb mref mt re re_bypass rla rlb diode rf1 rf2 cb cn mp mpref}
+        set keys {block spec bias q1 q2 mb mref mt re re_bypass rla rlb diode rf1 rf2 cb cn mp mpref pair mpair}
     }
     foreach key $keys {
         lappend lines [list $key [dict get $result $key]]
@@ -2119,6 +2173,12 @@ proc ::lewtrim::size::report {final out log_path} {
         puts [format "  %-16s %10s %-14s %-12s %s" [dict get $line name] \
             [expr {$value eq "" ? "-" : [format %.3f $value]}] [dict get $line corner] \
             "[dict get $line bound] [dict get $line limit]" [expr {[dict get $line met] ? "met" : "missed"}]]
+    }
+    foreach row [dict get $state rows] {
+        if {[dict exists $row locked]} {
+            lassign [limit $row] bound value
+            puts "  [dict get $row name] is held at $bound $value, inside the row's own [dict get $row locked]"
+        }
     }
     puts ""
     dict for {bench names} $levels {

@@ -117,6 +117,13 @@ proc ::lewtrim::write::spice {result {source ""}} {
                 [hv_pmos XMPREF pbias pbias [dict get $result mpref]]
         }
         lappend lines ""
+        if {[dict get $result pair] ne "none"} {
+            set nx [dict get $result pair nx]
+            lappend lines "* cross-coupled pair at the outputs, on its own sink" \
+                "XQXP outp outn pair vss npn13G2 Nx=$nx" \
+                "XQXN outn outp pair vss npn13G2 Nx=$nx" \
+                [hv_nmos XMPAIR pair ibias [dict get $result mpair]] ""
+        }
     }
     lappend lines {*}[half $result p] ""
     lappend lines {*}[half $result n]
@@ -152,7 +159,7 @@ namespace eval ::lewtrim::write {
     variable rows {
         RLA 0 RLB 0 QD 0 RF1 0 RF2 0 CB 0 MP 0
         Q1 1 CN 1
-        Q2 2
+        Q2 2 QX 2
         MB 3 RE 3 CE 3
     }
     variable row_y {-400 -100 200 500}
@@ -260,6 +267,9 @@ proc ::lewtrim::write::place {name columns} {
         }
         XMPFEED {
             return [list 0 [expr {[lindex $row_y 0] + 150}] 0 {}]
+        }
+        XMPAIR {
+            return [list 0 [lindex $row_y 3] 0 {}]
         }
     }
     if {[regexp {^XMT_([0-9]+)$} $name -> unit]} {
