@@ -11,8 +11,9 @@ are the project's. Rows G1 to G5 come from the second review, of the gain-closur
 neutralisation, a larger Q2 and the ``ibias`` pin). Their failing cases are the reviewer's decks,
 with the first layout's wiring capacitance. The tail form has since been drawn, sized on its own
 extraction and made the committed block (*Sizing of darlington_amp*, The tail form drawn and
-re-sized). Row H3 comes from the third review, of the plan that takes the whole current budget, and
-its first figure is the reviewer's. The other rows of that review belong to parts not built yet.
+re-sized). Rows H3 to H5 come from the third review, of the plan that takes the whole current
+budget and adds the output pair, and their first figures are the reviewer's. The other rows of that
+review belong to parts not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -241,3 +242,28 @@ its first figure is the reviewer's. The other rows of that review belong to part
        just past and just inside its limit, a via array one cut short, the ground current against
        the supply current of the same run) and ``size-rppd-past`` (RLA just past and just under
        14.4 mA at 12 um).
+   * - H4
+     - The study's best candidate draws 29.4 to 29.7 mA at fast_hot, and the comparator's 3.3 V
+       preamplifier adds its current while calibration runs. The supply row names no mode, and no
+       bench measures the supply with the comparator on.
+     - serious
+     - The preamplifier gets at most 0.3 mA at fast_hot and +3% ibias. ``lewtrim size`` holds the
+       supply at 30 mA less that reserve and less its 0.2 mA guard band, so its picks stay at or
+       under 29.5 mA at fast_hot and +3% ibias. The cal bench will print the supply with the
+       comparator enabled once the comparator is built.
+     - ``size-supply-reserve`` (the search's supply row held at 29.7 mA, 29.71 mA missed and
+       29.69 mA met) and ``size-supply-reserve-guard`` (29.51 mA scores as infeasible, 29.49 mA
+       does not). The cal bench's figure is not built yet (``lewtrim:calibration`` in
+       ``signoff/pending``).
+   * - H5
+     - The gain rises with the output pair's sink until mu binds, so a search with mu at 1 as its
+       only bound settles at about 1.00. The pair's negative conductance grows at +3% ibias and at
+       the cold corners, while the search judged stability at nominal ibias only, and wiring moved
+       mu by 0.18 on the self-biased block.
+     - serious
+     - ``lewtrim size`` holds mu at 1.05 or more at every corner, and runs the stability bench at
+       all three ibias scales, on a wiring table that includes an estimate for the pair. Sign-off
+       judges ``stability_mu`` at every corner and scale through ``benches/scaled.tcl``.
+     - ``size-mu-floor`` (1.049 missed, 1.051 met), ``size-mu-floor-score`` (the same as scores),
+       ``size-mu-floor-worst-scale`` (the least mu over the three scales in either order),
+       ``size-floor-under-a-tighter-row`` and ``size-stability-every-scale``.

@@ -438,6 +438,19 @@ test size-evaluation-failed {a run that ngspice fails counts as failed and never
         [string match "dc at typical: *" [dict get $bad reason]]
 } -result [list ok 1 failed $::lewtrim::size::failed_score 0 1]
 
+# A run that fails at one corner only, as an operating point that does not converge would, fails
+# the candidate; the corner that ran is never scored on its own
+test size-evaluation-one-corner-failed {a candidate whose run fails at one corner of two fails as a whole} -body {
+    ::lewtrim::size::prepare $options
+    set corners [dict get $::lewtrim::size::state corners]
+    dict set corners fast_hot hbt nosection
+    dict set ::lewtrim::size::state corners $corners
+    set records [::lewtrim::size::evaluate test [list [dict get $::lewtrim::size::state start]] {dc {typical fast_hot}} supply_current]
+    close [dict get $::lewtrim::size::state log]
+    set record [lindex $records 0]
+    list [dict get $record status] [dict get $record score] [string match "dc at fast_hot*" [dict get $record reason]]
+} -result [list failed $::lewtrim::size::failed_score 1]
+
 test size-budget-spent {an evaluation past the budget is refused, not run} -body {
     ::lewtrim::size::prepare [dict replace $options budget 0]
     try {

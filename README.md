@@ -43,7 +43,7 @@ A passing run ends with the listed misses of `signoff/pending` and the totals, a
     miss: halved-feedback-gain (...)
     miss: stability-ring-growing (...)
     3 listed misses
-    532 passed, 0 failed
+    563 passed, 0 failed
 
 The run prints some lines that are no fault. tcltest writes `env array elements created:
 OMP_NUM_THREADS` after each file that starts ngspice, because every batch sets it to 1. It names
@@ -176,6 +176,21 @@ any npn13G2 above the VCE row at any corner is never written. When the pick is a
 sizing measured at every corner that holds it is taken, and failing that up to three evaluations
 that held it at their own corners are measured at every corner.
 
+Two rows are held tighter by the search than by sign-off. The supply is held 0.3 mA under its
+row, which the comparator's preamplifier draws while the block calibrates, and then 0.2 mA more as
+its guard band, so a pick draws at most 29.5 mA at fast_hot and +3% ibias. mu is held at 1.05 or
+more at every corner and ibias scale, because the output pair's negative conductance grows when
+cold and at +3% ibias, and the next layout moves mu too. Every bench of an evaluation, the
+stability bench included, runs at the three ibias scales. A candidate whose operating point does
+not converge at a corner fails as a whole, and it is never scored on the corners that ran.
+
+The tail spec offers a cross-coupled npn13G2 pair at the outputs (`pair {nx N}`), with its
+collectors on `outp` and `outn`, its bases on the opposite outputs and its emitters on an hv nmos
+sink mirrored from `ibias` (`mpair {w W l L ng N}`). It is a negative conductance for the
+differential signal, which cancels part of the load's, and a diode-like load for the common mode.
+Its sink width trades gain against the match rows and mu. The layout does not draw the pair yet,
+so the search takes it only with `--undrawn`.
+
 | exit code | meaning |
 | --- | --- |
 | 0 | a result is written and meets every row |
@@ -218,7 +233,10 @@ any other at nominal. A mismatch sample comes from the seed in signoff's header,
 share one draw. The command fails when a run fails, when a figure is missing at one scale, or when
 a `name = value` line holds no finite number. Each scale's deck and log are in the run's folder
 under `ibias_SCALE`. `benches/sizer.tcl` compares `lewtrim predict --ibias-scale` with the
-simulation at each scale in the same way and prints the largest error.
+simulation at each scale in the same way and prints the largest error. The power-up bench runs
+through `benches/powerup.tcl`, which wraps the same runs and then compares the end of the power-up
+with the operating point over every node that has a DC path to a port, leaving out and counting
+the extraction's unconnected pieces of metal (*darlington_amp*, Power-up).
 
 Simulations run on KLU, because Sparse spends most of a run factoring the extracted netlist.
 Sign-off sets `[spice] options = "klu"` in `signoff/darlington_amp.toml`, and the tool's runner
@@ -271,9 +289,9 @@ RLA and RLB as tuned variables.
 | --- | --- |
 | `bin/`, `lib/lewtrim/` | the tool and its Tcl package, whose number parser and netlist reader (`spice.tcl`) the layout uses too |
 | `char/` | device tables, plots and report, made by `lewtrim characterise` |
-| `design/darlington_amp/` | the block's netlist |
+| `design/darlington_amp/` | the block's sizing, netlist, schematic, symbol and wiring table, and the sizing studies in `study/` |
 | `layout/` | Magic Tcl floorplans of the block's two forms (`darlington_amp.tcl`, `darlington_amp_tail.tcl`, which the Makefile picks by the netlist), procedures shared by cell layouts (`cells.tcl`), the npn13G2 emitter counts of the netlist (`emitter_counts.tcl`) and KLayout Python helpers |
-| `benches/` | ngspice testbenches, the command through which signoff runs them (`scaled.tcl`), the sizer bench and the ibias generator of the tail form (`ibias.inc`) |
+| `benches/` | ngspice testbenches, the command through which signoff runs them (`scaled.tcl`), the power-up bench's judge (`powerup.tcl`), the sizer bench and the ibias generator of the tail form (`ibias.inc`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest suite, with our own inputs in `cases/`, outside files in `fixtures/` and the patches of the `[[fault]]` entries in `faults/` |
 | `specs/` | block specs that the sizer reads |

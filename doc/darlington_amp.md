@@ -267,6 +267,34 @@ Sign-off): at typical_cold and 0.97 times the ibias law the operating point fail
 1e-14 to 1e-11 S and converged under 1e-10 S, the last step, and at fast_cold and nominal ibias it
 converged under 1e-12 S.
 
+### Power-up
+
+The power-up bench (`benches/powerup.sp`, judged by `benches/powerup.tcl`) finds the operating
+point of the dc bench, then starts the block from an all-zero state with `uic`. vdd, the ibias
+generator and the port levels rise from 0 over 100 ns and are held for 100 ns, twenty times the
+HBTs' self-heating time constant of about 5 ns. At the end every node of the extracted netlist that
+has a DC path to a port, the device models' internal nodes included, is compared with the
+operating point, and our own row `powerup_error` holds the largest difference to 1 mV. A pair, tail
+or feedback loop with a second DC state would end the ramp in it and read hundreds of mV off (a
+latch stand-in reads 1000 mV in `tests/powerup.test`).
+
+The extraction leaves 252 unconnected pieces of metal in the committed block's netlist, which
+reach nothing but coupling capacitors and the extraction's 1e15 ohm ties to ground. Their level at
+the operating point is the ties' 0 V, while the ramp charges them to 0.78 to 0.93 V through their capacitors,
+and a piece of 0.24 fF on a 1e15 ohm tie keeps its charge for about 0.24 s. They are counted (`powerup_floating_nets`) and left out. The largest
+difference over all nodes, these pieces included, is printed as `powerup_all_mv`. The figures
+below are from `signoff sim signoff/darlington_amp.toml powerup` on the working tree of
+2026-12-24 that added the bench, on the layout of the run of record, each the worst of the three
+ibias scales.
+
+| figure | limit | typical | typical_cold | typical_hot | slow_cold | slow_hot | fast_cold | fast_hot |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| largest difference at the end of power-up, uV | at most 1000 | 1.5 | 2.5 | 1.0 | 12.6 | 0.7 | 3.6 | 1.3 |
+
+4722 nodes were judged in each run. The largest differences sit on internal collector and thermal
+nodes of Q2 units, whose self-heating has almost settled. One run at slow_hot takes about 5 to
+7 CPU s, so the 21 runs of a sign-off take about 2 CPU minutes.
+
 ### What the extraction leaves out
 
 Magic gives no resistance to the wires of an npn13G2 terminal, which signoff notes in the

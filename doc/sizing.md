@@ -33,11 +33,13 @@ branches. The ground return of RE is shared by both halves and is left out.
 The supply, VCE and Q2-VCB rows are always hard rows of the search, and so are our own stability
 rows of sign-off (`stability_mu`, `cm_reflection`, `step_residual` and `step_ringing`) and CN
 against Q2's collector-base capacitance (`cn_over_cbc`, tail form only). A candidate of the tail
-form runs every bench but stability at 0.97, 1 and 1.03 times the ibias law and is judged on the
-worst of the three, so the supply row holds at +3%. The stability bench runs at nominal ibias, to
-save its 20 ns transient. A row that the start sizing meets at every corner is held as a hard row
+form runs every bench at 0.97, 1 and 1.03 times the ibias law and is judged on the worst of the
+three, so the supply row holds at +3%. Two rows are held tighter than sign-off holds them. The
+supply is held 0.3 mA under its row, which the comparator's preamplifier may draw during
+calibration (review row H4), and mu is held at 1.05 or more at every corner and scale (row H5).
+Q2's VCB is held at or above 0 at every corner. A row that the start sizing meets at every corner is held as a hard row
 for the rest of the search, because a met row that is missed again fails sign-off. Hard rows must also clear their
-limits by a guard band (0.2 dB, 0.2 mA or 20 mV), since the search sees the wiring only through the
+limits by a guard band (0.2 dB, 0.2 mA or 20 mV, none for mu, whose 1.05 is its band), since the search sees the wiring only through the
 table of the last extraction. A row that the start clears by less than the guard band is held at
 the start's own margin instead, and the start is kept when the search's pick scores no better.
 Without this a start inside a guard band was scored infeasible, and the search returned the
@@ -437,6 +439,126 @@ sign-off of that block on the redrawn layout (working tree of 2026-12-24, the ru
 about a dB more in the sizer's figures at the full current budget, which needs the layout's track
 widths taken from the currents of the sizing instead of constants. That is left for the next step
 with the output pair.
+
+## The output pair and the whole current
+
+The block as drawn for current density draws 25.8 mA at fast_hot and reaches 14.19 dB at
+slow_hot after RC extraction. Two levers were left: the rest of the current budget, and a
+cross-coupled npn13G2 pair at the outputs. The pair has its collectors on `outp` and `outn`, its
+bases on the opposite outputs and its emitters on an hv nmos sink mirrored from `ibias`. For the
+differential signal it is a negative conductance of about -gm of one device on each output, which
+cancels part of the shunting of RLB and RF, and for the common mode it is a diode-like load.
+
+### The bound of the gain row
+
+With both ports matched and no load, Sdd21 is about 1 - G Z0 for a half whose transconductance is
+G = |y21 - y12|, with Z0 = 50 ohm. The 18 dB row therefore needs
+
+    |Sdd21| = 10^(18/20) = 7.943,   G = (7.943 + 1) / 50 ohm = 0.179 S
+
+at 10 GHz, before the load, the match and the output capacitance take their share.
+`design/darlington_amp/study/half_gm.tcl` reads G from the block with the ports held at its own
+levels, the inputs driven in antiphase and the outputs AC-shorted (and the reverse for y12). The
+output pair does not change G, because it sits across the output, which the measurement shorts.
+It lowers the output conductance that G works into instead.
+
+| netlist of the committed block | corner | G at 10 GHz | share of 0.179 S | 1 - G Z0 | supply |
+| --- | --- | --- | --- | --- | --- |
+| schematic | slow_hot | 0.1481 S | 83% | 16.21 dB | 22.10 mA |
+| schematic | typical | 0.1992 S | 111% | 19.07 dB | 22.15 mA |
+| schematic | fast_cold | 0.2590 S | 145% | 21.56 dB | 22.11 mA |
+| RC extraction | slow_hot | 0.1395 S | 78% | 15.67 dB | 21.77 mA |
+| RC extraction | typical | 0.1879 S | 105% | 18.54 dB | 21.83 mA |
+| RC extraction | fast_cold | 0.2441 S | 137% | 21.01 dB | 21.88 mA |
+
+The figures are from `design/darlington_amp/study/half_gm_report.txt` (2026-12-24, copy of the
+tree at commit 7ffa4af, ibias at nominal). At 0.1 GHz on the extraction at slow_hot, half p gives
+G = 0.1510 S against gm/(1 + gm RE) = 0.1550 S by hand, with gm = 0.212 S the sum of the six Q2
+units' op values and RE = 1.735 ohm the parallel value of each unit's own emitter resistance
+(8.0 ohm at its temperature) and its resistor and wiring (2.3 to 2.5 ohm). The hand figure is
+2.6% high: Q1's follower gain of 0.9815 takes 1.85% of that, and the self-heating that has not
+settled at 0.1 GHz about 0.7% (checked with self-heating off on the schematic). The report gives
+each unit's line.
+
+At slow_hot the extracted block reaches 78% of the bound, and a matched half with no load would
+give 15.67 dB. The transistors' own emitter resistance dominates RE, so G grows more slowly than
+Q2's current. By the hand formula the missing 28% needs about 43% more gm, some 7 mA more Q2
+current at slow_hot, which at the block's fast_hot to slow_hot current ratio puts fast_hot near
+34.5 mA against its 30 mA row. That is an extrapolation of the formula, not a simulation. At
+typical and fast_cold G clears the bound, yet the run of record reads 15.83 and 16.86 dB there,
+because the load and the match cost 2.7 to 4.2 dB on top of 1 - G Z0. The bound is necessary but
+not sufficient, and at slow_hot the block misses it before any of those losses count.
+
+### Which levers move which rows
+
+Each change below is from the committed block on the study's wiring table
+(`design/darlington_amp/study/pair/p_wiring.tcl`, the committed table with 10 fF more on each
+output for the pair's tracks, which are not drawn yet), with the sizer's netlist and benches at
+every ibias scale (`p_levers.tcl`, report `p_levers_report.txt`, 2026-12-24, tool at commit
+627183d). The RLA and RLB lengths are the review's 5.2 and 1.85 um at 12 um, scaled to the
+drawn widths of 16 and 14 um.
+
+| change from the committed block | Sdd21 slow_hot | typical | fast_cold | least mu | supply at fast_hot | rows missed |
+| --- | --- | --- | --- | --- | --- | --- |
+| none | 14.59 dB | 16.28 | 17.36 | 1.032 | 25.93 mA | gain |
+| RLA 6.93 um | 15.03 | 16.62 | 17.57 | 1.032 | 27.98 | gain |
+| tail sink 390 um a unit | 14.73 | 16.44 | 17.58 | 1.032 | 27.06 | gain |
+| pair of Nx 1 on a 10 um sink | 14.98 | 16.81 | 17.96 | 1.029 | 26.00 | gain |
+| pair on a 22 um sink | 15.39 | 17.32 | 18.54 | 0.896 | 26.08 | gain, Sdd22 (-9.78 dB), mu |
+| pair on a 40 um sink | 15.87 | 17.96 | 19.30 | 0.630 | 26.19 | gain, Sdd11 (-8.05 dB), Sdd22 (-8.20 dB), mu |
+| whole current: RLA 6.93 um, RLB 2.16 um, tail 390 um, RF1 = RF2 = 0.66 um, MB 120 um | 15.29 | 16.91 | 18.00 | 1.033 | 29.88 | gain |
+| whole current and the pair on 22 um | 16.04 | 17.88 | 19.10 | 1.004 | 29.99 | gain, Sdd22 (-9.72 dB), mu |
+
+The current gives about 0.2 dB per mA at slow_hot. The pair gives 0.4 dB on a 10 um sink and 1.3 dB
+on a 40 um one, but past about 0.4 dB it trades gain against both match rows and mu about one for
+one. On a 22 um sink mu falls to 0.90 at 28 GHz at fast_cold, where the pair's negative
+conductance is largest. Without the pair, and with it on a 10 um sink, mu is least at the 200 GHz
+edge of its band at every corner, where it reads 1.029 to 1.038 on the sizer's netlist for every
+candidate. The RC extraction of the committed block reads 1.044 there.
+
+### The study
+
+Two searches ran with `lewtrim size`, the pair offered and the supply and mu held as the review
+asks (at most 29.5 mA at fast_hot and +3% ibias, mu at least 1.05), on the study's wiring table,
+with `--undrawn` because the layout does not draw the pair yet. Both ran on 2026-12-24 with the
+tool at commit 627183d on this machine (8 cores), with the study spec
+`design/darlington_amp/study/pair/p_spec.tcl`, which offers the pair only and takes CN as drawn.
+
+| run | start | evaluations, time | outcome |
+| --- | --- | --- | --- |
+| p1 | the committed block | 171, 17 min 8 s with `--jobs 4` | the start misses mu (1.032 at fast_cold in the lever run) and CN against Cbc at slow_cold; phase one brought CN under Cbc but moved mu no nearer 1.05; every candidate with the pair fell under the start's mu, so the start of phase two was kept, without the pair: 14.87 dB at slow_hot |
+| p2 | the committed block with the whole-current levers and the pair on a 10 um sink (`p2_start.tcl`) | 200, 14 min 57 s with `--jobs 5` | phase one brought the supply from 29.93 to 29.08 mA; phase two reached 15.75 dB at slow_hot with every row met but the gain and mu, which it held at the start's own 1.030 |
+
+Neither run could meet the 1.05 of mu. No candidate of either run went above 1.038 at any corner,
+and all of them are least at 200 GHz, where the network is close to lossless and mu close to 1.
+The lumped wiring table puts each net's capacitance at the net's node, which leaves out the loss
+of the distributed RC wiring, and the extraction of the committed block reads 1.044 there against
+the sizer's 1.032. Since the start misses the row, phase two holds mu at the start's own margin,
+as it does for any hard row that the start of that phase misses, and the pair is kept only where
+it does not lower the band-edge mu. mu therefore stays listed as missed by the search, at 1.030.
+
+The result of p2 (`p2_result.tcl`, figures per corner in `p2_corners.txt`) is the sizing that the
+next step draws. Its figures are the sizer's, schematic with the study's wiring table, each the
+worst of the three ibias scales:
+
+| figure | limit | typical | typical_cold | typical_hot | slow_cold | slow_hot | fast_cold | fast_hot |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| least Sdd21, dB | at least 18 | 17.16 | 17.79 | 16.20 | 17.40 | 15.75 | 18.11 | 16.52 |
+| largest Sdd11, dB | at most -10 | -16.37 | -18.51 | -13.52 | -15.55 | -11.25 | -15.41 | -16.28 |
+| largest Sdd22, dB | at most -10 | -11.82 | -11.62 | -11.63 | -11.20 | -10.56 | -11.27 | -12.18 |
+| NF at 5 GHz, dB | at most 5 | 3.42 | 2.77 | 4.32 | 3.05 | 4.59 | 2.51 | 4.07 |
+| supply, mA | at most 30 | 25.84 | 23.59 | 28.51 | 22.95 | 27.43 | 24.19 | 29.42 |
+| largest VCE, V | at most 1.4 | 1.191 | 1.343 | 0.965 | 1.337 | 0.969 | 1.354 | 0.973 |
+| least mu | at least 1 | 1.033 | 1.032 | 1.035 | 1.035 | 1.038 | 1.030 | 1.032 |
+
+Against the committed block on the same table (the first row of the lever table) it gains 1.16 dB
+at slow_hot, 0.88 dB at typical and 0.75 dB at fast_cold, and draws 29.42 mA at fast_hot. It
+takes RLA to 18.43 by 5.96 um and RLB to 16.62 by 2.46 um, so their heads carry the larger
+current, the tail sink to 271.82 um a unit, MB to 120 um, and the pair's sink to 11.2 um of two
+fingers. Its inputs sit at 1.96 to 2.35 V and its outputs at 1.42 to 1.95 V over the corners, about
+0.3 V above the committed block's. In stage c one Monte Carlo sample of its offset run failed its
+transient operating point at typical_hot, so the unit counts stayed where they were. That run is
+not a power-up check, and the power-up row of sign-off judges the drawn block.
 
 ## When a limit moves
 
