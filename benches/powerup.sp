@@ -61,72 +61,11 @@ if end_points <> 1
   echo Error: the power-up transient kept $&end_points points, not its end point alone
 end
 
-* Every node of both plots. ngspice has no loop over the vectors of a plot, so wrdata writes each
-* plot's node voltages as the word list of a foreach into a script of its own, which fills the
-* vector node_levels with them. The first word is the plot's scale. echo substitutes a dollar
-* sign on its own line, so the script's loop variable is written as {$dollar}level.
-set dollar = "$"
-set wr_singlescale
-set appendwrite
-foreach snapshot $op_plot $end_plot
-  setplot $snapshot
-  echo *ng_script > levels_{$snapshot}.cir
-  echo let node_count = 0 >> levels_{$snapshot}.cir
-  echo foreach level >> levels_{$snapshot}.cir
-  echo -n + >> levels_{$snapshot}.cir
-  wrdata levels_{$snapshot}.cir allv
-  echo let node_count = node_count + 1 >> levels_{$snapshot}.cir
-  echo end >> levels_{$snapshot}.cir
-  echo let node_levels = vector(node_count) >> levels_{$snapshot}.cir
-  echo let index = 0 >> levels_{$snapshot}.cir
-  echo foreach level >> levels_{$snapshot}.cir
-  echo -n + >> levels_{$snapshot}.cir
-  wrdata levels_{$snapshot}.cir allv
-  echo let node_levels[index] = {$dollar}level >> levels_{$snapshot}.cir
-  echo let index = index + 1 >> levels_{$snapshot}.cir
-  echo end >> levels_{$snapshot}.cir
-end
-
-* Each command of the scripts takes time in proportion to the vectors of all plots, about 5000 a
-* plot on the extracted block. The plots are therefore written out and destroyed first, which
-* takes a run at slow_hot from about 17 to 5 CPU seconds, and loaded again for diff.
-unset appendwrite
+* Every node voltage of both plots, which benches/powerup.tcl compares
 set filetype=ascii
 foreach snapshot $op_plot $end_plot
   setplot $snapshot
   write levels_{$snapshot}.raw allv
-end
-destroy all
-source levels_{$op_plot}.cir
-let op_levels = node_levels
-unlet node_levels
-source levels_{$end_plot}.cir
-let end_levels = node_levels
-
-* Largest difference over every node, the scale left out. The extraction's unconnected pieces
-* are among them; benches/powerup.tcl judges the nodes with a DC path from the raw files.
-let op_count = length(op_levels)
-let end_count = length(end_levels)
-if op_count <> end_count
-  echo Error: the operating point holds $&op_count node voltages and the end of the power-up $&end_count
-else
-  let difference = abs(end_levels - op_levels)
-  let difference[0] = 0
-  let powerup_nodes = length(difference) - 1
-  let powerup_all_mv = vecmax(difference) * 1e3
-  print powerup_nodes powerup_all_mv
-
-  * diff names every vector that differs by more than diff_vntol, here 0.1% under the largest
-  let threshold = vecmax(difference) * 0.999
-  set diff_reltol = 0
-  set diff_abstol = 1e30
-  set diff_vntol = $&threshold
-  load levels_{$op_plot}.raw > levels_load.txt
-  set op_copy = $curplot
-  load levels_{$end_plot}.raw > levels_load.txt
-  set end_copy = $curplot
-  echo powerup: nodes at the largest difference
-  diff $op_copy $end_copy
 end
 .endc
 

@@ -16,75 +16,45 @@ namespace eval ::powerup {
 # through their capacitors for seconds, so they say nothing of the block's DC state.
 proc ::powerup::floating {netlist} {
     variable tie_ohm
-    set text [::lewtrim::run::read_file $netlist]
     set ports [lmap port [::lewtrim::bench::ports $netlist] {string tolower $port}]
-
-    # Nodes of each element line of the first subcircuit: two for most letters, four for the
-    # controlled sources and a MOS device, three for a bipolar, and every word of an X line before
-    # its first parameter but the last, its model
-    array set parent {}
-    set inside 0
-    foreach statement [::lewtrim::spice::statements $text] {
-        lassign $statement number line
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        set head [lindex $words 0]
-        if {$head eq ".subckt"} {
-            set inside 1
-            continue
-        }
-        if {$head eq ".ends"} {
+    set cell ""
+    foreach statement [::lewtrim::spice::statements [::lewtrim::run::read_file $netlist]] {
+        set words [regexp -all -inline {\S+} [lindex $statement 1]]
+        if {[string equal -nocase [lindex $words 0] .subckt]} {
+            set cell [lindex $words 1]
             break
         }
-        if {!$inside || [string index $head 0] eq "."} {
-            continue
+    }
+    set extracted [::lewtrim::wires::read $netlist $cell]
+
+    # Union of the nets that each device and each resistor under the ties join
+    array set parent {}
+    foreach port $ports {
+        set parent($port) $port
+    }
+    set joined {}
+    foreach device [dict get $extracted devices] {
+        lappend joined [lindex $device 2]
+    }
+    foreach resistor [dict get $extracted resistors] {
+        lassign $resistor first second ohm
+        if {$ohm < $tie_ohm} {
+            lappend joined [list $first $second]
+        } else {
+            lappend joined [list $first] [list $second]
         }
-        set letter [string index $head 0]
-        switch -- $letter {
-            e - f - g - h - m {set count 4}
-            q {set count 3}
-            x {
-                set count 0
-                foreach word [lrange $words 1 end] {
-                    if {[string first = $word] >= 0} {
-                        break
-                    }
-                    incr count
-                }
-                incr count -1
-            }
-            default {set count 2}
-        }
-        if {$count < 2 || [llength $words] < $count + 1} {
-            error "$netlist line $number: too few nodes in '$line'"
-        }
-        set nodes [lrange $words 1 $count]
+    }
+    foreach capacitor [dict get $extracted capacitors] {
+        lappend joined [lrange $capacitor 0 0] [lrange $capacitor 1 1]
+    }
+    foreach nodes $joined {
         foreach node $nodes {
             if {![info exists parent($node)]} {
                 set parent($node) $node
             }
         }
-
-        # Capacitors and the extraction's ties are no DC path
-        if {$letter eq "c"} {
-            continue
-        }
-        if {$letter eq "r"} {
-            set value [lindex $words 3]
-            regexp {^r=(.*)$} $value -> value
-            if {[catch {::lewtrim::spice::number $value} ohm]} {
-                error "$netlist line $number: no resistance in '$line'"
-            }
-            if {$ohm >= $tie_ohm} {
-                continue
-            }
-        }
         foreach node [lrange $nodes 1 end] {
             set parent([leader parent $node]) [leader parent [lindex $nodes 0]]
-        }
-    }
-    foreach port $ports {
-        if {![info exists parent($port)]} {
-            set parent($port) $port
         }
     }
 
@@ -120,9 +90,9 @@ proc ::powerup::levels {path} {
     return $result
 }
 
-# Largest difference in mV between the end of the power-up and the operating point over the
-# nodes that have a DC path, from the raw files of one run, with the node where it is largest and
-# the count of floating nets left out
+# Largest difference in mV between the end of the power-up and the operating point, from the raw
+# files of one run: over the nodes that have a DC path, with its node and their count, and over
+# every node, floating nets included, with its node and their count
 proc ::powerup::judge {folder floating} {
     set found {}
     foreach kind {op tran} {
@@ -135,27 +105,29 @@ proc ::powerup::judge {folder floating} {
     set start [dict get $found op]
     set end [dict get $found tran]
     set skipped [lmap net $floating {expr {"xdut.$net"}}]
-    set largest -1.0
-    set where ""
-    set compared 0
+    set judged [dict create largest -1.0 where "" count 0]
+    set every $judged
     dict for {name level} $start {
-        if {$name in {time frequency v-sweep} || $name in $skipped} {
+        if {$name in {time frequency v-sweep}} {
             continue
         }
         if {![dict exists $end $name]} {
             error "the end of the power-up in $folder holds no $name"
         }
-        incr compared
         set difference [expr {abs([dict get $end $name] - $level) * 1e3}]
-        if {$difference > $largest} {
-            set largest $difference
-            set where $name
+        foreach kind [expr {$name in $skipped ? {every} : {judged every}}] {
+            dict incr $kind count
+            if {$difference > [dict get [set $kind] largest]} {
+                dict set $kind largest $difference
+                dict set $kind where $name
+            }
         }
     }
-    if {$compared == 0} {
+    if {[dict get $judged count] == 0} {
         error "no node of $folder has a DC path to compare"
     }
-    return [list $largest $where $compared [llength $floating]]
+    return [list [dict get $judged largest] [dict get $judged where] [dict get $judged count] [llength $floating] \
+        [dict get $every largest] [dict get $every where] [dict get $every count]]
 }
 
 proc ::powerup::main {arguments} {
@@ -184,9 +156,10 @@ proc ::powerup::run {deck header netlist folder config} {
     set floating [floating $netlist]
     set runs [::scaled::simulate powerup $deck $header $netlist $folder]
     dict for {scale readings} $runs {
-        lassign [judge [file join $folder ibias_$scale] $floating] largest where compared count
-        puts "powerup: at ibias scale $scale the largest difference is at $where"
-        lappend readings powerup_error_mv $largest powerup_judged_nodes $compared powerup_floating_nets $count
+        lassign [judge [file join $folder ibias_$scale] $floating] largest where compared count all every nodes
+        puts "powerup: at ibias scale $scale the largest difference is at $where, over every node at $every"
+        lappend readings powerup_error_mv $largest powerup_judged_nodes $compared powerup_floating_nets $count \
+            powerup_all_mv $all powerup_nodes $nodes
         dict set runs $scale $readings
     }
     return [::scaled::merge [::scaled::rows $config] powerup $runs]

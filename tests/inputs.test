@@ -566,6 +566,18 @@ test input-least-current-bare {a least current without a unit fails} -body {
     ::lewtrim::check::least_currents [list spec $spec] sizing.tcl
 } -returnCodes error -match glob -result "*spec.tcl: least_current q1 has no unit: 50"
 
+test input-least-current-pair-bare {the output pair's least current without a unit fails} -body {
+    set folder [empty_folder least_pair_bare]
+    set spec [file join $folder spec.tcl]
+    ::lewtrim::run::write $spec [string map {"qx 50u" "qx 50"} [digest [file join $root specs darlington_amp_tail.tcl]]]
+    ::lewtrim::check::least_currents [list spec $spec] sizing.tcl
+} -returnCodes error -match glob -result "*spec.tcl: least_current qx has no unit: 50"
+
+test input-least-current-pair-read {the output pair's least current is read in mA beside the others} -body {
+    set least [::lewtrim::check::least_currents [list spec [file join $root specs darlington_amp_tail.tcl]] sizing.tcl]
+    format %.3f [dict get $least qx]
+} -result 0.050
+
 test input-check-input-level-high {an input level above the supply is refused before any run} -setup {
     file delete -force [file join $root build runs check]
 } -body {

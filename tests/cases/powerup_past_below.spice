@@ -12,7 +12,13 @@ Ron1 vdd outn 10k
 Ron2 outn vss 5k
 Ckick vdd kick 15.9p
 Rkick kick vss 1k
-Efollow drive vss vdd vss 1
+Xfollow drive vss vdd follower
 Rlag drive lag 1k
 Clag lag vss 16p
 .ends darlington_amp
+
+* The ideal follower sits in a subcircuit of its own, because the cell holds only the instance,
+* resistor and capacitor lines of an extracted netlist
+.subckt follower output reference input
+Efollow output reference input reference 1
+.ends follower

@@ -43,7 +43,7 @@ A passing run ends with the listed misses of `signoff/pending` and the totals, a
     miss: halved-feedback-gain (...)
     miss: stability-ring-growing (...)
     3 listed misses
-    563 passed, 0 failed
+    569 passed, 0 failed
 
 The run prints some lines that are no fault. tcltest writes `env array elements created:
 OMP_NUM_THREADS` after each file that starts ngspice, because every batch sets it to 1. It names

@@ -292,8 +292,9 @@ ibias scales.
 | largest difference at the end of power-up, uV | at most 1000 | 1.5 | 2.5 | 1.0 | 12.6 | 0.7 | 3.6 | 1.3 |
 
 4722 nodes were judged in each run. The largest differences sit on internal collector and thermal
-nodes of Q2 units, whose self-heating has almost settled. One run at slow_hot takes about 5 to
-7 CPU s, so the 21 runs of a sign-off take about 2 CPU minutes.
+nodes of Q2 units, whose self-heating has almost settled. One run of the deck at slow_hot took 3.8
+and 4.7 CPU s in two repeats pinned to one core (2026-12-24), so the 21 runs of a sign-off take
+under 2 CPU minutes.
 
 ### What the extraction leaves out
 

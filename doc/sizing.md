@@ -443,7 +443,7 @@ with the output pair.
 ## The output pair and the whole current
 
 The block as drawn for current density draws 25.8 mA at fast_hot and reaches 14.19 dB at
-slow_hot after RC extraction. Two levers were left: the rest of the current budget, and a
+slow_hot after RC extraction (the run of record of *darlington_amp*). Two levers were left: the rest of the current budget, and a
 cross-coupled npn13G2 pair at the outputs. The pair has its collectors on `outp` and `outn`, its
 bases on the opposite outputs and its emitters on an hv nmos sink mirrored from `ibias`. For the
 differential signal it is a negative conductance of about -gm of one device on each output, which
