@@ -267,3 +267,9 @@ review belong to parts not built yet.
      - ``size-mu-floor`` (1.049 missed, 1.051 met), ``size-mu-floor-score`` (the same as scores),
        ``size-mu-floor-worst-scale`` (the least mu over the three scales in either order),
        ``size-floor-under-a-tighter-row`` and ``size-stability-every-scale``.
+   * - H6
+     - The pages said every sink mirrors ``ibias``, but MT runs in triode with ``s`` at 0.20 V,
+       and gave no supply tolerance.
+     - minor
+     - The pages say so, and state vdd as 3.3 V +/- 5 %.
+     - the pages alone

@@ -10,10 +10,10 @@ mismatch of its specification, `signoff/darlington_amp.limits.toml`.
 The amplifier core is sized by `lewtrim size`, laid out, and goes through DRC, LVS and
 extraction with wire resistance (`parasitics = "rc"`), on which every figure is measured. The
 committed block is the tail form of the gain-closure plan: the output stages of both halves return
-through their emitter resistors to a shared tail sink, and every sink mirrors the current of a
-seventh pin, `ibias`. It replaced the self-biased block that came first. Its layout is a macro with
-its pins on the edges, and every DC path is drawn within the kit's current density, which
-`make density` checks. Every binding row that
+through their emitter resistors to a shared tail sink. The sinks take their gate from a mirror of
+the reference current on a seventh pin, `ibias`, and the tail sink runs in triode. It replaced the
+self-biased block that came first. Its layout is a macro with its pins on the edges, and every DC
+path is drawn within the kit's current density, which `make density` checks. Every binding row that
 the benches measure is met at every corner except the gain, which the sizing page, *Sizing of
 darlington_amp*, shows to be out of reach by sizing on either circuit. The offset trim, the
 remaining benches and views, and three of the four faults of the specification are not built yet.
@@ -116,14 +116,15 @@ grid and Q2's collector-base capacitance, each figure also as a `name = value` l
 
 A sizing result is in one of two forms. The committed block is `bias tail`, the gain-closure circuit
 (*darlington_amp*, Circuit and Tail form): RE of both halves returns to a shared node on a tail
-sink, the sinks mirror the reference current of a seventh pin `ibias`, and the result may add
-neutralisation capacitors (`cn`) and pmos sources into the taps (`mp`, `mpref`). The committed
-sizing has CN and no pmos sources. Its block spec is `specs/darlington_amp_tail.tcl`. `bias self` is
-the self-biased form that came first: each half is self-biased and the sinks mirror a reference from
-RREF, with the block spec `specs/darlington_amp.tcl`. Every command takes both forms. For the tail
-form, `check`, `size`, the tests' bench decks and the sign-off benches drive `ibias` from
-`benches/ibias.inc` at the generator's nominal current and at both ends of its tolerance, and keep
-the worst figure of the three.
+sink, the sinks take their gate from a mirror of the reference current on a seventh pin `ibias` (the
+tail sink runs in triode), and the result may add neutralisation capacitors (`cn`) and pmos sources
+into the taps (`mp`, `mpref`). The committed sizing has CN and no pmos sources. Its block spec is
+`specs/darlington_amp_tail.tcl`. `bias self` is the self-biased form that came first: each half is
+self-biased and the sinks mirror a reference from RREF, with the block spec
+`specs/darlington_amp.tcl`. Every command takes both forms. For the tail form, `check`, `size`, the
+tests' bench decks and the sign-off benches drive `ibias` from `benches/ibias.inc` at the
+generator's nominal current and at both ends of its tolerance, and keep the worst figure of the
+three.
 
 Every width and length of a sizing result, and of a range in a block spec, carries a unit or an
 exponent (`12u` or `12e-6`), because ngspice reads a bare 12 as 12 m. Each size is held to the

@@ -2,14 +2,15 @@
 
 `darlington_amp` is a fully differential, DC-coupled Darlington feedback amplifier for a 3.3 V
 supply and 100 ohm differential ports. The output stages of its two halves return through their
-emitter resistors to one shared tail sink, and every current sink mirrors a reference current that
-the chip's bias generator drives into a seventh pin, `ibias`. The block in the repository
-(`design/darlington_amp/sizing.tcl`) is this tail form as `lewtrim size` sized it on the wiring of
-its own RC extraction. It is the result of the third attempt in *Sizing of darlington_amp* (The tail
-form drawn and re-sized), the same as the study file `design/darlington_amp/study/u2_result.tcl`.
-`lewtrim write` turns the sizing into the netlist, schematic and symbol, and the layout script reads
-the netlist. The tail block replaced the self-biased block, which is described near the end of this
-page. Every row of the specification that the block does not meet stands in `signoff/pending`.
+emitter resistors to one shared tail sink. The sinks take their gate from a mirror of the reference
+current that the chip's bias generator drives into a seventh pin, `ibias`, and the tail sink runs in
+triode. The block in the repository (`design/darlington_amp/sizing.tcl`) is this tail form as
+`lewtrim size` sized it on the wiring of its own RC extraction. It is the result of the third
+attempt in *Sizing of darlington_amp* (The tail form drawn and re-sized), the same as the study file
+`design/darlington_amp/study/u2_result.tcl`. `lewtrim write` turns the sizing into the netlist,
+schematic and symbol, and the layout script reads the netlist. The tail block replaced the
+self-biased block, which is described near the end of this page. Every row of the specification that
+the block does not meet stands in `signoff/pending`.
 
 ## Circuit
 
@@ -19,14 +20,14 @@ current, so the input settles close to `t` and Q2's collector-emitter voltage is
 VBE1 + VBE2 less the drop across RLB. RLB is sized so that this stays under 1.4 V at slow_cold while
 Q2's collector-base voltage stays positive at fast_hot.
 
-Each Q2 unit returns through its own RE to the tail node `s`, which the tail sink units MT hold.
-For the differential signal `s` is a virtual ground, so each half sees only its own RE. The tail
-sets the sum of the two Q2 currents and MB sets Q1's emitter current. Both are mirrored from MREF
-on `ibias`, so the currents follow the reference instead of the load resistors' corner, as those
-of the self-biased halves did. CN couples each output to the other half's `b2` and cancels part of
-Q2's collector-base capacitance. The sizer holds CN at or below that capacitance as a hard row
-(`cn_over_cbc`), because for a common-mode signal a cross-coupled capacitor adds to Q2's Cbc
-(*Sizing of darlington_amp*, Which levers moved which rows in the tail form).
+Each Q2 unit returns through its own RE to the tail node `s`, which the tail sink units MT hold. For
+the differential signal `s` is a virtual ground, so each half sees only its own RE. The tail sets
+the sum of the two Q2 currents and MB sets Q1's emitter current. MB mirrors MREF on `ibias`. MT
+shares MREF's gate but runs in triode, with `s` at 0.20 V, so the tail current follows vdd and the
+load resistors' corner more than the reference. CN couples each output to the other half's `b2` and
+cancels part of Q2's collector-base capacitance. The sizer holds CN at or below that capacitance as
+a hard row (`cn_over_cbc`), because for a common-mode signal a cross-coupled capacitor adds to Q2's
+Cbc (*Sizing of darlington_amp*, Which levers moved which rows in the tail form).
 
 | device | connection | size | typical value |
 | --- | --- | --- | --- |
@@ -62,7 +63,7 @@ block, below).
 | inp, inn | input | differential input, DC level set by the block |
 | outp, outn | output | differential output, DC level set by the block |
 | ibias | input | reference current from the chip's bias generator (Bias generator, below) |
-| vdd | supply | 3.3 V |
+| vdd | supply | 3.3 V +/- 5 % |
 | vss | ground | 0 V, also the substrate |
 
 The block is a macro of 224.36 by 311.95 um with a prBoundary around it, and every pin sits on its
@@ -113,16 +114,15 @@ must meet the following requirement.
 | tolerance | +/-3% about the law, process and supply included |
 | source | a current into the pin from the 3.3 V supply; the pin sits at MREF's gate-source voltage |
 
-The tilt is a stated requirement of the generator and not a choice of the bench. It is the PTAT part
-that the gain closure study found worth about 0.7 dB, and a flat current could not meet Sdd11 at
-slow_hot and Sdd22 at fast_cold together in the second review. `benches/ibias.inc` is the one
-description of this law. `lewtrim check`, `lewtrim size`, the tests' bench decks and the sign-off
-benches (`benches/scaled.tcl`) include it for any cell with an `ibias` pin and run each bench at
-0.97, 1 and 1.03 times the law, keeping the worst figure of the three for every row (the search
-runs its stability bench at nominal only). The current is drawn from vdd, so the supply current
-includes it, and the supply row therefore holds at +3%. The trim DAC's full scale (0.66 mA) will
-be carved out of MB, so that MB plus the DAC is the sizing's MB and the supply is unchanged at
-code 32.
+The tilt is a stated requirement of the generator and not a choice of the bench. The law was set for
+the gain-closure study's candidate, which needed the tilt. The committed block's tail sink runs in
+triode, so its figures depend far less on the tilt. `benches/ibias.inc` is the one description of
+this law. `lewtrim check`, `lewtrim size`, the tests' bench decks and the sign-off benches
+(`benches/scaled.tcl`) include it for any cell with an `ibias` pin and run each bench at 0.97, 1 and
+1.03 times the law, keeping the worst figure of the three for every row (the search runs its
+stability bench at nominal only). The current is drawn from vdd, so the supply current includes it,
+and the supply row therefore holds at +3%. The trim DAC's full scale (0.66 mA) will be carved out of
+MB, so that MB plus the DAC is the sizing's MB and the supply is unchanged at code 32.
 
 ## Layout
 
@@ -231,6 +231,11 @@ faults check only on the pending `halved_feedback_gain`, so the verdict was SIGN
 | phase imbalance at 10 GHz, deg (stretch) | at most 3 | 0.19 | 0.25 | 0.11 | 0.18 | 0.03 | 0.31 | 0.18 |
 | largest port DC current, uA (own row) | at most 10 | 0.47 | 0.47 | 0.50 | 0.40 | 0.48 | 0.55 | 0.58 |
 | Q2 emitter difference, mV (own row) | at most 3 | 0.24 | 0.22 | 0.27 | 0.21 | 0.25 | 0.24 | 0.29 |
+
+The rows are held at 3.3 V +/- 5 %. At 3.3 V +/- 10 % the VCE row fails at slow_cold and the low
+supply, and Sdd22 fails at fast_cold and the high supply, because the tail current follows vdd.
+These supply figures come from runs of the benches on the RC extraction of the block at commit
+fd80373, each corner the worst of the three ibias scales. Sign-off runs at 3.3 V only.
 
 Every binding row that the benches measure is met at every corner except the gain, which is short
 at every corner and worst at slow_hot. The redraw for current density cost 0.39 dB there (14.19 dB
