@@ -732,10 +732,19 @@ proc track_of {channel net} {
     error "no track of $net in channel $channel"
 }
 
+# The step of the floorplan next to step INDEX, above (-1) or below (1), passing over tie strips,
+# which lie between a row and its channel
+proc plan_neighbour {index direction} {
+    global plan
+    set index [expr {$index + $direction}]
+    while {[lindex $plan $index 0] eq "tie"} { set index [expr {$index + $direction}] }
+    return [lindex $plan $index]
+}
+
 proc channel_beside {row side} {
     global plan
     set index [lsearch -exact $plan [list row $row]]
-    set neighbour [lindex $plan [expr {$side eq "top" ? $index - 1 : $index + 1}]]
+    set neighbour [plan_neighbour $index [expr {$side eq "top" ? -1 : 1}]]
     if {[lindex $neighbour 0] ne "channel"} { error "row $row has no channel on its $side side" }
     return [lindex $neighbour 1]
 }

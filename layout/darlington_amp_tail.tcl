@@ -88,7 +88,9 @@ proc emitter_column {instance slot_width} {
 }
 
 # Floorplan from top to bottom: regions in guard rings, rows between routing channels. The RE
-# columns of each Q2 row lie on its outer side, between the row and a tail track.
+# columns of each Q2 row lie on its outer side, between the row and a tail track. The middles of
+# the tail sinks' long diffusions lie more than 20 um from their ring, so a tie strip runs across
+# the core above them (LU.b: every part of N+ Activ within 20 um of a substrate tie).
 set plan {
     {strap vdd}
     {ring_top resistor_core}
@@ -116,12 +118,20 @@ set plan {
     {channel bias_top}
     {row mb}
     {channel bias_mid}
+    {tie mt}
     {row mt}
     {channel bias_bottom}
     {ring_bottom bias_core}
     {strap vss}
 }
 set tail_net [node [lindex $sinks 0] 0]
+
+# A tie strip is as wide as the ring, 0.5 um under the channel's last track and 1 um (the channel
+# clearance) over its row. Its Metal1 keeps 0.3 um from each wire of another net that crosses it,
+# and a Metal2 jumper lands 0.6 um onto the pieces at both sides of the crossing.
+set tie_clearance 0.5
+set tie_gap 0.3
+set tie_landing 0.6
 
 # Between the Q2 rows each base track lies beside the opposite half's collector track, where
 # their coupling adds to the neutralisation, and the order turns into itself under a half turn
@@ -184,8 +194,8 @@ for {set i 0} {$i < [llength $plan]} {incr i} {
     if {$kind ne "channel"} continue
     set above {}
     set below {}
-    lassign [lindex $plan [expr {$i - 1}]] before_kind before_name
-    lassign [lindex $plan [expr {$i + 1}]] after_kind after_name
+    lassign [plan_neighbour $i -1] before_kind before_name
+    lassign [plan_neighbour $i 1] after_kind after_name
     if {$before_kind eq "row"} {
         foreach found [row_terminals [dict get $rows $before_name]] {
             if {[dict get $found side] eq "bottom"} { lappend above [dict get $found net] }
@@ -226,6 +236,7 @@ set y 0.0
 set tracks {}
 set region_top [dict create]
 set region_bottom [dict create]
+set tie_bands [dict create]
 set row_y [dict create]
 set column_spans [dict create]
 set strap_bands [dict create]
@@ -243,6 +254,11 @@ foreach step $plan {
         }
         gap {
             set y [expr {$y - $region_gap}]
+        }
+        tie {
+            set y [expr {$y - $tie_clearance}]
+            dict set tie_bands $name [list [expr {$y - $ring_width}] $y]
+            set y [expr {$y - $ring_width}]
         }
         strap {
             if {$y < 0} { set y [expr {$y - $strap_gap}] }
@@ -988,6 +1004,47 @@ foreach x1 [list $block_left [expr {$block_right - $supply_leg_width}]] side {le
 set ring_low [expr {[dict get $region_bottom bias_core] - $extra}]
 stack_up $ground [list $frame_left $ring_low $frame_right [expr {$ring_low + $ring_metal}]] m1 m6
 
+# Tie strips: Activ in pSD from one side of the ring to the other, whose diffusion joins the ring's.
+# Each Metal1 wire of another net across the strip splits its Metal1 into pieces, with contacts
+# under each piece and a Metal2 jumper over the crossing, so that the whole strip is joined to the
+# ring on metal. It carries no DC.
+dict for {name band} $tie_bands {
+    lassign $band y1 y2
+    paint_rect psd [list $frame_left $y1 $frame_right $y2]
+    set crossings {}
+    foreach shape $shapes {
+        lassign $shape layer net sx1 sy1 sx2 sy2
+        if {$layer ne "m1" || $net eq $ground} continue
+        if {$sy2 + $tie_gap <= $y1 || $sy1 - $tie_gap >= $y2 || $sx2 <= $frame_left || $sx1 >= $frame_right} continue
+        lappend crossings [list [expr {$sx1 - $tie_gap}] [expr {$sx2 + $tie_gap}]]
+    }
+    set pieces {}
+    set start $frame_left
+    foreach crossing [lsort -real -index 0 $crossings] {
+        lassign $crossing low high
+        if {$low > $start} { lappend pieces [list $start $low] }
+        set start [expr {max($start, $high)}]
+    }
+    lappend pieces [list $start $frame_right]
+    set inset 0.2
+    foreach piece $pieces {
+        lassign $piece px1 px2
+        if {$px2 - $px1 < 2.0 * $tie_landing} { error "tie strip $name: a piece of [format %.2f [expr {$px2 - $px1}]] um between crossings has no room for its jumpers" }
+        wire m1 $ground [list $px1 $y1 $px2 $y2]
+        # The contacts keep off the ring's own, which Magic would otherwise join into bars
+        set cx1 [expr {max($px1, $frame_left + $ring_width) + $inset}]
+        set cx2 [expr {min($px2, $frame_right - $ring_width) - $inset}]
+        paint_rect psc [list $cx1 [expr {$y1 + $inset}] $cx2 [expr {$y2 - $inset}]]
+    }
+    for {set i 1} {$i < [llength $pieces]} {incr i} {
+        set left [lindex $pieces [expr {$i - 1}] 1]
+        set right [lindex $pieces $i 0]
+        wire via1 $ground [list [expr {$left - $tie_landing}] $y1 $left $y2]
+        wire via1 $ground [list $right $y1 [expr {$right + $tie_landing}] $y2]
+        wire m2 $ground [list [expr {$left - $tie_landing}] $y1 [expr {$right + $tie_landing}] $y2]
+    }
+}
+
 # Output pins: TopVia2 on the spine's lower end, TopMetal2 down to the bottom edge
 set pin_length 2.0
 foreach net $output_nets {
@@ -1068,6 +1125,7 @@ write_paths "$build_dir/$top_cell.paths" [join {
     "# one divided by its share of that current, which WHERE gives."
     "# The contacts and vias inside the kit's npn13G2 cells are the kit's device design and are not listed."
     "# Not listed either, as they carry no DC: capacitor and gate stubs, the dummies tied to vss, the guard"
-    "# rings and their stack to the vss strap, and the TopMetal2 leads of the outputs down to their pins."
+    "# rings, the tie strip and their stack to the vss strap, and the TopMetal2 leads of the outputs down"
+    "# to their pins."
 } \n]
 

@@ -109,4 +109,20 @@ test layout-turn-half {a half turn sends a point through the origin} -body {
     turn_point 180 2.0 -3.0
 } -result {-2.0 3.0}
 
+# Channels beside a row, past a tie strip
+
+set plan {{channel upper} {tie lower} {row lower} {channel below} {row last}}
+
+test layout-channel-past-tie {the channel above a row is found past the tie strip between them} -body {
+    list [channel_beside lower top] [channel_beside lower bottom]
+} -result {upper below}
+
+test layout-neighbour-both-ways {steps next to a channel pass over a tie strip below and stop at one above} -body {
+    list [plan_neighbour 0 1] [plan_neighbour 3 -1]
+} -result {{row lower} {row lower}}
+
+test layout-channel-missing {a row with nothing below it has no channel there} -body {
+    channel_beside last bottom
+} -returnCodes error -result {row last has no channel on its bottom side}
+
 cleanupTests

@@ -66,7 +66,7 @@ block, below).
 | vdd | supply | 3.3 V +/- 5 % |
 | vss | ground | 0 V, also the substrate |
 
-The block is a macro of 224.36 by 311.95 um with a prBoundary around it, and every pin sits on its
+The block is a macro of 224.36 by 313.45 um with a prBoundary around it, and every pin sits on its
 edge (x from the centre line, y from the top edge, in um, from `lef/darlington_amp.lef`):
 
 | pin | edge | layer | place |
@@ -135,7 +135,12 @@ self-biased layout shares. The npn13G2 cells are the kit's KLayout PCells, writt
 IHP generators, and `layout/add_extblock.py` adds the EXTBlock layer that Magic leaves out of rppd.
 
 The block is three cores, each in its own guard ring: the resistor core at the top, the HBT core
-in the middle and the bias core at the bottom.
+in the middle and the bias core at the bottom. Each tail sink unit's diffusion is 44 um long, so
+its middle would lie up to 22.5 um from the ring, against the 20 um within which every part of N+
+Activ must lie of a substrate tie (LU.b). A tie strip therefore runs across the bias core just
+above the tail sinks, from one side of the ring to the other: Activ in pSD with contacts under
+Metal1, split where each sink's gate stub crosses it and joined over the stub by a Metal2 jumper.
+It carries no DC.
 
 | group | core | arrangement |
 | --- | --- | --- |
@@ -146,7 +151,7 @@ in the middle and the bias core at the bottom.
 | `re_array` | HBT | each Q2 unit's RE as a column of segments on the row's outer side, its tail-node bars running onto an 11 um Metal2 tail track beyond the column |
 | `cn_array` | HBT | CNP over the upper Q2 row and CNN under the lower one beside the shared channel, a half turn apart, so the pair is symmetric through the channel's centre |
 | `mb_array` | bias | MBP, MREF and MBN in one row |
-| `mt_array` | bias | the four tail sink units in the row below |
+| `mt_array` | bias | the four tail sink units in the row below, under the tie strip |
 
 Rows are joined through channels of Metal2 tracks. The nets of one half that go from one channel to
 another (`inp`, `outp`, `b2p` and `tp`) rise on spines just left of the centre line, and those of
@@ -178,7 +183,7 @@ RC extraction ties every npn13G2 terminal of a net to the net's own node, which 
 The ports and the inner nets that join HBTs are therefore labelled on the track that joins the HBT
 terminals, at the centre of those terminals. `vdd` is labelled on the centre line between the two
 RLA, each Q2 emitter net on its emitter plate, `s` on the centre line of the lower tail track and
-`ibias` on its track between the two MOS rows. The block covers 69989 um2 and was clean in DRC and
+`ibias` on its track between the two MOS rows. The block covers 70326 um2 and was clean in DRC and
 LVS in the run of record.
 
 ### Current density
@@ -212,7 +217,7 @@ current.
 ## Figures
 
 The figures below come from `signoff run signoff/darlington_amp.toml` (signoff 1.6c) on the
-working tree that redrew the block for current density, on 2026-12-24, on the netlist extracted
+working tree that added the bias core's tie strip, on 2026-12-25, on the netlist extracted
 with wire resistance and capacitance (`parasitics = "rc"`). This page calls it the run of record.
 Every bench ran at 0.97, 1 and 1.03 times the ibias law, and each row's figure is the worst of the
 three. Lock, LEF, the rebuilt views, LVS, DRC and extraction passed. The spec check failed only on
@@ -223,14 +228,14 @@ faults check only on the pending `halved_feedback_gain`, so the verdict was SIGN
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | least Sdd21, dB | at least 18 | 15.83 | 16.49 | 14.81 | 16.02 | 14.19 | 16.86 | 15.31 |
 | flatness, +/- dB | at most 1.5 | 0.30 | 0.25 | 0.43 | 0.36 | 0.60 | 0.15 | 0.29 |
-| largest Sdd11, dB | at most -10 | -17.48 | -18.96 | -14.29 | -16.76 | -11.68 | -14.44 | -17.04 |
-| largest Sdd22, dB | at most -10 | -13.49 | -12.60 | -13.69 | -13.17 | -12.37 | -10.45 | -13.46 |
+| largest Sdd11, dB | at most -10 | -17.48 | -18.96 | -14.29 | -16.75 | -11.68 | -14.44 | -17.03 |
+| largest Sdd22, dB | at most -10 | -13.49 | -12.60 | -13.68 | -13.16 | -12.36 | -10.45 | -13.46 |
 | NF at 5 GHz, dB | at most 5 | 3.62 | 2.92 | 4.59 | 3.20 | 4.86 | 2.66 | 4.34 |
-| supply current, mA | at most 30 | 21.97 | 20.58 | 23.77 | 19.06 | 21.87 | 22.15 | 25.83 |
+| supply current, mA | at most 30 | 21.97 | 20.58 | 23.77 | 19.05 | 21.87 | 22.15 | 25.83 |
 | largest VCE, V | at most 1.4 | 1.14 | 1.29 | 0.92 | 1.31 | 0.96 | 1.28 | 0.90 |
 | phase imbalance at 10 GHz, deg (stretch) | at most 3 | 0.19 | 0.25 | 0.11 | 0.18 | 0.03 | 0.31 | 0.18 |
-| largest port DC current, uA (own row) | at most 10 | 0.47 | 0.47 | 0.50 | 0.40 | 0.48 | 0.55 | 0.58 |
-| Q2 emitter difference, mV (own row) | at most 3 | 0.24 | 0.22 | 0.27 | 0.21 | 0.25 | 0.24 | 0.29 |
+| largest port DC current, uA (own row) | at most 10 | 0.47 | 0.48 | 0.48 | 0.43 | 0.45 | 0.54 | 0.53 |
+| Q2 emitter difference, mV (own row) | at most 3 | 0.24 | 0.22 | 0.27 | 0.21 | 0.24 | 0.24 | 0.29 |
 
 The rows are held at 3.3 V +/- 5 %. At 3.3 V +/- 10 % the VCE row fails at slow_cold and the low
 supply, and Sdd22 fails at fast_cold and the high supply, because the tail current follows vdd.
@@ -242,7 +247,7 @@ at every corner and worst at slow_hot. The redraw for current density cost 0.39 
 against 14.58 dB before it) and brought Sdd22 at fast_cold from -12.21 to -10.45 dB.
 *Sizing of darlington_amp* shows why the row is out of reach by sizing on either circuit, and what
 the redrawn layout's wiring allows. The untrimmed input-referred offset sigma over 40 samples at
-typical was 3.34 mV, against the stretch row's 2 mV. The area, 69989 um2, meets its
+typical was 3.31 mV, against the stretch row's 2 mV. The area, 70326 um2, meets its
 stretch row. The sizer bench's differences are 0.27 dB (gain), 1.00 dB (Sdd11) and
 0.40 dB (NF).
 
@@ -262,15 +267,13 @@ figures below are from the run of record.
 | figure | limit | typical | typical_cold | typical_hot | slow_cold | slow_hot | fast_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | least mu, 0.1 to 200 GHz | at least 1 | 1.046 | 1.045 | 1.047 | 1.047 | 1.049 | 1.044 | 1.046 |
-| largest CM reflection, dB | at most 0 | -0.96 | -0.99 | -0.90 | -0.97 | -0.87 | -1.01 | -0.93 |
+| largest CM reflection, dB | at most 0 | -0.95 | -0.99 | -0.90 | -0.97 | -0.87 | -1.01 | -0.93 |
 | step residual, % | at most 1 | 0.104 | 0.144 | 0.056 | 0.139 | 0.059 | 0.151 | 0.053 |
 | step ringing ratio | at most 1 | 0.030 | 0.032 | 0.048 | 0.032 | 0.046 | 0.032 | 0.050 |
 
 Every row is met at every corner. mu is closest to its limit at fast_cold, 0.044 above it, where the
-layout before the redraw had 0.122. Two noise runs needed the runner's gmin ladder (*lewtrim-sizer*,
-Sign-off): at typical_cold and 0.97 times the ibias law the operating point failed under a gmin of
-1e-14 to 1e-11 S and converged under 1e-10 S, the last step, and at fast_cold and nominal ibias it
-converged under 1e-12 S.
+layout before the redraw had 0.122. No run of the run of record needed the runner's gmin ladder
+(*lewtrim-sizer*, Sign-off): every deck ran under its first gmin, 1e-14 S.
 
 ### Power-up
 
@@ -285,18 +288,16 @@ latch stand-in reads 1000 mV in `tests/powerup.test`).
 
 The extraction leaves 252 unconnected pieces of metal in the committed block's netlist, which
 reach nothing but coupling capacitors and the extraction's 1e15 ohm ties to ground. Their level at
-the operating point is the ties' 0 V, while the ramp charges them to 0.78 to 0.93 V through their capacitors,
+the operating point is the ties' 0 V, while the ramp charges them to 0.78 to 0.92 V through their capacitors,
 and a piece of 0.24 fF on a 1e15 ohm tie keeps its charge for about 0.24 s. They are counted (`powerup_floating_nets`) and left out. The largest
 difference over all nodes, these pieces included, is printed as `powerup_all_mv`. The figures
-below are from `signoff sim signoff/darlington_amp.toml powerup` on the working tree of
-2026-12-24 that added the bench, on the layout of the run of record, each the worst of the three
-ibias scales.
+below are from the run of record, each the worst of the three ibias scales.
 
 | figure | limit | typical | typical_cold | typical_hot | slow_cold | slow_hot | fast_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| largest difference at the end of power-up, uV | at most 1000 | 1.5 | 2.5 | 1.0 | 12.6 | 0.7 | 3.6 | 1.3 |
+| largest difference at the end of power-up, uV | at most 1000 | 1.5 | 2.5 | 1.0 | 76.2 | 0.7 | 3.4 | 1.3 |
 
-4722 nodes were judged in each run. The largest differences sit on internal collector and thermal
+4723 nodes were judged in each run. The largest differences sit on internal collector and thermal
 nodes of Q2 units, whose self-heating has almost settled. One run of the deck at slow_hot took 3.8
 and 4.7 CPU s in two repeats pinned to one core (2026-12-24), so the 21 runs of a sign-off take
 under 2 CPU minutes.

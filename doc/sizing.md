@@ -433,9 +433,10 @@ RC extraction (16.75 dB at typical) with 29.19 mA at fast_hot, Sdd22 at -10.01 d
 
 The committed block is therefore the sizing before with only RLA and RLB widened to 16 and 14 um,
 their lengths scaled to keep each resistance (7.91 and 2.57 um), which is the start of v3. The
-sign-off of that block on the redrawn layout (working tree of 2026-12-24, the run of record of
-*darlington_amp*) met every binding row but the gain. The redraw cost 0.39 dB of gain at slow_hot
-(14.19 dB against 14.58 dB) and brought Sdd22 to -10.45 dB at fast_cold and mu to 1.044. v3 shows
+sign-off of that block on the redrawn layout (working tree of 2026-12-24) met every binding row
+but the gain, as does the run of record of *darlington_amp*, on that layout with a tie strip
+added. The redraw cost 0.39 dB of gain at slow_hot (14.19 dB against 14.58 dB) and brought Sdd22
+to -10.45 dB at fast_cold and mu to 1.044. v3 shows
 about a dB more in the sizer's figures at the full current budget, which needs the layout's track
 widths taken from the currents of the sizing instead of constants. That is left for the next step
 with the output pair.
