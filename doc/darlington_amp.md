@@ -272,8 +272,8 @@ figures below are from the run of record.
 | step ringing ratio | at most 1 | 0.030 | 0.032 | 0.048 | 0.032 | 0.046 | 0.032 | 0.050 |
 
 Every row is met at every corner. mu is closest to its limit at fast_cold, 0.044 above it, where the
-layout before the redraw had 0.122. No run of the run of record needed the runner's gmin ladder
-(*lewtrim-sizer*, Sign-off): every deck ran under its first gmin, 1e-14 S.
+layout before the redraw had 0.122. None of the 231 decks of the run of record needed the
+runner's gmin ladder (*lewtrim-sizer*, Sign-off): each ran under its first gmin, 1e-14 S.
 
 ### Power-up
 
