@@ -117,9 +117,9 @@ test layout-channel-past-tie {the channel above a row is found past the tie stri
     list [channel_beside lower top] [channel_beside lower bottom]
 } -result {upper below}
 
-test layout-neighbour-both-ways {steps next to a channel pass over a tie strip below and stop at one above} -body {
-    list [plan_neighbour 0 1] [plan_neighbour 3 -1]
-} -result {{row lower} {row lower}}
+test layout-neighbour-both-ways {a tie strip is passed over downwards and upwards, and a step with none beside it gets the next one} -body {
+    list [plan_neighbour 0 1] [plan_neighbour 2 -1] [plan_neighbour 3 -1]
+} -result {{row lower} {channel upper} {row lower}}
 
 test layout-channel-missing {a row with nothing below it has no channel there} -body {
     channel_beside last bottom

@@ -135,9 +135,9 @@ self-biased layout shares. The npn13G2 cells are the kit's KLayout PCells, writt
 IHP generators, and `layout/add_extblock.py` adds the EXTBlock layer that Magic leaves out of rppd.
 
 The block is three cores, each in its own guard ring: the resistor core at the top, the HBT core
-in the middle and the bias core at the bottom. Each tail sink unit's diffusion is 44 um long, so
-its middle would lie up to 22.5 um from the ring, against the 20 um within which every part of N+
-Activ must lie of a substrate tie (LU.b). A tie strip therefore runs across the bias core just
+in the middle and the bias core at the bottom. Each tail sink unit is one diffusion of 50
+fingers, whose middle lies more than 20 um from the ring, while every part of N+ Activ must lie
+within 20 um of a substrate tie (LU.b). A tie strip therefore runs across the bias core just
 above the tail sinks, from one side of the ring to the other: Activ in pSD with contacts under
 Metal1, split where each sink's gate stub crosses it and joined over the stub by a Metal2 jumper.
 It carries no DC.
@@ -286,7 +286,7 @@ operating point, and our own row `powerup_error` holds the largest difference to
 or feedback loop with a second DC state would end the ramp in it and read hundreds of mV off (a
 latch stand-in reads 1000 mV in `tests/powerup.test`).
 
-The extraction leaves 252 unconnected pieces of metal in the committed block's netlist, which
+In the run of record the extraction leaves 252 unconnected pieces of metal in the block's netlist, which
 reach nothing but coupling capacitors and the extraction's 1e15 ohm ties to ground. Their level at
 the operating point is the ties' 0 V, while the ramp charges them to 0.78 to 0.92 V through their capacitors,
 and a piece of 0.24 fF on a 1e15 ohm tie keeps its charge for about 0.24 s. They are counted (`powerup_floating_nets`) and left out. The largest
